@@ -1,0 +1,44 @@
+# ullpeak builds and local checks
+
+NGSPICE  ?= ngspice
+IVERILOG ?= iverilog
+VVP      ?= vvp
+VLNGGEN  ?= /usr/local/share/ngspice/scripts/vlnggen
+
+BUILD := build
+
+# controller sources
+CTRL_RTL  := rtl/pdd_ctrl.sv
+COSIM_RTL := rtl/pdd_ctrl_cosim.sv
+CTRL_TB   := tests/rtl/pdd_ctrl_tb.sv
+
+COSIM_DIR := $(BUILD)/cosim
+COSIM_LIB := $(COSIM_DIR)/pdd_ctrl_cosim.so
+RTL_DIR   := $(BUILD)/rtl
+
+.PHONY: all cosim rtl-test clean
+
+all: cosim
+
+# d_cosim library
+# vlnggen names its output after the first source ending in .v, so the wrapper
+# goes in through a .v link to come out as pdd_ctrl_cosim.so. The script quits
+# with status 0 even when Verilator fails, so the library itself is checked.
+cosim: $(COSIM_LIB)
+
+$(COSIM_LIB): $(CTRL_RTL) $(COSIM_RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	ln -s $(abspath $(COSIM_RTL)) $(COSIM_DIR)/pdd_ctrl_cosim.v
+	cd $(COSIM_DIR) && $(NGSPICE) $(VLNGGEN) -- $(abspath $(CTRL_RTL)) pdd_ctrl_cosim.v \
+		< /dev/null > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat $(COSIM_DIR)/vlnggen.log; echo "vlnggen made no $@"; exit 1; }
+
+# controller testbench
+rtl-test: $(CTRL_RTL) $(CTRL_TB)
+	mkdir -p $(RTL_DIR)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s pdd_ctrl_tb -o $(RTL_DIR)/pdd_ctrl_tb.vvp $(CTRL_TB) $(CTRL_RTL)
+	$(VVP) -n $(RTL_DIR)/pdd_ctrl_tb.vvp
+
+clean:
+	rm -rf $(COSIM_DIR) $(RTL_DIR)

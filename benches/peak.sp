@@ -1,0 +1,49 @@
+peak capture of one cell at five amplitudes
+* empty, armed, turned to READ, held 2 us and read, in the controller's order
+.include cells/pdh.spice
+
+.param tpeak=500n
+.func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
+.param s0=1u
+.param s1=6u
+.param s2=11u
+.param s3=16u
+.param s4=21u
+
+vdd vdd 0 {vdd}
+vsup bsup 0 {vdd}
+ibias bsup ibias 10u
+xbias vdd 0 ibias ota0 ota1 tail0 tail1 ref0 ref1 bias
+* the other cell's share of the bias tree
+rota1 vdd ota1 100k
+rtail1 vdd tail1 200k
+rref1 vdd ref1 2meg
+
+* shaper pulses on a 0.2 V baseline, CR-RC^4, through the multiplexer's 2 kOhm
+bsrc src 0 v = 0.2 + shaper({s0}, 0.1) + shaper({s1}, 0.35) + shaper({s2}, 0.6) + shaper({s3}, 0.85)
++ + shaper({s4}, 1.1)
+rsrc src vin 2k
+vth vthsrc 0 0.25
+rvth vthsrc vth 1k
+
+* controller phases
+vrs rs 0 pwl(0 {vdd} {s0-300n} {vdd} {s0-300n+1n} 0 {s0+tpeak+2.6u} 0 {s0+tpeak+2.6u+1n} {vdd} {s1-300n} {vdd} {s1-300n+1n} 0 {s1+tpeak+2.6u} 0 {s1+tpeak+2.6u+1n} {vdd} {s2-300n} {vdd} {s2-300n+1n} 0 {s2+tpeak+2.6u} 0 {s2+tpeak+2.6u+1n} {vdd} {s3-300n} {vdd} {s3-300n+1n} 0 {s3+tpeak+2.6u} 0 {s3+tpeak+2.6u+1n} {vdd} {s4-300n} {vdd} {s4-300n+1n} 0 {s4+tpeak+2.6u} 0 {s4+tpeak+2.6u+1n} {vdd})
+vwg wg 0 pwl(0 0 {s0-280n} 0 {s0-280n+1n} {vdd} {s0+tpeak+100n} {vdd} {s0+tpeak+100n+1n} 0 {s1-280n} 0 {s1-280n+1n} {vdd} {s1+tpeak+100n} {vdd} {s1+tpeak+100n+1n} 0 {s2-280n} 0 {s2-280n+1n} {vdd} {s2+tpeak+100n} {vdd} {s2+tpeak+100n+1n} 0 {s3-280n} 0 {s3-280n+1n} {vdd} {s3+tpeak+100n} {vdd} {s3+tpeak+100n+1n} 0 {s4-280n} 0 {s4-280n+1n} {vdd} {s4+tpeak+100n} {vdd} {s4+tpeak+100n+1n} 0)
+vwi wi 0 pwl(0 {vdd} {s0+tpeak+120n} {vdd} {s0+tpeak+120n+1n} 0 {s0+tpeak+2.7u} 0 {s0+tpeak+2.7u+1n} {vdd} {s1+tpeak+120n} {vdd} {s1+tpeak+120n+1n} 0 {s1+tpeak+2.7u} 0 {s1+tpeak+2.7u+1n} {vdd} {s2+tpeak+120n} {vdd} {s2+tpeak+120n+1n} 0 {s2+tpeak+2.7u} 0 {s2+tpeak+2.7u+1n} {vdd} {s3+tpeak+120n} {vdd} {s3+tpeak+120n+1n} 0 {s3+tpeak+2.7u} 0 {s3+tpeak+2.7u+1n} {vdd} {s4+tpeak+120n} {vdd} {s4+tpeak+120n+1n} 0 {s4+tpeak+2.7u} 0 {s4+tpeak+2.7u+1n} {vdd})
+vos os 0 pwl(0 0 {s0+tpeak+2u} 0 {s0+tpeak+2u+1n} {vdd} {s0+tpeak+2.6u} {vdd} {s0+tpeak+2.6u+1n} 0 {s1+tpeak+2u} 0 {s1+tpeak+2u+1n} {vdd} {s1+tpeak+2.6u} {vdd} {s1+tpeak+2.6u+1n} 0 {s2+tpeak+2u} 0 {s2+tpeak+2u+1n} {vdd} {s2+tpeak+2.6u} {vdd} {s2+tpeak+2.6u+1n} 0 {s3+tpeak+2u} 0 {s3+tpeak+2u+1n} {vdd} {s3+tpeak+2.6u} {vdd} {s3+tpeak+2.6u+1n} 0 {s4+tpeak+2u} 0 {s4+tpeak+2u+1n} {vdd} {s4+tpeak+2.6u} {vdd} {s4+tpeak+2.6u+1n} 0)
+
+xdut vdd 0 vin vth out pk wi wg rs os ota0 tail0 ref0 pdh
+* the adc and the other cell's output switch
+cadc out 0 3p
+cwvin vin 0 30f
+
+.save v(src) v(pk) v(out) v(os)
+.tran 0.5n 26u 0 2n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata peak.dat v(src) v(pk) v(out) v(os)
+.endc
+.end

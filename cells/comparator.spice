@@ -1,0 +1,34 @@
+* Peak-found comparator, pk high while vg is above the replica level ref
+.subckt comparator vdd vss vg tail ref pk
+
+* replica of M1, ten units
+* With 0.3 uA from the bias tree, ref sits where one M1 carries 30 nA. M1's source
+* resistor drops only 0.3 mV at that current, so the replica leaves it out.
+XR0 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR2 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR5 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR6 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR7 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR8 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR9 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* LVT because ref falls to 0.72 V at ss_cold. W=6 keeps the tail near 0.13 V there,
+* and a wider vg device would kick the OTA output harder when stage falls.
+XA mirror ref tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XB stage vg tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* mirror load, small to keep stage light
+XC mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD stage mirror vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output inverter
+* The LVT PMOS trips pk after stage has fallen only 0.3 to 0.6 V below vdd. The NMOS is
+* long because stage rests at up to 0.8 V (ff_hot) while pk is high, and its crowbar
+* current is then about 1.7 uA.
+XP pk stage vdd vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN pk stage vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

@@ -1,0 +1,116 @@
+import csv
+
+import pytest
+
+from measure.pair import measure_pair
+from test_measure_signals import (
+    NS,
+    Record,
+    check_refused,
+    figures,
+    run_command,
+    run_on_broken_inputs,
+    write_wrdata,
+)
+
+NAMES = ["src", "out", "os"]
+BASELINE = 0.1
+PAIRS = [(1500, 1.3), (2500, 0.3), (8000, 0.3), (9000, 1.3)]
+
+
+def pair_record(errors_mv, extra=()):
+    """Two pairs 1 us apart, 1.3 then 0.3 V and 0.3 then 1.3 V, read with known errors."""
+    record = Record(baseline=BASELINE)
+    for peak, amplitude in PAIRS:
+        record.pulse(peak * NS, amplitude)
+    truths = record.peaks()
+    for (time, truth), error, delay in zip(truths, errors_mv, [2500, 3000, 2500, 3000]):
+        if error is not None:
+            record.read(time + delay * NS, truth + error * 1e-3)
+    for edge, value in extra:
+        record.read(edge * NS, value)
+    return record, truths
+
+
+def test_truth_is_the_maximum_of_the_summed_source():
+    record, truths = pair_record([0.0] * 4)
+    _, rows = measure_pair(record.columns())
+    assert [row["truth_v"] for row in rows] == pytest.approx([v for _, v in truths], abs=20e-6)
+    # the tail of the large pulse lifts the small one well past 4 mV
+    assert rows[1]["truth_v"] - (BASELINE + 0.3) > 0.02
+
+
+CASES = {
+    "all within": ([2.5, -3.9, 0.5, 3.0], 3.9, 0),
+    "worst first and negative": ([-5.0, 1.0, 4.1, 2.5], 5.0, 2),
+    "worst last and positive": ([2.5, -4.1, 1.0, 5.0], 5.0, 2),
+}
+
+
+@pytest.mark.parametrize("errors, worst, misses", CASES.values(), ids=CASES.keys())
+def test_known_errors_and_misses(errors, worst, misses):
+    record, _ = pair_record(errors)
+    result, rows = measure_pair(record.columns())
+    assert result["error_mv"] == pytest.approx(worst, abs=1e-3)
+    assert result["misses"] == misses
+    assert [row["error_mv"] for row in rows] == pytest.approx(errors, abs=1e-3)
+    assert [row["miss"] for row in rows] == [int(abs(error) > 4) for error in errors]
+
+
+def test_a_pulse_never_read_is_a_miss():
+    record, truths = pair_record([1.0, 1.0, 1.0, None])
+    result, _ = measure_pair(record.columns())
+    assert result["misses"] == 1
+    assert result["error_mv"] == pytest.approx(truths[3][1] * 1e3, abs=1e-3)
+
+
+def test_an_extra_read_is_a_miss():
+    record, _ = pair_record([1.0, -2.0, 0.5, 1.5], extra=[(16000, 0.4)])
+    result, rows = measure_pair(record.columns())
+    assert result["misses"] == 1
+    assert result["error_mv"] == pytest.approx(2.0, abs=1e-3)
+    assert "pulse" not in rows[-1] and rows[-1]["miss"] == 1
+
+
+def test_tolerance_can_be_set():
+    record, _ = pair_record(CASES["all within"][0])
+    result, _ = measure_pair(record.columns(), tolerance=2e-3)
+    assert result["misses"] == 3
+
+
+# command line
+
+def write_case(folder, errors, extra=()):
+    record, _ = pair_record(errors, extra)
+    write_wrdata(folder / "pair.dat", record.columns(), {f"v({name})": name for name in NAMES})
+
+
+def test_command_prints_figures_and_writes_the_table(tmp_path):
+    write_case(tmp_path, [2.5, -4.1, 1.0, 5.0], extra=[(16000, 0.4)])
+    result = run_command("pair", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result) == pytest.approx({"error_mv": 5.0, "misses": 3}, abs=0.01)
+
+    with open(tmp_path / "pair.csv") as stream:
+        rows = list(csv.DictReader(stream))
+    assert [row["miss"] for row in rows] == ["0", "1", "0", "1", "1"]
+
+
+def test_command_takes_the_tolerance(tmp_path):
+    write_case(tmp_path, [2.5, -4.1, 1.0, 5.0])
+    result = run_command("pair", tmp_path, "--tolerance-mv", "6")
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["misses"] == 0
+
+
+def test_command_fails_on_broken_inputs(tmp_path):
+    check_refused(run_on_broken_inputs("pair", tmp_path, NAMES))
+
+
+def test_command_fails_when_os_falls_before_the_sample(tmp_path):
+    record, truths = pair_record([1.0, 1.0, 1.0, None])
+    record.read(truths[3][0] + 3000 * NS, truths[3][1], width=300 * NS)
+    write_wrdata(tmp_path / "pair.dat", record.columns(), {name: name for name in NAMES})
+    result = run_command("pair", tmp_path)
+    assert result.returncode != 0
+    assert "before its sample point" in result.stderr

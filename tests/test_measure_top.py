@@ -1,0 +1,148 @@
+import csv
+
+import pytest
+
+from measure.top import measure_top
+from measure.waveform import MeasureError
+from test_measure_signals import (
+    NS,
+    Record,
+    check_refused,
+    figures,
+    run_command,
+    run_on_broken_inputs,
+    write_wrdata,
+)
+
+NAMES = ["src", "out", "os"]
+AMPLITUDES = [0.8, 0.3, 1.3, 0.55, 1.05, 0.9]
+LOST = [3]
+
+
+def top_record(reads, extra=()):
+    """Six pulses 2 us apart.
+
+    reads lists (pulse, error in mV, edge after its peak in ns), extra lists (edge in ns, value).
+    """
+    record = Record(baseline=0.1)
+    for index, amplitude in enumerate(AMPLITUDES):
+        record.pulse((1500 + 2000 * index) * NS, amplitude)
+    truths = record.peaks()
+    events = [(edge * NS, value) for edge, value in extra]
+    for pulse, error, after in reads:
+        time, truth = truths[pulse]
+        events.append((time + after * NS, truth + error * 1e-3))
+    for edge, value in sorted(events):
+        record.read(edge, value)
+    return record, truths
+
+
+def in_order(errors):
+    return [(pulse, error, 1200) for pulse, error in enumerate(errors) if error is not None]
+
+
+CASES = {
+    "worst first and negative": ([-3.5, 1.0, 0.5, None, 1.5, 2.0], 3.5),
+    "worst last and positive": ([0.5, 1.0, -1.5, None, 2.0, 3.5], 3.5),
+}
+
+
+@pytest.mark.parametrize("errors, worst", CASES.values(), ids=CASES.keys())
+def test_every_free_pulse_read_in_order(errors, worst):
+    record, _ = top_record(in_order(errors))
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert result == pytest.approx({"misses": 0, "pulses": 6, "max_error_mv": worst}, abs=1e-3)
+    assert [row["status"] for row in rows] == ["read"] * 3 + ["lost"] + ["read"] * 2
+    read_errors = [row["error_mv"] for row in rows if row["status"] == "read"]
+    assert read_errors == pytest.approx([e for e in errors if e is not None], abs=1e-3)
+
+
+def test_a_read_of_the_lost_pulse_is_spurious():
+    record, _ = top_record(in_order([0.5, 1.0, -1.5, 0.0, 2.0, 1.0]))
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert result["misses"] == 1
+    assert rows[-1]["status"] == "spurious"
+
+
+def test_a_pulse_is_lost_by_design_only_when_named():
+    record, _ = top_record(in_order([0.5, 1.0, -1.5, None, 2.0, 1.0]))
+    result, _ = measure_top(record.columns())
+    assert result["misses"] == 1
+
+
+def test_a_skipped_pulse_is_a_miss():
+    record, _ = top_record(in_order([0.5, 1.0, None, None, 2.0, 1.0]))
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert result["misses"] == 1
+    assert rows[2]["status"] == "missed"
+    assert [row["status"] for row in rows].count("read") == 4
+
+
+def test_reads_out_of_arrival_order_are_misses():
+    # pulse 2 (peak 5.5 us) read at 6.0 us, then pulse 1 (peak 3.5 us) at 6.8 us
+    reads = [(0, 0.5, 1200), (2, 1.0, 500), (1, 1.0, 3300), (4, 1.0, 1200), (5, 1.0, 1200)]
+    record, _ = top_record(reads)
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert result["misses"] == 2
+    assert rows[1]["status"] == "missed"
+    assert [row["status"] for row in rows].count("spurious") == 1
+
+
+def test_a_read_before_its_pulse_peaks_does_not_match_it():
+    # the value of pulse 5 (peak 11.5 us) read at 8 us, which would otherwise skip pulse 4
+    record, _ = top_record(in_order([0.5, 1.0, -1.5, None, 2.0, 1.0]), extra=[(8000, 0.1 + 0.9)])
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert result["misses"] == 1
+    assert rows[-1]["status"] == "spurious"
+    assert [row["status"] for row in rows[4:6]] == ["read", "read"]
+
+
+@pytest.mark.parametrize("error, misses", [(2.5, 0), (3.9, 0), (-3.9, 0), (4.1, 2), (-5.0, 2)])
+def test_a_read_outside_tolerance_is_spurious_and_its_pulse_missed(error, misses):
+    record, _ = top_record(in_order([0.5, error, -1.5, None, 2.0, 1.0]))
+    result, _ = measure_top(record.columns(), lost=LOST)
+    assert result["misses"] == misses
+    assert result["max_error_mv"] == pytest.approx(abs(error) if not misses else 2.0, abs=1e-3)
+
+
+def test_no_reads_at_all():
+    record, _ = top_record([])
+    result, _ = measure_top(record.columns(), lost=LOST)
+    assert result == {"misses": 5, "pulses": 6, "max_error_mv": 0.0}
+
+
+def test_a_lost_index_beyond_the_record_is_refused():
+    record, _ = top_record(in_order([0.5] * 6))
+    with pytest.raises(MeasureError, match="--lost"):
+        measure_top(record.columns(), lost=[6])
+
+
+# command line
+
+def write_case(folder, reads):
+    record, _ = top_record(reads)
+    write_wrdata(folder / "top.dat", record.columns(), {f"v({name})": name for name in NAMES})
+
+
+def test_command_prints_figures_and_writes_the_table(tmp_path):
+    write_case(tmp_path, in_order([-3.5, 1.0, 0.5, None, 1.5, 2.0]))
+    result = run_command("top", tmp_path, "--lost", "3")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines() == ["misses = 0", "pulses = 6", "max_error_mv = 3.5000"]
+
+    with open(tmp_path / "top.csv") as stream:
+        rows = list(csv.DictReader(stream))
+    assert [row["status"] for row in rows] == ["read"] * 3 + ["lost"] + ["read"] * 2
+
+    result = run_command("top", tmp_path)
+    assert figures(result)["misses"] == 1
+
+
+def test_command_refuses_a_bad_lost_list(tmp_path):
+    write_case(tmp_path, in_order([0.5] * 6))
+    assert run_command("top", tmp_path, "--lost", "3,x").returncode != 0
+    assert run_command("top", tmp_path, "--lost", "9").returncode != 0
+
+
+def test_command_fails_on_broken_inputs(tmp_path):
+    check_refused(run_on_broken_inputs("top", tmp_path, NAMES, "--lost", "0"))

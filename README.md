@@ -1,0 +1,128 @@
+# ullpeak
+
+ullpeak is a two-cell peak detector and derandomizer for SKY130 at 1.8 V. It captures the
+heights of semi-Gaussian shaper pulses on a 0.2 V baseline (peaks 0.3 to 1.3 V) and hands
+them to a shared ADC in order of arrival, with the address of the cell that holds each one.
+
+Each cell is a two-phase peak detect and hold. In WRITE the OTA compares the input with the
+hold capacitor and drives the gate of the PMOS rectifier M1, which charges the 2 pF hold
+capacitor. In READ the same OTA is switched into a unity-gain follower of the held voltage, so
+its offset and common-mode error cancel and only (Vg,peak - Vin,peak)/A0 remains. A
+SystemVerilog controller arms one empty cell at a time, takes the comparator's rising edge as
+the peak, keeps the full cells' addresses in a two-deep FIFO and runs the DAQ's read and
+reset handshake.
+
+```
+                vin (2 kOhm source) ---------+--------------------+
+                                             |                    |
+ ibias 10 uA --> [bias] ==============> [pdh cell 0]         [pdh cell 1]
+                  mirror tree            ota, rectifier,      ota, rectifier,
+                                         comparator, outsel   comparator, outsel
+                                           | pk0   |             |   pk1 |
+                                           |       +--> pdd_out <--+     |   (3 pF ADC)
+                                           v                             v
+ clk, rst_n, read, reset,             [pdd_ctrl, SystemVerilog]  --> pk_fnd, addr, valid
+ tsel, force_write, force_read         wi, wg, rs, os of each cell
+```
+
+## Results
+
+All figures below come from the schematic (SPICE netlists with estimated wire loads; no
+block is drawn yet), from one `signoff run signoff/ullpeak.toml` of this commit's circuits.
+Peak error includes ten fixed-seed mismatch samples at each corner. CI reruns the same
+command on every landing, and its log holds the current figures.
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| peak error, 0.3 to 1.3 V, 500 ns peaking, with mismatch | at most 4 mV | 2.78 mV | 2.81 mV | 3.24 mV | met |
+| pair error, pulses 1.5 us apart (whole circuit) | at most 4 mV | 2.63 mV | 2.95 mV | 2.53 mV | met |
+| walk, true peak to pk | at most 30 ns | 14.6 ns | 6.5 ns | 29.3 ns | met |
+| READ settling to 1 mV into 3 pF | at most 250 ns | 131 ns | 137 ns | 127 ns | met |
+| READ follower phase margin | at least 55 deg | 70.1 deg | 88.7 deg | 56.0 deg | met |
+| WRITE loop phase margin, 25 and 2.5 uA | at least 45 deg | 41.9 deg | no 25 uA point | 44.8 deg | open |
+| droop at ff_hot | at most 100 mV/ms | | | 2.57 mV/ms | met |
+| supply current at tt | at most 720 uA | 338 uA | | | met |
+| misses of the whole circuit | 0 | 0 | 0 | 0 | met |
+| peak error at 250 ns peaking (stretch) | at most 4 mV | 4.31 mV | 4.69 mV | 4.07 mV | missed, gates nothing |
+
+The supply current is the transistors' I(vdd) averaged over the whole-circuit bench. The
+controller draws nothing in ngspice (it runs through d_cosim), so its share will be listed
+from the flow's power report once that flow exists.
+
+The model rows, the logic bench and reset test, the controller's flow, the drawn cell and the
+planted faults are not built yet. They, and every row that is not met, are listed in
+`signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on these machines (`signoff
+help`). It runs the benches at the corners of `signoff/ullpeak.limits.toml` and holds each
+figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed stands in `signoff/pending`.
+
+| corner | process | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+## Running it
+
+On a fresh machine, the whole circuit at typical (builds the controller for d_cosim first):
+
+```
+make cosim && signoff sim signoff/ullpeak.toml top --corner tt
+```
+
+The tests, as CI runs them (RTL testbench, measurement tests and the whole sign-off):
+
+```
+bash .ci/run
+```
+
+One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak --corner ss_cold`.
+
+## Layout of the project
+
+| path | contents |
+|---|---|
+| `cells/` | one hand-written SPICE subcircuit a block: `ota`, `rectifier`, `comparator`, `outsel`, `bias`, and the levels above, `pdh` and `ullpeak` |
+| `rtl/` | `pdd_ctrl.sv` and its d_cosim wrapper |
+| `benches/` | ngspice decks, one a row, plus block characterisation decks and `pdd_ctrl.inc` |
+| `measure/` | peak error, walk, misses and settling time, read from the benches' waveform files |
+| `tests/` | pytest tests of `measure`, the controller's Icarus testbench, and their inputs in `tests/cases/` |
+| `signoff/` | the locked limits, the project's configuration and the pending list |
+| `doc/` | the design review table and `notes/`, one note a design failure |
+
+## Blocks
+
+| block | what it holds |
+|---|---|
+| ota | LVT complementary input pairs at 40 uA each into a folded cascode, NMOS common-source second stage at 80 uA; 128 fF Miller capacitor with a 57 kOhm nulling resistor always in, 1.6 pF with 2 kOhm switched in for READ (wi low); about 198 uA |
+| rectifier | M1 (pfet_01v8, 4/0.5 um) with a 10 kOhm source resistor, two 22.4 um cap_mim_m3_1 units for C_H, LVT input, feedback and gate switches, plain long reset switch to vth, local inverters |
+| comparator | five-transistor LVT stage and inverter comparing the OTA output with a ten-unit replica of M1 at 0.3 uA (30 nA equivalent in M1); 3 uA tail |
+| outsel | LVT transmission gate to pdd_out with its own drivers |
+| bias | repeated nfet_01v8 mirror units from the 10 uA bench current: 10 uA to each OTA, 3 uA to each comparator tail, 0.31 uA to each replica |
+| pdd_ctrl | two-flop synchronisers, per-cell state machines, two-deep FIFO, read and reset handshake, test pins |
+
+The comparator senses the OTA output ahead of the gate switch, so an empty cell's pk tells
+whether the input sits below vth. The controller arms a cell only after pk has been high on
+two synchronised samples while the cell is empty, which keeps a cell off the falling tail of
+a large pulse without timed retries. While a cell is armed and quiet, its rs is pulsed for
+one clock every 4096 clocks to undo leakage. A released cell keeps its input switch open
+while the other cell has an event in progress.
+
+## Ports of ullpeak
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.8 V, 1.62 to 1.98 V |
+| vin | in | shaper output through the channel multiplexer |
+| vth | in | reset level of C_H, 0.25 V |
+| ibias | in | 10 uA from a bench source on its own supply |
+| pdd_out | out | held peak of the cell being read, into 3 pF |
+| pk0, pk1 | out | comparator outputs, high when M1 is cut off |
+| wi, wg, rs, os of each cell | in | input switch, gate switch, C_H reset, output select |
+
+The controller adds clk (50 MHz), rst_n, read, reset, tsel, force_write and force_read, and
+drives pk_fnd, addr and valid.

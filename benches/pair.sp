@@ -6,14 +6,16 @@ pairs of pulses 1.5 us apart through the whole circuit
 * the summed source waveform
 
 .param tpeak=500n
+* shift of every pulse against the 50 MHz clock, swept by hand over one period
+.param phase=0
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
 
 vdd vdd 0 {vdd}
 vsup bsup 0 {vdd}
 ibias bsup ibias 10u
 
-bsrc src 0 v = 0.2 + shaper(1.5u, 1.1) + shaper(3u, 0.1) + shaper(6.5u, 0.1) + shaper(8u, 1.1)
-+ + shaper(11.5u, 1.1) + shaper(13u, 1.1)
+bsrc src 0 v = 0.2 + shaper({1.5u+phase}, 1.1) + shaper({3u+phase}, 0.1) + shaper({6.5u+phase}, 0.1)
++ + shaper({8u+phase}, 1.1) + shaper({11.5u+phase}, 1.1) + shaper({13u+phase}, 1.1)
 rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k

@@ -7,6 +7,8 @@ whole circuit: two cells, bias tree and pdd_ctrl through d_cosim
 * before the 0.3 V peak at 15.7 us while the other cell captures it
 
 .param tpeak=500n
+* shift of the last pulse against the release at 15.6 us, swept by hand
+.param release=0
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
 
 vdd vdd 0 {vdd}
@@ -15,7 +17,7 @@ ibias bsup ibias 10u
 
 * shaper pulses through the multiplexer's 2 kOhm, peaks at 2.5 4.5 8.5 10.5 12 13.5 15.7 us
 bsrc src 0 v = 0.2 + shaper(2u, 0.6) + shaper(4u, 1.1) + shaper(8u, 0.1) + shaper(10u, 0.85)
-+ + shaper(11.5u, 0.35) + shaper(13u, 0.6) + shaper(15.2u, 0.1)
++ + shaper(11.5u, 0.35) + shaper(13u, 0.6) + shaper({15.2u+release}, 0.1)
 rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k

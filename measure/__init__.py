@@ -14,7 +14,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from measure.waveform import MeasureError, read_waveform  # noqa: E402
 
-__all__ = ["MeasureError", "command_parser", "run_command"]
+__all__ = ["MeasureError", "add_sample_option", "add_tolerance_option", "command_parser", "run_command"]
 
 
 def command_parser(bench, description):
@@ -29,6 +29,19 @@ def command_parser(bench, description):
         "--vdd", type=float, help="logic high level in V (default: each logic column's maximum)"
     )
     return parser
+
+
+def add_sample_option(parser):
+    parser.add_argument(
+        "--sample-ns", type=float, default=440.0,
+        help="delay from the os edge to the ADC sample (default: %(default)s)",
+    )
+
+
+def add_tolerance_option(parser, default, meaning):
+    parser.add_argument(
+        "--tolerance-mv", type=float, default=default, help=f"{meaning} (default: %(default)s)"
+    )
 
 
 def _cell(value):

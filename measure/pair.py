@@ -4,8 +4,8 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, command_parser, run_command
-from measure.peak import match_reads
+from measure import MeasureError, add_sample_option, add_tolerance_option, command_parser, run_command
+from measure.peak import match_reads, pulse_row
 from measure.waveform import sample_reads, true_peaks
 
 COLUMNS = ["src", "out", "os"]
@@ -24,15 +24,9 @@ def measure_pair(wave, sample_delay=440e-9, tolerance=4e-3, vdd=None):
 
     rows = []
     for index, read in enumerate(matched):
-        rows.append({
-            "pulse": index,
-            "peak_ns": peak_times[index] * 1e9,
-            "truth_v": peak_values[index],
-            "read_ns": None if read is None else read[0] * 1e9,
-            "read_v": None if read is None else read[1],
-            "error_mv": errors[index] * 1e3,
-            "miss": int(read is None or abs(errors[index]) > tolerance),
-        })
+        row = pulse_row(index, peak_times, peak_values, read, errors[index])
+        row["miss"] = int(read is None or abs(errors[index]) > tolerance)
+        rows.append(row)
     for edge, value in extra:
         rows.append({"read_ns": edge * 1e9, "read_v": value, "miss": 1})
 
@@ -45,14 +39,8 @@ def measure_pair(wave, sample_delay=440e-9, tolerance=4e-3, vdd=None):
 
 def main(argv=None):
     parser = command_parser("pair", "Peak error and misses on pulse pairs.")
-    parser.add_argument(
-        "--sample-ns", type=float, default=440.0,
-        help="delay from the os edge to the ADC sample (default: %(default)s)",
-    )
-    parser.add_argument(
-        "--tolerance-mv", type=float, default=4.0,
-        help="largest error of a read that counts (default: %(default)s)",
-    )
+    add_sample_option(parser)
+    add_tolerance_option(parser, 4.0, "largest error of a read that counts")
 
     def measure(wave, args):
         return measure_pair(wave, args.sample_ns * 1e-9, args.tolerance_mv * 1e-3, args.vdd)

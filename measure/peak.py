@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, command_parser, run_command
+from measure import MeasureError, add_sample_option, command_parser, run_command
 from measure.waveform import logic_edges, sample_reads, true_peaks
 
 COLUMNS = ["src", "pk", "out", "os"]
@@ -22,6 +22,18 @@ def match_reads(peak_values, reads):
             matched.append(None)
             errors.append(-truth)
     return np.array(errors), matched
+
+
+def pulse_row(index, peak_times, peak_values, read, error):
+    """One pulse of the per-pulse table; read is (edge, value) or None."""
+    return {
+        "pulse": index,
+        "peak_ns": peak_times[index] * 1e9,
+        "truth_v": peak_values[index],
+        "read_ns": None if read is None else read[0] * 1e9,
+        "read_v": None if read is None else read[1],
+        "error_mv": error * 1e3,
+    }
 
 
 def comparator_delays(time, pk, peak_times, vdd=None):
@@ -66,16 +78,9 @@ def measure_peak(wave, sample_delay=440e-9, vdd=None):
 
     rows = []
     for index, read in enumerate(matched):
-        rows.append({
-            "pulse": index,
-            "peak_ns": peak_times[index] * 1e9,
-            "truth_v": peak_values[index],
-            "read_ns": None if read is None else read[0] * 1e9,
-            "read_v": None if read is None else read[1],
-            "error_mv": errors[index] * 1e3,
-            "pk_ns": pk_edges[index] * 1e9,
-            "delay_ns": delays[index] * 1e9,
-        })
+        row = pulse_row(index, peak_times, peak_values, read, errors[index])
+        row.update(pk_ns=pk_edges[index] * 1e9, delay_ns=delays[index] * 1e9)
+        rows.append(row)
     figures = {
         "error_mv": float(np.abs(errors).max() * 1e3),
         "walk_ns": float((delays.max() - delays.min()) * 1e9),
@@ -85,10 +90,7 @@ def measure_peak(wave, sample_delay=440e-9, vdd=None):
 
 def main(argv=None):
     parser = command_parser("peak", "Largest peak error at read and walk of pk.")
-    parser.add_argument(
-        "--sample-ns", type=float, default=440.0,
-        help="delay from the os edge to the ADC sample (default: %(default)s)",
-    )
+    add_sample_option(parser)
 
     def measure(wave, args):
         return measure_peak(wave, args.sample_ns * 1e-9, args.vdd)

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, command_parser, run_command
+from measure import MeasureError, add_tolerance_option, command_parser, run_command
 from measure.waveform import crossings, logic_edges, window_mean
 
 COLUMNS = ["out", "os"]
@@ -65,10 +65,7 @@ def measure_settle(wave, tolerance=1e-3, vdd=None, final_span=20e-9, shortest=30
 
 def main(argv=None):
     parser = command_parser("settle", "Longest settling time of out after an os edge.")
-    parser.add_argument(
-        "--tolerance-mv", type=float, default=1.0,
-        help="settling band about the final value (default: %(default)s)",
-    )
+    add_tolerance_option(parser, 1.0, "settling band about the final value")
 
     def measure(wave, args):
         return measure_settle(wave, args.tolerance_mv * 1e-3, args.vdd)

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import MeasureError, command_parser, run_command
+from measure import MeasureError, add_sample_option, add_tolerance_option, command_parser, run_command
 from measure.waveform import sample_reads, true_peaks
 
 COLUMNS = ["src", "out", "os"]
@@ -88,14 +88,8 @@ def main(argv=None):
         "--lost", type=pulse_list, default=[],
         help="0-based indices of the pulses that arrive with both cells full (e.g. 3,7)",
     )
-    parser.add_argument(
-        "--sample-ns", type=float, default=440.0,
-        help="delay from the os edge to the ADC sample (default: %(default)s)",
-    )
-    parser.add_argument(
-        "--tolerance-mv", type=float, default=4.0,
-        help="largest error of a read that counts (default: %(default)s)",
-    )
+    add_sample_option(parser)
+    add_tolerance_option(parser, 4.0, "largest error of a read that counts")
 
     def measure(wave, args):
         return measure_top(

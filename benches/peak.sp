@@ -27,13 +27,33 @@ vth vthsrc 0 0.25
 rvth vthsrc vth 1k
 
 * controller phases
-vrs rs 0 pwl(0 {vdd} {s0-300n} {vdd} {s0-300n+1n} 0 {s0+tpeak+2.6u} 0 {s0+tpeak+2.6u+1n} {vdd} {s1-300n} {vdd} {s1-300n+1n} 0 {s1+tpeak+2.6u} 0 {s1+tpeak+2.6u+1n} {vdd} {s2-300n} {vdd} {s2-300n+1n} 0 {s2+tpeak+2.6u} 0 {s2+tpeak+2.6u+1n} {vdd} {s3-300n} {vdd} {s3-300n+1n} 0 {s3+tpeak+2.6u} 0 {s3+tpeak+2.6u+1n} {vdd} {s4-300n} {vdd} {s4-300n+1n} 0 {s4+tpeak+2.6u} 0 {s4+tpeak+2.6u+1n} {vdd})
-vwg wg 0 pwl(0 0 {s0-280n} 0 {s0-280n+1n} {vdd} {s0+tpeak+100n} {vdd} {s0+tpeak+100n+1n} 0 {s1-280n} 0 {s1-280n+1n} {vdd} {s1+tpeak+100n} {vdd} {s1+tpeak+100n+1n} 0 {s2-280n} 0 {s2-280n+1n} {vdd} {s2+tpeak+100n} {vdd} {s2+tpeak+100n+1n} 0 {s3-280n} 0 {s3-280n+1n} {vdd} {s3+tpeak+100n} {vdd} {s3+tpeak+100n+1n} 0 {s4-280n} 0 {s4-280n+1n} {vdd} {s4+tpeak+100n} {vdd} {s4+tpeak+100n+1n} 0)
-vwi wi 0 pwl(0 {vdd} {s0+tpeak+120n} {vdd} {s0+tpeak+120n+1n} 0 {s0+tpeak+2.7u} 0 {s0+tpeak+2.7u+1n} {vdd} {s1+tpeak+120n} {vdd} {s1+tpeak+120n+1n} 0 {s1+tpeak+2.7u} 0 {s1+tpeak+2.7u+1n} {vdd} {s2+tpeak+120n} {vdd} {s2+tpeak+120n+1n} 0 {s2+tpeak+2.7u} 0 {s2+tpeak+2.7u+1n} {vdd} {s3+tpeak+120n} {vdd} {s3+tpeak+120n+1n} 0 {s3+tpeak+2.7u} 0 {s3+tpeak+2.7u+1n} {vdd} {s4+tpeak+120n} {vdd} {s4+tpeak+120n+1n} 0 {s4+tpeak+2.7u} 0 {s4+tpeak+2.7u+1n} {vdd})
-vos os 0 pwl(0 0 {s0+tpeak+2u} 0 {s0+tpeak+2u+1n} {vdd} {s0+tpeak+2.6u} {vdd} {s0+tpeak+2.6u+1n} 0 {s1+tpeak+2u} 0 {s1+tpeak+2u+1n} {vdd} {s1+tpeak+2.6u} {vdd} {s1+tpeak+2.6u+1n} 0 {s2+tpeak+2u} 0 {s2+tpeak+2u+1n} {vdd} {s2+tpeak+2.6u} {vdd} {s2+tpeak+2.6u+1n} 0 {s3+tpeak+2u} 0 {s3+tpeak+2u+1n} {vdd} {s3+tpeak+2.6u} {vdd} {s3+tpeak+2.6u+1n} 0 {s4+tpeak+2u} 0 {s4+tpeak+2u+1n} {vdd} {s4+tpeak+2.6u} {vdd} {s4+tpeak+2.6u+1n} 0)
+vrs rs 0 pwl(0 {vdd}
++ {s0-300n} {vdd} {s0-300n+1n} 0 {s0+tpeak+2.6u} 0 {s0+tpeak+2.6u+1n} {vdd}
++ {s1-300n} {vdd} {s1-300n+1n} 0 {s1+tpeak+2.6u} 0 {s1+tpeak+2.6u+1n} {vdd}
++ {s2-300n} {vdd} {s2-300n+1n} 0 {s2+tpeak+2.6u} 0 {s2+tpeak+2.6u+1n} {vdd}
++ {s3-300n} {vdd} {s3-300n+1n} 0 {s3+tpeak+2.6u} 0 {s3+tpeak+2.6u+1n} {vdd}
++ {s4-300n} {vdd} {s4-300n+1n} 0 {s4+tpeak+2.6u} 0 {s4+tpeak+2.6u+1n} {vdd})
+vwg wg 0 pwl(0 0
++ {s0-280n} 0 {s0-280n+1n} {vdd} {s0+tpeak+100n} {vdd} {s0+tpeak+100n+1n} 0
++ {s1-280n} 0 {s1-280n+1n} {vdd} {s1+tpeak+100n} {vdd} {s1+tpeak+100n+1n} 0
++ {s2-280n} 0 {s2-280n+1n} {vdd} {s2+tpeak+100n} {vdd} {s2+tpeak+100n+1n} 0
++ {s3-280n} 0 {s3-280n+1n} {vdd} {s3+tpeak+100n} {vdd} {s3+tpeak+100n+1n} 0
++ {s4-280n} 0 {s4-280n+1n} {vdd} {s4+tpeak+100n} {vdd} {s4+tpeak+100n+1n} 0)
+vwi wi 0 pwl(0 {vdd}
++ {s0+tpeak+120n} {vdd} {s0+tpeak+120n+1n} 0 {s0+tpeak+2.7u} 0 {s0+tpeak+2.7u+1n} {vdd}
++ {s1+tpeak+120n} {vdd} {s1+tpeak+120n+1n} 0 {s1+tpeak+2.7u} 0 {s1+tpeak+2.7u+1n} {vdd}
++ {s2+tpeak+120n} {vdd} {s2+tpeak+120n+1n} 0 {s2+tpeak+2.7u} 0 {s2+tpeak+2.7u+1n} {vdd}
++ {s3+tpeak+120n} {vdd} {s3+tpeak+120n+1n} 0 {s3+tpeak+2.7u} 0 {s3+tpeak+2.7u+1n} {vdd}
++ {s4+tpeak+120n} {vdd} {s4+tpeak+120n+1n} 0 {s4+tpeak+2.7u} 0 {s4+tpeak+2.7u+1n} {vdd})
+vos os 0 pwl(0 0
++ {s0+tpeak+2u} 0 {s0+tpeak+2u+1n} {vdd} {s0+tpeak+2.6u} {vdd} {s0+tpeak+2.6u+1n} 0
++ {s1+tpeak+2u} 0 {s1+tpeak+2u+1n} {vdd} {s1+tpeak+2.6u} {vdd} {s1+tpeak+2.6u+1n} 0
++ {s2+tpeak+2u} 0 {s2+tpeak+2u+1n} {vdd} {s2+tpeak+2.6u} {vdd} {s2+tpeak+2.6u+1n} 0
++ {s3+tpeak+2u} 0 {s3+tpeak+2u+1n} {vdd} {s3+tpeak+2.6u} {vdd} {s3+tpeak+2.6u+1n} 0
++ {s4+tpeak+2u} 0 {s4+tpeak+2u+1n} {vdd} {s4+tpeak+2.6u} {vdd} {s4+tpeak+2.6u+1n} 0)
 
 xdut vdd 0 vin vth out pk wi wg rs os ota0 tail0 ref0 pdh
-* the adc and the other cell's output switch
+* the adc
 cadc out 0 3p
 cwvin vin 0 30f
 

@@ -1,7 +1,8 @@
 * rectifier: M1, hold capacitor, phase and reset switches
 .subckt rectifier vdd vss vin inn out hold vth wi wg rs
 
-* M1, plain pfet: about 30 uA at a 0.25 V gate at ss_cold, a few pA off at ff_hot
+* M1, plain pfet for a few pA off at ff_hot; the source resistor flattens the WRITE
+* loop gain and limits M1 to about 10 uA at ss_cold with its gate at 0.25 V (16 uA at 0.1 V)
 XM1 hold gate m1s vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XRM1 vdd m1s vss sky130_fd_pr__res_high_po w=0.35 l=10
 

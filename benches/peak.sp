@@ -1,6 +1,7 @@
 peak capture of one cell at five amplitudes
 * empty, armed, turned to READ, held 2 us and read, in the controller's order
 .include cells/pdh.spice
+.include cells/bias.spice
 
 .param tpeak=500n
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}

@@ -88,9 +88,9 @@ One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak 
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `ota`, `rectifier`, `comparator`, `outsel`, `bias`, and the levels above, `pdh` and `ullpeak` |
 | `rtl/` | `pdd_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a row, plus block characterisation decks and `pdd_ctrl.inc` |
+| `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and `loopgain.py`, the command bench that breaks both loops at the OTA input gates inside one pdh netlist |
 | `measure/` | peak error, walk, misses and settling time, read from the benches' waveform files |
-| `tests/` | pytest tests of `measure`, the controller's Icarus testbench, and their inputs in `tests/cases/` |
+| `tests/` | pytest tests of `measure` and of the loop break, the controller's Icarus testbench, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `signoff/` | the locked limits, the project's configuration and the pending list |
 | `doc/` | the design review table and `notes/`, one note a design failure |
 

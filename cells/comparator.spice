@@ -1,19 +1,19 @@
 * Peak-found comparator, pk high while vg is above the replica level ref
 .subckt comparator vdd vss vg tail ref pk
 
-* replica of M1, ten units
+* replica of M1, ten units of M1's own size (12/0.25)
 * With 0.3 uA from the bias tree, ref sits where one M1 carries 30 nA. M1's source
 * resistor drops only 0.3 mV at that current, so the replica leaves it out.
-XR0 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR2 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR3 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR4 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR5 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR6 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR7 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR8 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XR9 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR0 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR2 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR3 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR4 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR5 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR6 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR7 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR8 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+XR9 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
 
 * input pair
 * LVT because ref falls to 0.72 V at ss_cold. W=6 keeps the tail near 0.13 V there,
@@ -22,8 +22,11 @@ XA mirror ref tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=
 XB stage vg tail vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * mirror load, small to keep stage light
-XC mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD stage mirror vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT so the balanced stage level sits near the output inverter's trip point and the pair
+* keeps its drain headroom with ref near 1.5 V at ff_hot: the trip offset is 1 to 4 mV at
+* every corner, against 10 to 90 mV with plain devices (early pk for small pulses).
+XC mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD stage mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output inverter
 * The LVT PMOS trips pk after stage has fallen only 0.3 to 0.6 V below vdd. The NMOS is

@@ -33,12 +33,21 @@ XMB1 fc mc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XMB2 fd mc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * second stage, 80 uA; its gate sits near the mirror node mc for a small systematic offset
-XS2 out st vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.4 as=2.4 pd=16.6 ps=16.6
+* short so its gate adds little to st: st and out set the pole pair that the WRITE
+* nulling resistor brings down (gain 79 to 86 dB remains)
+XS2 out st vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XL1 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 XL2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 
 * write compensation, always in
-XRW out zw vss sky130_fd_pr__res_high_po w=0.35 l=60
+* The nulling resistor follows M1's current through the output level. XRZN, gate on vdd,
+* conducts while the output sits low (M1 above about 1 uA) and shorts most of XRW: about
+* 30 kOhm then keeps the 25 uA crossover below the st/out pole pair. Near the capture the
+* output sits within 0.1 V of the comparator's ref, XRZN is off, and 120 kOhm puts the zero
+* near 10 MHz, under the 6 to 20 MHz crossover at 30 to 250 nA.
+XRWA out zm vss sky130_fd_pr__res_high_po w=0.35 l=30
+XRW zm zw vss sky130_fd_pr__res_high_po w=0.35 l=90
+XRZN zw vdd zm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XCW zw st sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * read compensation, cut from the output and parked on nb while wrt is high so it

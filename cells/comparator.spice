@@ -1,19 +1,21 @@
 * Peak-found comparator, pk high while vg is above the replica level ref
 .subckt comparator vdd vss vg tail ref pk
 
-* replica of M1, ten units of M1's own size (12/0.25)
-* With 0.3 uA from the bias tree, ref sits where one M1 carries 30 nA. M1's source
-* resistor drops only 0.3 mV at that current, so the replica leaves it out.
-XR0 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR2 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR3 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR4 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR5 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR6 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR7 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR8 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-XR9 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
+* replica of M1, ten units of twice M1's width at M1's length (24/0.25)
+* With 0.3 uA from the bias tree, ref sits where one M1 carries 15 nA. Half of the first
+* cut's 30 nA moves the 0.3 V pulse's pk from before its peak to beside the larger ones
+* and halves its spread under mismatch. M1's source resistor drops 0.15 mV at that
+* current, so the replica leaves it out.
+XR0 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR1 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR2 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR3 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR4 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR5 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR6 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR7 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR8 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
+XR9 ref ref vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.25 ad=7 as=7 pd=48.6 ps=48.6
 
 * input pair
 * LVT because ref falls to 0.72 V at ss_cold. W=6 keeps the tail near 0.13 V there,

@@ -33,9 +33,11 @@ XMB1 fc mc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 XMB2 fd mc vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6
 
 * second stage, 80 uA; its gate sits near the mirror node mc for a small systematic offset
-* short so its gate adds little to st: st and out set the pole pair that the WRITE
-* nulling resistor brings down (gain 79 to 86 dB remains)
-XS2 out st vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.2 as=1.2 pd=8.6 ps=8.6
+* Short, so its gate adds a third of the first cut's 21 fF to st: st and out set the pole
+* pair that the WRITE nulling resistor brings down near the 25 uA crossover. W/L=24 keeps
+* the gain at 72 dB or more at ff_hot (L=0.15 lost 7 dB there) and gives the READ follower
+* 8 deg more than W/L=16.
+XS2 out st vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XL1 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 XL2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 

@@ -36,21 +36,54 @@ cinj oinn ac 1
 vac ac 0 dc 0 ac 1
 
 .control
+* into outsel and the 3 pF adc (the row), then with the output switch open, as a held cell
+* waits in the fifo; each at the first and the last unity crossing, whichever is worse
 let worst = 180
+let open_worst = 180
 foreach level 0.3 0.8 1.3
-  alter vhold dc = $level
-  ac dec 20 10k 2g
-  let lg = -v(rinn)/v(oinn)
-  let gdb = db(lg)
-  let ph = 180*cph(lg)/pi
-  meas ac fc when gdb=0
-  meas ac phc find ph when gdb=0
-  let pm = 180 + phc
-  echo "held at $level: unity $&fc Hz, margin $&pm deg"
-  if pm < worst
-    let worst = pm
-  end
+    alter vhold dc = $level
+    ac dec 40 10k 3g
+    let lg = -v(rinn)/v(oinn)
+    let gdb = db(lg)
+    let ph = 180*cph(lg)/pi
+    meas ac fc when gdb=0 fall=1
+    meas ac phc find ph when gdb=0 fall=1
+    meas ac fcl when gdb=0 fall=last
+    meas ac phcl find ph when gdb=0 fall=last
+    let pm = 180 + phc
+    let pml = 180 + phcl
+    if pml < pm
+      let pm = pml
+      let fc = fcl
+    end
+    echo "held at $level into 3 pF: unity $&fc Hz, margin $&pm deg"
+    if pm < worst
+      let worst = pm
+    end
+end
+alter vos dc = 0
+foreach level 0.3 0.8 1.3
+    alter vhold dc = $level
+    ac dec 40 10k 3g
+    let lg = -v(rinn)/v(oinn)
+    let gdb = db(lg)
+    let ph = 180*cph(lg)/pi
+    meas ac fc when gdb=0 fall=1
+    meas ac phc find ph when gdb=0 fall=1
+    meas ac fcl when gdb=0 fall=last
+    meas ac phcl find ph when gdb=0 fall=last
+    let pm = 180 + phc
+    let pml = 180 + phcl
+    if pml < pm
+      let pm = pml
+      let fc = fcl
+    end
+    echo "held at $level, output open: unity $&fc Hz, margin $&pm deg"
+    if pm < open_worst
+      let open_worst = pm
+    end
 end
 echo "phase_margin_deg = $&worst"
+echo "open_phase_margin_deg = $&open_worst"
 .endc
 .end

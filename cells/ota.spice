@@ -56,9 +56,12 @@ XCW zw st sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 * neither loads the output in WRITE nor comes back discharged
 XSO1 out wrtb ro vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.6 as=3.6 pd=24.6 ps=24.6
 XSO2 out wrt ro vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=7.2 as=7.2 pd=48.6 ps=48.6
-XRR ro zr vss sky130_fd_pr__res_high_po w=1 l=5
-XCR1 zr cr sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XCR2 zr cr sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 2.1 pF with about 1.6 kOhm: the second stage's higher gm lifts the follower's flat gain
+* above its zero, so the resistor is shorter than the first cut's 2.1 kOhm (open output
+* keeps 67 deg at ss_cold) and the capacitor larger (into 3 pF at least 63 deg at ff_hot)
+XRR ro zr vss sky130_fd_pr__res_high_po w=1 l=3.5
+XCR1 zr cr sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+XCR2 zr cr sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 XSR1 cr wrtb st vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.6 as=3.6 pd=24.6 ps=24.6
 XSR2 cr wrt nb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
 

@@ -8,6 +8,9 @@
 XM1 hold gate m1s vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
 * 10 kOhm flattens M1's transconductance between 2.5 and 25 uA for the WRITE loop
 XRM1 vdd m1s vss sky130_fd_pr__res_high_po w=0.35 l=10
+* 20 fF across the source resistor: a lead near 800 MHz that only the high currents see
+* (gm R well above one), 6 deg more at 25 uA; it leaves the capture region alone
+XCS m1s vdd sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
 * hold capacitor, two 22.4 um units (one unit tops out near 30 um)
 XCH1 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

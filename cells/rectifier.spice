@@ -1,9 +1,9 @@
 * rectifier: M1, hold capacitor, phase and reset switches
 .subckt rectifier vdd vss vin inn out hold vth wi wg rs
 
-* M1, plain pfet for a few pA off at ff_hot (about 8 pA at 85 C). W/L=12/0.25 needs 1.14 V
-* of Vsg for 25 uA at ss_cold where 4/0.5 needed 1.34 V, which leaves room for the source
-* resistor there: 25 uA with the gate at 0.15 V (ota gain still 71 dB). L=0.25 is the
+* M1, plain pfet for a few pA off at ff_hot (7 pA at Vsg=0). W/L=12/0.25 needs 1.14 V of
+* Vsg for 25 uA at ss_cold where 4/0.5 needed 1.34 V, which leaves room for the source
+* resistor there: 25 uA with the gate near 0.14 V (ota gain about 70 dB). L=0.25 is the
 * shortest with pA leakage; at 0.18 it leaks 0.35 nA at ff_hot.
 XM1 hold gate m1s vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
 * 10 kOhm flattens M1's transconductance between 2.5 and 25 uA for the WRITE loop

@@ -24,7 +24,9 @@ fingers), and a mismatch stops the bench.
 Printed figures (name = number):
     write     pm_25u_deg, pm_2u5_deg, pm_250n_deg, pm_30n_deg at each M1 current set by a
               bench current sink on hold; phase_margin_deg is the worst of 25 uA and 2.5 uA
-    follower  phase_margin_deg, the worst of held levels 0.3, 0.8 and 1.3 V
+    follower  phase_margin_deg, the worst of held levels 0.3, 0.8 and 1.3 V into outsel and
+              the 3 pF adc; open_phase_margin_deg, the same with the output switch open, as a
+              held cell waits in the FIFO
 
 The exit status is 1 when the rewrite fails its check, a simulation fails or a margin cannot
 be measured; no figure stands in for a missing one.
@@ -516,9 +518,11 @@ wrdata {data_file} gdb ph
 """
 
 
-def follower_deck(broken, header, netlist, subckt_file, level, data_file):
+def follower_deck(broken, header, netlist, subckt_file, point, data_file):
+    level, output_open = point
+    load = "with its output switch open" if output_open else "into outsel and the 3 pF adc"
     return f"""\
-READ follower loop gain of pdh held at {level:g} V into outsel and the 3 pF adc, broken at the OTA input gates on inn
+READ follower loop gain of pdh held at {level:g} V {load}, broken at the OTA input gates on inn
 .include "{header}"
 .include "{netlist}"
 .include "{subckt_file}"
@@ -532,7 +536,7 @@ vth vth 0 0.25
 vwi wi 0 0
 vwg wg 0 0
 vrs rs 0 0
-vos os 0 {{vdd}}
+vos os 0 {"0" if output_open else "{vdd}"}
 {instance_line(broken, {"hold": "hold", "inn": "inn", NEW_NET: NEW_NET})}
 cadc pdd_out 0 3p
 cwpdd pdd_out 0 30f
@@ -709,11 +713,16 @@ def run(loop, args):
     if loop == "write":
         points = [(current, name, f"M1 at {current * 1e6:g} uA") for current, name in WRITE_POINTS]
     else:
-        points = [(level, None, f"held at {level:g} V") for level in FOLLOWER_LEVELS]
+        points = [((level, output_open), None,
+                   f"held at {level:g} V" + (", output open" if output_open else ""))
+                  for output_open in (False, True) for level in FOLLOWER_LEVELS]
 
     margins, failures = {}, []
     for value, name, what in points:
-        stem = f"{loop}loop_{label(value, 'A' if loop == 'write' else 'V')}"
+        if loop == "write":
+            stem = f"writeloop_{label(value, 'A')}"
+        else:
+            stem = f"followerloop_{label(value[0], 'V')}" + ("_open" if value[1] else "")
         data = folder / f"{stem}.dat"
         if data.exists():
             data.unlink()
@@ -737,7 +746,7 @@ def run(loop, args):
     if loop == "write":
         row = [margins.get(current) for current, name in WRITE_POINTS if name in WRITE_ROW]
     else:
-        row = [margins.get(level) for level in FOLLOWER_LEVELS]
+        row = [margins.get((level, False)) for level in FOLLOWER_LEVELS]
     if failures:
         for failure in failures:
             print(f"loopgain {loop}: {failure}", file=sys.stderr)
@@ -745,6 +754,9 @@ def run(loop, args):
     if any(value is None for value in row):
         print(f"loopgain {loop}: a margin of the row is missing", file=sys.stderr)
         return 1
+    if loop == "follower":
+        opened = [margins[(level, True)] for level in FOLLOWER_LEVELS]
+        print(f"open_phase_margin_deg = {min(opened):.4f}")
     print(f"phase_margin_deg = {min(row):.4f}")
     return 0
 

@@ -1,0 +1,620 @@
+# pdh: one peak detect and hold cell, drawn flat from the kit's device generators.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdh.tcl
+#
+# writes build/layout/pdh.gds and build/layout/pdh.mag (never committed).
+#
+# Floorplan, bottom to top: the two hold capacitors, the compensation capacitors,
+# the poly resistors, then rows of NMOS and PMOS devices. Each row sits on a met1
+# supply rail (vss under NMOS rows, vdd under PMOS rows) that also ties every
+# device's guard ring. Between two rows runs a channel of horizontal met3 tracks:
+# its lower half takes the gates of the row below (met2 stubs going up), its upper
+# half the sources and drains of the row above (met2 stubs going down), so no two
+# stubs ever meet. A net with tracks in more than one channel gets a vertical met4
+# trunk right of the rows; vss and vdd tracks end on met2 trunks left of the rows.
+# Units are um throughout.
+
+# ------------------------------------------------------------------ sizes
+# One place for every device size: {model W L nf} with W the total width
+# (the generator's w is one finger). A resize is a change of one line here.
+array set SZ {
+    ota.XPB   {pfet_01v8      2    1    1}
+    ota.XPN   {pfet_01v8      2    1    1}
+    ota.XNB   {nfet_01v8      1    1    1}
+    ota.XPCB  {pfet_01v8_lvt  0.42 2    1}
+    ota.XNCS  {nfet_01v8      0.5  1    1}
+    ota.XPCS  {pfet_01v8      1    1    1}
+    ota.XNCB  {nfet_01v8      0.42 4    1}
+    ota.XNT   {nfet_01v8      4    1    1}
+    ota.XN    {nfet_01v8_lvt  8    0.5  1}
+    ota.XPT   {pfet_01v8      8    1    2}
+    ota.XP    {pfet_01v8_lvt  16   0.5  1}
+    ota.XMT   {pfet_01v8      8    1    1}
+    ota.XMCP  {pfet_01v8_lvt  4    0.5  1}
+    ota.XMCN  {nfet_01v8      4    0.5  1}
+    ota.XMB   {nfet_01v8      4    1    1}
+    ota.XS2   {nfet_01v8      8    0.5  2}
+    ota.XL    {pfet_01v8      8    1    1}
+    ota.XRW   {res            0.35 60   4}
+    ota.XCW   {mim            8    8    1}
+    ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
+    ota.XSO2  {pfet_01v8_lvt  24   0.35 6}
+    ota.XRR   {res            1    5    1}
+    ota.XCR   {mim            20   20   1}
+    ota.XSR1  {nfet_01v8_lvt  12   0.5  3}
+    ota.XSR2  {nfet_01v8_lvt  1    0.5  1}
+    ota.XIN   {nfet_01v8      0.5  0.15 1}
+    ota.XIP   {pfet_01v8      1    0.15 1}
+    rect.XM1  {pfet_01v8      4    0.5  1}
+    rect.XRM1 {res            0.35 10   1}
+    rect.XCH  {mim            22.4 22.4 1}
+    rect.XWIN {nfet_01v8_lvt  2    0.5  1}
+    rect.XWIP {pfet_01v8_lvt  4    0.35 1}
+    rect.XFBN {nfet_01v8_lvt  2    0.5  1}
+    rect.XFBP {pfet_01v8_lvt  4    0.35 1}
+    rect.XWGN {nfet_01v8_lvt  1    0.5  1}
+    rect.XWGP {pfet_01v8_lvt  2    0.35 1}
+    rect.XPU  {pfet_01v8      0.42 0.5  1}
+    rect.XRSN {nfet_01v8      0.42 1    1}
+    rect.XRSP {pfet_01v8      0.42 1    1}
+    rect.XIN  {nfet_01v8      0.5  0.15 1}
+    rect.XIP  {pfet_01v8      1    0.15 1}
+    cmp.XR    {pfet_01v8      4    0.5  1}
+    cmp.XA    {nfet_01v8_lvt  6    0.5  2}
+    cmp.XC    {pfet_01v8      1    1    1}
+    cmp.XP    {pfet_01v8_lvt  2    0.35 1}
+    cmp.XN    {nfet_01v8      0.42 2    1}
+    sel.XAN   {nfet_01v8      1    0.15 1}
+    sel.XAP   {pfet_01v8      2    0.15 1}
+    sel.XBN   {nfet_01v8      0.5  0.15 1}
+    sel.XBP   {pfet_01v8      1    0.15 1}
+    sel.XN    {nfet_01v8_lvt  6    0.35 2}
+    sel.XP    {pfet_01v8_lvt  12   0.35 3}
+}
+# Units a matched device is split into; LVS merges them back in parallel.
+set QUAD_UNITS 4     ;# input pairs: ABBA over BAAB, two units of each device a row
+set MT_UNITS   4     ;# folded-cascode top sources, ABAB BABA
+set MB_UNITS   2     ;# folded-cascode bottom mirror, ABBA
+set L_UNITS    2     ;# second-stage load halves XL1 and XL2, ABAB
+
+# ------------------------------------------------------------------ grid
+set DEV_GAP   1.0    ;# between guard rings of neighbours in a row (ring centre lines)
+set TRK_PITCH 0.9    ;# met3 tracks, 0.4 wide
+set TRK_W     0.4
+set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
+set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
+set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
+set X_VDD     2.8
+set X_ROWS    4.5    ;# left end of the rows
+
+# ------------------------------------------------------------------ helpers
+set OUT build/layout
+file mkdir $OUT
+drc off
+snap internal
+box 0 0 1um 1um
+set G [expr {1.0 / [lindex [box values] 2]}]   ;# um per internal unit
+
+proc s {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [s $x0]um [s $y0]um [s $x1]um [s $y1]um
+    paint $layer
+}
+# Cuts are painted last, over finished wires.
+set VIAS {}
+proc via {type x y} { lappend ::VIAS [list $type $x $y] }
+# via1 with its met1 and met2 pads (0.26 x 0.32, 0.03 more metal on the long side)
+proc v1 {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    via via1 $x $y
+}
+proc v2 {x y} {
+    rect m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    via via2 $x $y
+}
+proc v3 {x y} {
+    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    via via3 $x $y
+}
+proc paint_vias {} {
+    foreach v $::VIAS {
+        lassign $v type x y
+        switch $type {
+            via1 { set h 0.13 }
+            via2 { set h 0.14 }
+            via3 { set h 0.16 }
+        }
+        rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    }
+}
+# a met2 stub from y0 to y1 at x
+proc stub {x y0 y1} { rect m2 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1 }
+
+# Terminals waiting for a track: {net x y} going up (gates, capacitor plates,
+# resistor tops) or down (sources, drains, resistor bottoms), per row.
+array set UP {}
+array set DOWN {}
+
+proc placed {x y} {
+    # centre of the instance just generated, from its bounding box
+    lassign [box values] bx0 by0 bx1 by1
+    set cx [expr {($bx0 + $bx1) / 2.0 * $::G}]
+    set cy [expr {($by0 + $by1) / 2.0 * $::G}]
+    return [list $cx $cy [expr {$cx - $x}] [expr {$cy - $y}] \
+                [expr {$bx0 * $::G}] [expr {$by0 * $::G}] [expr {$bx1 * $::G}] [expr {$by1 * $::G}]]
+}
+
+# A transistor from the kit's generator, gate contacts on top, guard ring with
+# met1 on its bottom (tied to the row rail) and top (for gates tied to the ring).
+# (x, y) is the lower left corner of the ring's centre line. Returns the ring's
+# width and its top edge.
+proc mos_sized {row kind name model W L nf d g s x y} {
+    set wf [expr {double($W) / $nf}]
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    magic::gencell sky130::sky130_fd_pr__$model $name w [s $wf] l $L nf $nf \
+        guard 1 topc 1 botc 0 viagb 100 viagt 100
+    lassign [placed $x $y] cx cy hx hy
+    set ring [expr {$kind eq "n" ? "vss" : "vdd"}]
+    set off  [expr {$kind eq "n" ? -0.155 : -0.18}]   ;# diffusion centre below the device centre
+    set ggap [expr {$kind eq "n" ? 0.16 : 0.205}]     ;# diffusion contacts to gate contacts
+    set p    [expr {$L + 0.29}]                       ;# finger pitch
+    set sy0  [expr {$cy + $off - $wf / 2.0}]
+    set sy1  [expr {$cy + $off + $wf / 2.0}]
+    set yv   [expr {$sy0 + 0.16}]
+    # sources on even stripes, drains on odd ones
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$cx + ($k - $nf / 2.0) * $p}]
+        set net [expr {$k % 2 == 0 ? $s : $d}]
+        v1 $xk $yv
+        if {$net eq $ring} {
+            v1 $xk [expr {$y - 0.15}]
+            stub $xk [expr {$y - 0.15}] $yv
+        } else {
+            lappend ::DOWN($row) [list $net $xk $yv]
+        }
+    }
+    # one met1 bar over all gate contacts
+    set pw  [expr {max($L - 0.04, 0.29)}]
+    set gy0 [expr {$sy1 + $ggap}]
+    set xg0 [expr {$cx + (0.5 - $nf / 2.0) * $p - $pw / 2.0}]
+    set xg1 [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $p + $pw / 2.0}]
+    rect m1 $xg0 $gy0 $xg1 [expr {$gy0 + 0.32}]
+    if {$g eq $ring} {
+        rect m1 [expr {$cx - 0.13}] $gy0 [expr {$cx + 0.13}] [expr {$cy + $hy + 0.1}]
+    } else {
+        v1 $cx [expr {$gy0 + 0.16}]
+        lappend ::UP($row) [list $g $cx [expr {$gy0 + 0.16}]]
+    }
+    return [list [expr {2 * $hx}] [expr {$cy + $hy}]]
+}
+
+# A high-resistance poly resistor in its guard ring (tied to vss, its body).
+proc res {row name W L top bot x y} {
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    set extra {}
+    if {$W > 0.35} { set extra [list wmax $W] }
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $W l $L \
+        guard 1 viagb 100 {*}$extra
+    lassign [placed $x $y] cx cy hx hy
+    set yt [expr {$cy + $L / 2.0 + 1.0}]
+    set yb [expr {$cy - $L / 2.0 - 1.0}]
+    v1 $cx $yt
+    v1 $cx $yb
+    lappend ::UP($row) [list $top $cx $yt]
+    lappend ::DOWN($row) [list $bot $cx $yb]
+    return [list [expr {2 * $hx}] [expr {$cy + $hy}]]
+}
+
+# A MIM capacitor: top plate (met4) and bottom plate (met3) both brought up
+# on met2 stubs above the plate.
+proc mim {row name W L top bot x y} {
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $W l $L
+    lassign [placed $x $y] cx cy hx hy bx0 by0 bx1 by1
+    set xt [expr {$bx0 + 0.2 + $W / 2.0}]   ;# middle of the top plate
+    set xb [expr {$bx0 + 0.6}]              ;# left edge of the bottom plate
+    set yc [expr {$by1 + 1.5}]
+    rect m4 [expr {$xt - 0.25}] [expr {$by1 - 1.0}] [expr {$xt + 0.25}] [expr {$yc + 0.2}]
+    v3 $xt $yc
+    v2 $xt $yc
+    rect m3 [expr {$xb - 0.2}] [expr {$by1 - 0.3}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]
+    v2 $xb $yc
+    lappend ::UP($row) [list $top $xt $yc] [list $bot $xb $yc]
+    return [list [expr {$bx1 - $bx0}] [expr {$yc + 0.2}]]
+}
+
+# ------------------------------------------------------------------ rows
+# Each row: {kind {item ...}}, kind n, p or c (capacitors). Items:
+#   {m NAME KEY D G S}        transistor sized by SZ(KEY)
+#   {r NAME KEY TOP BOT}      resistor (one series segment when KEY has nf > 1)
+#   {c NAME KEY TOP BOT}      MIM capacitor
+#   {dummy KEY}               transistor with every terminal on its ring
+#   {gap UM}
+set ROWS {}
+
+# Hold capacitors: side by side, alone in the bottom row, far from every switch,
+# their bottom plates (vss) under the hold plates.
+lappend ROWS {c {
+    {c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}
+}}
+# OTA compensation capacitors
+lappend ROWS {c {
+    {c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCW ota.XCW zw st}
+}}
+# Poly resistors: XRW in four series segments (LVS adds them back up)
+lappend ROWS {n {
+    {r XRW_1 ota.XRW out rw1} {r XRW_2 ota.XRW rw2 rw1}
+    {r XRW_3 ota.XRW rw2 rw3} {r XRW_4 ota.XRW zw rw3}
+    {gap 1} {r XRR ota.XRR ro zr} {gap 1} {r XRM1 rect.XRM1 m1s vdd}
+}}
+# OTA bias and cascode NMOS; XMB1/XMB2 interdigitated ABBA so the mirror
+# sees the same gradient on both sides
+set mb {}
+foreach u {A B B A} i {1 2 3 4} {
+    if {$u eq "A"} { lappend mb [list m XMB1_$i ota.XMB fc mc vss] } \
+    else           { lappend mb [list m XMB2_$i ota.XMB fd mc vss] }
+}
+lappend ROWS [list n [concat {
+    {m XNB ota.XNB nb nb vss} {m XNCS ota.XNCS vcp nb vss}
+    {m XNCB ota.XNCB vcn vcn vss} {m XNT ota.XNT tn nb vss}
+    {m XMC3 ota.XMCN mc vcn fc} {m XMC4 ota.XMCN st vcn fd}
+} $mb {{m XS2 ota.XS2 out st vss}}]]
+
+# NMOS input pair: common-centroid quad, BAAB here and ABBA in the row above,
+# dummies at both ends so every unit sees the same neighbours.
+# A = XN1 (gate inn), B = XN2 (gate hold).
+proc quad_row {pattern tag A B dkey} {
+    set r [list [list dummy $dkey ${tag}_d0]]
+    set i 0
+    foreach u [split $pattern ""] {
+        incr i
+        if {$u eq "A"} { lappend r [concat m ${tag}_A$i $A] } \
+        else           { lappend r [concat m ${tag}_B$i $B] }
+    }
+    lappend r [list dummy $dkey ${tag}_d1]
+    return $r
+}
+set NA {ota.XN fa inn tn}
+set NB {ota.XN fb hold tn}
+lappend ROWS [list n [concat [quad_row BAAB XNq0 $NA $NB ota.XN] {
+    {gap 1}
+    {m XSO1 ota.XSO1 out wrtb ro} {m XSR1 ota.XSR1 cr wrtb st}
+    {m XSR2 ota.XSR2 cr wi nb} {m ota_XIN ota.XIN wrtb wi vss}
+}]]
+lappend ROWS [list n [concat [quad_row ABBA XNq1 $NA $NB ota.XN] {
+    {gap 1}
+    {m XWIN rect.XWIN inn wi vin} {m XFBN rect.XFBN inn wib out}
+    {m XWGN rect.XWGN gate wg out} {m XRSN rect.XRSN hold rs vth}
+    {m XI1N rect.XIN wib wi vss} {m XI2N rect.XIN wgb wg vss}
+    {m XI3N rect.XIN rsb rs vss}
+}]]
+# comparator and output select, NMOS
+lappend ROWS {n {
+    {m XA cmp.XA mirror ref tail} {m XB cmp.XA stage out tail}
+    {m cmp_XN cmp.XN pk stage vss}
+    {gap 2}
+    {m XAN sel.XAN select_n os vss} {m XBN sel.XBN select select_n vss}
+    {m sel_XN sel.XN out select pdd_out}
+}}
+# comparator, output select and rectifier switches, PMOS
+lappend ROWS {p {
+    {m XC cmp.XC mirror mirror vdd} {m XD cmp.XC stage mirror vdd}
+    {m cmp_XP cmp.XP pk stage vdd}
+    {gap 2}
+    {m XAP sel.XAP select_n os vdd} {m XBP sel.XBP select select_n vdd}
+    {m sel_XP sel.XP out select_n pdd_out}
+    {gap 2}
+    {m XWIP rect.XWIP inn wib vin} {m XFBP rect.XFBP inn wi out}
+    {m XWGP rect.XWGP gate wgb out} {m XPU rect.XPU gate wg vdd}
+    {m XRSP rect.XRSP hold rsb vth}
+    {m XI1P rect.XIP wib wi vdd} {m XI2P rect.XIP wgb wg vdd}
+    {m XI3P rect.XIP rsb rs vdd}
+}}
+# M1 among its ten replica units, in the middle so the replica's mean sits
+# on M1's own position
+set rr {}
+for {set i 0} {$i < 10} {incr i} {
+    if {$i == 5} { lappend rr {m XM1 rect.XM1 hold gate m1s} }
+    lappend rr [list m XR$i cmp.XR ref ref vdd]
+}
+lappend ROWS [list p $rr]
+# PMOS input pair quad (A = XP1 gate inn, B = XP2 gate hold) and the bias PMOS
+set PA {ota.XP fc inn tp}
+set PB {ota.XP fd hold tp}
+lappend ROWS [list p [concat [quad_row BAAB XPq0 $PA $PB ota.XP] {
+    {gap 1}
+    {m XPB ota.XPB ib ib vdd} {m XPN ota.XPN nb ib vdd}
+    {m XPCB ota.XPCB vcp vcp vdd} {m XPCS ota.XPCS vcn ib vdd}
+    {m XPT ota.XPT tp ib vdd}
+}]]
+lappend ROWS [list p [concat [quad_row ABBA XPq1 $PA $PB ota.XP] {
+    {gap 1}
+    {m XMC1 ota.XMCP mc vcp fa} {m XMC2 ota.XMCP st vcp fb}
+    {m XSO2 ota.XSO2 out wi ro} {m ota_XIP ota.XIP wrtb wi vdd}
+}]]
+# Folded-cascode top sources XMT1/XMT2 interdigitated ABAB BABA, then the
+# second-stage load halves XL1/XL2 interdigitated ABAB
+set mt {}
+set i 0
+foreach u [split ABABBABA ""] {
+    incr i
+    if {$u eq "A"} { lappend mt [list m XMT1_$i ota.XMT fa ib vdd] } \
+    else           { lappend mt [list m XMT2_$i ota.XMT fb ib vdd] }
+}
+lappend mt {gap 1}
+set i 0
+foreach u [split ABAB ""] {
+    incr i
+    lappend mt [list m XL${u}_$i ota.XL out ib vdd]
+}
+lappend ROWS [list p $mt]
+
+# Unit sizes: a split device's W is shared among its units.
+proc unit_size {key units} {
+    lassign $::SZ($key) model W L nf
+    return [list $model [expr {double($W) / $units}] $L $nf]
+}
+set UNITS(ota.XN)  [expr {$QUAD_UNITS}]
+set UNITS(ota.XP)  [expr {$QUAD_UNITS}]
+set UNITS(ota.XMT) $MT_UNITS
+set UNITS(ota.XMB) $MB_UNITS
+set UNITS(ota.XL)  $L_UNITS
+set UNITS(ota.XRW) [lindex $SZ(ota.XRW) 3]
+
+# nets an item brings to the channel below (down) and above (up)
+proc item_nets {kind it} {
+    set ring [expr {$kind eq "n" ? "vss" : ($kind eq "p" ? "vdd" : "")}]
+    set up {}; set down {}
+    switch [lindex $it 0] {
+        m { lassign $it - - - d g s
+            foreach n [list $d $s] { if {$n ne $ring} { lappend down $n } }
+            if {$g ne $ring} { lappend up $g } }
+        r { lappend up [lindex $it 3]; lappend down [lindex $it 4] }
+        c { lappend up [lindex $it 3] [lindex $it 4] }
+    }
+    return [list $up $down]
+}
+proc row_nets {row dir} {
+    lassign $row kind items
+    set out {}
+    foreach it $items {
+        lassign [item_nets $kind $it] up down
+        foreach n [expr {$dir eq "up" ? $up : $down}] {
+            if {[lsearch $out $n] < 0} { lappend out $n }
+        }
+    }
+    return $out
+}
+# Track order in one half channel. The hold net gets a vss track on each side,
+# so out and inn, which swing at the turn to READ, never run beside it.
+proc order_tracks {nets} {
+    if {[lsearch $nets hold] < 0} { return $nets }
+    set rest {}
+    foreach n $nets { if {$n ne "hold" && $n ne "vss"} { lappend rest $n } }
+    return [concat {vss hold vss} $rest]
+}
+
+# ------------------------------------------------------------------ place
+load pdh_build -force
+set y 2.0
+set nrows [llength $ROWS]
+set RAILS {}        ;# {kind y} ring bottom of each transistor row
+set TRACKS {}       ;# {net y x0 x1}
+set XMAX $X_ROWS
+set ROWTOP {}
+set NWELLS {}
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $ROWS $r] kind items
+    set UP($r) {}; set DOWN($r) {}
+    # a channel below this row for its sources and drains
+    if {$kind ne "c"} {
+        set dn [order_tracks [row_nets [lindex $ROWS $r] down]]
+        set CHDOWN($r) [list $y $dn]
+        set y [expr {$y + [llength $dn] * $TRK_PITCH + 0.415 + 0.5}]
+    }
+    set x [expr {$X_ROWS + 0.5}]
+    set top $y
+    set x0row $x
+    foreach it $items {
+        switch [lindex $it 0] {
+            gap { set x [expr {$x + [lindex $it 1]}]; continue }
+            dummy {
+                lassign $it - key nm
+                lassign [unit_size $key $UNITS($key)] model W L nf
+                lassign [mos_sized $r $kind $nm $model $W $L $nf \
+                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
+                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
+                    [expr {$kind eq "n" ? "vss" : "vdd"}] $x $y] w t
+            }
+            m {
+                lassign $it - nm key d g s
+                if {[info exists UNITS($key)]} {
+                    lassign [unit_size $key $UNITS($key)] model W L nf
+                } else {
+                    lassign $SZ($key) model W L nf
+                }
+                lassign [mos_sized $r $kind $nm $model $W $L $nf $d $g $s $x $y] w t
+            }
+            r {
+                lassign $it - nm key tp bt
+                lassign $SZ($key) model W L nseg
+                lassign [res $r $nm $W [expr {double($L) / $nseg}] $tp $bt $x $y] w t
+            }
+            c {
+                lassign $it - nm key tp bt
+                lassign $SZ($key) model W L
+                lassign [mim $r $nm $W $L $tp $bt $x $y] w t
+            }
+        }
+        set x [expr {$x + $w + ($kind eq "c" ? 2.0 : $DEV_GAP)}]
+        if {$t > $top} { set top $t }
+    }
+    if {$x > $XMAX} { set XMAX $x }
+    if {$kind ne "c"} { lappend RAILS [list $kind $y] }
+    if {$kind eq "p"} { lappend NWELLS [list [expr {$x0row - 0.3}] [expr {$y - 0.3}] \
+                                           [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
+    # a channel above this row for its gates (and capacitor plates)
+    set upn [order_tracks [row_nets [lindex $ROWS $r] up]]
+    set y [expr {$top + $CH_MARGIN}]
+    set CHUP($r) [list $y $upn]
+    set y [expr {$y + [llength $upn] * $TRK_PITCH + $CH_MARGIN}]
+}
+set YTOP $y
+
+# ------------------------------------------------------------------ tracks
+# A track reaches from its leftmost to its rightmost stub; trunks come later.
+proc draw_channel {ybase nets terms dir} {
+    set i 0
+    set res {}
+    foreach n $nets {
+        set ty [expr {$ybase + $i * $::TRK_PITCH + 0.2}]
+        lappend res [list $n $ty]
+        incr i
+    }
+    # the first vss track takes every vss stub
+    foreach t $terms {
+        lassign $t net x yv
+        set idx [lsearch -index 0 $res $net]
+        set ty [lindex $res $idx 1]
+        stub $x $yv $ty
+        v2 $x $ty
+        lappend ::TRKX($net,$ty) $x
+    }
+    foreach tr $res {
+        lassign $tr n ty
+        lappend ::TRACKS [list $n $ty]
+    }
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    if {[info exists CHDOWN($r)]} {
+        lassign $CHDOWN($r) yb nets
+        draw_channel $yb $nets $DOWN($r) down
+    }
+    lassign $CHUP($r) yb nets
+    draw_channel $yb $nets $UP($r) up
+}
+
+# ------------------------------------------------------------------ trunks
+# Signal nets with tracks in more than one channel get a met4 trunk; the hold
+# trunk comes first, between two vss trunks.
+array set NTRK {}
+foreach tr $TRACKS {
+    lassign $tr n ty
+    lappend NTRK($n) $ty
+}
+set XT [expr {$XMAX + 1.5}]
+set TRUNKX {}
+set order {}
+if {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1} { lappend order vss_shield_a hold vss_shield_b }
+foreach n [lsort [array names NTRK]] {
+    if {$n in {vss vdd hold out inn}} { continue }
+    if {[llength $NTRK($n)] > 1} { lappend order $n }
+}
+# out and inn swing hardest: last, away from hold
+foreach n {out inn} { if {[info exists NTRK($n)] && [llength $NTRK($n)] > 1} { lappend order $n } }
+set i 0
+foreach n $order {
+    dict set TRUNKX $n [expr {$XT + $i * $TRUNK_PITCH}]
+    incr i
+}
+set XEND [expr {$XT + $i * $TRUNK_PITCH + 1.0}]
+
+set LABELAT {}
+foreach tr $TRACKS {
+    lassign $tr n ty
+    set xs [expr {[info exists TRKX($n,$ty)] ? $TRKX($n,$ty) : {}}]
+    set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $XMAX}]
+    set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $X_ROWS}]
+    if {$n eq "vss"} {
+        set x0 $X_VSS
+        v2 $X_VSS $ty
+        if {$x1 < $X_ROWS} { set x1 $XMAX }
+    } elseif {$n eq "vdd"} {
+        set x0 $X_VDD
+        v2 $X_VDD $ty
+    } elseif {[dict exists $TRUNKX $n]} {
+        set xt [dict get $TRUNKX $n]
+        set x1 $xt
+        v3 $xt $ty
+    }
+    rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
+    if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
+}
+# shield tracks reach as far right as the hold trunk's neighbours
+if {[dict exists $TRUNKX hold]} {
+    set hx [dict get $TRUNKX vss_shield_b]
+    foreach tr $TRACKS {
+        lassign $tr n ty
+        if {$n ne "vss"} { continue }
+        rect m3 $X_VSS [expr {$ty - $TRK_W / 2}] [expr {$hx + 0.2}] [expr {$ty + $TRK_W / 2}]
+    }
+}
+foreach n $order {
+    set xt [dict get $TRUNKX $n]
+    if {$n in {vss_shield_a vss_shield_b}} {
+        set ys $NTRK(hold)
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    } else {
+        set y0 [tcl::mathfunc::min {*}$NTRK($n)]
+        set y1 [tcl::mathfunc::max {*}$NTRK($n)]
+    }
+    rect m4 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
+    if {![string match vss_* $n]} { dict set LABELAT $n [list m4 $xt $y1] }
+}
+
+# ------------------------------------------------------------------ supplies
+# Row rails (met1) across the whole cell; each on its own met2 trunk at the left.
+foreach rl $RAILS {
+    lassign $rl kind yr
+    rect m1 0.6 [expr {$yr - 0.415}] $XEND [expr {$yr + 0.115}]
+    set yc [expr {$yr - 0.15}]
+    if {$kind eq "n"} { v1 $X_VSS $yc } else { v1 $X_VDD $yc }
+    # the hold shields meet every vss rail they cross
+    if {$kind eq "n" && [dict exists $TRUNKX hold]} {
+        foreach sh {vss_shield_a vss_shield_b} {
+            set xs [dict get $TRUNKX $sh]
+            set ys $NTRK(hold)
+            if {$yc > [tcl::mathfunc::min {*}$ys] - 1.0 && $yc < [tcl::mathfunc::max {*}$ys] + 1.0} {
+                v1 $xs $yc; v2 $xs $yc; v3 $xs $yc
+            }
+        }
+    }
+}
+rect m2 [expr {$X_VSS - 0.3}] 0.5 [expr {$X_VSS + 0.3}] $YTOP
+rect m2 [expr {$X_VDD - 0.3}] 0.5 [expr {$X_VDD + 0.3}] $YTOP
+# one n-well under each PMOS row
+foreach nw $NWELLS { rect nwell {*}$nw }
+
+paint_vias
+
+# ------------------------------------------------------------------ ports
+# Labels on metal in the top cell, with the schematic's port names and order.
+set PORTS {vdd vss vin vth pdd_out pk wi wg rs os ib tail ref}
+dict set LABELAT vss [list m2 $X_VSS [expr {$YTOP - 1.0}]]
+dict set LABELAT vdd [list m2 $X_VDD [expr {$YTOP - 1.0}]]
+set i 0
+foreach p $PORTS {
+    incr i
+    if {![dict exists $LABELAT $p]} { puts "pdh.tcl: no metal for port $p"; exit 1 }
+    lassign [dict get $LABELAT $p] layer lx ly
+    box [s [expr {$lx - 0.1}]]um [s [expr {$ly - 0.1}]]um [s [expr {$lx + 0.1}]]um [s [expr {$ly + 0.1}]]um
+    label $p c $layer
+    port make $i
+}
+
+# ------------------------------------------------------------------ write
+# One flat cell: the generators' instances are flattened into pdh.
+select top cell
+flatten pdh
+load pdh
+select top cell
+puts "pdh: [box width] x [box height]"
+gds write $OUT/pdh.gds
+save $OUT/pdh.mag
+quit -noprompt

@@ -132,6 +132,9 @@ proc paint_vias {} {
         rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     }
 }
+# a met3 landing big enough for met3's minimum area (0.24 um2) where a via
+# stack meets no track
+proc pad3 {x y} { rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
 # a met2 stub from y0 to y1 at x
 proc stub {x y0 y1} { rect m2 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1 }
 
@@ -222,6 +225,7 @@ proc mim {row name W L top bot x y} {
     rect m4 [expr {$xt - 0.25}] [expr {$by1 - 1.0}] [expr {$xt + 0.25}] [expr {$yc + 0.2}]
     v3 $xt $yc
     v2 $xt $yc
+    pad3 $xt $yc
     rect m3 [expr {$xb - 0.2}] [expr {$by1 - 0.3}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]
     v2 $xb $yc
     lappend ::UP($row) [list $top $xt $yc] [list $bot $xb $yc]
@@ -542,6 +546,8 @@ foreach tr $TRACKS {
         set x1 $xt
         v3 $xt $ty
     }
+    # at least 1 um long, for met3's minimum area
+    if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
     rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
     if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
 }
@@ -581,7 +587,7 @@ foreach rl $RAILS {
             set xs [dict get $TRUNKX $sh]
             set ys $NTRK(hold)
             if {$yc > [tcl::mathfunc::min {*}$ys] - 1.0 && $yc < [tcl::mathfunc::max {*}$ys] + 1.0} {
-                v1 $xs $yc; v2 $xs $yc; v3 $xs $yc
+                v1 $xs $yc; v2 $xs $yc; v3 $xs $yc; pad3 $xs $yc
             }
         }
     }

@@ -16,7 +16,12 @@ COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/pdd_ctrl_cosim.so
 RTL_DIR   := $(BUILD)/rtl
 
-.PHONY: all cosim rtl-test clean
+MAGIC     ?= magic
+PYTHON_EXE ?= python3
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := $(BUILD)/layout
+
+.PHONY: all cosim rtl-test layout layout-png clean
 
 all: cosim
 
@@ -40,5 +45,19 @@ rtl-test: $(CTRL_RTL) $(CTRL_TB)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s pdd_ctrl_tb -o $(RTL_DIR)/pdd_ctrl_tb.vvp $(CTRL_TB) $(CTRL_RTL)
 	$(VVP) -n $(RTL_DIR)/pdd_ctrl_tb.vvp
 
+# drawn pdh cell: Magic in batch writes build/layout/pdh.gds and pdh.mag
+layout: $(LAYOUT_DIR)/pdh.gds
+
+$(LAYOUT_DIR)/pdh.gds: layout/pdh.tcl
+	mkdir -p $(LAYOUT_DIR)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pdh.tcl < /dev/null > $(LAYOUT_DIR)/pdh.log 2>&1 \
+		|| { tail -20 $(LAYOUT_DIR)/pdh.log; exit 1; }
+	@grep -q "^pdh: " $(LAYOUT_DIR)/pdh.log || { tail -20 $(LAYOUT_DIR)/pdh.log; echo "layout/pdh.tcl did not finish"; exit 1; }
+	@test -f $@
+
+# the committed picture of the drawn cell
+layout-png: $(LAYOUT_DIR)/pdh.gds
+	$(PYTHON_EXE) layout/png.py $(LAYOUT_DIR)/pdh.gds doc/pdh_layout.png
+
 clean:
-	rm -rf $(COSIM_DIR) $(RTL_DIR)
+	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR)

@@ -232,131 +232,151 @@ proc mim {row name W L top bot x y} {
     return [list [expr {$bx1 - $bx0}] [expr {$yc + 0.2}]]
 }
 
-# ------------------------------------------------------------------ rows
-# Each row: {kind {item ...}}, kind n, p or c (capacitors). Items:
-#   {m NAME KEY D G S}        transistor sized by SZ(KEY)
+# ------------------------------------------------------------------ blocks
+# Each block below lists its devices as row items; the floorplan after them
+# stacks the items into rows. Items:
+#   {m NAME KEY D G S}        transistor sized by SZ(KEY) (or a unit of it, see UNITS)
 #   {r NAME KEY TOP BOT}      resistor (one series segment when KEY has nf > 1)
-#   {c NAME KEY TOP BOT}      MIM capacitor
-#   {dummy KEY}               transistor with every terminal on its ring
+#   {c NAME KEY TOP BOT}      MIM capacitor, top plate first as in the schematic
+#   {dummy KEY NAME}          unit-sized transistor with every terminal on its ring
 #   {gap UM}
-set ROWS {}
 
-# Hold capacitors: side by side, alone in the bottom row, far from every switch,
-# their bottom plates (vss) under the hold plates.
-lappend ROWS {c {
-    {c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}
-}}
-# OTA compensation capacitors
-lappend ROWS {c {
-    {c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCW ota.XCW zw st}
-}}
-# Poly resistors: XRW in four series segments (LVS adds them back up)
-lappend ROWS {n {
-    {r XRW_1 ota.XRW out rw1} {r XRW_2 ota.XRW rw2 rw1}
-    {r XRW_3 ota.XRW rw2 rw3} {r XRW_4 ota.XRW zw rw3}
-    {gap 1} {r XRR ota.XRR ro zr} {gap 1} {r XRM1 rect.XRM1 m1s vdd}
-}}
-# OTA bias and cascode NMOS; XMB1/XMB2 interdigitated ABBA so the mirror
-# sees the same gradient on both sides
-set mb {}
-foreach u {A B B A} i {1 2 3 4} {
-    if {$u eq "A"} { lappend mb [list m XMB1_$i ota.XMB fc mc vss] } \
-    else           { lappend mb [list m XMB2_$i ota.XMB fd mc vss] }
+# Interdigitated pattern of n units of A and n of B, mirrored about its middle
+# so both devices share one centroid: n=2 ABBA, n=4 ABABBABA.
+proc interdigit {n} {
+    set half ""
+    for {set i 0} {$i < $n} {incr i} { append half [expr {$i % 2 ? "B" : "A"}] }
+    return "$half[string reverse $half]"
 }
-lappend ROWS [list n [concat {
-    {m XNB ota.XNB nb nb vss} {m XNCS ota.XNCS vcp nb vss}
-    {m XNCB ota.XNCB vcn vcn vss} {m XNT ota.XNT tn nb vss}
-    {m XMC3 ota.XMCN mc vcn fc} {m XMC4 ota.XMCN st vcn fd}
-} $mb {{m XS2 ota.XS2 out st vss}}]]
-
-# NMOS input pair: common-centroid quad, BAAB here and ABBA in the row above,
-# dummies at both ends so every unit sees the same neighbours.
-# A = XN1 (gate inn), B = XN2 (gate hold).
-proc quad_row {pattern tag A B dkey} {
-    set r [list [list dummy $dkey ${tag}_d0]]
+proc units_row {pattern tag A B} {
+    set r {}
     set i 0
     foreach u [split $pattern ""] {
         incr i
-        if {$u eq "A"} { lappend r [concat m ${tag}_A$i $A] } \
-        else           { lappend r [concat m ${tag}_B$i $B] }
+        lappend r [concat m ${tag}_$u$i [expr {$u eq "A" ? $A : $B}]]
     }
-    lappend r [list dummy $dkey ${tag}_d1]
     return $r
 }
-set NA {ota.XN fa inn tn}
-set NB {ota.XN fb hold tn}
-lappend ROWS [list n [concat [quad_row BAAB XNq0 $NA $NB ota.XN] {
-    {gap 1}
+# One row of a common-centroid quad, with a dummy at each end so the outer
+# units see the same neighbours (poly, diffusion edges) as the inner ones.
+proc quad_row {pattern tag A B dkey} {
+    return [concat [list [list dummy $dkey ${tag}_d0]] [units_row $pattern $tag $A $B] \
+                   [list [list dummy $dkey ${tag}_d1]]]
+}
+set QROW_LO [string repeat BAAB [expr {$QUAD_UNITS / 4}]]
+set QROW_HI [string repeat ABBA [expr {$QUAD_UNITS / 4}]]
+
+# ---- ota
+# Input pairs: each a common-centroid quad, BAAB in the lower row and ABBA in
+# the upper one, so a gradient in either direction shifts both devices alike.
+# NMOS: A = XN1 (gate inn), B = XN2 (gate hold); PMOS: A = XP1, B = XP2.
+set OTA_NQ_LO [quad_row $QROW_LO XNq0 {ota.XN fa inn tn} {ota.XN fb hold tn} ota.XN]
+set OTA_NQ_HI [quad_row $QROW_HI XNq1 {ota.XN fa inn tn} {ota.XN fb hold tn} ota.XN]
+set OTA_PQ_LO [quad_row $QROW_LO XPq0 {ota.XP fc inn tp} {ota.XP fd hold tp} ota.XP]
+set OTA_PQ_HI [quad_row $QROW_HI XPq1 {ota.XP fc inn tp} {ota.XP fd hold tp} ota.XP]
+# Folded-cascode mirrors interdigitated, so the two branches carry the same
+# current under a gradient: bottom mirror XMB1/XMB2, top sources XMT1/XMT2,
+# second-stage load halves XL1/XL2.
+set OTA_MB [units_row [interdigit $MB_UNITS] XMB {ota.XMB fc mc vss} {ota.XMB fd mc vss}]
+set OTA_MT [units_row [interdigit $MT_UNITS] XMT {ota.XMT fa ib vdd} {ota.XMT fb ib vdd}]
+set OTA_L  [units_row [interdigit $L_UNITS]  XL  {ota.XL out ib vdd}  {ota.XL out ib vdd}]
+set OTA_N {
+    {m XNB ota.XNB nb nb vss} {m XNCS ota.XNCS vcp nb vss}
+    {m XNCB ota.XNCB vcn vcn vss} {m XNT ota.XNT tn nb vss}
+    {m XMC3 ota.XMCN mc vcn fc} {m XMC4 ota.XMCN st vcn fd}
+}
+set OTA_S2 {{m XS2 ota.XS2 out st vss}}
+set OTA_SW_N {
     {m XSO1 ota.XSO1 out wrtb ro} {m XSR1 ota.XSR1 cr wrtb st}
     {m XSR2 ota.XSR2 cr wi nb} {m ota_XIN ota.XIN wrtb wi vss}
-}]]
-lappend ROWS [list n [concat [quad_row ABBA XNq1 $NA $NB ota.XN] {
-    {gap 1}
+}
+set OTA_P {
+    {m XPB ota.XPB ib ib vdd} {m XPN ota.XPN nb ib vdd}
+    {m XPCB ota.XPCB vcp vcp vdd} {m XPCS ota.XPCS vcn ib vdd}
+    {m XPT ota.XPT tp ib vdd}
+}
+set OTA_SW_P {
+    {m XMC1 ota.XMCP mc vcp fa} {m XMC2 ota.XMCP st vcp fb}
+    {m XSO2 ota.XSO2 out wi ro} {m ota_XIP ota.XIP wrtb wi vdd}
+}
+# XRW in series segments (LVS adds them back up); the poly body's guard ring is vss
+set OTA_R {
+    {r XRW_1 ota.XRW out rw1} {r XRW_2 ota.XRW rw2 rw1}
+    {r XRW_3 ota.XRW rw2 rw3} {r XRW_4 ota.XRW zw rw3}
+    {gap 1} {r XRR ota.XRR ro zr}
+}
+
+# ---- rectifier
+# M1 sits among the comparator's replica units (see comparator).
+set RECT_N {
     {m XWIN rect.XWIN inn wi vin} {m XFBN rect.XFBN inn wib out}
     {m XWGN rect.XWGN gate wg out} {m XRSN rect.XRSN hold rs vth}
     {m XI1N rect.XIN wib wi vss} {m XI2N rect.XIN wgb wg vss}
     {m XI3N rect.XIN rsb rs vss}
-}]]
-# comparator and output select, NMOS
-lappend ROWS {n {
-    {m XA cmp.XA mirror ref tail} {m XB cmp.XA stage out tail}
-    {m cmp_XN cmp.XN pk stage vss}
-    {gap 2}
-    {m XAN sel.XAN select_n os vss} {m XBN sel.XBN select select_n vss}
-    {m sel_XN sel.XN out select pdd_out}
-}}
-# comparator, output select and rectifier switches, PMOS
-lappend ROWS {p {
-    {m XC cmp.XC mirror mirror vdd} {m XD cmp.XC stage mirror vdd}
-    {m cmp_XP cmp.XP pk stage vdd}
-    {gap 2}
-    {m XAP sel.XAP select_n os vdd} {m XBP sel.XBP select select_n vdd}
-    {m sel_XP sel.XP out select_n pdd_out}
-    {gap 2}
+}
+set RECT_P {
     {m XWIP rect.XWIP inn wib vin} {m XFBP rect.XFBP inn wi out}
     {m XWGP rect.XWGP gate wgb out} {m XPU rect.XPU gate wg vdd}
     {m XRSP rect.XRSP hold rsb vth}
     {m XI1P rect.XIP wib wi vdd} {m XI2P rect.XIP wgb wg vdd}
     {m XI3P rect.XIP rsb rs vdd}
-}}
-# M1 among its ten replica units, in the middle so the replica's mean sits
-# on M1's own position
-set rr {}
+}
+set RECT_M1 {{m XM1 rect.XM1 hold gate m1s}}
+set RECT_R {{r XRM1 rect.XRM1 m1s vdd}}
+
+# ---- comparator
+# The ten replica units of M1 in one row with M1 in the middle, so the
+# replica's mean sits on M1's own position and a gradient cancels to first order.
+set CMP_REP {}
 for {set i 0} {$i < 10} {incr i} {
-    if {$i == 5} { lappend rr {m XM1 rect.XM1 hold gate m1s} }
-    lappend rr [list m XR$i cmp.XR ref ref vdd]
+    if {$i == 5} { set CMP_REP [concat $CMP_REP $RECT_M1] }
+    lappend CMP_REP [list m XR$i cmp.XR ref ref vdd]
 }
-lappend ROWS [list p $rr]
-# PMOS input pair quad (A = XP1 gate inn, B = XP2 gate hold) and the bias PMOS
-set PA {ota.XP fc inn tp}
-set PB {ota.XP fd hold tp}
-lappend ROWS [list p [concat [quad_row BAAB XPq0 $PA $PB ota.XP] {
-    {gap 1}
-    {m XPB ota.XPB ib ib vdd} {m XPN ota.XPN nb ib vdd}
-    {m XPCB ota.XPCB vcp vcp vdd} {m XPCS ota.XPCS vcn ib vdd}
-    {m XPT ota.XPT tp ib vdd}
-}]]
-lappend ROWS [list p [concat [quad_row ABBA XPq1 $PA $PB ota.XP] {
-    {gap 1}
-    {m XMC1 ota.XMCP mc vcp fa} {m XMC2 ota.XMCP st vcp fb}
-    {m XSO2 ota.XSO2 out wi ro} {m ota_XIP ota.XIP wrtb wi vdd}
-}]]
-# Folded-cascode top sources XMT1/XMT2 interdigitated ABAB BABA, then the
-# second-stage load halves XL1/XL2 interdigitated ABAB
-set mt {}
-set i 0
-foreach u [split ABABBABA ""] {
-    incr i
-    if {$u eq "A"} { lappend mt [list m XMT1_$i ota.XMT fa ib vdd] } \
-    else           { lappend mt [list m XMT2_$i ota.XMT fb ib vdd] }
+set CMP_N {
+    {m XA cmp.XA mirror ref tail} {m XB cmp.XA stage out tail}
+    {m cmp_XN cmp.XN pk stage vss}
 }
-lappend mt {gap 1}
-set i 0
-foreach u [split ABAB ""] {
-    incr i
-    lappend mt [list m XL${u}_$i ota.XL out ib vdd]
+set CMP_P {
+    {m XC cmp.XC mirror mirror vdd} {m XD cmp.XC stage mirror vdd}
+    {m cmp_XP cmp.XP pk stage vdd}
 }
-lappend ROWS [list p $mt]
+
+# ---- outsel
+set SEL_N {
+    {m XAN sel.XAN select_n os vss} {m XBN sel.XBN select select_n vss}
+    {m sel_XN sel.XN out select pdd_out}
+}
+set SEL_P {
+    {m XAP sel.XAP select_n os vdd} {m XBP sel.XBP select select_n vdd}
+    {m sel_XP sel.XP out select_n pdd_out}
+}
+
+# ---- caps
+# The hold capacitors stand side by side, alone in the bottom row, as far as
+# the cell allows from every switch, with their bottom plates (vss) under the
+# hold plates as a ground plane.
+set CAPS_HOLD {{c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}}
+set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCW ota.XCW zw st}}
+
+# ------------------------------------------------------------------ floorplan
+# Rows from the bottom: {kind items}, kind n (NMOS, vss rail), p (PMOS, vdd
+# rail, one n-well) or c (capacitors). The two rows of each quad are neighbours.
+set G1 {{gap 1}}
+set G2 {{gap 2}}
+set ROWS [list \
+    [list c $CAPS_HOLD] \
+    [list c $CAPS_COMP] \
+    [list n [concat $OTA_R $G1 $RECT_R]] \
+    [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
+    [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \
+    [list n [concat $OTA_NQ_HI $G1 $RECT_N]] \
+    [list n [concat $CMP_N $G2 $SEL_N]] \
+    [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
+    [list p $CMP_REP] \
+    [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
+    [list p [concat $OTA_PQ_HI $G1 $OTA_SW_P]] \
+    [list p [concat $OTA_MT $G1 $OTA_L]] \
+]
 
 # Unit sizes: a split device's W is shared among its units.
 proc unit_size {key units} {
@@ -368,7 +388,6 @@ set UNITS(ota.XP)  [expr {$QUAD_UNITS}]
 set UNITS(ota.XMT) $MT_UNITS
 set UNITS(ota.XMB) $MB_UNITS
 set UNITS(ota.XL)  $L_UNITS
-set UNITS(ota.XRW) [lindex $SZ(ota.XRW) 3]
 
 # nets an item brings to the channel below (down) and above (up)
 proc item_nets {kind it} {

@@ -85,7 +85,8 @@ set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
 set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
 set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
 set X_VDD     2.8
-set X_ROWS    4.5    ;# left end of the rows
+set X_HOLD    5.0    ;# met4 trunk of hold, between two vss trunks, left of the rows
+set X_ROWS    7.0    ;# left end of the rows
 
 # ------------------------------------------------------------------ helpers
 set OUT build/layout
@@ -523,8 +524,11 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 
 # ------------------------------------------------------------------ trunks
-# Signal nets with tracks in more than one channel get a met4 trunk; the hold
-# trunk comes first, between two vss trunks.
+# Signal nets with tracks in more than one channel get a met4 trunk right of
+# the rows, with out and inn, which swing hardest, last. The hold trunk stands
+# alone left of the rows between two vss trunks, so hold's tracks run leftwards
+# and cross no other signal's track or trunk (DR17: coupling from out and inn
+# into hold becomes held error).
 array set NTRK {}
 foreach tr $TRACKS {
     lassign $tr n ty
@@ -533,12 +537,10 @@ foreach tr $TRACKS {
 set XT [expr {$XMAX + 1.5}]
 set TRUNKX {}
 set order {}
-if {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1} { lappend order vss_shield_a hold vss_shield_b }
 foreach n [lsort [array names NTRK]] {
     if {$n in {vss vdd hold out inn}} { continue }
     if {[llength $NTRK($n)] > 1} { lappend order $n }
 }
-# out and inn swing hardest: last, away from hold
 foreach n {out inn} { if {[info exists NTRK($n)] && [llength $NTRK($n)] > 1} { lappend order $n } }
 set i 0
 foreach n $order {
@@ -546,6 +548,13 @@ foreach n $order {
     incr i
 }
 set XEND [expr {$XT + $i * $TRUNK_PITCH + 1.0}]
+set HOLD_TRUNK [expr {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1}]
+if {$HOLD_TRUNK} {
+    dict set TRUNKX hold $X_HOLD
+    dict set TRUNKX vss_shield_a [expr {$X_HOLD - $TRUNK_PITCH}]
+    dict set TRUNKX vss_shield_b [expr {$X_HOLD + $TRUNK_PITCH}]
+    lappend order vss_shield_a hold vss_shield_b
+}
 
 set LABELAT {}
 foreach tr $TRACKS {
@@ -554,9 +563,13 @@ foreach tr $TRACKS {
     set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $XMAX}]
     set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $X_ROWS}]
     if {$n eq "vss"} {
+        # vss tracks run the rows' whole width: beside hold they are its shields
         set x0 $X_VSS
+        set x1 $XMAX
         v2 $X_VSS $ty
-        if {$x1 < $X_ROWS} { set x1 $XMAX }
+    } elseif {$n eq "hold"} {
+        set x0 $X_HOLD
+        v3 $X_HOLD $ty
     } elseif {$n eq "vdd"} {
         set x0 $X_VDD
         v2 $X_VDD $ty
@@ -569,15 +582,6 @@ foreach tr $TRACKS {
     if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
     rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
     if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
-}
-# shield tracks reach as far right as the hold trunk's neighbours
-if {[dict exists $TRUNKX hold]} {
-    set hx [dict get $TRUNKX vss_shield_b]
-    foreach tr $TRACKS {
-        lassign $tr n ty
-        if {$n ne "vss"} { continue }
-        rect m3 $X_VSS [expr {$ty - $TRK_W / 2}] [expr {$hx + 0.2}] [expr {$ty + $TRK_W / 2}]
-    }
 }
 foreach n $order {
     set xt [dict get $TRUNKX $n]
@@ -601,7 +605,7 @@ foreach rl $RAILS {
     set yc [expr {$yr - 0.15}]
     if {$kind eq "n"} { v1 $X_VSS $yc } else { v1 $X_VDD $yc }
     # the hold shields meet every vss rail they cross
-    if {$kind eq "n" && [dict exists $TRUNKX hold]} {
+    if {$kind eq "n" && $HOLD_TRUNK} {
         foreach sh {vss_shield_a vss_shield_b} {
             set xs [dict get $TRUNKX $sh]
             set ys $NTRK(hold)

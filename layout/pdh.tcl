@@ -429,7 +429,8 @@ set y 2.0
 set nrows [llength $ROWS]
 set RAILS {}        ;# {kind y} ring bottom of each transistor row
 set TRACKS {}       ;# {net y x0 x1}
-set XMAX $X_ROWS
+set XMAX $X_ROWS     ;# right end of the transistor rows
+set YCAPS 0         ;# top of the capacitor rows
 set ROWTOP {}
 set NWELLS {}
 for {set r 0} {$r < $nrows} {incr r} {
@@ -478,7 +479,8 @@ for {set r 0} {$r < $nrows} {incr r} {
         set x [expr {$x + $w + ($kind eq "c" ? 2.0 : $DEV_GAP)}]
         if {$t > $top} { set top $t }
     }
-    if {$x > $XMAX} { set XMAX $x }
+    if {$x > $XMAX && $kind ne "c"} { set XMAX $x }
+    if {$kind eq "c"} { set YCAPS [expr {$top + $CH_MARGIN}] }
     if {$kind ne "c"} { lappend RAILS [list $kind $y] }
     if {$kind eq "p"} { lappend NWELLS [list [expr {$x0row - 0.3}] [expr {$y - 0.3}] \
                                            [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
@@ -534,6 +536,8 @@ foreach tr $TRACKS {
     lassign $tr n ty
     lappend NTRK($n) $ty
 }
+# Trunks start right of the transistor rows. They may stand over the
+# capacitor rows' x range as long as none reaches down into them.
 set XT [expr {$XMAX + 1.5}]
 set TRUNKX {}
 set order {}
@@ -562,10 +566,10 @@ foreach tr $TRACKS {
     set xs [expr {[info exists TRKX($n,$ty)] ? $TRKX($n,$ty) : {}}]
     set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $XMAX}]
     set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $X_ROWS}]
+    if {$x1 < $XMAX && $n eq "vss"} { set x1 $XMAX }
     if {$n eq "vss"} {
         # vss tracks run the rows' whole width: beside hold they are its shields
         set x0 $X_VSS
-        set x1 $XMAX
         v2 $X_VSS $ty
     } elseif {$n eq "hold"} {
         set x0 $X_HOLD
@@ -575,7 +579,8 @@ foreach tr $TRACKS {
         v2 $X_VDD $ty
     } elseif {[dict exists $TRUNKX $n]} {
         set xt [dict get $TRUNKX $n]
-        set x1 $xt
+        set x0 [expr {min($x0, $xt)}]
+        set x1 [expr {max($x1, $xt)}]
         v3 $xt $ty
     }
     # at least 1 um long, for met3's minimum area
@@ -593,6 +598,7 @@ foreach n $order {
         set y0 [tcl::mathfunc::min {*}$NTRK($n)]
         set y1 [tcl::mathfunc::max {*}$NTRK($n)]
     }
+    if {$xt > $X_ROWS && $y0 < $YCAPS} { puts "pdh.tcl: trunk $n reaches into a capacitor row"; exit 1 }
     rect m4 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
     if {![string match vss_* $n]} { dict set LABELAT $n [list m4 $xt $y1] }
 }

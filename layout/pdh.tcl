@@ -78,6 +78,11 @@ set MB_UNITS   2     ;# folded-cascode bottom mirror, ABBA
 set L_UNITS    2     ;# second-stage load halves XL1 and XL2, ABAB
 
 # ------------------------------------------------------------------ grid
+# Current density: the whole cell draws a few hundred uA, and no row more than
+# about 0.2 mA. The met1 rails (0.53 um), the met2 supply trunks (0.6 um), the
+# met3 tracks (0.4 um) and the met2 stubs (0.26 um, at most the 80 uA of the
+# second stage) are all several times wider than that current needs; their
+# widths come from the via landings, not from electromigration.
 set DEV_GAP   1.0    ;# between guard rings of neighbours in a row (ring centre lines)
 set TRK_PITCH 0.9    ;# met3 tracks, 0.4 wide
 set TRK_W     0.4

@@ -84,7 +84,7 @@ set L_UNITS    2     ;# second-stage load halves XL1 and XL2, ABAB
 # second stage) are all several times wider than that current needs; their
 # widths come from the via landings, not from electromigration.
 set DEV_GAP   1.0    ;# between guard rings of neighbours in a row (ring centre lines)
-set TRK_PITCH 0.9    ;# met3 tracks, 0.4 wide
+set TRK_PITCH 0.7    ;# met3 tracks, 0.4 wide, 0.3 apart
 set TRK_W     0.4
 set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
 set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
@@ -447,6 +447,8 @@ for {set r 0} {$r < $nrows} {incr r} {
         set CHDOWN($r) [list $y $dn]
         set y [expr {$y + [llength $dn] * $TRK_PITCH + 0.415 + 0.5}]
     }
+    # unrelated met3 keeps 1.34 um from a MIM (capm.11)
+    if {$kind eq "c"} { set y [expr {$y + 1.5}] }
     set x [expr {$X_ROWS + 0.5}]
     set top $y
     set x0row $x

@@ -11,7 +11,9 @@
 # its lower half takes the gates of the row below (met2 stubs going up), its upper
 # half the sources and drains of the row above (met2 stubs going down), so no two
 # stubs ever meet. A net with tracks in more than one channel gets a vertical met4
-# trunk right of the rows; vss and vdd tracks end on met2 trunks left of the rows.
+# trunk right of the rows, except hold, whose trunk stands alone left of the rows
+# between two vss trunks; vss and vdd tracks end on met2 trunks at the left edge.
+# Wherever hold has a track, a vss track runs on each side of it.
 # Units are um throughout.
 
 # ------------------------------------------------------------------ sizes

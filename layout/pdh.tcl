@@ -35,9 +35,11 @@ array set SZ {
     ota.XMCP  {pfet_01v8_lvt  4    0.5  1}
     ota.XMCN  {nfet_01v8      4    0.5  1}
     ota.XMB   {nfet_01v8      4    1    1}
-    ota.XS2   {nfet_01v8      8    0.5  2}
+    ota.XS2   {nfet_01v8      6    0.25 2}
     ota.XL    {pfet_01v8      8    1    1}
-    ota.XRW   {res            0.35 60   4}
+    ota.XRWA  {res            0.35 30   2}
+    ota.XRW   {res            0.35 90   6}
+    ota.XRZN  {nfet_01v8      0.42 1.3  1}
     ota.XCW   {mim            8    8    1}
     ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
     ota.XSO2  {pfet_01v8_lvt  24   0.35 6}
@@ -47,7 +49,7 @@ array set SZ {
     ota.XSR2  {nfet_01v8_lvt  1    0.5  1}
     ota.XIN   {nfet_01v8      0.5  0.15 1}
     ota.XIP   {pfet_01v8      1    0.15 1}
-    rect.XM1  {pfet_01v8      4    0.5  1}
+    rect.XM1  {pfet_01v8      12   0.25 3}
     rect.XRM1 {res            0.35 10   1}
     rect.XCH  {mim            22.4 22.4 1}
     rect.XWIN {nfet_01v8_lvt  2    0.5  1}
@@ -61,9 +63,9 @@ array set SZ {
     rect.XRSP {pfet_01v8      0.42 1    1}
     rect.XIN  {nfet_01v8      0.5  0.15 1}
     rect.XIP  {pfet_01v8      1    0.15 1}
-    cmp.XR    {pfet_01v8      4    0.5  1}
+    cmp.XR    {pfet_01v8      24   0.25 6}
     cmp.XA    {nfet_01v8_lvt  6    0.5  2}
-    cmp.XC    {pfet_01v8      1    1    1}
+    cmp.XC    {pfet_01v8_lvt  1    1    1}
     cmp.XP    {pfet_01v8_lvt  2    0.35 1}
     cmp.XN    {nfet_01v8      0.42 2    1}
     sel.XAN   {nfet_01v8      1    0.15 1}
@@ -171,7 +173,11 @@ proc mos_sized {row kind name model W L nf d g s x y} {
         guard 1 topc 1 botc 0 viagb 100 viagt 100
     lassign [placed $x $y] cx cy hx hy
     set ring [expr {$kind eq "n" ? "vss" : "vdd"}]
-    set off  [expr {$kind eq "n" ? -0.155 : -0.18}]   ;# diffusion centre below the device centre
+    # Under 0.26 um of length the generator has no room for a row of gate
+    # contacts: it puts them on the bottom of even fingers and the top of odd
+    # ones, with the diffusion centred.
+    set alt  [expr {$nf > 1 && $L < 0.26}]
+    set off  [expr {$alt ? 0.0 : ($kind eq "n" ? -0.155 : -0.18)}]  ;# diffusion centre below the device centre
     set ggap [expr {$kind eq "n" ? 0.16 : 0.205}]     ;# diffusion contacts to gate contacts
     set p    [expr {$L + 0.29}]                       ;# finger pitch
     set sy0  [expr {$cy + $off - $wf / 2.0}]
@@ -194,6 +200,26 @@ proc mos_sized {row kind name model W L nf d g s x y} {
     set gy0 [expr {$sy1 + $ggap}]
     set xg0 [expr {$cx + (0.5 - $nf / 2.0) * $p - $pw / 2.0}]
     set xg1 [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $p + $pw / 2.0}]
+    if {$alt} {
+        if {$g eq $ring} { error "mos $name: a short device with its gate on the ring is not drawn" }
+        # a bar over the bottom contacts, one over the top ones, and a met1
+        # strap between them left of the first stripe, 0.16 um clear of its via
+        set xs [expr {$cx - $nf / 2.0 * $p - 0.43}]
+        set by1 [expr {$sy0 - $ggap}]
+        set by0 [expr {$by1 - 0.23}]
+        set je [expr {$nf % 2 ? $nf - 1 : $nf - 2}]   ;# last even finger
+        set jt [expr {$nf % 2 ? $nf - 2 : $nf - 1}]   ;# last odd finger
+        rect m1 $xs $by0 [expr {$cx + ($je + 0.5 - $nf / 2.0) * $p + $pw / 2.0}] $by1
+        rect m1 $xs $gy0 [expr {$cx + ($jt + 0.5 - $nf / 2.0) * $p + $pw / 2.0}] [expr {$gy0 + 0.32}]
+        rect m1 $xs $by0 [expr {$xs + 0.14}] [expr {$gy0 + 0.32}]
+        # the gate's via on the top contact of the odd finger nearest the middle
+        set jm [expr {($nf / 2) | 1}]
+        if {$jm >= $nf} { set jm [expr {$jm - 2}] }
+        set xgv [expr {$cx + ($jm + 0.5 - $nf / 2.0) * $p}]
+        v1 $xgv [expr {$gy0 + 0.16}]
+        lappend ::UP($row) [list $g $xgv [expr {$gy0 + 0.16}]]
+        return [list [expr {2 * $hx}] [expr {$cy + $hy}]]
+    }
     rect m1 $xg0 $gy0 $xg1 [expr {$gy0 + 0.32}]
     if {$g eq $ring} {
         rect m1 [expr {$cx - 0.13}] $gy0 [expr {$cx + 0.13}] [expr {$cy + $hy + 0.1}]
@@ -271,6 +297,22 @@ proc quad_row {pattern tag A B dkey} {
     return [concat [list [list dummy $dkey ${tag}_d0]] [units_row $pattern $tag $A $B] \
                    [list [list dummy $dkey ${tag}_d1]]]
 }
+# A resistor drawn as nf series segments, turned alternately so that each
+# joint is one short track: nodes TOP, TAG_n1, ..., BOT.
+proc res_chain {tag key top bot} {
+    set nseg [lindex $::SZ($key) 3]
+    set nodes [list $top]
+    for {set i 1} {$i < $nseg} {incr i} { lappend nodes ${tag}_n$i }
+    lappend nodes $bot
+    set r {}
+    for {set i 0} {$i < $nseg} {incr i} {
+        set a [lindex $nodes $i]
+        set b [lindex $nodes [expr {$i + 1}]]
+        if {$i % 2} { lappend r [list r ${tag}_$i $key $b $a] } \
+        else        { lappend r [list r ${tag}_$i $key $a $b] }
+    }
+    return $r
+}
 set QROW_LO [string repeat BAAB [expr {$QUAD_UNITS / 4}]]
 set QROW_HI [string repeat ABBA [expr {$QUAD_UNITS / 4}]]
 
@@ -307,12 +349,12 @@ set OTA_SW_P {
     {m XMC1 ota.XMCP mc vcp fa} {m XMC2 ota.XMCP st vcp fb}
     {m XSO2 ota.XSO2 out wi ro} {m ota_XIP ota.XIP wrtb wi vdd}
 }
-# XRW in series segments (LVS adds them back up); the poly body's guard ring is vss
-set OTA_R {
-    {r XRW_1 ota.XRW out rw1} {r XRW_2 ota.XRW rw2 rw1}
-    {r XRW_3 ota.XRW rw2 rw3} {r XRW_4 ota.XRW zw rw3}
+# Write nulling resistor XRWA + XRW in 15 um series segments (LVS adds them
+# back up), with XRZN across XRW beside them; the poly bodies' guard rings are vss.
+set OTA_R [concat [res_chain XRWA ota.XRWA out zm] [res_chain XRW ota.XRW zm zw] {
+    {m XRZN ota.XRZN zw vdd zm}
     {gap 1} {r XRR ota.XRR ro zr}
-}
+}]
 
 # ---- rectifier
 # M1 sits among the comparator's replica units (see comparator).

@@ -166,7 +166,7 @@ proc placed {x y} {
 # met1 on its bottom (tied to the row rail) and top (for gates tied to the ring).
 # (x, y) is the lower left corner of the ring's centre line. Returns the ring's
 # width and its top edge.
-proc mos_sized {row kind name model W L nf d g s x y} {
+proc mos {row kind name model W L nf d g s x y} {
     set wf [expr {double($W) / $nf}]
     box [s $x]um [s $y]um [s $x]um [s $y]um
     magic::gencell sky130::sky130_fd_pr__$model $name w [s $wf] l $L nf $nf \
@@ -502,7 +502,7 @@ for {set r 0} {$r < $nrows} {incr r} {
             dummy {
                 lassign $it - key nm
                 lassign [unit_size $key $UNITS($key)] model W L nf
-                lassign [mos_sized $r $kind $nm $model $W $L $nf \
+                lassign [mos $r $kind $nm $model $W $L $nf \
                     [expr {$kind eq "n" ? "vss" : "vdd"}] \
                     [expr {$kind eq "n" ? "vss" : "vdd"}] \
                     [expr {$kind eq "n" ? "vss" : "vdd"}] $x $y] w t
@@ -514,7 +514,7 @@ for {set r 0} {$r < $nrows} {incr r} {
                 } else {
                     lassign $SZ($key) model W L nf
                 }
-                lassign [mos_sized $r $kind $nm $model $W $L $nf $d $g $s $x $y] w t
+                lassign [mos $r $kind $nm $model $W $L $nf $d $g $s $x $y] w t
             }
             r {
                 lassign $it - nm key tp bt

@@ -43,8 +43,8 @@ array set SZ {
     ota.XCW   {mim            8    8    1}
     ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
     ota.XSO2  {pfet_01v8_lvt  24   0.35 6}
-    ota.XRR   {res            1    5    1}
-    ota.XCR   {mim            20   20   1}
+    ota.XRR   {res            1    3.5  1}
+    ota.XCR   {mim            23   23   1}
     ota.XSR1  {nfet_01v8_lvt  12   0.5  3}
     ota.XSR2  {nfet_01v8_lvt  1    0.5  1}
     ota.XIN   {nfet_01v8      0.5  0.15 1}

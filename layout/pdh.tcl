@@ -38,7 +38,7 @@ array set SZ {
     ota.XS2   {nfet_01v8      6    0.25 2}
     ota.XL    {pfet_01v8      8    1    1}
     ota.XRWA  {res            0.35 30   2}
-    ota.XRW   {res            0.35 90   6}
+    ota.XRW   {res            0.35 60   4}
     ota.XRZN  {nfet_01v8      0.42 1.3  1}
     ota.XCW   {mim            8    8    1}
     ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
@@ -52,6 +52,7 @@ array set SZ {
     rect.XM1  {pfet_01v8      12   0.25 3}
     rect.XRM1 {res            0.35 10   1}
     rect.XCH  {mim            22.4 22.4 1}
+    rect.XCS  {mim            3.2  3.2  1}
     rect.XWIN {nfet_01v8_lvt  2    0.5  1}
     rect.XWIP {pfet_01v8_lvt  4    0.35 1}
     rect.XFBN {nfet_01v8_lvt  2    0.5  1}
@@ -373,6 +374,8 @@ set RECT_P {
 }
 set RECT_M1 {{m XM1 rect.XM1 hold gate m1s}}
 set RECT_R {{r XRM1 rect.XRM1 m1s vdd}}
+# the lead capacitor across M1's source resistor, with the compensation capacitors
+set RECT_C {{c XCS rect.XCS m1s vdd}}
 
 # ---- comparator
 # The ten replica units of M1 in one row with M1 in the middle, so the
@@ -415,7 +418,7 @@ set G1 {{gap 1}}
 set G2 {{gap 2}}
 set ROWS [list \
     [list c $CAPS_HOLD] \
-    [list c $CAPS_COMP] \
+    [list c [concat $CAPS_COMP $RECT_C]] \
     [list n [concat $OTA_R $G1 $RECT_R]] \
     [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
     [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \

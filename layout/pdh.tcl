@@ -1,0 +1,709 @@
+# pdh: one peak detect and hold cell, drawn flat from the kit's device generators.
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdh.tcl
+#
+# writes build/layout/pdh.gds and build/layout/pdh.mag (never committed).
+#
+# Floorplan, bottom to top: the two hold capacitors, the compensation capacitors,
+# the poly resistors, then rows of NMOS and PMOS devices. Each row sits on a met1
+# supply rail (vss under NMOS rows, vdd under PMOS rows) that also ties every
+# device's guard ring. Between two rows runs a channel of horizontal met3 tracks:
+# its lower half takes the gates of the row below (met2 stubs going up), its upper
+# half the sources and drains of the row above (met2 stubs going down), so no two
+# stubs ever meet. A net with tracks in more than one channel gets a vertical met4
+# trunk right of the rows, except hold, whose trunk stands alone left of the rows
+# between two vss trunks; vss and vdd tracks end on met2 trunks at the left edge.
+# Wherever hold has a track, a vss track runs on each side of it.
+# Units are um throughout.
+
+# ------------------------------------------------------------------ sizes
+# One place for every device size: {model W L nf} with W the total width
+# (the generator's w is one finger). A resize is a change of one line here.
+array set SZ {
+    ota.XPB   {pfet_01v8      2    1    1}
+    ota.XPN   {pfet_01v8      2    1    1}
+    ota.XNB   {nfet_01v8      1    1    1}
+    ota.XPCB  {pfet_01v8_lvt  0.42 2    1}
+    ota.XNCS  {nfet_01v8      0.5  1    1}
+    ota.XPCS  {pfet_01v8      1    1    1}
+    ota.XNCB  {nfet_01v8      0.42 4    1}
+    ota.XNT   {nfet_01v8      4    1    1}
+    ota.XN    {nfet_01v8_lvt  8    0.5  1}
+    ota.XPT   {pfet_01v8      8    1    2}
+    ota.XP    {pfet_01v8_lvt  16   0.5  1}
+    ota.XMT   {pfet_01v8      8    1    1}
+    ota.XMCP  {pfet_01v8_lvt  4    0.5  1}
+    ota.XMCN  {nfet_01v8      4    0.5  1}
+    ota.XMB   {nfet_01v8      4    1    1}
+    ota.XS2   {nfet_01v8      6    0.25 2}
+    ota.XL    {pfet_01v8      8    1    1}
+    ota.XRWA  {res            0.35 30   2}
+    ota.XRW   {res            0.35 60   4}
+    ota.XRZN  {nfet_01v8      0.42 1.3  1}
+    ota.XCW   {mim            8    8    1}
+    ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
+    ota.XSO2  {pfet_01v8_lvt  24   0.35 6}
+    ota.XRR   {res            1    3.5  1}
+    ota.XCR   {mim            23   23   1}
+    ota.XSR1  {nfet_01v8_lvt  12   0.5  3}
+    ota.XSR2  {nfet_01v8_lvt  1    0.5  1}
+    ota.XIN   {nfet_01v8      0.5  0.15 1}
+    ota.XIP   {pfet_01v8      1    0.15 1}
+    rect.XM1  {pfet_01v8      12   0.25 3}
+    rect.XRM1 {res            0.35 10   1}
+    rect.XCH  {mim            22.4 22.4 1}
+    rect.XCS  {mim            3.2  3.2  1}
+    rect.XWIN {nfet_01v8_lvt  2    0.5  1}
+    rect.XWIP {pfet_01v8_lvt  4    0.35 1}
+    rect.XFBN {nfet_01v8_lvt  2    0.5  1}
+    rect.XFBP {pfet_01v8_lvt  4    0.35 1}
+    rect.XWGN {nfet_01v8_lvt  1    0.5  1}
+    rect.XWGP {pfet_01v8_lvt  2    0.35 1}
+    rect.XPU  {pfet_01v8      0.42 0.5  1}
+    rect.XRSN {nfet_01v8      0.42 1    1}
+    rect.XRSP {pfet_01v8      0.42 1    1}
+    rect.XIN  {nfet_01v8      0.5  0.15 1}
+    rect.XIP  {pfet_01v8      1    0.15 1}
+    cmp.XR    {pfet_01v8      24   0.25 6}
+    cmp.XA    {nfet_01v8_lvt  6    0.5  2}
+    cmp.XC    {pfet_01v8_lvt  1    1    1}
+    cmp.XP    {pfet_01v8_lvt  2    0.35 1}
+    cmp.XN    {nfet_01v8      0.42 2    1}
+    sel.XAN   {nfet_01v8      1    0.15 1}
+    sel.XAP   {pfet_01v8      2    0.15 1}
+    sel.XBN   {nfet_01v8      0.5  0.15 1}
+    sel.XBP   {pfet_01v8      1    0.15 1}
+    sel.XN    {nfet_01v8_lvt  6    0.35 2}
+    sel.XP    {pfet_01v8_lvt  12   0.35 3}
+}
+# Units a matched device is split into; LVS merges them back in parallel.
+set QUAD_UNITS 4     ;# input pairs: ABBA over BAAB, two units of each device a row
+set MT_UNITS   4     ;# folded-cascode top sources, ABAB BABA
+set MB_UNITS   2     ;# folded-cascode bottom mirror, ABBA
+set L_UNITS    2     ;# second-stage load halves XL1 and XL2, ABAB
+
+# ------------------------------------------------------------------ grid
+# Current density: the whole cell draws a few hundred uA, and no row more than
+# about 0.2 mA. The met1 rails (0.53 um), the met2 supply trunks (0.6 um), the
+# met3 tracks (0.4 um) and the met2 stubs (0.26 um, at most the 80 uA of the
+# second stage) are all several times wider than that current needs; their
+# widths come from the via landings, not from electromigration.
+set DEV_GAP   1.0    ;# between guard rings of neighbours in a row (ring centre lines)
+set TRK_PITCH 0.7    ;# met3 tracks, 0.4 wide, 0.3 apart
+set TRK_W     0.4
+set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
+set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
+set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
+set X_VDD     2.8
+set X_HOLD    5.0    ;# met4 trunk of hold, between two vss trunks, left of the rows
+set X_ROWS    7.0    ;# left end of the rows
+
+# ------------------------------------------------------------------ helpers
+set OUT build/layout
+file mkdir $OUT
+drc off
+snap internal
+box 0 0 1um 1um
+set G [expr {1.0 / [lindex [box values] 2]}]   ;# um per internal unit
+
+proc s {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [s $x0]um [s $y0]um [s $x1]um [s $y1]um
+    paint $layer
+}
+# Cuts are painted last, over finished wires.
+set VIAS {}
+proc via {type x y} { lappend ::VIAS [list $type $x $y] }
+# via1 with its met1 and met2 pads (0.26 x 0.32, 0.03 more metal on the long side)
+proc v1 {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    via via1 $x $y
+}
+proc v2 {x y} {
+    rect m2 [expr {$x-0.14}] [expr {$y-0.185}] [expr {$x+0.14}] [expr {$y+0.185}]
+    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    via via2 $x $y
+}
+proc v3 {x y} {
+    rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    rect m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+    via via3 $x $y
+}
+proc paint_vias {} {
+    foreach v $::VIAS {
+        lassign $v type x y
+        switch $type {
+            via1 { set h 0.13 }
+            via2 { set h 0.14 }
+            via3 { set h 0.16 }
+        }
+        rect $type [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+    }
+}
+# a met3 landing big enough for met3's minimum area (0.24 um2) where a via
+# stack meets no track
+proc pad3 {x y} { rect m3 [expr {$x-0.3}] [expr {$y-0.3}] [expr {$x+0.3}] [expr {$y+0.3}] }
+# a met2 stub from y0 to y1 at x
+proc stub {x y0 y1} { rect m2 [expr {$x-0.13}] $y0 [expr {$x+0.13}] $y1 }
+
+# Terminals waiting for a track: {net x y} going up (gates, capacitor plates,
+# resistor tops) or down (sources, drains, resistor bottoms), per row.
+array set UP {}
+array set DOWN {}
+
+proc placed {x y} {
+    # centre of the instance just generated, from its bounding box
+    lassign [box values] bx0 by0 bx1 by1
+    set cx [expr {($bx0 + $bx1) / 2.0 * $::G}]
+    set cy [expr {($by0 + $by1) / 2.0 * $::G}]
+    return [list $cx $cy [expr {$cx - $x}] [expr {$cy - $y}] \
+                [expr {$bx0 * $::G}] [expr {$by0 * $::G}] [expr {$bx1 * $::G}] [expr {$by1 * $::G}]]
+}
+
+# A transistor from the kit's generator, gate contacts on top, guard ring with
+# met1 on its bottom (tied to the row rail) and top (for gates tied to the ring).
+# (x, y) is the lower left corner of the ring's centre line. Returns the ring's
+# width and its top edge.
+proc mos {row kind name model W L nf d g s x y} {
+    set wf [expr {double($W) / $nf}]
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    magic::gencell sky130::sky130_fd_pr__$model $name w [s $wf] l $L nf $nf \
+        guard 1 topc 1 botc 0 viagb 100 viagt 100
+    lassign [placed $x $y] cx cy hx hy
+    set ring [expr {$kind eq "n" ? "vss" : "vdd"}]
+    # Under 0.26 um of length the generator has no room for a row of gate
+    # contacts: it puts them on the bottom of even fingers and the top of odd
+    # ones, with the diffusion centred.
+    set alt  [expr {$nf > 1 && $L < 0.26}]
+    set off  [expr {$alt ? 0.0 : ($kind eq "n" ? -0.155 : -0.18)}]  ;# diffusion centre below the device centre
+    set ggap [expr {$kind eq "n" ? 0.16 : 0.205}]     ;# diffusion contacts to gate contacts
+    set p    [expr {$L + 0.29}]                       ;# finger pitch
+    set sy0  [expr {$cy + $off - $wf / 2.0}]
+    set sy1  [expr {$cy + $off + $wf / 2.0}]
+    set yv   [expr {$sy0 + 0.16}]
+    # sources on even stripes, drains on odd ones
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xk [expr {$cx + ($k - $nf / 2.0) * $p}]
+        set net [expr {$k % 2 == 0 ? $s : $d}]
+        v1 $xk $yv
+        if {$net eq $ring} {
+            v1 $xk [expr {$y - 0.15}]
+            stub $xk [expr {$y - 0.15}] $yv
+        } else {
+            lappend ::DOWN($row) [list $net $xk $yv]
+        }
+    }
+    # one met1 bar over all gate contacts
+    set pw  [expr {max($L - 0.04, 0.29)}]
+    set gy0 [expr {$sy1 + $ggap}]
+    set xg0 [expr {$cx + (0.5 - $nf / 2.0) * $p - $pw / 2.0}]
+    set xg1 [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $p + $pw / 2.0}]
+    if {$alt} {
+        if {$g eq $ring} { error "mos $name: a short device with its gate on the ring is not drawn" }
+        # a bar over the bottom contacts, one over the top ones, and a met1
+        # strap between them left of the first stripe, 0.16 um clear of its via
+        set xs [expr {$cx - $nf / 2.0 * $p - 0.43}]
+        set by1 [expr {$sy0 - $ggap}]
+        set by0 [expr {$by1 - 0.23}]
+        set je [expr {$nf % 2 ? $nf - 1 : $nf - 2}]   ;# last even finger
+        set jt [expr {$nf % 2 ? $nf - 2 : $nf - 1}]   ;# last odd finger
+        rect m1 $xs $by0 [expr {$cx + ($je + 0.5 - $nf / 2.0) * $p + $pw / 2.0}] $by1
+        rect m1 $xs $gy0 [expr {$cx + ($jt + 0.5 - $nf / 2.0) * $p + $pw / 2.0}] [expr {$gy0 + 0.32}]
+        rect m1 $xs $by0 [expr {$xs + 0.14}] [expr {$gy0 + 0.32}]
+        # the gate's via on the top contact of the odd finger nearest the middle
+        set jm [expr {($nf / 2) | 1}]
+        if {$jm >= $nf} { set jm [expr {$jm - 2}] }
+        set xgv [expr {$cx + ($jm + 0.5 - $nf / 2.0) * $p}]
+        v1 $xgv [expr {$gy0 + 0.16}]
+        lappend ::UP($row) [list $g $xgv [expr {$gy0 + 0.16}]]
+        return [list [expr {2 * $hx}] [expr {$cy + $hy}]]
+    }
+    rect m1 $xg0 $gy0 $xg1 [expr {$gy0 + 0.32}]
+    if {$g eq $ring} {
+        rect m1 [expr {$cx - 0.13}] $gy0 [expr {$cx + 0.13}] [expr {$cy + $hy + 0.1}]
+    } else {
+        v1 $cx [expr {$gy0 + 0.16}]
+        lappend ::UP($row) [list $g $cx [expr {$gy0 + 0.16}]]
+    }
+    return [list [expr {2 * $hx}] [expr {$cy + $hy}]]
+}
+
+# A high-resistance poly resistor in its guard ring (tied to vss, its body).
+proc res {row name W L top bot x y} {
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    set extra {}
+    if {$W > 0.35} { set extra [list wmax $W] }
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w $W l $L \
+        guard 1 viagb 100 {*}$extra
+    lassign [placed $x $y] cx cy hx hy
+    set yt [expr {$cy + $L / 2.0 + 1.0}]
+    set yb [expr {$cy - $L / 2.0 - 1.0}]
+    v1 $cx $yt
+    v1 $cx $yb
+    lappend ::UP($row) [list $top $cx $yt]
+    lappend ::DOWN($row) [list $bot $cx $yb]
+    return [list [expr {2 * $hx}] [expr {$cy + $hy}]]
+}
+
+# A MIM capacitor: top plate (met4) and bottom plate (met3) both brought up
+# on met2 stubs above the plate.
+proc mim {row name W L top bot x y} {
+    box [s $x]um [s $y]um [s $x]um [s $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $W l $L
+    lassign [placed $x $y] cx cy hx hy bx0 by0 bx1 by1
+    set xt [expr {$bx0 + 0.2 + $W / 2.0}]   ;# middle of the top plate
+    set xb [expr {$bx0 + 0.6}]              ;# left edge of the bottom plate
+    set yc [expr {$by1 + 1.5}]
+    rect m4 [expr {$xt - 0.25}] [expr {$by1 - 1.0}] [expr {$xt + 0.25}] [expr {$yc + 0.2}]
+    v3 $xt $yc
+    v2 $xt $yc
+    pad3 $xt $yc
+    rect m3 [expr {$xb - 0.2}] [expr {$by1 - 0.3}] [expr {$xb + 0.2}] [expr {$yc + 0.2}]
+    v2 $xb $yc
+    lappend ::UP($row) [list $top $xt $yc] [list $bot $xb $yc]
+    return [list [expr {$bx1 - $bx0}] [expr {$yc + 0.2}]]
+}
+
+# ------------------------------------------------------------------ blocks
+# Each block below lists its devices as row items; the floorplan after them
+# stacks the items into rows. Items:
+#   {m NAME KEY D G S}        transistor sized by SZ(KEY) (or a unit of it, see UNITS)
+#   {r NAME KEY TOP BOT}      resistor (one series segment when KEY has nf > 1)
+#   {c NAME KEY TOP BOT}      MIM capacitor, top plate first as in the schematic
+#   {dummy KEY NAME}          unit-sized transistor with every terminal on its ring
+#   {gap UM}
+
+# Interdigitated pattern of n units of A and n of B, mirrored about its middle
+# so both devices share one centroid: n=2 ABBA, n=4 ABABBABA.
+proc interdigit {n} {
+    set half ""
+    for {set i 0} {$i < $n} {incr i} { append half [expr {$i % 2 ? "B" : "A"}] }
+    return "$half[string reverse $half]"
+}
+proc units_row {pattern tag A B} {
+    set r {}
+    set i 0
+    foreach u [split $pattern ""] {
+        incr i
+        lappend r [concat m ${tag}_$u$i [expr {$u eq "A" ? $A : $B}]]
+    }
+    return $r
+}
+# One row of a common-centroid quad, with a dummy at each end so the outer
+# units see the same neighbours (poly, diffusion edges) as the inner ones.
+proc quad_row {pattern tag A B dkey} {
+    return [concat [list [list dummy $dkey ${tag}_d0]] [units_row $pattern $tag $A $B] \
+                   [list [list dummy $dkey ${tag}_d1]]]
+}
+# A resistor drawn as nf series segments, turned alternately so that each
+# joint is one short track: nodes TOP, TAG_n1, ..., BOT.
+proc res_chain {tag key top bot} {
+    set nseg [lindex $::SZ($key) 3]
+    set nodes [list $top]
+    for {set i 1} {$i < $nseg} {incr i} { lappend nodes ${tag}_n$i }
+    lappend nodes $bot
+    set r {}
+    for {set i 0} {$i < $nseg} {incr i} {
+        set a [lindex $nodes $i]
+        set b [lindex $nodes [expr {$i + 1}]]
+        if {$i % 2} { lappend r [list r ${tag}_$i $key $b $a] } \
+        else        { lappend r [list r ${tag}_$i $key $a $b] }
+    }
+    return $r
+}
+set QROW_LO [string repeat BAAB [expr {$QUAD_UNITS / 4}]]
+set QROW_HI [string repeat ABBA [expr {$QUAD_UNITS / 4}]]
+
+# ---- ota
+# Input pairs: each a common-centroid quad, BAAB in the lower row and ABBA in
+# the upper one, so a gradient in either direction shifts both devices alike.
+# NMOS: A = XN1 (gate inn), B = XN2 (gate hold); PMOS: A = XP1, B = XP2.
+set OTA_NQ_LO [quad_row $QROW_LO XNq0 {ota.XN fa inn tn} {ota.XN fb hold tn} ota.XN]
+set OTA_NQ_HI [quad_row $QROW_HI XNq1 {ota.XN fa inn tn} {ota.XN fb hold tn} ota.XN]
+set OTA_PQ_LO [quad_row $QROW_LO XPq0 {ota.XP fc inn tp} {ota.XP fd hold tp} ota.XP]
+set OTA_PQ_HI [quad_row $QROW_HI XPq1 {ota.XP fc inn tp} {ota.XP fd hold tp} ota.XP]
+# Folded-cascode mirrors interdigitated, so the two branches carry the same
+# current under a gradient: bottom mirror XMB1/XMB2, top sources XMT1/XMT2,
+# second-stage load halves XL1/XL2.
+set OTA_MB [units_row [interdigit $MB_UNITS] XMB {ota.XMB fc mc vss} {ota.XMB fd mc vss}]
+set OTA_MT [units_row [interdigit $MT_UNITS] XMT {ota.XMT fa ib vdd} {ota.XMT fb ib vdd}]
+set OTA_L  [units_row [interdigit $L_UNITS]  XL  {ota.XL out ib vdd}  {ota.XL out ib vdd}]
+set OTA_N {
+    {m XNB ota.XNB nb nb vss} {m XNCS ota.XNCS vcp nb vss}
+    {m XNCB ota.XNCB vcn vcn vss} {m XNT ota.XNT tn nb vss}
+    {m XMC3 ota.XMCN mc vcn fc} {m XMC4 ota.XMCN st vcn fd}
+}
+set OTA_S2 {{m XS2 ota.XS2 out st vss}}
+set OTA_SW_N {
+    {m XSO1 ota.XSO1 out wrtb ro} {m XSR1 ota.XSR1 cr wrtb st}
+    {m XSR2 ota.XSR2 cr wi nb} {m ota_XIN ota.XIN wrtb wi vss}
+}
+set OTA_P {
+    {m XPB ota.XPB ib ib vdd} {m XPN ota.XPN nb ib vdd}
+    {m XPCB ota.XPCB vcp vcp vdd} {m XPCS ota.XPCS vcn ib vdd}
+    {m XPT ota.XPT tp ib vdd}
+}
+set OTA_SW_P {
+    {m XMC1 ota.XMCP mc vcp fa} {m XMC2 ota.XMCP st vcp fb}
+    {m XSO2 ota.XSO2 out wi ro} {m ota_XIP ota.XIP wrtb wi vdd}
+}
+# Write nulling resistor XRWA + XRW in 15 um series segments (LVS adds them
+# back up), with XRZN across XRW beside them; the poly bodies' guard rings are vss.
+set OTA_R [concat [res_chain XRWA ota.XRWA out zm] [res_chain XRW ota.XRW zm zw] {
+    {m XRZN ota.XRZN zw vdd zm}
+    {gap 1} {r XRR ota.XRR ro zr}
+}]
+
+# ---- rectifier
+# M1 sits among the comparator's replica units (see comparator).
+set RECT_N {
+    {m XWIN rect.XWIN inn wi vin} {m XFBN rect.XFBN inn wib out}
+    {m XWGN rect.XWGN gate wg out} {m XRSN rect.XRSN hold rs vth}
+    {m XI1N rect.XIN wib wi vss} {m XI2N rect.XIN wgb wg vss}
+    {m XI3N rect.XIN rsb rs vss}
+}
+set RECT_P {
+    {m XWIP rect.XWIP inn wib vin} {m XFBP rect.XFBP inn wi out}
+    {m XWGP rect.XWGP gate wgb out} {m XPU rect.XPU gate wg vdd}
+    {m XRSP rect.XRSP hold rsb vth}
+    {m XI1P rect.XIP wib wi vdd} {m XI2P rect.XIP wgb wg vdd}
+    {m XI3P rect.XIP rsb rs vdd}
+}
+set RECT_M1 {{m XM1 rect.XM1 hold gate m1s}}
+set RECT_R {{r XRM1 rect.XRM1 m1s vdd}}
+# the lead capacitor across M1's source resistor, with the compensation capacitors
+set RECT_C {{c XCS rect.XCS m1s vdd}}
+
+# ---- comparator
+# The ten replica units of M1 in one row with M1 in the middle, so the
+# replica's mean sits on M1's own position and a gradient cancels to first order.
+set CMP_REP {}
+for {set i 0} {$i < 10} {incr i} {
+    if {$i == 5} { set CMP_REP [concat $CMP_REP $RECT_M1] }
+    lappend CMP_REP [list m XR$i cmp.XR ref ref vdd]
+}
+set CMP_N {
+    {m XA cmp.XA mirror ref tail} {m XB cmp.XA stage out tail}
+    {m cmp_XN cmp.XN pk stage vss}
+}
+set CMP_P {
+    {m XC cmp.XC mirror mirror vdd} {m XD cmp.XC stage mirror vdd}
+    {m cmp_XP cmp.XP pk stage vdd}
+}
+
+# ---- outsel
+set SEL_N {
+    {m XAN sel.XAN select_n os vss} {m XBN sel.XBN select select_n vss}
+    {m sel_XN sel.XN out select pdd_out}
+}
+set SEL_P {
+    {m XAP sel.XAP select_n os vdd} {m XBP sel.XBP select select_n vdd}
+    {m sel_XP sel.XP out select_n pdd_out}
+}
+
+# ---- caps
+# The hold capacitors stand side by side, alone in the bottom row, as far as
+# the cell allows from every switch, with their bottom plates (vss) under the
+# hold plates as a ground plane.
+set CAPS_HOLD {{c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}}
+set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCW ota.XCW zw st}}
+
+# ------------------------------------------------------------------ floorplan
+# Rows from the bottom: {kind items}, kind n (NMOS, vss rail), p (PMOS, vdd
+# rail, one n-well) or c (capacitors). The two rows of each quad are neighbours.
+set G1 {{gap 1}}
+set G2 {{gap 2}}
+set ROWS [list \
+    [list c $CAPS_HOLD] \
+    [list c [concat $CAPS_COMP $RECT_C]] \
+    [list n [concat $OTA_R $G1 $RECT_R]] \
+    [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
+    [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \
+    [list n [concat $OTA_NQ_HI $G1 $RECT_N]] \
+    [list n [concat $CMP_N $G2 $SEL_N]] \
+    [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
+    [list p $CMP_REP] \
+    [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
+    [list p [concat $OTA_PQ_HI $G1 $OTA_SW_P]] \
+    [list p [concat $OTA_MT $G1 $OTA_L]] \
+]
+
+# Unit sizes: a split device's W is shared among its units.
+proc unit_size {key units} {
+    lassign $::SZ($key) model W L nf
+    return [list $model [expr {double($W) / $units}] $L $nf]
+}
+set UNITS(ota.XN)  [expr {$QUAD_UNITS}]
+set UNITS(ota.XP)  [expr {$QUAD_UNITS}]
+set UNITS(ota.XMT) $MT_UNITS
+set UNITS(ota.XMB) $MB_UNITS
+set UNITS(ota.XL)  $L_UNITS
+
+# nets an item brings to the channel below (down) and above (up)
+proc item_nets {kind it} {
+    set ring [expr {$kind eq "n" ? "vss" : ($kind eq "p" ? "vdd" : "")}]
+    set up {}; set down {}
+    switch [lindex $it 0] {
+        m { lassign $it - - - d g s
+            foreach n [list $d $s] { if {$n ne $ring} { lappend down $n } }
+            if {$g ne $ring} { lappend up $g } }
+        r { lappend up [lindex $it 3]; lappend down [lindex $it 4] }
+        c { lappend up [lindex $it 3] [lindex $it 4] }
+    }
+    return [list $up $down]
+}
+proc row_nets {row dir} {
+    lassign $row kind items
+    set out {}
+    foreach it $items {
+        lassign [item_nets $kind $it] up down
+        foreach n [expr {$dir eq "up" ? $up : $down}] {
+            if {[lsearch $out $n] < 0} { lappend out $n }
+        }
+    }
+    return $out
+}
+# Track order in one half channel. The hold net gets a vss track on each side,
+# so out and inn, which swing at the turn to READ, never run beside it.
+proc order_tracks {nets} {
+    if {[lsearch $nets hold] < 0} { return $nets }
+    set rest {}
+    foreach n $nets { if {$n ne "hold" && $n ne "vss"} { lappend rest $n } }
+    return [concat {vss hold vss} $rest]
+}
+
+# ------------------------------------------------------------------ place
+load pdh_build -force
+set y 2.0
+set nrows [llength $ROWS]
+set RAILS {}        ;# {kind y} ring bottom of each transistor row
+set TRACKS {}       ;# {net y x0 x1}
+set XMAX $X_ROWS     ;# right end of the transistor rows
+set YCAPS 0         ;# top of the capacitor rows
+set ROWTOP {}
+set NWELLS {}
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $ROWS $r] kind items
+    set UP($r) {}; set DOWN($r) {}
+    # a channel below this row for its sources and drains
+    if {$kind ne "c"} {
+        set dn [order_tracks [row_nets [lindex $ROWS $r] down]]
+        set CHDOWN($r) [list $y $dn]
+        set y [expr {$y + [llength $dn] * $TRK_PITCH + 0.415 + 0.5}]
+    }
+    # unrelated met3 keeps 1.34 um from a MIM (capm.11)
+    if {$kind eq "c"} { set y [expr {$y + 1.5}] }
+    set x [expr {$X_ROWS + 0.5}]
+    set top $y
+    set x0row $x
+    foreach it $items {
+        switch [lindex $it 0] {
+            gap { set x [expr {$x + [lindex $it 1]}]; continue }
+            dummy {
+                lassign $it - key nm
+                lassign [unit_size $key $UNITS($key)] model W L nf
+                lassign [mos $r $kind $nm $model $W $L $nf \
+                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
+                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
+                    [expr {$kind eq "n" ? "vss" : "vdd"}] $x $y] w t
+            }
+            m {
+                lassign $it - nm key d g s
+                if {[info exists UNITS($key)]} {
+                    lassign [unit_size $key $UNITS($key)] model W L nf
+                } else {
+                    lassign $SZ($key) model W L nf
+                }
+                lassign [mos $r $kind $nm $model $W $L $nf $d $g $s $x $y] w t
+            }
+            r {
+                lassign $it - nm key tp bt
+                lassign $SZ($key) model W L nseg
+                lassign [res $r $nm $W [expr {double($L) / $nseg}] $tp $bt $x $y] w t
+            }
+            c {
+                lassign $it - nm key tp bt
+                lassign $SZ($key) model W L
+                lassign [mim $r $nm $W $L $tp $bt $x $y] w t
+            }
+        }
+        set x [expr {$x + $w + ($kind eq "c" ? 2.0 : $DEV_GAP)}]
+        if {$t > $top} { set top $t }
+    }
+    if {$x > $XMAX && $kind ne "c"} { set XMAX $x }
+    if {$kind eq "c"} { set YCAPS [expr {$top + $CH_MARGIN}] }
+    if {$kind ne "c"} { lappend RAILS [list $kind $y] }
+    if {$kind eq "p"} { lappend NWELLS [list [expr {$x0row - 0.3}] [expr {$y - 0.3}] \
+                                           [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
+    # a channel above this row for its gates (and capacitor plates)
+    set upn [order_tracks [row_nets [lindex $ROWS $r] up]]
+    set y [expr {$top + $CH_MARGIN}]
+    set CHUP($r) [list $y $upn]
+    set y [expr {$y + [llength $upn] * $TRK_PITCH + $CH_MARGIN}]
+}
+set YTOP $y
+
+# ------------------------------------------------------------------ tracks
+# A track reaches from its leftmost to its rightmost stub; trunks come later.
+proc draw_channel {ybase nets terms dir} {
+    set i 0
+    set res {}
+    foreach n $nets {
+        set ty [expr {$ybase + $i * $::TRK_PITCH + 0.2}]
+        lappend res [list $n $ty]
+        incr i
+    }
+    # the first vss track takes every vss stub
+    foreach t $terms {
+        lassign $t net x yv
+        set idx [lsearch -index 0 $res $net]
+        set ty [lindex $res $idx 1]
+        stub $x $yv $ty
+        v2 $x $ty
+        lappend ::TRKX($net,$ty) $x
+    }
+    foreach tr $res {
+        lassign $tr n ty
+        lappend ::TRACKS [list $n $ty]
+    }
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    if {[info exists CHDOWN($r)]} {
+        lassign $CHDOWN($r) yb nets
+        draw_channel $yb $nets $DOWN($r) down
+    }
+    lassign $CHUP($r) yb nets
+    draw_channel $yb $nets $UP($r) up
+}
+
+# ------------------------------------------------------------------ trunks
+# Signal nets with tracks in more than one channel get a met4 trunk right of
+# the rows, with out and inn, which swing hardest, last. The hold trunk stands
+# alone left of the rows between two vss trunks, so hold's tracks run leftwards
+# and cross no other signal's track or trunk (DR17: coupling from out and inn
+# into hold becomes held error).
+array set NTRK {}
+foreach tr $TRACKS {
+    lassign $tr n ty
+    lappend NTRK($n) $ty
+}
+# Trunks start right of the transistor rows. They may stand over the
+# capacitor rows' x range as long as none reaches down into them.
+set XT [expr {$XMAX + 1.5}]
+set TRUNKX {}
+set order {}
+foreach n [lsort [array names NTRK]] {
+    if {$n in {vss vdd hold out inn}} { continue }
+    if {[llength $NTRK($n)] > 1} { lappend order $n }
+}
+foreach n {out inn} { if {[info exists NTRK($n)] && [llength $NTRK($n)] > 1} { lappend order $n } }
+set i 0
+foreach n $order {
+    dict set TRUNKX $n [expr {$XT + $i * $TRUNK_PITCH}]
+    incr i
+}
+set XEND [expr {$XT + $i * $TRUNK_PITCH + 1.0}]
+set HOLD_TRUNK [expr {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1}]
+if {$HOLD_TRUNK} {
+    dict set TRUNKX hold $X_HOLD
+    dict set TRUNKX vss_shield_a [expr {$X_HOLD - $TRUNK_PITCH}]
+    dict set TRUNKX vss_shield_b [expr {$X_HOLD + $TRUNK_PITCH}]
+    lappend order vss_shield_a hold vss_shield_b
+}
+
+set LABELAT {}
+foreach tr $TRACKS {
+    lassign $tr n ty
+    set xs [expr {[info exists TRKX($n,$ty)] ? $TRKX($n,$ty) : {}}]
+    set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $XMAX}]
+    set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $X_ROWS}]
+    if {$x1 < $XMAX && $n eq "vss"} { set x1 $XMAX }
+    if {$n eq "vss"} {
+        # vss tracks run the rows' whole width: beside hold they are its shields
+        set x0 $X_VSS
+        v2 $X_VSS $ty
+    } elseif {$n eq "hold"} {
+        set x0 $X_HOLD
+        v3 $X_HOLD $ty
+    } elseif {$n eq "vdd"} {
+        set x0 $X_VDD
+        v2 $X_VDD $ty
+    } elseif {[dict exists $TRUNKX $n]} {
+        set xt [dict get $TRUNKX $n]
+        set x0 [expr {min($x0, $xt)}]
+        set x1 [expr {max($x1, $xt)}]
+        v3 $xt $ty
+    }
+    # at least 1 um long, for met3's minimum area
+    if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
+    rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
+    if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
+}
+foreach n $order {
+    set xt [dict get $TRUNKX $n]
+    if {$n in {vss_shield_a vss_shield_b}} {
+        set ys $NTRK(hold)
+        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
+        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
+    } else {
+        set y0 [tcl::mathfunc::min {*}$NTRK($n)]
+        set y1 [tcl::mathfunc::max {*}$NTRK($n)]
+    }
+    if {$xt > $X_ROWS && $y0 < $YCAPS} { puts "pdh.tcl: trunk $n reaches into a capacitor row"; exit 1 }
+    rect m4 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
+    if {![string match vss_* $n]} { dict set LABELAT $n [list m4 $xt $y1] }
+}
+
+# ------------------------------------------------------------------ supplies
+# Row rails (met1) across the whole cell; each on its own met2 trunk at the left.
+foreach rl $RAILS {
+    lassign $rl kind yr
+    rect m1 0.6 [expr {$yr - 0.415}] $XEND [expr {$yr + 0.115}]
+    set yc [expr {$yr - 0.15}]
+    if {$kind eq "n"} { v1 $X_VSS $yc } else { v1 $X_VDD $yc }
+    # the hold shields meet every vss rail they cross
+    if {$kind eq "n" && $HOLD_TRUNK} {
+        foreach sh {vss_shield_a vss_shield_b} {
+            set xs [dict get $TRUNKX $sh]
+            set ys $NTRK(hold)
+            if {$yc > [tcl::mathfunc::min {*}$ys] - 1.0 && $yc < [tcl::mathfunc::max {*}$ys] + 1.0} {
+                v1 $xs $yc; v2 $xs $yc; v3 $xs $yc; pad3 $xs $yc
+            }
+        }
+    }
+}
+rect m2 [expr {$X_VSS - 0.3}] 0.5 [expr {$X_VSS + 0.3}] $YTOP
+rect m2 [expr {$X_VDD - 0.3}] 0.5 [expr {$X_VDD + 0.3}] $YTOP
+# one n-well under each PMOS row
+foreach nw $NWELLS { rect nwell {*}$nw }
+
+paint_vias
+
+# ------------------------------------------------------------------ ports
+# Labels on metal in the top cell, with the schematic's port names and order.
+set PORTS {vdd vss vin vth pdd_out pk wi wg rs os ib tail ref}
+dict set LABELAT vss [list m2 $X_VSS [expr {$YTOP - 1.0}]]
+dict set LABELAT vdd [list m2 $X_VDD [expr {$YTOP - 1.0}]]
+set i 0
+foreach p $PORTS {
+    incr i
+    if {![dict exists $LABELAT $p]} { puts "pdh.tcl: no metal for port $p"; exit 1 }
+    lassign [dict get $LABELAT $p] layer lx ly
+    box [s [expr {$lx - 0.1}]]um [s [expr {$ly - 0.1}]]um [s [expr {$lx + 0.1}]]um [s [expr {$ly + 0.1}]]um
+    label $p c $layer
+    port make $i
+}
+
+# ------------------------------------------------------------------ write
+# One flat cell: the generators' instances are flattened into pdh.
+select top cell
+flatten pdh
+load pdh
+select top cell
+puts "pdh: [box width] x [box height]"
+gds write $OUT/pdh.gds
+save $OUT/pdh.mag
+quit -noprompt

@@ -590,22 +590,42 @@ foreach tr $TRACKS {
     lassign $tr n ty
     lappend NTRK($n) $ty
 }
-# Trunks start right of the transistor rows. They may stand over the
-# capacitor rows' x range as long as none reaches down into them.
-set XT [expr {$XMAX + 1.5}]
+# Each trunk stands where its net's stubs are (the median of their x), in the
+# nearest free slot: no other trunk within TRUNK_PITCH over an overlapping height.
+# Its tracks then reach only from their stubs to the trunk.
 set TRUNKX {}
 set order {}
 foreach n [lsort [array names NTRK]] {
-    if {$n in {vss vdd hold out inn}} { continue }
+    if {$n in {vss vdd hold}} { continue }
     if {[llength $NTRK($n)] > 1} { lappend order $n }
 }
-foreach n {out inn} { if {[info exists NTRK($n)] && [llength $NTRK($n)] > 1} { lappend order $n } }
-set i 0
-foreach n $order {
-    dict set TRUNKX $n [expr {$XT + $i * $TRUNK_PITCH}]
-    incr i
+set SLOTS {}
+set XT $X_ROWS
+proc trunk_free {x y0 y1} {
+    foreach sl $::SLOTS {
+        lassign $sl sx sy0 sy1
+        if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6 && $y0 < $sy1 + 1.0 && $y1 > $sy0 - 1.0} { return 0 }
+    }
+    return 1
 }
-set XEND [expr {$XT + $i * $TRUNK_PITCH + 1.0}]
+foreach n $order {
+    set xs {}
+    foreach ty $NTRK($n) { if {[info exists TRKX($n,$ty)]} { lappend xs {*}$TRKX($n,$ty) } }
+    set xs [lsort -real $xs]
+    set xm [lindex $xs [expr {[llength $xs] / 2}]]
+    set xm [expr {round($xm * 10.0) / 10.0}]
+    set y0 [tcl::mathfunc::min {*}$NTRK($n)]
+    set y1 [tcl::mathfunc::max {*}$NTRK($n)]
+    for {set k 0} {1} {incr k} {
+        set xa [expr {$xm + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+        if {$xa > $X_ROWS + 1.0 && [trunk_free $xa $y0 $y1]} { break }
+    }
+    lappend SLOTS [list $xa $y0 $y1]
+    dict set TRUNKX $n $xa
+    if {$xa > $XT} { set XT $xa }
+}
+set i 0
+set XEND [expr {max($XT, $XMAX) + 1.0}]
 set HOLD_TRUNK [expr {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1}]
 if {$HOLD_TRUNK} {
     dict set TRUNKX hold $X_HOLD

@@ -419,16 +419,16 @@ set G2 {{gap 2}}
 set ROWS [list \
     [list c $CAPS_HOLD] \
     [list c [concat $CAPS_COMP $RECT_C]] \
-    [list n [concat $OTA_R $G1 $RECT_R]] \
+    [list n $OTA_R] \
     [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
     [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \
-    [list n [concat $OTA_NQ_HI $G1 $RECT_N]] \
-    [list n [concat $CMP_N $G2 $SEL_N]] \
-    [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
-    [list p $CMP_REP] \
+    [list n $OTA_NQ_HI] \
     [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
     [list p [concat $OTA_PQ_HI $G1 $OTA_SW_P]] \
     [list p [concat $OTA_MT $G1 $OTA_L]] \
+    [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_N $G1 $RECT_R]] \
+    [list p $CMP_REP] \
+    [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
 ]
 
 # Unit sizes: a split device's W is shared among its units.
@@ -621,6 +621,7 @@ foreach n $order {
         if {$xa > $X_ROWS + 1.0 && [trunk_free $xa $y0 $y1]} { break }
     }
     lappend SLOTS [list $xa $y0 $y1]
+    puts "trunk $n x=$xa y=$y0..$y1 tracks=[llength $NTRK($n)] xs=[lindex $xs 0]..[lindex $xs end]"
     dict set TRUNKX $n $xa
     if {$xa > $XT} { set XT $xa }
 }

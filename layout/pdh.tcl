@@ -418,7 +418,7 @@ set G1 {{gap 1}}
 set G2 {{gap 2}}
 set ROWS [list \
     [list c $CAPS_HOLD] \
-    [list c [concat $CAPS_COMP $RECT_C]] \
+    [list c $CAPS_COMP] \
     [list n $OTA_R] \
     [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
     [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \
@@ -426,7 +426,7 @@ set ROWS [list \
     [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
     [list p [concat $OTA_PQ_HI $G1 $OTA_SW_P]] \
     [list p [concat $OTA_MT $G1 $OTA_L]] \
-    [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_N $G1 $RECT_R]] \
+    [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_R $RECT_C $G1 $RECT_N]] \
     [list p $CMP_REP] \
     [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
 ]
@@ -483,6 +483,7 @@ set RAILS {}        ;# {kind y} ring bottom of each transistor row
 set TRACKS {}       ;# {net y x0 x1}
 set XMAX $X_ROWS     ;# right end of the transistor rows
 set YCAPS 0         ;# top of the capacitor rows
+set MIMBLOCKS {}    ;# {x0 y0 x1 y1} of each MIM in a transistor row
 set ROWTOP {}
 set NWELLS {}
 for {set r 0} {$r < $nrows} {incr r} {
@@ -527,14 +528,21 @@ for {set r 0} {$r < $nrows} {incr r} {
             c {
                 lassign $it - nm key tp bt
                 lassign $SZ($key) model W L
-                lassign [mim $r $nm $W $L $tp $bt $x $y] w t
+                if {$kind eq "c"} {
+                    lassign [mim $r $nm $W $L $tp $bt $x $y] w t
+                } else {
+                    # a small MIM among transistors keeps 1.34 um of unrelated
+                    # met3 (capm.11) from the channel below, and no trunk crosses it
+                    lassign [mim $r $nm $W $L $tp $bt $x [expr {$y + 1.5}]] w t
+                    lappend MIMBLOCKS [list [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + $w + 1.0}] [expr {$t + 1.0}]]
+                }
             }
         }
         set x [expr {$x + $w + ($kind eq "c" ? 2.0 : $DEV_GAP)}]
         if {$t > $top} { set top $t }
     }
     if {$x > $XMAX && $kind ne "c"} { set XMAX $x }
-    if {$kind eq "c"} { set YCAPS [expr {$top + $CH_MARGIN}] }
+    if {$kind eq "c" && ![llength $RAILS]} { set YCAPS [expr {$top + $CH_MARGIN}] }
     if {$kind ne "c"} { lappend RAILS [list $kind $y] }
     if {$kind eq "p"} { lappend NWELLS [list [expr {$x0row - 0.3}] [expr {$y - 0.3}] \
                                            [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
@@ -605,6 +613,10 @@ proc trunk_free {x y0 y1} {
     foreach sl $::SLOTS {
         lassign $sl sx sy0 sy1
         if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6 && $y0 < $sy1 + 1.0 && $y1 > $sy0 - 1.0} { return 0 }
+    }
+    foreach b $::MIMBLOCKS {
+        lassign $b bx0 by0 bx1 by1
+        if {$x > $bx0 && $x < $bx1 && $y0 < $by1 && $y1 > $by0} { return 0 }
     }
     return 1
 }

@@ -442,74 +442,26 @@ set UNITS(ota.XMT) $MT_UNITS
 set UNITS(ota.XMB) $MB_UNITS
 set UNITS(ota.XL)  $L_UNITS
 
-# nets an item brings to the channel below (down) and above (up)
-proc item_nets {kind it} {
-    set ring [expr {$kind eq "n" ? "vss" : ($kind eq "p" ? "vdd" : "")}]
-    set up {}; set down {}
-    switch [lindex $it 0] {
-        m { lassign $it - - - d g s
-            foreach n [list $d $s] { if {$n ne $ring} { lappend down $n } }
-            if {$g ne $ring} { lappend up $g } }
-        r { lappend up [lindex $it 3]; lappend down [lindex $it 4] }
-        c { lappend up [lindex $it 3] [lindex $it 4] }
-    }
-    return [list $up $down]
-}
-proc row_nets {row dir} {
-    lassign $row kind items
-    set out {}
-    foreach it $items {
-        lassign [item_nets $kind $it] up down
-        foreach n [expr {$dir eq "up" ? $up : $down}] {
-            if {[lsearch $out $n] < 0} { lappend out $n }
-        }
-    }
-    return $out
-}
-# Track order in one half channel. The hold net gets a vss track on each side,
-# so out and inn, which swing at the turn to READ, never run beside it.
-proc order_tracks {nets} {
-    if {[lsearch $nets hold] < 0} { return $nets }
-    set rest {}
-    foreach n $nets { if {$n ne "hold" && $n ne "vss"} { lappend rest $n } }
-    return [concat {vss hold vss} $rest]
-}
-
 # ------------------------------------------------------------------ place
-load pdh_build -force
-set y 2.0
-set nrows [llength $ROWS]
-set RAILS {}        ;# {kind y} ring bottom of each transistor row
-set TRACKS {}       ;# {net y x0 x1}
-set XMAX $X_ROWS     ;# right end of the transistor rows
-set YCAPS 0         ;# top of the capacitor rows
-set MIMBLOCKS {}    ;# {x0 y0 x1 y1} of each MIM in a transistor row
-set ROWTOP {}
-set NWELLS {}
-for {set r 0} {$r < $nrows} {incr r} {
+# One row's items from x = X_ROWS + 0.5 at ring bottom y. Returns the row's
+# bottom (a capacitor row starts 1.5 um up: unrelated met3 keeps 1.34 um from
+# a MIM, capm.11), top, right end, and the x range of each MIM in a transistor row.
+proc place_row {r y} {
+    global ROWS UNITS SZ X_ROWS DEV_GAP UP DOWN
     lassign [lindex $ROWS $r] kind items
     set UP($r) {}; set DOWN($r) {}
-    # a channel below this row for its sources and drains
-    if {$kind ne "c"} {
-        set dn [order_tracks [row_nets [lindex $ROWS $r] down]]
-        set CHDOWN($r) [list $y $dn]
-        set y [expr {$y + [llength $dn] * $TRK_PITCH + 0.415 + 0.5}]
-    }
-    # unrelated met3 keeps 1.34 um from a MIM (capm.11)
     if {$kind eq "c"} { set y [expr {$y + 1.5}] }
+    set ring [expr {$kind eq "n" ? "vss" : "vdd"}]
     set x [expr {$X_ROWS + 0.5}]
     set top $y
-    set x0row $x
+    set mims {}
     foreach it $items {
         switch [lindex $it 0] {
             gap { set x [expr {$x + [lindex $it 1]}]; continue }
             dummy {
                 lassign $it - key nm
                 lassign [unit_size $key $UNITS($key)] model W L nf
-                lassign [mos $r $kind $nm $model $W $L $nf \
-                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
-                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
-                    [expr {$kind eq "n" ? "vss" : "vdd"}] $x $y] w t
+                lassign [mos $r $kind $nm $model $W $L $nf $ring $ring $ring $x $y] w t
             }
             m {
                 lassign $it - nm key d g s
@@ -534,110 +486,198 @@ for {set r 0} {$r < $nrows} {incr r} {
                     # a small MIM among transistors keeps 1.34 um of unrelated
                     # met3 (capm.11) from the channel below, and no trunk crosses it
                     lassign [mim $r $nm $W $L $tp $bt $x [expr {$y + 1.5}]] w t
-                    lappend MIMBLOCKS [list [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + $w + 1.0}] [expr {$t + 1.0}]]
+                    lappend mims [list [expr {$x - 1.0}] [expr {$x + $w + 1.0}]]
                 }
             }
         }
         set x [expr {$x + $w + ($kind eq "c" ? 2.0 : $DEV_GAP)}]
         if {$t > $top} { set top $t }
     }
-    if {$x > $XMAX && $kind ne "c"} { set XMAX $x }
-    if {$kind eq "c" && ![llength $RAILS]} { set YCAPS [expr {$top + $CH_MARGIN}] }
-    if {$kind ne "c"} { lappend RAILS [list $kind $y] }
-    if {$kind eq "p"} { lappend NWELLS [list [expr {$x0row - 0.3}] [expr {$y - 0.3}] \
-                                           [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
-    # a channel above this row for its gates (and capacitor plates)
-    set upn [order_tracks [row_nets [lindex $ROWS $r] up]]
-    set y [expr {$top + $CH_MARGIN}]
-    set CHUP($r) [list $y $upn]
-    set y [expr {$y + [llength $upn] * $TRK_PITCH + $CH_MARGIN}]
+    return [list $y $top $x $mims]
 }
-set YTOP $y
 
-# ------------------------------------------------------------------ tracks
-# A track reaches from its leftmost to its rightmost stub; trunks come later.
-proc draw_channel {ybase nets terms dir} {
-    set i 0
-    set res {}
-    foreach n $nets {
-        set ty [expr {$ybase + $i * $::TRK_PITCH + 0.2}]
-        lappend res [list $n $ty]
-        incr i
-    }
-    # the first vss track takes every vss stub
-    foreach t $terms {
-        lassign $t net x yv
-        set idx [lsearch -index 0 $res $net]
-        set ty [lindex $res $idx 1]
-        stub $x $yv $ty
-        v2 $x $ty
-        lappend ::TRKX($net,$ty) $x
-    }
-    foreach tr $res {
-        lassign $tr n ty
-        lappend ::TRACKS [list $n $ty]
-    }
-}
+# Pass 1, the plan: every row drawn once in a scratch cell, only to learn each
+# row's height and where its terminals stand (x does not depend on y).
+# Channel 2r is the one below row r (its sources and drains), 2r+1 the one
+# above (its gates and plates).
+set nrows [llength $ROWS]
+set XMAX $X_ROWS     ;# right end of the transistor rows
+set MIMBLOCKS {}    ;# {row x0 x1} of each MIM in a transistor row
+load pdh_plan -force
 for {set r 0} {$r < $nrows} {incr r} {
-    if {[info exists CHDOWN($r)]} {
-        lassign $CHDOWN($r) yb nets
-        draw_channel $yb $nets $DOWN($r) down
+    # rows apart, as a generator's bounding box may not meet another row
+    lassign [place_row $r [expr {80.0 * $r}]] yb top x mims
+    set ROWH($r) [expr {$top - $yb}]
+    set kind [lindex $ROWS $r 0]
+    if {$kind ne "c" && $x > $XMAX} { set XMAX $x }
+    foreach m $mims { lappend MIMBLOCKS [list $r {*}$m] }
+    set TERMS([expr {2 * $r}]) $DOWN($r)
+    set TERMS([expr {2 * $r + 1}]) $UP($r)
+}
+array set NETX {}
+array set NETCH {}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+    foreach t $TERMS($c) {
+        lassign $t net x
+        lappend NETX($net) $x
+        if {![info exists NETCH($net)] || [lsearch $NETCH($net) $c] < 0} { lappend NETCH($net) $c }
     }
-    lassign $CHUP($r) yb nets
-    draw_channel $yb $nets $UP($r) up
 }
+foreach n [array names NETCH] { set NETCH($n) [lsort -integer $NETCH($n)] }
 
-# ------------------------------------------------------------------ trunks
-# Signal nets with tracks in more than one channel get a met4 trunk right of
-# the rows, with out and inn, which swing hardest, last. The hold trunk stands
-# alone left of the rows between two vss trunks, so hold's tracks run leftwards
-# and cross no other signal's track or trunk (DR17: coupling from out and inn
-# into hold becomes held error).
-array set NTRK {}
-foreach tr $TRACKS {
-    lassign $tr n ty
-    lappend NTRK($n) $ty
-}
-# Each trunk stands where its net's stubs are (the median of their x), in the
-# nearest free slot: no other trunk within TRUNK_PITCH over an overlapping height.
-# Its tracks then reach only from their stubs to the trunk.
+# Trunks: a signal net with terminals in more than one channel gets a vertical
+# met4 trunk where its stubs are (the median of their x), in the nearest slot
+# that no other trunk within TRUNK_PITCH takes over an overlapping run of
+# channels and that crosses no MIM. Its tracks then reach only from their
+# stubs to the trunk. hold is the exception (its trunk stands left of the rows).
 set TRUNKX {}
 set order {}
-foreach n [lsort [array names NTRK]] {
+foreach n [lsort [array names NETCH]] {
     if {$n in {vss vdd hold}} { continue }
-    if {[llength $NTRK($n)] > 1} { lappend order $n }
+    if {[llength $NETCH($n)] > 1} { lappend order $n }
 }
 set SLOTS {}
-set XT $X_ROWS
-proc trunk_free {x y0 y1} {
+proc trunk_free {x c0 c1} {
     foreach sl $::SLOTS {
-        lassign $sl sx sy0 sy1
-        if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6 && $y0 < $sy1 + 1.0 && $y1 > $sy0 - 1.0} { return 0 }
+        lassign $sl sx s0 s1
+        if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6 && $c0 <= $s1 && $c1 >= $s0} { return 0 }
     }
     foreach b $::MIMBLOCKS {
-        lassign $b bx0 by0 bx1 by1
-        if {$x > $bx0 && $x < $bx1 && $y0 < $by1 && $y1 > $by0} { return 0 }
+        lassign $b br bx0 bx1
+        if {$x > $bx0 && $x < $bx1 && $c0 <= 2 * $br && $c1 >= 2 * $br + 1} { return 0 }
     }
     return 1
 }
 foreach n $order {
-    set xs {}
-    foreach ty $NTRK($n) { if {[info exists TRKX($n,$ty)]} { lappend xs {*}$TRKX($n,$ty) } }
-    set xs [lsort -real $xs]
+    set xs [lsort -real $NETX($n)]
     set xm [lindex $xs [expr {[llength $xs] / 2}]]
     set xm [expr {round($xm * 10.0) / 10.0}]
-    set y0 [tcl::mathfunc::min {*}$NTRK($n)]
-    set y1 [tcl::mathfunc::max {*}$NTRK($n)]
+    set c0 [lindex $NETCH($n) 0]
+    set c1 [lindex $NETCH($n) end]
     for {set k 0} {1} {incr k} {
         set xa [expr {$xm + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
-        if {$xa > $X_ROWS + 1.0 && [trunk_free $xa $y0 $y1]} { break }
+        if {$xa > $X_ROWS + 1.0 && [trunk_free $xa $c0 $c1]} { break }
     }
-    lappend SLOTS [list $xa $y0 $y1]
-    puts "trunk $n x=$xa y=$y0..$y1 tracks=[llength $NTRK($n)] xs=[lindex $xs 0]..[lindex $xs end]"
+    lappend SLOTS [list $xa $c0 $c1]
     dict set TRUNKX $n $xa
-    if {$xa > $XT} { set XT $xa }
 }
-set i 0
+
+# Tracks: in each channel a net's track reaches from its leftmost stub (or
+# trunk) to its rightmost; vss runs the rows' whole width from its met2 trunk,
+# vdd from its met2 trunk, hold from its own trunk. Tracks that do not overlap
+# share a lane (0.4 um of met3 between their ends at least). Where hold has a
+# track, it takes lane 1 alone between two full vss tracks in lanes 0 and 2.
+proc span {n c} {
+    set xs {}
+    foreach t $::TERMS($c) { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }
+    if {[dict exists $::TRUNKX $n]} { lappend xs [dict get $::TRUNKX $n] }
+    if {[llength $xs]} {
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+    } else {
+        set x0 $::XMAX; set x1 $::XMAX
+    }
+    switch $n {
+        vss  { set x0 $::X_VSS; set x1 [expr {max($x1, $::XMAX)}] }
+        vdd  { set x0 $::X_VDD }
+        hold { set x0 $::X_HOLD }
+    }
+    # at least 1 um long, for met3's minimum area
+    if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
+    return [list $x0 $x1]
+}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+    set nets {}
+    foreach t $TERMS($c) { if {[lsearch $nets [lindex $t 0]] < 0} { lappend nets [lindex $t 0] } }
+    set LANES($c) {}        ;# {net lane x0 x1}
+    set ends {}             ;# right end of each lane so far
+    if {[lsearch $nets hold] >= 0} {
+        lassign [span vss $c] v0 v1
+        set v1 [expr {max($v1, [lindex [span hold $c] 1] + 1.0)}]
+        lappend LANES($c) [list vss 0 $v0 $v1] [list hold 1 {*}[span hold $c]] [list vss 2 $v0 $v1]
+        set ends [list 1e9 1e9 1e9]
+    }
+    set rest {}
+    foreach n $nets {
+        if {$n in {hold} || ($n eq "vss" && [llength $ends])} { continue }
+        lappend rest [list $n {*}[span $n $c]]
+    }
+    foreach it [lsort -real -index 1 $rest] {
+        lassign $it n x0 x1
+        set lane -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {$x0 >= [lindex $ends $k] + 0.8} { set lane $k; break }
+        }
+        if {$lane < 0} { set lane [llength $ends]; lappend ends $x1 } else { lset ends $lane $x1 }
+        lappend LANES($c) [list $n $lane $x0 $x1]
+    }
+    set NLANES($c) [llength $ends]
+}
+
+# Pass 2: the cell itself, rows stacked with their channels.
+set VIAS {}
+foreach n $order { puts "trunk $n [dict get $TRUNKX $n] ch=$NETCH($n)" }
+for {set c 0} {$c < 2 * $nrows} {incr c} { puts "lanes $c $NLANES($c): $LANES($c)" }
+load pdh_build -force
+catch {cellname delete pdh_plan}
+set y 2.0
+set RAILS {}        ;# {kind y} ring bottom of each transistor row
+set TRACKS {}       ;# {net y x0 x1}
+set YCAPS 0         ;# top of the capacitor rows
+set NWELLS {}
+for {set r 0} {$r < $nrows} {incr r} {
+    set kind [lindex $ROWS $r 0]
+    if {$kind ne "c"} {
+        set CHY([expr {2 * $r}]) $y
+        set y [expr {$y + $NLANES([expr {2 * $r}]) * $TRK_PITCH + 0.415 + 0.5}]
+    }
+    lassign [place_row $r $y] yb top x
+    if {$kind eq "c" && ![llength $RAILS]} { set YCAPS [expr {$top + $CH_MARGIN}] }
+    if {$kind ne "c"} { lappend RAILS [list $kind $yb] }
+    if {$kind eq "p"} { lappend NWELLS [list [expr {$X_ROWS + 0.2}] [expr {$yb - 0.3}] \
+                                           [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
+    set TERMS([expr {2 * $r}]) $DOWN($r)
+    set TERMS([expr {2 * $r + 1}]) $UP($r)
+    set y [expr {$top + $CH_MARGIN}]
+    set CHY([expr {2 * $r + 1}]) $y
+    set y [expr {$y + $NLANES([expr {2 * $r + 1}]) * $TRK_PITCH + $CH_MARGIN}]
+}
+set YTOP $y
+
+# ------------------------------------------------------------------ tracks
+array set NTRK {}
+set LABELAT {}
+foreach c [lsort -integer [array names CHY]] {
+    set yb $CHY($c)
+    foreach ln $LANES($c) {
+        lassign $ln n lane x0 x1
+        set ty [expr {$yb + $lane * $TRK_PITCH + 0.2}]
+        lappend NTRK($n) $ty
+        rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
+        switch $n {
+            vss  { v2 $X_VSS $ty }
+            vdd  { v2 $X_VDD $ty }
+            hold { v3 $X_HOLD $ty }
+            default { if {[dict exists $TRUNKX $n]} { v3 [dict get $TRUNKX $n] $ty } }
+        }
+        if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
+        set TY($c,$n) [expr {[info exists TY($c,$n)] ? $TY($c,$n) : $ty}]
+    }
+    # every stub to its net's track (vss stubs to the first vss track)
+    foreach t $TERMS($c) {
+        lassign $t net x yv
+        set ty $TY($c,$net)
+        stub $x $yv $ty
+        v2 $x $ty
+    }
+}
+
+# ------------------------------------------------------------------ trunks
+# The hold trunk stands alone left of the rows between two vss trunks, so
+# hold's tracks run leftwards and cross no other signal's track or trunk
+# (DR17: coupling from out and inn into hold becomes held error).
+set XT $X_ROWS
+foreach n $order { set XT [expr {max($XT, [dict get $TRUNKX $n])}] }
 set XEND [expr {max($XT, $XMAX) + 1.0}]
 set HOLD_TRUNK [expr {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1}]
 if {$HOLD_TRUNK} {
@@ -645,35 +685,6 @@ if {$HOLD_TRUNK} {
     dict set TRUNKX vss_shield_a [expr {$X_HOLD - $TRUNK_PITCH}]
     dict set TRUNKX vss_shield_b [expr {$X_HOLD + $TRUNK_PITCH}]
     lappend order vss_shield_a hold vss_shield_b
-}
-
-set LABELAT {}
-foreach tr $TRACKS {
-    lassign $tr n ty
-    set xs [expr {[info exists TRKX($n,$ty)] ? $TRKX($n,$ty) : {}}]
-    set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $XMAX}]
-    set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $X_ROWS}]
-    if {$x1 < $XMAX && $n eq "vss"} { set x1 $XMAX }
-    if {$n eq "vss"} {
-        # vss tracks run the rows' whole width: beside hold they are its shields
-        set x0 $X_VSS
-        v2 $X_VSS $ty
-    } elseif {$n eq "hold"} {
-        set x0 $X_HOLD
-        v3 $X_HOLD $ty
-    } elseif {$n eq "vdd"} {
-        set x0 $X_VDD
-        v2 $X_VDD $ty
-    } elseif {[dict exists $TRUNKX $n]} {
-        set xt [dict get $TRUNKX $n]
-        set x0 [expr {min($x0, $xt)}]
-        set x1 [expr {max($x1, $xt)}]
-        v3 $xt $ty
-    }
-    # at least 1 um long, for met3's minimum area
-    if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
-    rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
-    if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
 }
 foreach n $order {
     set xt [dict get $TRUNKX $n]

@@ -567,6 +567,10 @@ foreach n $order {
 # vdd from its met2 trunk, hold from its own trunk. Tracks that do not overlap
 # share a lane (0.4 um of met3 between their ends at least). Where hold has a
 # track, it takes lane 1 alone between two full vss tracks in lanes 0 and 2.
+# Nets that may run beside a signal: supplies, bias lines and logic.
+proc quiet {n} {
+    return [expr {$n in {vss vdd ib nb vcp vcn ref tail wi wib wg wgb rs rsb os wrtb select select_n pk}}]
+}
 proc span {n c} {
     set xs {}
     foreach t $::TERMS($c) { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }
@@ -604,12 +608,20 @@ for {set c 0} {$c < 2 * $nrows} {incr c} {
     }
     foreach it [lsort -real -index 1 $rest] {
         lassign $it n x0 x1
-        set lane -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {$x0 >= [lindex $ends $k] + 0.8} { set lane $k; break }
+        for {set k [expr {[llength $ends] ? 0 : 0}]} {1} {incr k} {
+            if {$k < [llength $ends] && $x0 < [lindex $ends $k] + 0.8} { continue }
+            if {[quiet $n]} { break }
+            # two signal tracks are never neighbours over a common stretch
+            set ok 1
+            foreach ln $LANES($c) {
+                lassign $ln m l m0 m1
+                if {abs($l - $k) == 1 && ![quiet $m] && $m0 < $x1 + 1.0 && $m1 > $x0 - 1.0} { set ok 0; break }
+            }
+            if {$ok} { break }
         }
-        if {$lane < 0} { set lane [llength $ends]; lappend ends $x1 } else { lset ends $lane $x1 }
-        lappend LANES($c) [list $n $lane $x0 $x1]
+        while {[llength $ends] <= $k} { lappend ends -1e9 }
+        lset ends $k $x1
+        lappend LANES($c) [list $n $k $x0 $x1]
     }
     set NLANES($c) [llength $ends]
 }
@@ -654,6 +666,7 @@ foreach c [lsort -integer [array names CHY]] {
         set ty [expr {$yb + $lane * $TRK_PITCH + 0.2}]
         lappend NTRK($n) $ty
         rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
+        set ::LEN(trk,$n) [expr {[info exists ::LEN(trk,$n)] ? $::LEN(trk,$n) + $x1 - $x0 : $x1 - $x0}]
         switch $n {
             vss  { v2 $X_VSS $ty }
             vdd  { v2 $X_VDD $ty }
@@ -669,6 +682,7 @@ foreach c [lsort -integer [array names CHY]] {
         set ty $TY($c,$net)
         stub $x $yv $ty
         v2 $x $ty
+        set ::LEN(stub,$net) [expr {[info exists ::LEN(stub,$net)] ? $::LEN(stub,$net) + abs($ty - $yv) : abs($ty - $yv)}]
     }
 }
 
@@ -698,6 +712,7 @@ foreach n $order {
     }
     if {$xt > $X_ROWS && $y0 < $YCAPS} { puts "pdh.tcl: trunk $n reaches into a capacitor row"; exit 1 }
     rect m4 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
+    puts "len $n trunk=[format %.1f [expr {$y1 - $y0}]] trk=[format %.1f [expr {[info exists LEN(trk,$n)] ? $LEN(trk,$n) : 0}]] stub=[format %.1f [expr {[info exists LEN(stub,$n)] ? $LEN(stub,$n) : 0}]]"
     if {![string match vss_* $n]} { dict set LABELAT $n [list m4 $xt $y1] }
 }
 

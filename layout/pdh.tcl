@@ -92,6 +92,7 @@ set DEV_GAP   1.0    ;# between guard rings of neighbours in a row (ring centre 
 set TRK_PITCH 0.7    ;# met3 tracks, 0.4 wide, 0.3 apart
 set TRK_W     0.4
 set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
+set SIG_TRUNK_GAP 3.0 ;# between two signal trunks (quiet nets may stand between)
 set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
 set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
 set X_VDD     2.8
@@ -536,11 +537,18 @@ foreach n [lsort [array names NETCH]] {
     if {$n in {vss vdd hold}} { continue }
     if {[llength $NETCH($n)] > 1} { lappend order $n }
 }
+# Nets that may run beside a signal: supplies, bias lines and logic.
+proc quiet {n} {
+    return [expr {$n in {vss vdd ib nb vcp vcn ref tail wi wib wg wgb rs rsb os wrtb select select_n pk}}]
+}
 set SLOTS {}
-proc trunk_free {x c0 c1} {
+proc trunk_free {n x c0 c1} {
     foreach sl $::SLOTS {
-        lassign $sl sx s0 s1
-        if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6 && $c0 <= $s1 && $c1 >= $s0} { return 0 }
+        lassign $sl sx s0 s1 m
+        if {$c0 > $s1 || $c1 < $s0} { continue }
+        if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6} { return 0 }
+        # two signal trunks stand 3 um apart at least where they run side by side
+        if {abs($sx - $x) < $::SIG_TRUNK_GAP - 1e-6 && ![quiet $n] && ![quiet $m]} { return 0 }
     }
     foreach b $::MIMBLOCKS {
         lassign $b br bx0 bx1
@@ -556,9 +564,9 @@ foreach n $order {
     set c1 [lindex $NETCH($n) end]
     for {set k 0} {1} {incr k} {
         set xa [expr {$xm + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
-        if {$xa > $X_ROWS + 1.0 && [trunk_free $xa $c0 $c1]} { break }
+        if {$xa > $X_ROWS + 1.0 && [trunk_free $n $xa $c0 $c1]} { break }
     }
-    lappend SLOTS [list $xa $c0 $c1]
+    lappend SLOTS [list $xa $c0 $c1 $n]
     dict set TRUNKX $n $xa
 }
 
@@ -567,10 +575,6 @@ foreach n $order {
 # vdd from its met2 trunk, hold from its own trunk. Tracks that do not overlap
 # share a lane (0.4 um of met3 between their ends at least). Where hold has a
 # track, it takes lane 1 alone between two full vss tracks in lanes 0 and 2.
-# Nets that may run beside a signal: supplies, bias lines and logic.
-proc quiet {n} {
-    return [expr {$n in {vss vdd ib nb vcp vcn ref tail wi wib wg wgb rs rsb os wrtb select select_n pk}}]
-}
 proc span {n c} {
     set xs {}
     foreach t $::TERMS($c) { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }

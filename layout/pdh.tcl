@@ -356,6 +356,7 @@ set OTA_SW_P {
 set OTA_R [concat [res_chain XRWA ota.XRWA out zm] [res_chain XRW ota.XRW zm zw] {
     {m XRZN ota.XRZN zw vdd zm}
     {gap 1} {r XRR ota.XRR ro zr}
+    {gap 1} {c XCW ota.XCW zw st}
 }]
 
 # ---- rectifier
@@ -410,7 +411,7 @@ set SEL_P {
 # the cell allows from every switch, with their bottom plates (vss) under the
 # hold plates as a ground plane.
 set CAPS_HOLD {{c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}}
-set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCW ota.XCW zw st}}
+set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr}}
 
 # ------------------------------------------------------------------ floorplan
 # Rows from the bottom: {kind items}, kind n (NMOS, vss rail), p (PMOS, vdd

@@ -353,11 +353,10 @@ set OTA_SW_P {
 }
 # Write nulling resistor XRWA + XRW in 15 um series segments (LVS adds them
 # back up), with XRZN across XRW beside them; the poly bodies' guard rings are vss.
-set OTA_R [concat [res_chain XRWA ota.XRWA out zm] [res_chain XRW ota.XRW zm zw] {
+set OTA_R [concat {
+    {r XRR ota.XRR ro zr} {gap 1} {c XCW ota.XCW zw st} {gap 1}
     {m XRZN ota.XRZN zw vdd zm}
-    {gap 1} {r XRR ota.XRR ro zr}
-    {gap 1} {c XCW ota.XCW zw st}
-}]
+} [res_chain XRW ota.XRW zw zm] [res_chain XRWA ota.XRWA zm out]]
 
 # ---- rectifier
 # M1 sits among the comparator's replica units (see comparator).

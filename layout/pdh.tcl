@@ -4,16 +4,25 @@
 #
 # writes build/layout/pdh.gds and build/layout/pdh.mag (never committed).
 #
-# Floorplan, bottom to top: the two hold capacitors, the compensation capacitors,
-# the poly resistors, then rows of NMOS and PMOS devices. Each row sits on a met1
-# supply rail (vss under NMOS rows, vdd under PMOS rows) that also ties every
-# device's guard ring. Between two rows runs a channel of horizontal met3 tracks:
-# its lower half takes the gates of the row below (met2 stubs going up), its upper
-# half the sources and drains of the row above (met2 stubs going down), so no two
-# stubs ever meet. A net with tracks in more than one channel gets a vertical met4
-# trunk right of the rows, except hold, whose trunk stands alone left of the rows
-# between two vss trunks; vss and vdd tracks end on met2 trunks at the left edge.
-# Wherever hold has a track, a vss track runs on each side of it.
+# Floorplan, bottom to top: the two hold capacitors alone, the READ compensation
+# capacitors, then rows of devices in signal order: the WRITE nulling chain
+# (XRR, XCW, XRZN, XRW, XRWA), the OTA's NMOS bias, mirror and second stage, the
+# NMOS quad with the READ switches, the PMOS quad with the bias, the PMOS quad
+# with the cascodes and output switch, the top sources and second-stage load;
+# then the comparator, selector and rectifier NMOS row with M1's source resistor
+# and lead capacitor, the row of M1 among its replica units, and their PMOS row.
+# Each row sits on a met1 supply rail (vss under NMOS rows, vdd under PMOS rows)
+# that also ties every device's guard ring. Below each row runs a channel of
+# horizontal met3 tracks for its sources and drains (met2 stubs going down), above
+# it one for its gates and plates (stubs going up), so no two stubs ever meet.
+# A track reaches only from its stubs to its net's trunk, and tracks that do not
+# overlap share a lane, so a channel is as tall as its busiest point; two signal
+# tracks are never neighbours. A net with tracks in more than one channel gets a
+# vertical met4 trunk at the median of its stubs, 3 um from any other signal
+# trunk; hold's trunk stands alone left of the rows between two vss trunks, and
+# vss and vdd tracks end on met2 trunks at the left edge. Wherever hold has a
+# track, a vss track runs on each side of it. The script plans in two passes: the
+# rows once in a scratch cell to learn where every terminal stands, then the cell.
 # Units are um throughout.
 
 # ------------------------------------------------------------------ sizes

@@ -6,10 +6,9 @@
 #
 # Floorplan, bottom to top: the two hold capacitors alone, the READ compensation
 # capacitors, then rows of devices in signal order: the WRITE nulling chain
-# (XRR, XCW, XRZN, XRW, XRWA), the OTA's NMOS bias, mirror and second stage, the
-# NMOS quad with the READ switches, the PMOS quad with the bias, the PMOS quad
-# with the cascodes and output switch, the top sources and second-stage load;
-# then the comparator, selector and rectifier NMOS row with M1's source resistor
+# (XRR, XCW, XRZN, XRW, XRWA), the NMOS quad, the PMOS top sources, cascodes,
+# output switch and second-stage load, the NMOS bias, mirror, cascodes, second
+# stage and READ switches, the PMOS quad with the bias; then the comparator, selector and rectifier NMOS row with M1's source resistor
 # and lead capacitor, the row of M1 among its replica units, and their PMOS row.
 # Each row sits on a met1 supply rail (vss under NMOS rows, vdd under PMOS rows)
 # that also ties every device's guard ring. Below each row runs a channel of
@@ -424,18 +423,26 @@ set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr}}
 # ------------------------------------------------------------------ floorplan
 # Rows from the bottom: {kind items}, kind n (NMOS, vss rail), p (PMOS, vdd
 # rail, one n-well) or c (capacitors). The two rows of each quad are neighbours.
+# The folded cascode sits between the quads: the PMOS top sources and cascodes
+# just above the NMOS quad (fa, fb), the NMOS mirror and cascodes just below the
+# PMOS quad (fc, fd), so mc and st pass only between those two rows, beside the
+# second stage and the output switches.
 set G1 {{gap 1}}
 set G2 {{gap 2}}
+set OTA_NB [lrange $OTA_N 0 3]
+set OTA_MCN [lrange $OTA_N 4 5]
+set OTA_MCP [lrange $OTA_SW_P 0 1]
+set OTA_SO2 [lrange $OTA_SW_P 2 3]
 set ROWS [list \
     [list c $CAPS_HOLD] \
     [list c $CAPS_COMP] \
     [list n $OTA_R] \
-    [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
-    [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \
-    [list n $OTA_NQ_HI] \
+    [list n [concat $OTA_NQ_LO]] \
+    [list n [concat $OTA_NQ_HI]] \
+    [list p [concat $OTA_MT $G1 $OTA_MCP $OTA_SO2 $G1 $OTA_L]] \
+    [list n [concat $OTA_NB $OTA_MB $OTA_MCN $OTA_S2 $G1 $OTA_SW_N]] \
     [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
-    [list p [concat $OTA_PQ_HI $G1 $OTA_SW_P]] \
-    [list p [concat $OTA_MT $G1 $OTA_L]] \
+    [list p [concat $OTA_PQ_HI]] \
     [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_R $RECT_C $G1 $RECT_N]] \
     [list p $CMP_REP] \
     [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \

@@ -5,10 +5,10 @@
 # writes build/layout/pdh.gds and build/layout/pdh.mag (never committed).
 #
 # Floorplan, bottom to top: the two hold capacitors alone, the READ compensation
-# capacitors, then rows of devices in signal order: the WRITE nulling chain
-# (XRR, XCW, XRZN, XRW, XRWA), the NMOS quad, the PMOS top sources, cascodes,
-# output switch and second-stage load, the NMOS bias, mirror, cascodes, second
-# stage and READ switches, the PMOS quad with the bias; then the comparator, selector and rectifier NMOS row with M1's source resistor
+# capacitors, then rows of devices in signal order: the NMOS quad with the READ
+# resistor XRR, the PMOS top sources, cascodes, output switch and second-stage
+# load, the NMOS bias, mirror, cascodes, second stage and READ switches, the PMOS
+# quad with the bias, the WRITE nulling chain (XCW, XRZN, XRW, XRWA); then the comparator, selector and rectifier NMOS row with M1's source resistor
 # and lead capacitor, the row of M1 among its replica units, and their PMOS row.
 # Each row sits on a met1 supply rail (vss under NMOS rows, vdd under PMOS rows)
 # that also ties every device's guard ring. Below each row runs a channel of
@@ -362,7 +362,7 @@ set OTA_SW_P {
 # Write nulling resistor XRWA + XRW in 15 um series segments (LVS adds them
 # back up), with XRZN across XRW beside them; the poly bodies' guard rings are vss.
 set OTA_R [concat {
-    {r XRR ota.XRR ro zr} {gap 1} {c XCW ota.XCW zw st} {gap 1}
+    {c XCW ota.XCW zw st} {gap 1}
     {m XRZN ota.XRZN zw vdd zm}
 } [res_chain XRW ota.XRW zw zm] [res_chain XRWA ota.XRWA zm out]]
 
@@ -436,13 +436,13 @@ set OTA_SO2 [lrange $OTA_SW_P 2 3]
 set ROWS [list \
     [list c $CAPS_HOLD] \
     [list c $CAPS_COMP] \
-    [list n $OTA_R] \
-    [list n [concat $OTA_NQ_LO]] \
+    [list n [concat $OTA_NQ_LO $G1 {{r XRR ota.XRR ro zr}}]] \
     [list n [concat $OTA_NQ_HI]] \
     [list p [concat $OTA_MT $G1 $OTA_MCP $OTA_SO2 $G1 $OTA_L]] \
     [list n [concat $OTA_NB $OTA_MB $OTA_MCN $OTA_S2 $G1 $OTA_SW_N]] \
     [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
     [list p [concat $OTA_PQ_HI]] \
+    [list n $OTA_R] \
     [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_R $RECT_C $G1 $RECT_N]] \
     [list p $CMP_REP] \
     [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \

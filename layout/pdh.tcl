@@ -101,6 +101,8 @@ set TRK_PITCH 0.7    ;# met3 tracks, 0.4 wide, 0.3 apart
 set TRK_W     0.4
 set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
 set SIG_TRUNK_GAP 3.0 ;# between two signal trunks (quiet nets may stand between)
+set MILLER_GAP 6.0   ;# between the out and st trunks
+set MILLER_LANES 3   ;# lanes between out and st tracks that overlap, at least
 set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
 set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
 set X_VDD     2.8
@@ -553,9 +555,17 @@ foreach n [lsort [array names NETCH]] {
     if {$n in {vss vdd hold}} { continue }
     if {[llength $NETCH($n)] > 1} { lappend order $n }
 }
-# Nets that may run beside a signal: supplies, bias lines and logic.
+# Nets that may run beside a signal: supplies, bias lines and the slow logic. The
+# READ/WRITE and gate controls (wi, wg, their complements and wrtb) count as
+# signals here: as neighbours they put 8 fF on out and 4 fF on st.
 proc quiet {n} {
-    return [expr {$n in {vss vdd ib nb vcp vcn ref tail wi wib wg wgb rs rsb os wrtb select select_n pk}}]
+    return [expr {$n in {vss vdd ib nb vcp vcn ref tail rs rsb os select select_n pk}}]
+}
+# out and st are the second stage's output and input: a capacitance between them
+# adds to the Miller capacitor ahead of its nulling resistor, so their tracks and
+# trunks keep further apart than other signals'.
+proc miller {a b} {
+    return [expr {($a eq "out" && $b eq "st") || ($a eq "st" && $b eq "out")}]
 }
 set SLOTS {}
 proc trunk_free {n x c0 c1} {
@@ -565,6 +575,7 @@ proc trunk_free {n x c0 c1} {
         if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6} { return 0 }
         # two signal trunks stand 3 um apart at least where they run side by side
         if {abs($sx - $x) < $::SIG_TRUNK_GAP - 1e-6 && ![quiet $n] && ![quiet $m]} { return 0 }
+        if {abs($sx - $x) < $::MILLER_GAP - 1e-6 && [miller $n $m]} { return 0 }
     }
     foreach b $::MIMBLOCKS {
         lassign $b br bx0 bx1
@@ -636,6 +647,7 @@ for {set c 0} {$c < 2 * $nrows} {incr c} {
             foreach ln $LANES($c) {
                 lassign $ln m l m0 m1
                 if {abs($l - $k) == 1 && ![quiet $m] && $m0 < $x1 + 1.0 && $m1 > $x0 - 1.0} { set ok 0; break }
+                if {abs($l - $k) <= $::MILLER_LANES && [miller $n $m] && $m0 < $x1 + 3.0 && $m1 > $x0 - 3.0} { set ok 0; break }
             }
             if {$ok} { break }
         }

@@ -794,7 +794,7 @@ select top cell
 flatten pdh
 load pdh
 select top cell
-puts "pdh: [box width] x [box height]"
+puts "pdh: [format %.2f [expr {[box width] * $G}]] x [format %.2f [expr {[box height] * $G}]] um"
 gds write $OUT/pdh.gds
 save $OUT/pdh.mag
 quit -noprompt

@@ -42,15 +42,18 @@ XL1 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 XL2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 
 * write compensation, always in
-* The nulling resistor follows M1's current through the output level. XRZN, gate on vdd,
-* conducts while the output sits low (M1 above about 1 uA) and shorts most of XRW: about
-* 30 kOhm then keeps the 25 uA crossover below the st/out pole pair. Near the capture the
-* output sits within 0.1 V of the comparator's ref, XRZN is off, and 90 kOhm puts the zero
-* near 14 MHz, by the 6 to 17 MHz crossover at 30 to 250 nA. XRW at l=90 lost the 2.5 uA
-* point at ff with high resistors (pole pair crossing at 240 MHz); l=60 keeps 62 deg there
-* with 10 fF more on st and 20 fF more on out.
-XRWA out zm vss sky130_fd_pr__res_high_po w=0.35 l=30
-XRW zm zw vss sky130_fd_pr__res_high_po w=0.35 l=60
+* Between 2.5 and 25 uA the WRITE loop's zero is the hold capacitor's series resistor
+* (rectifier); here the nulling resistor only needs to be small there. It follows M1's
+* current through the output level: XRZN, gate on vdd, conducts while the output sits low
+* (M1 above about 1 uA) and shorts most of XRW, leaving about 11 kOhm. Near the capture the
+* output sits within 0.1 V of the comparator's ref, XRZN is off, and about 52 kOhm puts a
+* zero near 24 MHz for the 5 to 15 MHz crossover at 30 to 250 nA. Kept at 128 fF: 200 fF
+* raised the peak error to 3.3 mV and the walk to 28 ns. XRW at l=60 (with 1.35 kOhm on the
+* hold capacitor) rang with the st/out pole pair at 2.5 uA on top of the hold capacitor's
+* lead (schematic, ff with high passives); at l=90 that pair lost the 2.5 uA point even
+* without the lead.
+XRWA out zm vss sky130_fd_pr__res_high_po w=0.35 l=10
+XRW zm zw vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRZN zw vdd zm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.13 as=0.13 pd=1.46 ps=1.46
 XCW zw st sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 

@@ -6,15 +6,23 @@
 * resistor there: 25 uA with the gate near 0.14 V (ota gain about 70 dB). L=0.25 is the
 * shortest with pA leakage; at 0.18 it leaks 0.35 nA at ff_hot.
 XM1 hold gate m1s vdd sky130_fd_pr__pfet_01v8 w=12 l=0.25 ad=3.5 as=3.5 pd=24.6 ps=24.6
-* 10 kOhm flattens M1's transconductance between 2.5 and 25 uA for the WRITE loop
+* 10 kOhm flattens M1's transconductance between 2.5 and 25 uA for the WRITE loop. Nothing
+* is drawn across it: its node's own capacitance already undoes the degeneration near
+* 1/(10 kOhm x C), and the first cut's 20 fF lead there failed with the drawn 46 fF.
 XRM1 vdd m1s vss sky130_fd_pr__res_high_po w=0.35 l=10
-* 20 fF across the source resistor: a lead near 800 MHz that only the high currents see
-* (gm R well above one), 6 deg more at 25 uA; it leaves the capture region alone
-XCS m1s vdd sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* hold capacitor, two 22.4 um units (one unit tops out near 30 um)
-XCH1 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XCH2 hold vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* hold capacitor, two 22.4 um units (one unit tops out near 30 um), reached through XRH
+XCH1 hc vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCH2 hc vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* The WRITE loop's zero for 2.5 to 25 uA sits on the hold capacitor: 2.3 kOhm in series with
+* its 2 pF is a zero near 33 MHz, so above it M1 drives a resistor and the loop is one
+* integrator (the OTA's). XCHP, 0.65 pF straight on hold, ends the lead near 140 MHz, so the
+* loop gain keeps falling where the OTA's st/out pole pair rings (schematic, ff with high
+* passives: 1.35 kOhm with 0.39 pF left a second unity crossing at 2.5 uA). The zero no longer rests on
+* the OTA's small st node, which the drawn wiring loads. M1's current is near zero at the
+* peak, so the held charge settles on both capacitors through XRH within a few ns.
+XCHP hold vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+XRH hold hc vss sky130_fd_pr__res_high_po w=1 l=6
 
 * input switch, lvt so it conducts mid-range at ss_cold
 XWIN inn wi vin vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6

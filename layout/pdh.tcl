@@ -5,11 +5,13 @@
 # writes build/layout/pdh.gds and build/layout/pdh.mag (never committed).
 #
 # Floorplan, bottom to top: the two hold capacitors alone, the READ compensation
-# capacitors, then rows of devices in signal order: the NMOS quad with the READ
-# resistor XRR, the PMOS top sources, cascodes, output switch and second-stage
-# load, the NMOS bias, mirror, cascodes, second stage and READ switches, the PMOS
-# quad with the bias, the WRITE nulling chain (XCW, XRZN, XRW, XRWA); then the comparator, selector and rectifier NMOS row with M1's source resistor
-# and lead capacitor, the row of M1 among its replica units, and their PMOS row.
+# capacitors with the hold node's straight capacitor XCHP, then rows of devices in
+# signal order: the NMOS quad with the READ resistor XRR and the hold capacitor's
+# series resistor XRH, the PMOS top sources, cascodes, output switch and
+# second-stage load, the NMOS bias, mirror, cascodes, second stage and READ
+# switches, the PMOS quad with the bias, the WRITE nulling chain (XCW, XRZN, XRW,
+# XRWA); then the comparator, selector and rectifier NMOS row with M1's source
+# resistor, the row of M1 among its replica units, and their PMOS row.
 # Each row sits on a met1 supply rail (vss under NMOS rows, vdd under PMOS rows)
 # that also ties every device's guard ring. Below each row runs a channel of
 # horizontal met3 tracks for its sources and drains (met2 stubs going down), above
@@ -18,10 +20,11 @@
 # overlap share a lane, so a channel is as tall as its busiest point; two signal
 # tracks are never neighbours. A net with tracks in more than one channel gets a
 # vertical met4 trunk at the median of its stubs, 3 um from any other signal
-# trunk; hold's trunk stands alone left of the rows between two vss trunks, and
-# vss and vdd tracks end on met2 trunks at the left edge. Wherever hold has a
-# track, a vss track runs on each side of it. The script plans in two passes: the
-# rows once in a scratch cell to learn where every terminal stands, then the cell.
+# trunk. hold and the hold capacitor's plate hc each have a trunk alone left of
+# the rows between two vss trunks, and a vss track on each side of every track;
+# vss and vdd tracks end on met2 trunks at the left edge. The script plans in two
+# passes: the rows once in a scratch cell to learn where every terminal stands,
+# then the cell.
 # Units are um throughout.
 
 # ------------------------------------------------------------------ sizes
@@ -45,8 +48,8 @@ array set SZ {
     ota.XMB   {nfet_01v8      4    1    1}
     ota.XS2   {nfet_01v8      6    0.25 2}
     ota.XL    {pfet_01v8      8    1    1}
-    ota.XRWA  {res            0.35 30   2}
-    ota.XRW   {res            0.35 60   4}
+    ota.XRWA  {res            0.35 10   1}
+    ota.XRW   {res            0.35 40   4}
     ota.XRZN  {nfet_01v8      0.42 1.3  1}
     ota.XCW   {mim            8    8    1}
     ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
@@ -60,7 +63,8 @@ array set SZ {
     rect.XM1  {pfet_01v8      12   0.25 3}
     rect.XRM1 {res            0.35 10   1}
     rect.XCH  {mim            22.4 22.4 1}
-    rect.XCS  {mim            3.2  3.2  1}
+    rect.XCHP {mim            18   18   1}
+    rect.XRH  {res            1    6    1}
     rect.XWIN {nfet_01v8_lvt  2    0.5  1}
     rect.XWIP {pfet_01v8_lvt  4    0.35 1}
     rect.XFBN {nfet_01v8_lvt  2    0.5  1}
@@ -107,6 +111,7 @@ set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
 set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
 set X_VDD     2.8
 set X_HOLD    5.0    ;# met4 trunk of hold, between two vss trunks, left of the rows
+set X_HC      3.0    ;# met4 trunk of hc (the hold capacitor's plate), likewise
 set X_ROWS    7.0    ;# left end of the rows
 
 # ------------------------------------------------------------------ helpers
@@ -385,8 +390,9 @@ set RECT_P {
 }
 set RECT_M1 {{m XM1 rect.XM1 hold gate m1s}}
 set RECT_R {{r XRM1 rect.XRM1 m1s vdd}}
-# the lead capacitor across M1's source resistor, with the compensation capacitors
-set RECT_C {{c XCS rect.XCS m1s vdd}}
+# the hold capacitor's series resistor, by the NMOS quad (hold) and above the
+# hold capacitors (hc)
+set RECT_RH {{r XRH rect.XRH hold hc}}
 
 # ---- comparator
 # The ten replica units of M1 in one row with M1 in the middle, so the
@@ -416,11 +422,11 @@ set SEL_P {
 }
 
 # ---- caps
-# The hold capacitors stand side by side, alone in the bottom row, as far as
-# the cell allows from every switch, with their bottom plates (vss) under the
-# hold plates as a ground plane.
-set CAPS_HOLD {{c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}}
-set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr}}
+# The hold capacitors (on hc, behind XRH) stand side by side, alone in the
+# bottom row, as far as the cell allows from every switch, with their bottom
+# plates (vss) under the hold plates as a ground plane.
+set CAPS_HOLD {{c XCH1 rect.XCH hc vss} {c XCH2 rect.XCH hc vss}}
+set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCHP rect.XCHP hold vss}}
 
 # ------------------------------------------------------------------ floorplan
 # Rows from the bottom: {kind items}, kind n (NMOS, vss rail), p (PMOS, vdd
@@ -438,14 +444,14 @@ set OTA_SO2 [lrange $OTA_SW_P 2 3]
 set ROWS [list \
     [list c $CAPS_HOLD] \
     [list c $CAPS_COMP] \
-    [list n [concat $OTA_NQ_LO $G1 {{r XRR ota.XRR ro zr}}]] \
+    [list n [concat $OTA_NQ_LO $G1 {{r XRR ota.XRR ro zr}} $G1 $RECT_RH]] \
     [list n [concat $OTA_NQ_HI]] \
     [list p [concat $OTA_MT $G1 $OTA_MCP $OTA_SO2 $G1 $OTA_L]] \
     [list n [concat $OTA_NB $OTA_MB $OTA_MCN $OTA_S2 $G1 $OTA_SW_N]] \
     [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
     [list p [concat $OTA_PQ_HI]] \
     [list n $OTA_R] \
-    [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_R $RECT_C $G1 $RECT_N]] \
+    [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_R $G1 $RECT_N]] \
     [list p $CMP_REP] \
     [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
 ]
@@ -549,10 +555,13 @@ foreach n [array names NETCH] { set NETCH($n) [lsort -integer $NETCH($n)] }
 # that no other trunk within TRUNK_PITCH takes over an overlapping run of
 # channels and that crosses no MIM. Its tracks then reach only from their
 # stubs to the trunk. hold is the exception (its trunk stands left of the rows).
+# Nets with their own trunk left of the rows between two vss trunks, and a vss
+# track on each side of every track: hold and the hold capacitor's plate hc.
+set SHIELDED [dict create hold $X_HOLD hc $X_HC]
 set TRUNKX {}
 set order {}
 foreach n [lsort [array names NETCH]] {
-    if {$n in {vss vdd hold}} { continue }
+    if {$n in {vss vdd} || [dict exists $SHIELDED $n]} { continue }
     if {[llength $NETCH($n)] > 1} { lappend order $n }
 }
 # Nets that may run beside a signal: supplies, bias lines and the slow logic. The
@@ -615,7 +624,7 @@ proc span {n c} {
     switch $n {
         vss  { set x0 $::X_VSS; set x1 [expr {max($x1, $::XMAX)}] }
         vdd  { set x0 $::X_VDD }
-        hold { set x0 $::X_HOLD }
+        default { if {[dict exists $::SHIELDED $n]} { set x0 [dict get $::SHIELDED $n] } }
     }
     # at least 1 um long, for met3's minimum area
     if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
@@ -626,15 +635,19 @@ for {set c 0} {$c < 2 * $nrows} {incr c} {
     foreach t $TERMS($c) { if {[lsearch $nets [lindex $t 0]] < 0} { lappend nets [lindex $t 0] } }
     set LANES($c) {}        ;# {net lane x0 x1}
     set ends {}             ;# right end of each lane so far
-    if {[lsearch $nets hold] >= 0} {
+    set sh {}
+    foreach n $nets { if {[dict exists $SHIELDED $n]} { lappend sh $n } }
+    if {[llength $sh] > 1} { puts "pdh.tcl: $sh share channel $c"; exit 1 }
+    if {[llength $sh]} {
+        set h [lindex $sh 0]
         lassign [span vss $c] v0 v1
-        set v1 [expr {max($v1, [lindex [span hold $c] 1] + 1.0)}]
-        lappend LANES($c) [list vss 0 $v0 $v1] [list hold 1 {*}[span hold $c]] [list vss 2 $v0 $v1]
+        set v1 [expr {max($v1, [lindex [span $h $c] 1] + 1.0)}]
+        lappend LANES($c) [list vss 0 $v0 $v1] [list $h 1 {*}[span $h $c]] [list vss 2 $v0 $v1]
         set ends [list 1e9 1e9 1e9]
     }
     set rest {}
     foreach n $nets {
-        if {$n in {hold} || ($n eq "vss" && [llength $ends])} { continue }
+        if {[dict exists $SHIELDED $n] || ($n eq "vss" && [llength $ends])} { continue }
         lappend rest [list $n {*}[span $n $c]]
     }
     foreach it [lsort -real -index 1 $rest] {
@@ -702,8 +715,10 @@ foreach c [lsort -integer [array names CHY]] {
         switch $n {
             vss  { v2 $X_VSS $ty }
             vdd  { v2 $X_VDD $ty }
-            hold { v3 $X_HOLD $ty }
-            default { if {[dict exists $TRUNKX $n]} { v3 [dict get $TRUNKX $n] $ty } }
+            default {
+                if {[dict exists $SHIELDED $n]} { v3 [dict get $SHIELDED $n] $ty }
+                if {[dict exists $TRUNKX $n]} { v3 [dict get $TRUNKX $n] $ty }
+            }
         }
         if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
         set TY($c,$n) [expr {[info exists TY($c,$n)] ? $TY($c,$n) : $ty}]
@@ -725,23 +740,24 @@ foreach c [lsort -integer [array names CHY]] {
 set XT $X_ROWS
 foreach n $order { set XT [expr {max($XT, [dict get $TRUNKX $n])}] }
 set XEND [expr {max($XT, $XMAX) + 1.0}]
-set HOLD_TRUNK [expr {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1}]
-if {$HOLD_TRUNK} {
-    dict set TRUNKX hold $X_HOLD
-    dict set TRUNKX vss_shield_a [expr {$X_HOLD - $TRUNK_PITCH}]
-    dict set TRUNKX vss_shield_b [expr {$X_HOLD + $TRUNK_PITCH}]
-    lappend order vss_shield_a hold vss_shield_b
+set SHIELDS {}      ;# {x y0 y1} of each vss trunk beside a shielded trunk
+dict for {h xh} $SHIELDED {
+    if {![info exists NTRK($h)] || [llength $NTRK($h)] < 2} { continue }
+    dict set TRUNKX $h $xh
+    lappend order $h
+    set y0 [expr {[tcl::mathfunc::min {*}$NTRK($h)] - 1.0}]
+    set y1 [expr {[tcl::mathfunc::max {*}$NTRK($h)] + 1.0}]
+    foreach xs [list [expr {$xh - $TRUNK_PITCH}] [expr {$xh + $TRUNK_PITCH}]] {
+        lappend SHIELDS [list $xs $y0 $y1]
+        rect m4 [expr {$xs - 0.2}] [expr {$y0 - 0.2}] [expr {$xs + 0.2}] [expr {$y1 + 0.2}]
+        # tied to every vss track it crosses
+        foreach ty $NTRK(vss) { if {$ty > $y0 && $ty < $y1} { v3 $xs $ty } }
+    }
 }
 foreach n $order {
     set xt [dict get $TRUNKX $n]
-    if {$n in {vss_shield_a vss_shield_b}} {
-        set ys $NTRK(hold)
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
-    } else {
-        set y0 [tcl::mathfunc::min {*}$NTRK($n)]
-        set y1 [tcl::mathfunc::max {*}$NTRK($n)]
-    }
+    set y0 [tcl::mathfunc::min {*}$NTRK($n)]
+    set y1 [tcl::mathfunc::max {*}$NTRK($n)]
     if {$xt > $X_ROWS && $y0 < $YCAPS} { puts "pdh.tcl: trunk $n reaches into a capacitor row"; exit 1 }
     rect m4 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
     puts "len $n trunk=[format %.1f [expr {$y1 - $y0}]] trk=[format %.1f [expr {[info exists LEN(trk,$n)] ? $LEN(trk,$n) : 0}]] stub=[format %.1f [expr {[info exists LEN(stub,$n)] ? $LEN(stub,$n) : 0}]]"
@@ -755,14 +771,11 @@ foreach rl $RAILS {
     rect m1 0.6 [expr {$yr - 0.415}] $XEND [expr {$yr + 0.115}]
     set yc [expr {$yr - 0.15}]
     if {$kind eq "n"} { v1 $X_VSS $yc } else { v1 $X_VDD $yc }
-    # the hold shields meet every vss rail they cross
-    if {$kind eq "n" && $HOLD_TRUNK} {
-        foreach sh {vss_shield_a vss_shield_b} {
-            set xs [dict get $TRUNKX $sh]
-            set ys $NTRK(hold)
-            if {$yc > [tcl::mathfunc::min {*}$ys] - 1.0 && $yc < [tcl::mathfunc::max {*}$ys] + 1.0} {
-                v1 $xs $yc; v2 $xs $yc; v3 $xs $yc; pad3 $xs $yc
-            }
+    # the shields meet every vss rail they cross
+    if {$kind eq "n"} {
+        foreach sh $SHIELDS {
+            lassign $sh xs y0 y1
+            if {$yc > $y0 && $yc < $y1} { v1 $xs $yc; v2 $xs $yc; v3 $xs $yc; pad3 $xs $yc }
         }
     }
 }

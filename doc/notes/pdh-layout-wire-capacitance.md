@@ -20,7 +20,7 @@ Fix (layout/pdh.tcl):
 
 - Each trunk stands at the median of its net's stubs, so a track reaches only from its
   stubs to the trunk; two signal trunks keep 3 um apart where they run side by side, and
-  none crosses a MIM (XCW and XCS now stand among transistors).
+  none crosses a MIM (XCW stands among transistors).
 - The script plans in two passes: the rows once in a scratch cell to learn where every
   terminal stands, then the cell. Tracks that do not overlap share a lane, so a channel
   is as tall as its busiest point, and two signal tracks are never neighbours over a
@@ -31,19 +31,25 @@ Fix (layout/pdh.tcl):
   stage and READ switches just below the PMOS quad); the nulling chain lies in chain
   order with XCW beside it, above the PMOS quad and next to the rows that take the
   output's other loads; XRR sits by the READ capacitors; M1's source resistor and lead
-  capacitor sit in the row below M1.
+  capacitor sit in the row below M1 (the lead capacitor XCS has since left the
+  circuit).
 - out and st, the second stage's output and input, keep their trunks 6 um apart and their
   tracks three lanes apart: a capacitance between them adds to the Miller capacitor
-  ahead of its nulling resistor, and each fF of it cost about 1 deg at 25 uA.
+  ahead of its nulling resistor, and with the nulling zero on st each fF of it cost
+  about 1 deg at 25 uA.
 
-Extracted after the fix: out 55 fF, hold 194, inn 45, xota_st 35, folded nodes 13 to 21,
-xrect_m1s 10, xrect_gate 12, xota_zw 14, xota_zm 6, xota_ro 18; out to inn 2.8, to
-xota_ro 6.4, to xota_zm 0.2, to pdd_out 4.2. The cell is 66.5 by 239.9 um, clean in both
-decks, and LVS matches. writeloop at tt: 45, 44, 39 and 15 deg. With every extracted
-wire capacitor removed (the bench's decks rerun by hand), the 30 nA point still gives
-17 deg, so wiring does not set it.
+Extracted after the fix, with the circuit of the WRITE loop's hold-capacitor zero (XRH
+and XCHP, nulling resistors at l=10 and 40, no XCS): out 54 fF, inn 43, xota_st 34,
+folded nodes 13 to 21, xrect_m1s 7, xrect_gate 12, xota_zw 13, xota_zm 6, xota_ro 18;
+hold 135 and xrect_hc 119, each mostly its MIM's fringe and its shields; out to inn 2.4,
+to xota_ro 6.4, to xota_zm 0.03, to pdd_out 4.0; hold to inn 1.2. The cell is 80.5 by
+240.9 um, clean in both decks, and LVS matches. writeloop at tt: 67, 75, 34 and 11 deg;
+with every extracted wire capacitor removed (the bench's decks rerun by hand) 81, 89, 39
+and 12: at 0.25 uA and 30 nA the wiring costs 5 and 1 deg, the rest is the circuit's. hc, the hold capacitors'
+plate behind XRH, gets its own shielded trunk like hold; every shield trunk is tied to
+the vss tracks it crosses, since one that met no rail was left floating.
 
 What is left is mostly inside the devices and the MIMs: XCW's bottom plate is xota_st,
 so its plate-to-substrate and plate-to-plate fringe (about 8 fF to xota_zw) stay on st;
 the READ and output switches' interleaved stripes couple out to xota_ro and pdd_out; and
-hold's 179 fF to vss is mostly the fringe of the two C_H units and its shields.
+the hold nodes' capacitance to vss is mostly the fringe of the MIM units and the shields.

@@ -90,7 +90,7 @@ because 90 kOhm was too close to the value where the OTA's pole pair rises above
 loop gain (it failed from 90 kOhm up, held at 80 kOhm, and with 10 fF more on st and 20 fF
 more on out failed at 80 kOhm too).
 
-## Attempt 4 (kept)
+## Attempt 4
 
 - XRW 60 kOhm (l = 60, was 90).
 - XCS, a 20 fF cap_mim_m3_1 (3.2 x 3.2 um) from M1's source to vdd: a lead near 800 MHz
@@ -107,6 +107,100 @@ the drawn wiring) the worst point of the CI corners and the two passive crossing
 near 51 degrees (ss with low resistors, 2.5 uA; scratch deck without the output switch). The crossings are in the corner-crossings
 note. Peak error with 10 samples 2.59, 2.91 and 2.38 mV; walk 3.7, 5.0 and 2.4 ns (up to
 8.4 ns over the samples).
+
+## The drawn cell (attempts 5 to 7)
+
+On the first drawing of pdh the WRITE loop fell to 16.3, 13.7, 23.4 and 7.9 degrees at tt
+(drawn-cell note). The attempts below were judged on the schematic and on a scaled-parasitic
+netlist: the schematic pdh flattened with the drawn net names and the first extraction's
+capacitors scaled by 0.5, a design margin for the redrawn cell (capacitors on nets that the
+schematic no longer has are left out; the new net hc gets none, hold keeps all of its own).
+Figures from `python3 benches/loopgain.py write` on that netlist with the corner's header;
+the schematic figures of the kept design are also those of `signoff sim signoff/ullpeak.toml
+writeloop --corner C --schematic`. Attempt 4 on the scaled netlist: 28.7 / 27.1 / 31.0 / 11.6
+(tt), 33.5 / 31.8 / 28.3 / 13.0 (ss_cold), 19.0 / 22.1 / 27.2 / 3.4 (ff_hot).
+
+### Attempt 5
+
+- XCS removed: 46 fF of drawn capacitance on M1's source already undoes the 10 kOhm
+  degeneration near 350 MHz, and the 20 fF on top raised the loop gain there into the OTA's
+  poles (-61 degrees at 25 uA with that node's capacitance alone).
+- The zero for 2.5 to 25 uA moved from the OTA onto the hold capacitor: XRH, a 1.35 kOhm
+  res_high_po (w=1, l=3), in series with XCH1/XCH2 (2 pF, now on net hc), and XCHP, 0.39 pF
+  (14 x 14 um MIM), straight on hold to end the lead. The zero rests on 2 pF and a small
+  resistor instead of 30 kOhm against st's few tens of fF, the node that the drawn wiring
+  loads most.
+- XRWA 10 kOhm (l=10, was 30); XRW l=60 and XRZN unchanged.
+
+| | 25 uA | 2.5 uA | 0.25 uA | 30 nA |
+|---|---|---|---|---|
+| tt, schematic | 92.2 | 90.4 | 44.9 | 15.2 |
+| ss_cold, schematic | 82.6 | 84.8 | 42.3 | 16.7 |
+| ff_hot, schematic | 87.7 | 86.5 | 37.6 | 11.1 |
+| tt, scaled parasitics | 63.1 | 57.2 | 33.4 | 10.2 |
+| ss_cold, scaled parasitics | 59.5 | 56.9 | 30.5 | 11.9 |
+| ff_hot, scaled parasitics | 54.5 | 50.3 | 27.8 | 2.1 |
+
+Peak error with 10 samples 2.47, 2.73 and 2.32 mV; at 250 ns 3.66, 4.14 and 3.52 mV
+(attempt 4: 4.62 mV at ss_cold). Dropped: on the schematic at ff with high resistors and
+capacitors the 2.5 uA point crossed unity a second time near 300 MHz (-57 degrees). There
+M1 at 2.5 uA leaves the output high enough that XRZN is off, the 70 kOhm nulling resistor
+lets the st/out pole pair ring (nulling pole pair note), and the lead on the hold capacitor
+lifts the loop gain there to 0 dB. Drawn capacitance on st and out damps the pair, the
+schematic has none.
+
+### Attempt 6
+
+- As attempt 5 with XCW 200 fF (10 x 10 um, was 8 x 8) and XRW l=40, the same capture zero
+  with less nulling resistance, so the st/out pair is better damped.
+
+| | 25 uA | 2.5 uA | 0.25 uA | 30 nA |
+|---|---|---|---|---|
+| tt, schematic | 95.0 | 84.8 | 40.0 | 13.7 |
+| ff_hot, schematic | 88.9 | 78.1 | 33.5 | 10.2 |
+| ff, high passives, schematic | 101.1 | 100.5 | 46.9 | 16.4 |
+| tt, scaled parasitics | 69.5 | 61.4 | 32.2 | 10.4 |
+| ss_cold, scaled parasitics | 65.0 | 60.9 | 31.1 | 11.7 |
+| ff_hot, scaled parasitics | 61.8 | 55.3 | 26.7 | 3.5 |
+
+Dropped: the slower integrator raised the peak error at tt to 3.33 mV with 10 samples, the
+250 ns error to 6.70 mV and the walk to 21.8 ns (28.4 ns over the samples), as the Miller
+capacitor note found for 392 fF.
+
+### Attempt 7 (kept)
+
+- XRH 2.33 kOhm (w=1, l=6): the zero near 33 MHz.
+- XCHP 0.65 pF (18 x 18 um): the lead ends near 140 MHz, and the loop gain stays 2.9 dB or
+  more below unity where the st/out pair rings on the schematic.
+- XRW 41 kOhm (l=40), XRWA 11 kOhm (l=10), XCW 128 fF as before; XCS removed.
+
+| | 25 uA | 2.5 uA | 0.25 uA | 30 nA |
+|---|---|---|---|---|
+| tt, schematic | 79.0 | 86.0 | 38.4 | 12.2 |
+| ss_cold, schematic | 78.7 | 84.3 | 39.2 | 13.7 |
+| ff_hot, schematic | 77.7 | 80.0 | 31.6 | 8.7 |
+| ff, high passives, schematic | 82.5 | 92.7 | 45.5 | 14.9 |
+| ss, low passives, schematic | 74.6 | 67.8 | 27.4 | 7.6 |
+| tt, scaled parasitics (0.5) | 56.4 | 59.9 | 29.5 | 7.7 |
+| ss_cold, scaled parasitics (0.5) | 60.5 | 60.1 | 29.3 | 9.7 |
+| ff_hot, scaled parasitics (0.5) | 50.7 | 54.3 | 23.9 | 0.0 |
+| ff, high passives, scaled (0.5) | 59.6 | 65.1 | 37.0 | 7.4 |
+| ss, low passives, scaled (0.5) | 53.2 | 44.5 | 18.4 | 3.5 |
+| tt, scaled (0.33) | 62.0 | 67.1 | 32.1 | 9.5 |
+| ss_cold, scaled (0.33) | 65.2 | 66.5 | 32.1 | 11.0 |
+| ff_hot, scaled (0.33) | 57.6 | 61.6 | 26.2 | 2.4 |
+| tt, first drawing (1.0) | 45.2 | 44.7 | 23.5 | 3.0 |
+| ss_cold, first drawing (1.0) | 51.0 | 47.3 | 22.7 | 6.1 |
+| ff_hot, first drawing (1.0) | 36.4 | 38.3 | 18.5 | -4.4 |
+
+Row figure on the schematic 79.0, 78.7 and 77.7 degrees; with the scaled parasitics 56.4,
+60.1 and 50.7. Peak error with 10 samples (schematic) 2.43, 2.58 and 2.30 mV; at 250 ns
+3.37, 3.49 and 3.38 mV; walk 4.8, 5.8 and 6.0 ns (up to 13.1 ns over the samples at ff_hot).
+The capture region is a little below attempt 4's: the smaller nulling resistor that keeps
+the st/out pair quiet also places the capture zero higher, and at ff_hot with the scaled
+parasitics the 30 nA point has no margin left. The row does not hold with the first
+drawing's full capacitance at tt and ff_hot: the redrawn cell has to come in near half of
+it or below.
 
 ## What the capture-region compensation gives
 

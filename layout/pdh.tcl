@@ -4,16 +4,27 @@
 #
 # writes build/layout/pdh.gds and build/layout/pdh.mag (never committed).
 #
-# Floorplan, bottom to top: the two hold capacitors, the compensation capacitors,
-# the poly resistors, then rows of NMOS and PMOS devices. Each row sits on a met1
-# supply rail (vss under NMOS rows, vdd under PMOS rows) that also ties every
-# device's guard ring. Between two rows runs a channel of horizontal met3 tracks:
-# its lower half takes the gates of the row below (met2 stubs going up), its upper
-# half the sources and drains of the row above (met2 stubs going down), so no two
-# stubs ever meet. A net with tracks in more than one channel gets a vertical met4
-# trunk right of the rows, except hold, whose trunk stands alone left of the rows
-# between two vss trunks; vss and vdd tracks end on met2 trunks at the left edge.
-# Wherever hold has a track, a vss track runs on each side of it.
+# Floorplan, bottom to top: the two hold capacitors alone, the READ compensation
+# capacitors with the hold node's straight capacitor XCHP, then rows of devices in
+# signal order: the NMOS quad with the READ resistor XRR and the hold capacitor's
+# series resistor XRH, the PMOS top sources, cascodes, output switch and
+# second-stage load, the NMOS bias, mirror, cascodes, second stage and READ
+# switches, the PMOS quad with the bias, the WRITE nulling chain (XCW, XRZN, XRW,
+# XRWA); then the comparator, selector and rectifier NMOS row with M1's source
+# resistor, the row of M1 among its replica units, and their PMOS row.
+# Each row sits on a met1 supply rail (vss under NMOS rows, vdd under PMOS rows)
+# that also ties every device's guard ring. Below each row runs a channel of
+# horizontal met3 tracks for its sources and drains (met2 stubs going down), above
+# it one for its gates and plates (stubs going up), so no two stubs ever meet.
+# A track reaches only from its stubs to its net's trunk, and tracks that do not
+# overlap share a lane, so a channel is as tall as its busiest point; two signal
+# tracks are never neighbours. A net with tracks in more than one channel gets a
+# vertical met4 trunk at the median of its stubs, 3 um from any other signal
+# trunk. hold and the hold capacitor's plate hc each have a trunk alone left of
+# the rows between two vss trunks, and a vss track on each side of every track;
+# vss and vdd tracks end on met2 trunks at the left edge. The script plans in two
+# passes: the rows once in a scratch cell to learn where every terminal stands,
+# then the cell.
 # Units are um throughout.
 
 # ------------------------------------------------------------------ sizes
@@ -37,8 +48,8 @@ array set SZ {
     ota.XMB   {nfet_01v8      4    1    1}
     ota.XS2   {nfet_01v8      6    0.25 2}
     ota.XL    {pfet_01v8      8    1    1}
-    ota.XRWA  {res            0.35 30   2}
-    ota.XRW   {res            0.35 60   4}
+    ota.XRWA  {res            0.35 10   1}
+    ota.XRW   {res            0.35 40   4}
     ota.XRZN  {nfet_01v8      0.42 1.3  1}
     ota.XCW   {mim            8    8    1}
     ota.XSO1  {nfet_01v8_lvt  12   0.5  3}
@@ -52,7 +63,8 @@ array set SZ {
     rect.XM1  {pfet_01v8      12   0.25 3}
     rect.XRM1 {res            0.35 10   1}
     rect.XCH  {mim            22.4 22.4 1}
-    rect.XCS  {mim            3.2  3.2  1}
+    rect.XCHP {mim            18   18   1}
+    rect.XRH  {res            1    6    1}
     rect.XWIN {nfet_01v8_lvt  2    0.5  1}
     rect.XWIP {pfet_01v8_lvt  4    0.35 1}
     rect.XFBN {nfet_01v8_lvt  2    0.5  1}
@@ -92,10 +104,14 @@ set DEV_GAP   1.0    ;# between guard rings of neighbours in a row (ring centre 
 set TRK_PITCH 0.7    ;# met3 tracks, 0.4 wide, 0.3 apart
 set TRK_W     0.4
 set TRUNK_PITCH 1.0  ;# met4 trunks, 0.4 wide
+set SIG_TRUNK_GAP 3.0 ;# between two signal trunks (quiet nets may stand between)
+set MILLER_GAP 6.0   ;# between the out and st trunks
+set MILLER_LANES 3   ;# lanes between out and st tracks that overlap, at least
 set CH_MARGIN 0.8    ;# from a row's edge to its nearest track
 set X_VSS     1.3    ;# met2 trunks of the supplies, left of the rows
 set X_VDD     2.8
 set X_HOLD    5.0    ;# met4 trunk of hold, between two vss trunks, left of the rows
+set X_HC      3.0    ;# met4 trunk of hc (the hold capacitor's plate), likewise
 set X_ROWS    7.0    ;# left end of the rows
 
 # ------------------------------------------------------------------ helpers
@@ -352,10 +368,10 @@ set OTA_SW_P {
 }
 # Write nulling resistor XRWA + XRW in 15 um series segments (LVS adds them
 # back up), with XRZN across XRW beside them; the poly bodies' guard rings are vss.
-set OTA_R [concat [res_chain XRWA ota.XRWA out zm] [res_chain XRW ota.XRW zm zw] {
+set OTA_R [concat {
+    {c XCW ota.XCW zw st} {gap 1}
     {m XRZN ota.XRZN zw vdd zm}
-    {gap 1} {r XRR ota.XRR ro zr}
-}]
+} [res_chain XRW ota.XRW zw zm] [res_chain XRWA ota.XRWA zm out]]
 
 # ---- rectifier
 # M1 sits among the comparator's replica units (see comparator).
@@ -374,8 +390,9 @@ set RECT_P {
 }
 set RECT_M1 {{m XM1 rect.XM1 hold gate m1s}}
 set RECT_R {{r XRM1 rect.XRM1 m1s vdd}}
-# the lead capacitor across M1's source resistor, with the compensation capacitors
-set RECT_C {{c XCS rect.XCS m1s vdd}}
+# the hold capacitor's series resistor, by the NMOS quad (hold) and above the
+# hold capacitors (hc)
+set RECT_RH {{r XRH rect.XRH hold hc}}
 
 # ---- comparator
 # The ten replica units of M1 in one row with M1 in the middle, so the
@@ -405,30 +422,38 @@ set SEL_P {
 }
 
 # ---- caps
-# The hold capacitors stand side by side, alone in the bottom row, as far as
-# the cell allows from every switch, with their bottom plates (vss) under the
-# hold plates as a ground plane.
-set CAPS_HOLD {{c XCH1 rect.XCH hold vss} {c XCH2 rect.XCH hold vss}}
-set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCW ota.XCW zw st}}
+# The hold capacitors (on hc, behind XRH) stand side by side, alone in the
+# bottom row, as far as the cell allows from every switch, with their bottom
+# plates (vss) under the hold plates as a ground plane.
+set CAPS_HOLD {{c XCH1 rect.XCH hc vss} {c XCH2 rect.XCH hc vss}}
+set CAPS_COMP {{c XCR1 ota.XCR zr cr} {c XCR2 ota.XCR zr cr} {c XCHP rect.XCHP hold vss}}
 
 # ------------------------------------------------------------------ floorplan
 # Rows from the bottom: {kind items}, kind n (NMOS, vss rail), p (PMOS, vdd
 # rail, one n-well) or c (capacitors). The two rows of each quad are neighbours.
+# The folded cascode sits between the quads: the PMOS top sources and cascodes
+# just above the NMOS quad (fa, fb), the NMOS mirror and cascodes just below the
+# PMOS quad (fc, fd), so mc and st pass only between those two rows, beside the
+# second stage and the output switches.
 set G1 {{gap 1}}
 set G2 {{gap 2}}
+set OTA_NB [lrange $OTA_N 0 3]
+set OTA_MCN [lrange $OTA_N 4 5]
+set OTA_MCP [lrange $OTA_SW_P 0 1]
+set OTA_SO2 [lrange $OTA_SW_P 2 3]
 set ROWS [list \
     [list c $CAPS_HOLD] \
-    [list c [concat $CAPS_COMP $RECT_C]] \
-    [list n [concat $OTA_R $G1 $RECT_R]] \
-    [list n [concat $OTA_N $OTA_MB $OTA_S2]] \
-    [list n [concat $OTA_NQ_LO $G1 $OTA_SW_N]] \
-    [list n [concat $OTA_NQ_HI $G1 $RECT_N]] \
-    [list n [concat $CMP_N $G2 $SEL_N]] \
-    [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
-    [list p $CMP_REP] \
+    [list c $CAPS_COMP] \
+    [list n [concat $OTA_NQ_LO $G1 {{r XRR ota.XRR ro zr}} $G1 $RECT_RH]] \
+    [list n [concat $OTA_NQ_HI]] \
+    [list p [concat $OTA_MT $G1 $OTA_MCP $OTA_SO2 $G1 $OTA_L]] \
+    [list n [concat $OTA_NB $OTA_MB $OTA_MCN $OTA_S2 $G1 $OTA_SW_N]] \
     [list p [concat $OTA_PQ_LO $G1 $OTA_P]] \
-    [list p [concat $OTA_PQ_HI $G1 $OTA_SW_P]] \
-    [list p [concat $OTA_MT $G1 $OTA_L]] \
+    [list p [concat $OTA_PQ_HI]] \
+    [list n $OTA_R] \
+    [list n [concat $CMP_N $G2 $SEL_N $G1 $RECT_R $G1 $RECT_N]] \
+    [list p $CMP_REP] \
+    [list p [concat $CMP_P $G2 $SEL_P $G2 $RECT_P]] \
 ]
 
 # Unit sizes: a split device's W is shared among its units.
@@ -442,73 +467,26 @@ set UNITS(ota.XMT) $MT_UNITS
 set UNITS(ota.XMB) $MB_UNITS
 set UNITS(ota.XL)  $L_UNITS
 
-# nets an item brings to the channel below (down) and above (up)
-proc item_nets {kind it} {
-    set ring [expr {$kind eq "n" ? "vss" : ($kind eq "p" ? "vdd" : "")}]
-    set up {}; set down {}
-    switch [lindex $it 0] {
-        m { lassign $it - - - d g s
-            foreach n [list $d $s] { if {$n ne $ring} { lappend down $n } }
-            if {$g ne $ring} { lappend up $g } }
-        r { lappend up [lindex $it 3]; lappend down [lindex $it 4] }
-        c { lappend up [lindex $it 3] [lindex $it 4] }
-    }
-    return [list $up $down]
-}
-proc row_nets {row dir} {
-    lassign $row kind items
-    set out {}
-    foreach it $items {
-        lassign [item_nets $kind $it] up down
-        foreach n [expr {$dir eq "up" ? $up : $down}] {
-            if {[lsearch $out $n] < 0} { lappend out $n }
-        }
-    }
-    return $out
-}
-# Track order in one half channel. The hold net gets a vss track on each side,
-# so out and inn, which swing at the turn to READ, never run beside it.
-proc order_tracks {nets} {
-    if {[lsearch $nets hold] < 0} { return $nets }
-    set rest {}
-    foreach n $nets { if {$n ne "hold" && $n ne "vss"} { lappend rest $n } }
-    return [concat {vss hold vss} $rest]
-}
-
 # ------------------------------------------------------------------ place
-load pdh_build -force
-set y 2.0
-set nrows [llength $ROWS]
-set RAILS {}        ;# {kind y} ring bottom of each transistor row
-set TRACKS {}       ;# {net y x0 x1}
-set XMAX $X_ROWS     ;# right end of the transistor rows
-set YCAPS 0         ;# top of the capacitor rows
-set ROWTOP {}
-set NWELLS {}
-for {set r 0} {$r < $nrows} {incr r} {
+# One row's items from x = X_ROWS + 0.5 at ring bottom y. Returns the row's
+# bottom (a capacitor row starts 1.5 um up: unrelated met3 keeps 1.34 um from
+# a MIM, capm.11), top, right end, and the x range of each MIM in a transistor row.
+proc place_row {r y} {
+    global ROWS UNITS SZ X_ROWS DEV_GAP UP DOWN
     lassign [lindex $ROWS $r] kind items
     set UP($r) {}; set DOWN($r) {}
-    # a channel below this row for its sources and drains
-    if {$kind ne "c"} {
-        set dn [order_tracks [row_nets [lindex $ROWS $r] down]]
-        set CHDOWN($r) [list $y $dn]
-        set y [expr {$y + [llength $dn] * $TRK_PITCH + 0.415 + 0.5}]
-    }
-    # unrelated met3 keeps 1.34 um from a MIM (capm.11)
     if {$kind eq "c"} { set y [expr {$y + 1.5}] }
+    set ring [expr {$kind eq "n" ? "vss" : "vdd"}]
     set x [expr {$X_ROWS + 0.5}]
     set top $y
-    set x0row $x
+    set mims {}
     foreach it $items {
         switch [lindex $it 0] {
             gap { set x [expr {$x + [lindex $it 1]}]; continue }
             dummy {
                 lassign $it - key nm
                 lassign [unit_size $key $UNITS($key)] model W L nf
-                lassign [mos $r $kind $nm $model $W $L $nf \
-                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
-                    [expr {$kind eq "n" ? "vss" : "vdd"}] \
-                    [expr {$kind eq "n" ? "vss" : "vdd"}] $x $y] w t
+                lassign [mos $r $kind $nm $model $W $L $nf $ring $ring $ring $x $y] w t
             }
             m {
                 lassign $it - nm key d g s
@@ -527,133 +505,262 @@ for {set r 0} {$r < $nrows} {incr r} {
             c {
                 lassign $it - nm key tp bt
                 lassign $SZ($key) model W L
-                lassign [mim $r $nm $W $L $tp $bt $x $y] w t
+                if {$kind eq "c"} {
+                    lassign [mim $r $nm $W $L $tp $bt $x $y] w t
+                } else {
+                    # a small MIM among transistors keeps 1.34 um of unrelated
+                    # met3 (capm.11) from the channel below, and no trunk crosses it
+                    lassign [mim $r $nm $W $L $tp $bt $x [expr {$y + 1.5}]] w t
+                    lappend mims [list [expr {$x - 1.0}] [expr {$x + $w + 1.0}]]
+                }
             }
         }
         set x [expr {$x + $w + ($kind eq "c" ? 2.0 : $DEV_GAP)}]
         if {$t > $top} { set top $t }
     }
-    if {$x > $XMAX && $kind ne "c"} { set XMAX $x }
-    if {$kind eq "c"} { set YCAPS [expr {$top + $CH_MARGIN}] }
-    if {$kind ne "c"} { lappend RAILS [list $kind $y] }
-    if {$kind eq "p"} { lappend NWELLS [list [expr {$x0row - 0.3}] [expr {$y - 0.3}] \
+    return [list $y $top $x $mims]
+}
+
+# Pass 1, the plan: every row drawn once in a scratch cell, only to learn each
+# row's height and where its terminals stand (x does not depend on y).
+# Channel 2r is the one below row r (its sources and drains), 2r+1 the one
+# above (its gates and plates).
+set nrows [llength $ROWS]
+set XMAX $X_ROWS     ;# right end of the transistor rows
+set MIMBLOCKS {}    ;# {row x0 x1} of each MIM in a transistor row
+load pdh_plan -force
+for {set r 0} {$r < $nrows} {incr r} {
+    # rows apart, as a generator's bounding box may not meet another row
+    lassign [place_row $r [expr {80.0 * $r}]] yb top x mims
+    set ROWH($r) [expr {$top - $yb}]
+    set kind [lindex $ROWS $r 0]
+    if {$kind ne "c" && $x > $XMAX} { set XMAX $x }
+    foreach m $mims { lappend MIMBLOCKS [list $r {*}$m] }
+    set TERMS([expr {2 * $r}]) $DOWN($r)
+    set TERMS([expr {2 * $r + 1}]) $UP($r)
+}
+array set NETX {}
+array set NETCH {}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+    foreach t $TERMS($c) {
+        lassign $t net x
+        lappend NETX($net) $x
+        if {![info exists NETCH($net)] || [lsearch $NETCH($net) $c] < 0} { lappend NETCH($net) $c }
+    }
+}
+foreach n [array names NETCH] { set NETCH($n) [lsort -integer $NETCH($n)] }
+
+# Trunks: a signal net with terminals in more than one channel gets a vertical
+# met4 trunk where its stubs are (the median of their x), in the nearest slot
+# that no other trunk within TRUNK_PITCH takes over an overlapping run of
+# channels and that crosses no MIM. Its tracks then reach only from their
+# stubs to the trunk. hold is the exception (its trunk stands left of the rows).
+# Nets with their own trunk left of the rows between two vss trunks, and a vss
+# track on each side of every track: hold and the hold capacitor's plate hc.
+set SHIELDED [dict create hold $X_HOLD hc $X_HC]
+set TRUNKX {}
+set order {}
+foreach n [lsort [array names NETCH]] {
+    if {$n in {vss vdd} || [dict exists $SHIELDED $n]} { continue }
+    if {[llength $NETCH($n)] > 1} { lappend order $n }
+}
+# Nets that may run beside a signal: supplies, bias lines and the slow logic. The
+# READ/WRITE and gate controls (wi, wg, their complements and wrtb) count as
+# signals here: as neighbours they put 8 fF on out and 4 fF on st.
+proc quiet {n} {
+    return [expr {$n in {vss vdd ib nb vcp vcn ref tail rs rsb os select select_n pk}}]
+}
+# out and st are the second stage's output and input: a capacitance between them
+# adds to the Miller capacitor ahead of its nulling resistor, so their tracks and
+# trunks keep further apart than other signals'.
+proc miller {a b} {
+    return [expr {($a eq "out" && $b eq "st") || ($a eq "st" && $b eq "out")}]
+}
+set SLOTS {}
+proc trunk_free {n x c0 c1} {
+    foreach sl $::SLOTS {
+        lassign $sl sx s0 s1 m
+        if {$c0 > $s1 || $c1 < $s0} { continue }
+        if {abs($sx - $x) < $::TRUNK_PITCH - 1e-6} { return 0 }
+        # two signal trunks stand 3 um apart at least where they run side by side
+        if {abs($sx - $x) < $::SIG_TRUNK_GAP - 1e-6 && ![quiet $n] && ![quiet $m]} { return 0 }
+        if {abs($sx - $x) < $::MILLER_GAP - 1e-6 && [miller $n $m]} { return 0 }
+    }
+    foreach b $::MIMBLOCKS {
+        lassign $b br bx0 bx1
+        if {$x > $bx0 && $x < $bx1 && $c0 <= 2 * $br && $c1 >= 2 * $br + 1} { return 0 }
+    }
+    return 1
+}
+foreach n $order {
+    set xs [lsort -real $NETX($n)]
+    set xm [lindex $xs [expr {[llength $xs] / 2}]]
+    set xm [expr {round($xm * 10.0) / 10.0}]
+    set c0 [lindex $NETCH($n) 0]
+    set c1 [lindex $NETCH($n) end]
+    for {set k 0} {1} {incr k} {
+        set xa [expr {$xm + ($k % 2 ? 1 : -1) * (($k + 1) / 2) * 0.5}]
+        if {$xa > $X_ROWS + 1.0 && [trunk_free $n $xa $c0 $c1]} { break }
+    }
+    lappend SLOTS [list $xa $c0 $c1 $n]
+    dict set TRUNKX $n $xa
+}
+
+# Tracks: in each channel a net's track reaches from its leftmost stub (or
+# trunk) to its rightmost; vss runs the rows' whole width from its met2 trunk,
+# vdd from its met2 trunk, hold from its own trunk. Tracks that do not overlap
+# share a lane (0.4 um of met3 between their ends at least). Where hold has a
+# track, it takes lane 1 alone between two full vss tracks in lanes 0 and 2.
+proc span {n c} {
+    set xs {}
+    foreach t $::TERMS($c) { if {[lindex $t 0] eq $n} { lappend xs [lindex $t 1] } }
+    if {[dict exists $::TRUNKX $n]} { lappend xs [dict get $::TRUNKX $n] }
+    if {[llength $xs]} {
+        set x0 [tcl::mathfunc::min {*}$xs]
+        set x1 [tcl::mathfunc::max {*}$xs]
+    } else {
+        set x0 $::XMAX; set x1 $::XMAX
+    }
+    switch $n {
+        vss  { set x0 $::X_VSS; set x1 [expr {max($x1, $::XMAX)}] }
+        vdd  { set x0 $::X_VDD }
+        default { if {[dict exists $::SHIELDED $n]} { set x0 [dict get $::SHIELDED $n] } }
+    }
+    # at least 1 um long, for met3's minimum area
+    if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
+    return [list $x0 $x1]
+}
+for {set c 0} {$c < 2 * $nrows} {incr c} {
+    set nets {}
+    foreach t $TERMS($c) { if {[lsearch $nets [lindex $t 0]] < 0} { lappend nets [lindex $t 0] } }
+    set LANES($c) {}        ;# {net lane x0 x1}
+    set ends {}             ;# right end of each lane so far
+    set sh {}
+    foreach n $nets { if {[dict exists $SHIELDED $n]} { lappend sh $n } }
+    if {[llength $sh] > 1} { puts "pdh.tcl: $sh share channel $c"; exit 1 }
+    if {[llength $sh]} {
+        set h [lindex $sh 0]
+        lassign [span vss $c] v0 v1
+        set v1 [expr {max($v1, [lindex [span $h $c] 1] + 1.0)}]
+        lappend LANES($c) [list vss 0 $v0 $v1] [list $h 1 {*}[span $h $c]] [list vss 2 $v0 $v1]
+        set ends [list 1e9 1e9 1e9]
+    }
+    set rest {}
+    foreach n $nets {
+        if {[dict exists $SHIELDED $n] || ($n eq "vss" && [llength $ends])} { continue }
+        lappend rest [list $n {*}[span $n $c]]
+    }
+    foreach it [lsort -real -index 1 $rest] {
+        lassign $it n x0 x1
+        for {set k [expr {[llength $ends] ? 0 : 0}]} {1} {incr k} {
+            if {$k < [llength $ends] && $x0 < [lindex $ends $k] + 0.8} { continue }
+            if {[quiet $n]} { break }
+            # two signal tracks are never neighbours over a common stretch
+            set ok 1
+            foreach ln $LANES($c) {
+                lassign $ln m l m0 m1
+                if {abs($l - $k) == 1 && ![quiet $m] && $m0 < $x1 + 1.0 && $m1 > $x0 - 1.0} { set ok 0; break }
+                if {abs($l - $k) <= $::MILLER_LANES && [miller $n $m] && $m0 < $x1 + 3.0 && $m1 > $x0 - 3.0} { set ok 0; break }
+            }
+            if {$ok} { break }
+        }
+        while {[llength $ends] <= $k} { lappend ends -1e9 }
+        lset ends $k $x1
+        lappend LANES($c) [list $n $k $x0 $x1]
+    }
+    set NLANES($c) [llength $ends]
+}
+
+# Pass 2: the cell itself, rows stacked with their channels.
+set VIAS {}
+foreach n $order { puts "trunk $n [dict get $TRUNKX $n] ch=$NETCH($n)" }
+for {set c 0} {$c < 2 * $nrows} {incr c} { puts "lanes $c $NLANES($c): $LANES($c)" }
+load pdh_build -force
+catch {cellname delete pdh_plan}
+set y 2.0
+set RAILS {}        ;# {kind y} ring bottom of each transistor row
+set TRACKS {}       ;# {net y x0 x1}
+set YCAPS 0         ;# top of the capacitor rows
+set NWELLS {}
+for {set r 0} {$r < $nrows} {incr r} {
+    set kind [lindex $ROWS $r 0]
+    if {$kind ne "c"} {
+        set CHY([expr {2 * $r}]) $y
+        set y [expr {$y + $NLANES([expr {2 * $r}]) * $TRK_PITCH + 0.415 + 0.5}]
+    }
+    lassign [place_row $r $y] yb top x
+    if {$kind eq "c" && ![llength $RAILS]} { set YCAPS [expr {$top + $CH_MARGIN}] }
+    if {$kind ne "c"} { lappend RAILS [list $kind $yb] }
+    if {$kind eq "p"} { lappend NWELLS [list [expr {$X_ROWS + 0.2}] [expr {$yb - 0.3}] \
                                            [expr {$x - $DEV_GAP + 0.3}] [expr {$top + 0.3}]] }
-    # a channel above this row for its gates (and capacitor plates)
-    set upn [order_tracks [row_nets [lindex $ROWS $r] up]]
+    set TERMS([expr {2 * $r}]) $DOWN($r)
+    set TERMS([expr {2 * $r + 1}]) $UP($r)
     set y [expr {$top + $CH_MARGIN}]
-    set CHUP($r) [list $y $upn]
-    set y [expr {$y + [llength $upn] * $TRK_PITCH + $CH_MARGIN}]
+    set CHY([expr {2 * $r + 1}]) $y
+    set y [expr {$y + $NLANES([expr {2 * $r + 1}]) * $TRK_PITCH + $CH_MARGIN}]
 }
 set YTOP $y
 
 # ------------------------------------------------------------------ tracks
-# A track reaches from its leftmost to its rightmost stub; trunks come later.
-proc draw_channel {ybase nets terms dir} {
-    set i 0
-    set res {}
-    foreach n $nets {
-        set ty [expr {$ybase + $i * $::TRK_PITCH + 0.2}]
-        lappend res [list $n $ty]
-        incr i
+array set NTRK {}
+set LABELAT {}
+foreach c [lsort -integer [array names CHY]] {
+    set yb $CHY($c)
+    foreach ln $LANES($c) {
+        lassign $ln n lane x0 x1
+        set ty [expr {$yb + $lane * $TRK_PITCH + 0.2}]
+        lappend NTRK($n) $ty
+        rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
+        set ::LEN(trk,$n) [expr {[info exists ::LEN(trk,$n)] ? $::LEN(trk,$n) + $x1 - $x0 : $x1 - $x0}]
+        switch $n {
+            vss  { v2 $X_VSS $ty }
+            vdd  { v2 $X_VDD $ty }
+            default {
+                if {[dict exists $SHIELDED $n]} { v3 [dict get $SHIELDED $n] $ty }
+                if {[dict exists $TRUNKX $n]} { v3 [dict get $TRUNKX $n] $ty }
+            }
+        }
+        if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
+        set TY($c,$n) [expr {[info exists TY($c,$n)] ? $TY($c,$n) : $ty}]
     }
-    # the first vss track takes every vss stub
-    foreach t $terms {
+    # every stub to its net's track (vss stubs to the first vss track)
+    foreach t $TERMS($c) {
         lassign $t net x yv
-        set idx [lsearch -index 0 $res $net]
-        set ty [lindex $res $idx 1]
+        set ty $TY($c,$net)
         stub $x $yv $ty
         v2 $x $ty
-        lappend ::TRKX($net,$ty) $x
+        set ::LEN(stub,$net) [expr {[info exists ::LEN(stub,$net)] ? $::LEN(stub,$net) + abs($ty - $yv) : abs($ty - $yv)}]
     }
-    foreach tr $res {
-        lassign $tr n ty
-        lappend ::TRACKS [list $n $ty]
-    }
-}
-for {set r 0} {$r < $nrows} {incr r} {
-    if {[info exists CHDOWN($r)]} {
-        lassign $CHDOWN($r) yb nets
-        draw_channel $yb $nets $DOWN($r) down
-    }
-    lassign $CHUP($r) yb nets
-    draw_channel $yb $nets $UP($r) up
 }
 
 # ------------------------------------------------------------------ trunks
-# Signal nets with tracks in more than one channel get a met4 trunk right of
-# the rows, with out and inn, which swing hardest, last. The hold trunk stands
-# alone left of the rows between two vss trunks, so hold's tracks run leftwards
-# and cross no other signal's track or trunk (DR17: coupling from out and inn
-# into hold becomes held error).
-array set NTRK {}
-foreach tr $TRACKS {
-    lassign $tr n ty
-    lappend NTRK($n) $ty
-}
-# Trunks start right of the transistor rows. They may stand over the
-# capacitor rows' x range as long as none reaches down into them.
-set XT [expr {$XMAX + 1.5}]
-set TRUNKX {}
-set order {}
-foreach n [lsort [array names NTRK]] {
-    if {$n in {vss vdd hold out inn}} { continue }
-    if {[llength $NTRK($n)] > 1} { lappend order $n }
-}
-foreach n {out inn} { if {[info exists NTRK($n)] && [llength $NTRK($n)] > 1} { lappend order $n } }
-set i 0
-foreach n $order {
-    dict set TRUNKX $n [expr {$XT + $i * $TRUNK_PITCH}]
-    incr i
-}
-set XEND [expr {$XT + $i * $TRUNK_PITCH + 1.0}]
-set HOLD_TRUNK [expr {[info exists NTRK(hold)] && [llength $NTRK(hold)] > 1}]
-if {$HOLD_TRUNK} {
-    dict set TRUNKX hold $X_HOLD
-    dict set TRUNKX vss_shield_a [expr {$X_HOLD - $TRUNK_PITCH}]
-    dict set TRUNKX vss_shield_b [expr {$X_HOLD + $TRUNK_PITCH}]
-    lappend order vss_shield_a hold vss_shield_b
-}
-
-set LABELAT {}
-foreach tr $TRACKS {
-    lassign $tr n ty
-    set xs [expr {[info exists TRKX($n,$ty)] ? $TRKX($n,$ty) : {}}]
-    set x0 [expr {[llength $xs] ? [tcl::mathfunc::min {*}$xs] : $XMAX}]
-    set x1 [expr {[llength $xs] ? [tcl::mathfunc::max {*}$xs] : $X_ROWS}]
-    if {$x1 < $XMAX && $n eq "vss"} { set x1 $XMAX }
-    if {$n eq "vss"} {
-        # vss tracks run the rows' whole width: beside hold they are its shields
-        set x0 $X_VSS
-        v2 $X_VSS $ty
-    } elseif {$n eq "hold"} {
-        set x0 $X_HOLD
-        v3 $X_HOLD $ty
-    } elseif {$n eq "vdd"} {
-        set x0 $X_VDD
-        v2 $X_VDD $ty
-    } elseif {[dict exists $TRUNKX $n]} {
-        set xt [dict get $TRUNKX $n]
-        set x0 [expr {min($x0, $xt)}]
-        set x1 [expr {max($x1, $xt)}]
-        v3 $xt $ty
+# The hold trunk stands alone left of the rows between two vss trunks, so
+# hold's tracks run leftwards and cross no other signal's track or trunk
+# (DR17: coupling from out and inn into hold becomes held error).
+set XT $X_ROWS
+foreach n $order { set XT [expr {max($XT, [dict get $TRUNKX $n])}] }
+set XEND [expr {max($XT, $XMAX) + 1.0}]
+set SHIELDS {}      ;# {x y0 y1} of each vss trunk beside a shielded trunk
+dict for {h xh} $SHIELDED {
+    if {![info exists NTRK($h)] || [llength $NTRK($h)] < 2} { continue }
+    dict set TRUNKX $h $xh
+    lappend order $h
+    set y0 [expr {[tcl::mathfunc::min {*}$NTRK($h)] - 1.0}]
+    set y1 [expr {[tcl::mathfunc::max {*}$NTRK($h)] + 1.0}]
+    foreach xs [list [expr {$xh - $TRUNK_PITCH}] [expr {$xh + $TRUNK_PITCH}]] {
+        lappend SHIELDS [list $xs $y0 $y1]
+        rect m4 [expr {$xs - 0.2}] [expr {$y0 - 0.2}] [expr {$xs + 0.2}] [expr {$y1 + 0.2}]
+        # tied to every vss track it crosses
+        foreach ty $NTRK(vss) { if {$ty > $y0 && $ty < $y1} { v3 $xs $ty } }
     }
-    # at least 1 um long, for met3's minimum area
-    if {$x1 < $x0 + 0.6} { set x1 [expr {$x0 + 0.6}] }
-    rect m3 [expr {$x0 - 0.2}] [expr {$ty - $TRK_W / 2}] [expr {$x1 + 0.2}] [expr {$ty + $TRK_W / 2}]
-    if {![dict exists $LABELAT $n]} { dict set LABELAT $n [list m3 $x0 $ty] }
 }
 foreach n $order {
     set xt [dict get $TRUNKX $n]
-    if {$n in {vss_shield_a vss_shield_b}} {
-        set ys $NTRK(hold)
-        set y0 [expr {[tcl::mathfunc::min {*}$ys] - 1.0}]
-        set y1 [expr {[tcl::mathfunc::max {*}$ys] + 1.0}]
-    } else {
-        set y0 [tcl::mathfunc::min {*}$NTRK($n)]
-        set y1 [tcl::mathfunc::max {*}$NTRK($n)]
-    }
+    set y0 [tcl::mathfunc::min {*}$NTRK($n)]
+    set y1 [tcl::mathfunc::max {*}$NTRK($n)]
     if {$xt > $X_ROWS && $y0 < $YCAPS} { puts "pdh.tcl: trunk $n reaches into a capacitor row"; exit 1 }
     rect m4 [expr {$xt - 0.2}] [expr {$y0 - 0.2}] [expr {$xt + 0.2}] [expr {$y1 + 0.2}]
+    puts "len $n trunk=[format %.1f [expr {$y1 - $y0}]] trk=[format %.1f [expr {[info exists LEN(trk,$n)] ? $LEN(trk,$n) : 0}]] stub=[format %.1f [expr {[info exists LEN(stub,$n)] ? $LEN(stub,$n) : 0}]]"
     if {![string match vss_* $n]} { dict set LABELAT $n [list m4 $xt $y1] }
 }
 
@@ -664,14 +771,11 @@ foreach rl $RAILS {
     rect m1 0.6 [expr {$yr - 0.415}] $XEND [expr {$yr + 0.115}]
     set yc [expr {$yr - 0.15}]
     if {$kind eq "n"} { v1 $X_VSS $yc } else { v1 $X_VDD $yc }
-    # the hold shields meet every vss rail they cross
-    if {$kind eq "n" && $HOLD_TRUNK} {
-        foreach sh {vss_shield_a vss_shield_b} {
-            set xs [dict get $TRUNKX $sh]
-            set ys $NTRK(hold)
-            if {$yc > [tcl::mathfunc::min {*}$ys] - 1.0 && $yc < [tcl::mathfunc::max {*}$ys] + 1.0} {
-                v1 $xs $yc; v2 $xs $yc; v3 $xs $yc; pad3 $xs $yc
-            }
+    # the shields meet every vss rail they cross
+    if {$kind eq "n"} {
+        foreach sh $SHIELDS {
+            lassign $sh xs y0 y1
+            if {$yc > $y0 && $yc < $y1} { v1 $xs $yc; v2 $xs $yc; v3 $xs $yc; pad3 $xs $yc }
         }
     }
 }
@@ -703,7 +807,7 @@ select top cell
 flatten pdh
 load pdh
 select top cell
-puts "pdh: [box width] x [box height]"
+puts "pdh: [format %.2f [expr {[box width] * $G}]] x [format %.2f [expr {[box height] * $G}]] um"
 gds write $OUT/pdh.gds
 save $OUT/pdh.mag
 quit -noprompt

@@ -18,6 +18,7 @@ RTL_DIR   := $(BUILD)/rtl
 
 MAGIC     ?= magic
 PYTHON_EXE ?= python3
+PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 
@@ -50,6 +51,7 @@ layout: $(LAYOUT_DIR)/pdh.gds
 
 $(LAYOUT_DIR)/pdh.gds: layout/pdh.tcl
 	mkdir -p $(LAYOUT_DIR)
+	rm -f $@ $(LAYOUT_DIR)/pdh.mag
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/pdh.tcl < /dev/null > $(LAYOUT_DIR)/pdh.log 2>&1 \
 		|| { tail -20 $(LAYOUT_DIR)/pdh.log; exit 1; }
 	@grep -q "^pdh: " $(LAYOUT_DIR)/pdh.log || { tail -20 $(LAYOUT_DIR)/pdh.log; echo "layout/pdh.tcl did not finish"; exit 1; }

@@ -202,6 +202,17 @@ parasitics the 30 nA point has no margin left. The row does not hold with the fi
 drawing's full capacitance at tt and ff_hot: the redrawn cell has to come in near half of
 it or below.
 
+Other rows on the schematic: pair 2.39, 2.49, 2.25 mV; settle 144, 156, 126 ns; follower
+75.4, 95.4, 62.6 degrees (69.9 and 57.3 at tt and ff_hot with the scaled parasitics, against
+70.9 and 58.4 for attempt 4); droop 4.52 mV/ms at ff_hot; top 339 uA at tt, no misses at
+any corner. At the crossings without mismatch: ss at 1.62 V and 85 C, WRITE loop 81.0
+degrees, peak error 3.09 mV, walk 13.2 ns; ff at 1.62 V and 85 C, 75.1 degrees, 2.70 mV,
+10.4 ns (attempt 4: 3.32 and 2.78 mV, 8.3 and 3.8 ns).
+
+Tried after: an LVT XRZN (w=0.5, l=1.3) with XRWA l=12 and XRW l=55 gave 5 to 8 degrees
+more at 0.25 uA at ff_hot (scaled and schematic) and 3 more at 30 nA, but 2 to 3 fewer at
+0.25 uA at ss_cold and 2 fewer at 2.5 uA at ss_cold (scaled); not taken.
+
 ## What the capture-region compensation gives
 
 The switched nulling resistor moves the zero with M1's current. At 0.25 uA the margin went

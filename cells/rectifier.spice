@@ -37,9 +37,12 @@ XWGN gate wg out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 
 XWGP gate wgb out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XPU gate wg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
-* reset switch, plain and long because its leakage is droop
-XRSN hold rs vth vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
-XRSP hold rsb vth vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.13 as=0.13 pd=1.46 ps=1.46
+* reset switch, plain and long because its leakage is droop. W=1.68 (four times the
+* minimum) brings the 2.65 pF of hold capacitance from 1.3 V to within 1 mV of vth in the
+* controller's 240 ns reset at ss_cold; at W=0.42 it stopped 43 to 58 mV high there and
+* a following 0.3 V pulse was lost (reset-time note).
+XRSN hold rs vth vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XRSP hold rsb vth vdd sky130_fd_pr__pfet_01v8 w=1.68 l=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * local inverters for the complements
 XI1N wib wi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6

@@ -72,8 +72,8 @@ array set SZ {
     rect.XWGN {nfet_01v8_lvt  1    0.5  1}
     rect.XWGP {pfet_01v8_lvt  2    0.35 1}
     rect.XPU  {pfet_01v8      0.42 0.5  1}
-    rect.XRSN {nfet_01v8      0.42 1    1}
-    rect.XRSP {pfet_01v8      0.42 1    1}
+    rect.XRSN {nfet_01v8      1.68 1    1}
+    rect.XRSP {pfet_01v8      1.68 1    1}
     rect.XIN  {nfet_01v8      0.5  0.15 1}
     rect.XIP  {pfet_01v8      1    0.15 1}
     cmp.XR    {pfet_01v8      24   0.25 6}

@@ -30,3 +30,16 @@ ff_hot), and with the full first-drawing capacitance 45.2, 47.3 and 36.4 degrees
 redrawn cell still has to roughly halve the wiring on out, st, the folded nodes, M1's
 source and the READ network. The capture region on the scaled netlist keeps 24 to 30
 degrees at 0.25 uA and 0 to 10 degrees at 30 nA.
+
+Result on the redrawn cell (pdh-layout wire-capacitance note), with the reset switch of the
+reset-time note, from `signoff sim signoff/ullpeak.toml writeloop --corner C` on the
+extracted pdh (25 / 2.5 / 0.25 / 0.03 uA, degrees):
+
+| corner | 25 uA | 2.5 uA | 0.25 uA | 0.03 uA | row |
+|---|---|---|---|---|---|
+| tt | 67.2 | 74.6 | 33.8 | 10.7 | 67.2 |
+| ss_cold | 68.9 | 72.6 | 34.3 | 11.3 | 68.9 |
+| ff_hot | 63.4 | 70.3 | 27.6 | 4.8 | 63.4 |
+
+The capture region stays weak (4.8 degrees at 30 nA at ff_hot). No row judges it; the peak
+error, which it drives, is 2.6 to 3.4 mV over the corners with mismatch on the same cell.

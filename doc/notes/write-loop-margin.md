@@ -227,3 +227,11 @@ than 128 fF that was tried.
 
 At hold levels near 1.3 V and 1.62 V (ss) M1 runs out of drain voltage before 25 uA; the
 bench point is at 0.8 V and the pulses need well under 25 uA near their tops.
+
+## On the drawn cell
+
+The figures above are schematic (attempts 2 to 4) or schematic with scaled capacitance
+(attempts 5 to 7). The kept design, attempt 7, on the redrawn and extracted pdh meets the row
+at every corner: 67.2, 68.9 and 63.4 degrees at tt, ss_cold and ff_hot; at 0.25 uA it keeps
+27.6 to 34.3 degrees and at 30 nA 4.8 to 11.3 degrees, below attempt 4's capture region on
+the schematic (drawn-cell note).

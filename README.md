@@ -27,31 +27,51 @@ reset handshake.
 
 ## Results
 
-All figures below come from the schematic (SPICE netlists with estimated wire loads; no
-block is drawn yet), from one `signoff run signoff/ullpeak.toml` of this commit's circuits.
-Peak error includes ten fixed-seed mismatch samples at each corner. CI reruns the same
-command on every landing, and its log holds the current figures.
+One pdh cell is drawn (`layout/pdh.tcl`, a Magic script that places the kit's device
+generators and draws its own wires; 80.5 x 240.9 um, clean in KLayout's and Magic's DRC and
+matched by LVS). Every bench that holds pdh simulates its extracted netlist (capacitance
+only, from `signoff extract`); the bias tree, which is not drawn, stays a schematic, and so
+do the block benches of ota, comparator, outsel and bias.
+
+![pdh as drawn](doc/pdh_layout.png)
+
+The figures below are from the extracted pdh with the schematic bias tree, made by
+`signoff sim signoff/ullpeak.toml BENCH --corner C` for each bench and corner on the
+commit that added this table. Peak error is the worst of ten fixed-seed mismatch samples at
+each corner; walk is the run without mismatch, as the row judges it. CI's `signoff run` of
+`signoff/pdh.toml` and `signoff/ullpeak.toml` reruns all of them on every landing, and its
+log holds the current figures.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| peak error, 0.3 to 1.3 V, 500 ns peaking, with mismatch | at most 4 mV | 2.78 mV | 2.81 mV | 3.24 mV | met |
-| pair error, pulses 1.5 us apart (whole circuit) | at most 4 mV | 2.63 mV | 2.95 mV | 2.53 mV | met |
-| walk, true peak to pk | at most 30 ns | 14.6 ns | 6.5 ns | 29.3 ns | met |
-| READ settling to 1 mV into 3 pF | at most 250 ns | 131 ns | 137 ns | 127 ns | met |
-| READ follower phase margin | at least 55 deg | 70.1 deg | 88.7 deg | 56.0 deg | met |
-| WRITE loop phase margin, 25 and 2.5 uA | at least 45 deg | 41.9 deg | no 25 uA point | 44.8 deg | open |
-| droop at ff_hot | at most 100 mV/ms | | | 2.57 mV/ms | met |
-| supply current at tt | at most 720 uA | 338 uA | | | met |
+| peak error, 0.3 to 1.3 V, 500 ns peaking, with mismatch | at most 4 mV | 3.30 mV | 3.44 mV | 2.63 mV | met |
+| pair error, pulses 1.5 us apart (whole circuit) | at most 4 mV | 3.30 mV | 3.41 mV | 2.64 mV | met |
+| walk, true peak to pk | at most 30 ns | 6.6 ns | 10.9 ns | 5.2 ns | met |
+| READ settling to 1 mV into 3 pF | at most 250 ns | 132 ns | 157 ns | 116 ns | met |
+| READ follower phase margin | at least 55 deg | 75.2 deg | 100.1 deg | 62.4 deg | met |
+| WRITE loop phase margin, 25 and 2.5 uA | at least 45 deg | 67.2 deg | 68.9 deg | 63.4 deg | met |
+| droop at ff_hot | at most 100 mV/ms | | | 5.1 mV/ms | met |
+| supply current at tt | at most 720 uA | 371 uA | | | met |
 | misses of the whole circuit | 0 | 0 | 0 | 0 | met |
-| peak error at 250 ns peaking (stretch) | at most 4 mV | 4.31 mV | 4.69 mV | 4.07 mV | missed, gates nothing |
+| peak error at 250 ns peaking (stretch) | at most 4 mV | 4.35 mV | 4.54 mV | 3.80 mV | missed at tt and ss_cold, gates nothing |
 
-The supply current is the transistors' I(vdd) averaged over the whole-circuit bench. The
-controller draws nothing in ngspice (it runs through d_cosim), so its share will be listed
-from the flow's power report once that flow exists.
+Beside the rows, from the same runs: the WRITE loop keeps 33.8, 34.3 and 27.6 deg at
+0.25 uA of M1 current and 10.7, 11.3 and 4.8 deg at 0.03 uA, where the peak is captured
+(no row judges these); the READ follower with its output switch open keeps 95.1, 48.5 and
+90.1 deg; over the ten mismatch samples the walk reaches 18.5, 25.3 and 13.6 ns.
+`signoff/pdh.toml` runs the same peak bench on the drawn cell alone (at tt, worst of ten samples 3.30 mV, `signoff sim signoff/pdh.toml peak --corner tt`).
 
-The model rows, the logic bench and reset test, the controller's flow, the drawn cell and the
-planted faults are not built yet. They, and every row that is not met, are listed in
-`signoff/pending`, which CI prints.
+The supply current is the transistors' I(vdd) averaged over the whole-circuit bench. On the
+schematic it is 339 uA at tt; the extracted cells draw about 26 uA more in a quiet stretch,
+a static difference whose cause was not found. The controller draws nothing in ngspice (it
+runs through d_cosim), so its share will be listed from the flow's power report once that
+flow exists.
+
+The real-number model and its record, the logic bench and reset test, the controller's flow
+and two of the four planted faults (the one that moves a model figure and the logic one) are
+not built yet. They are listed in `signoff/pending`, which CI prints. Two planted faults are
+in: five OTA bias units of cell 0 wired to cell 1 (caught by row settle) and the MIM
+top-plate vias left out of the drawing (caught by LVS).
 
 ## Sign-off
 
@@ -68,10 +88,11 @@ means that everything that failed stands in `signoff/pending`.
 
 ## Running it
 
-On a fresh machine, the whole circuit at typical (builds the controller for d_cosim first):
+On a fresh machine, the whole circuit at typical (builds the controller for d_cosim and
+draws the pdh cell first; signoff extracts the drawn cell itself):
 
 ```
-make cosim && signoff sim signoff/ullpeak.toml top --corner tt
+make cosim layout && signoff sim signoff/ullpeak.toml top --corner tt
 ```
 
 The tests, as CI runs them (RTL testbench, measurement tests and the whole sign-off):
@@ -91,16 +112,17 @@ One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak 
 | `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and `loopgain.py`, the command bench that breaks both loops at the OTA input gates inside one pdh netlist |
 | `measure/` | peak error, walk, misses and settling time, read from the benches' waveform files |
 | `tests/` | pytest tests of `measure` and of the loop break, the controller's Icarus testbench, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
-| `signoff/` | the locked limits, the project's configuration and the pending list |
-| `doc/` | the design review table and `notes/`, one note a design failure |
+| `layout/` | `pdh.tcl`, the drawing of one pdh cell (`make layout` builds it into `build/layout/`), and `png.py`, which makes `doc/pdh_layout.png` (`make layout-png`) |
+| `signoff/` | the locked limits, the configurations (`ullpeak.toml` for the whole circuit, `pdh.toml` for the drawn cell alone) and the pending list |
+| `doc/` | the design review table, the layout picture and `notes/`, one note a design failure |
 
 ## Blocks
 
 | block | what it holds |
 |---|---|
-| ota | LVT complementary input pairs at 40 uA each into a folded cascode, NMOS common-source second stage at 80 uA; 128 fF Miller capacitor with a 57 kOhm nulling resistor always in, 1.6 pF with 2 kOhm switched in for READ (wi low); about 198 uA |
-| rectifier | M1 (pfet_01v8, 4/0.5 um) with a 10 kOhm source resistor, two 22.4 um cap_mim_m3_1 units for C_H, LVT input, feedback and gate switches, plain long reset switch to vth, local inverters |
-| comparator | five-transistor LVT stage and inverter comparing the OTA output with a ten-unit replica of M1 at 0.3 uA (30 nA equivalent in M1); 3 uA tail |
+| ota | LVT complementary input pairs at 40 uA each into a folded cascode, NMOS common-source second stage (6/0.25) at 80 uA; 128 fF Miller capacitor with a nulling resistor that follows M1's current (about 11 kOhm above 1 uA, 52 kOhm in the capture region) always in, 2.1 pF with about 1.6 kOhm switched in for READ (wi low) |
+| rectifier | M1 (pfet_01v8, 12/0.25 um) with a 10 kOhm source resistor; C_H as two 22.4 um cap_mim_m3_1 units behind a 2.33 kOhm resistor (the WRITE loop's zero) and 0.65 pF straight on the hold node; LVT input, feedback and gate switches, plain long reset switch to vth, local inverters |
+| comparator | five-transistor LVT stage and inverter comparing the OTA output with a ten-unit replica of M1 at 0.3 uA (15 nA equivalent in M1); 3 uA tail |
 | outsel | LVT transmission gate to pdd_out with its own drivers |
 | bias | repeated nfet_01v8 mirror units from the 10 uA bench current: 10 uA to each OTA, 3 uA to each comparator tail, 0.31 uA to each replica |
 | pdd_ctrl | two-flop synchronisers, per-cell state machines, two-deep FIFO, read and reset handshake, test pins |

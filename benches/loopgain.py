@@ -477,6 +477,24 @@ def instance_line(broken, extra_nodes):
     return " ".join(["xdut"] + nodes + [broken.name])
 
 
+def loop_gain_control(node, stop, data_file):
+    """The AC run and the loop gain from the kept side (node) to the moved gates."""
+    return f"""\
+.control
+set num_threads=1
+ac dec 20 10k {stop}
+let lg = -v({node})/v({NEW_NET})
+let gdb = db(lg)
+let ph = 180*cph(lg)/pi
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {data_file} gdb ph
+.endc
+.end
+"""
+
+
 def write_deck(broken, header, netlist, subckt_file, current, data_file):
     return f"""\
 WRITE loop gain of pdh with M1 carrying {current:g} A, broken at the OTA input gates on hold
@@ -503,19 +521,7 @@ cinj {NEW_NET} ac 1
 vac ac 0 dc 0 ac 1
 iload hold 0 {current:g}
 
-.control
-set num_threads=1
-ac dec 20 10k 3g
-let lg = -v(hold)/v({NEW_NET})
-let gdb = db(lg)
-let ph = 180*cph(lg)/pi
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata {data_file} gdb ph
-.endc
-.end
-"""
+{loop_gain_control("hold", "3g", data_file)}"""
 
 
 def follower_deck(broken, header, netlist, subckt_file, point, data_file):
@@ -546,19 +552,7 @@ lbreak inn {NEW_NET} 1g
 cinj {NEW_NET} ac 1
 vac ac 0 dc 0 ac 1
 
-.control
-set num_threads=1
-ac dec 20 10k 2g
-let lg = -v(inn)/v({NEW_NET})
-let gdb = db(lg)
-let ph = 180*cph(lg)/pi
-set wr_singlescale
-set wr_vecnames
-option numdgt=7
-wrdata {data_file} gdb ph
-.endc
-.end
-"""
+{loop_gain_control("inn", "2g", data_file)}"""
 
 
 # ---------------------------------------------------------------------------------------

@@ -51,7 +51,7 @@ XL2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.4 as=2.4 pd=16.6 ps=16.6
 * raised the peak error to 3.3 mV and the walk to 28 ns. XRW at l=60 (with 1.35 kOhm on the
 * hold capacitor) rang with the st/out pole pair at 2.5 uA on top of the hold capacitor's
 * lead (schematic, ff with high passives); at l=90 that pair lost the 2.5 uA point even
-* without the lead.
+* without the phase lead.
 XRWA out zm vss sky130_fd_pr__res_high_po w=0.35 l=10
 XRW zm zw vss sky130_fd_pr__res_high_po w=0.35 l=40
 XRZN zw vdd zm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.3 ad=0.13 as=0.13 pd=1.46 ps=1.46

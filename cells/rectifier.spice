@@ -16,7 +16,7 @@ XCH1 hc vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCH2 hc vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 * The WRITE loop's zero for 2.5 to 25 uA sits on the hold capacitor: 2.3 kOhm in series with
 * its 2 pF is a zero near 33 MHz, so above it M1 drives a resistor and the loop is one
-* integrator (the OTA's). XCHP, 0.65 pF straight on hold, ends the lead near 140 MHz, so the
+* integrator (the OTA's). XCHP, 0.65 pF straight on hold, ends the phase lead near 140 MHz, so the
 * loop gain keeps falling where the OTA's st/out pole pair rings (schematic, ff with high
 * passives: 1.35 kOhm with 0.39 pF left a second unity crossing at 2.5 uA). The zero no longer rests on
 * the OTA's small st node, which the drawn wiring loads. M1's current is near zero at the

@@ -31,7 +31,7 @@ Fix (layout/pdh.tcl):
   stage and READ switches just below the PMOS quad); the nulling chain lies in chain
   order with XCW beside it, above the PMOS quad and next to the rows that take the
   output's other loads; XRR sits by the READ capacitors; M1's source resistor and lead
-  capacitor sit in the row below M1 (the lead capacitor XCS has since left the
+  capacitor sit in the row below M1 (the phase lead capacitor XCS has since left the
   circuit).
 - out and st, the second stage's output and input, keep their trunks 6 um apart and their
   tracks three lanes apart: a capacitance between them adds to the Miller capacitor

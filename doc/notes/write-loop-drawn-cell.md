@@ -23,7 +23,7 @@ Scaling every capacitor by 0.5 still left 30, 27 and 32 degrees.
 
 Fix (write-loop note, attempt 7): XCS removed. The zero for 2.5 to 25 uA moved from the
 OTA's nulling resistor onto the hold capacitor: 2.33 kOhm (XRH) in series with its 2 pF,
-and 0.65 pF (XCHP) straight on hold to end the lead. The nulling resistor in the OTA is now
+and 0.65 pF (XCHP) straight on hold to end the phase lead. The nulling resistor in the OTA is now
 11 kOhm above about 1 uA and 52 kOhm in the capture region. With the first drawing's
 capacitors scaled by 0.5 the row figure is 56.4, 60.1 and 50.7 degrees (tt, ss_cold,
 ff_hot), and with the full first-drawing capacitance 45.2, 47.3 and 36.4 degrees, so the

@@ -127,7 +127,7 @@ writeloop --corner C --schematic`. Attempt 4 on the scaled netlist: 28.7 / 27.1 
   poles (-61 degrees at 25 uA with that node's capacitance alone).
 - The zero for 2.5 to 25 uA moved from the OTA onto the hold capacitor: XRH, a 1.35 kOhm
   res_high_po (w=1, l=3), in series with XCH1/XCH2 (2 pF, now on net hc), and XCHP, 0.39 pF
-  (14 x 14 um MIM), straight on hold to end the lead. The zero rests on 2 pF and a small
+  (14 x 14 um MIM), straight on hold to end the phase lead. The zero rests on 2 pF and a small
   resistor instead of 30 kOhm against st's few tens of fF, the node that the drawn wiring
   loads most.
 - XRWA 10 kOhm (l=10, was 30); XRW l=60 and XRZN unchanged.
@@ -145,7 +145,7 @@ Peak error with 10 samples 2.47, 2.73 and 2.32 mV; at 250 ns 3.66, 4.14 and 3.52
 (attempt 4: 4.62 mV at ss_cold). Dropped: on the schematic at ff with high resistors and
 capacitors the 2.5 uA point crossed unity a second time near 300 MHz (-57 degrees). There
 M1 at 2.5 uA leaves the output high enough that XRZN is off, the 70 kOhm nulling resistor
-lets the st/out pole pair ring (nulling pole pair note), and the lead on the hold capacitor
+lets the st/out pole pair ring (nulling pole pair note), and the phase lead on the hold capacitor
 lifts the loop gain there to 0 dB. Drawn capacitance on st and out damps the pair, the
 schematic has none.
 
@@ -170,7 +170,7 @@ capacitor note found for 392 fF.
 ### Attempt 7 (kept)
 
 - XRH 2.33 kOhm (w=1, l=6): the zero near 33 MHz.
-- XCHP 0.65 pF (18 x 18 um): the lead ends near 140 MHz, and the loop gain stays 2.9 dB or
+- XCHP 0.65 pF (18 x 18 um): the phase lead ends near 140 MHz, and the loop gain stays 2.9 dB or
   more below unity where the st/out pair rings on the schematic.
 - XRW 41 kOhm (l=40), XRWA 11 kOhm (l=10), XCW 128 fF as before; XCS removed.
 

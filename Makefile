@@ -22,7 +22,7 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 
-.PHONY: all cosim rtl-test layout layout-png clean
+.PHONY: all cosim rtl-test layout layout-png flow clean
 
 all: cosim
 
@@ -61,5 +61,9 @@ $(LAYOUT_DIR)/pdh.gds: layout/pdh.tcl
 layout-png: $(LAYOUT_DIR)/pdh.gds
 	$(PYTHON_EXE) layout/png.py $(LAYOUT_DIR)/pdh.gds doc/pdh_layout.png
 
+# controller through the stock OpenROAD flow into build/flow, with its figures
+flow: $(CTRL_RTL) flow/config.mk flow/constraint.sdc flow/run.sh
+	bash flow/run.sh
+
 clean:
-	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR)
+	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR) $(BUILD)/flow

@@ -1,0 +1,23 @@
+# Controller power far above its 30 uA estimate
+
+The architecture gave pdd_ctrl at most 30 uA, estimated from the flow's power report. The
+stock flow on sky130hd (`bash flow/run.sh`, 50 MHz, the flow's own SPEF read with the
+typical Liberty, tt 25 C 1.8 V, OpenSTA's default activity) reports 486 uW, or 270 uA at
+1.8 V.
+
+Cause: 83 registers clocked at 50 MHz all the time. With every input held still, so that
+only the clock moves, the block still draws 302 uW (168 uA): 168 uW in the registers'
+clock pins and 134 uW in the clock tree and its wires. The default input activity adds
+184 uW, spread over the state registers, their logic and the output buffers that drive the
+ports' 50 fF (28 uW). The two 12-bit refresh counters take 49 uW of the clock-pin share.
+Left to itself the tree builder put nine clkbuf_16 on the 83 registers of a 120 um block,
+and the report was 550 uW (306 uA).
+
+Fix so far: the flow builds the tree from clkbuf_2 and clkbuf_4 only (CTS_BUF_LIST in
+flow/config.mk), which took the tree from 198 to 134 uW at the same slack (setup 9.9 ns,
+hold 0.11 ns). The rest is set by the RTL and its clock, not by the flow: fewer registers
+on the 50 MHz clock, a gated clock for the counters of a cell that is not armed, or a
+slower clock for the refresh count. None of these is made yet.
+
+Against the specification the sum still holds: the transistors' 371 uA at tt with the
+controller's 270 uA is 641 uA against 720 uA, where the architecture expected about 510 uA.

@@ -83,6 +83,11 @@ if {$corner eq "typical"} {
     set category [[ord::get_db_block] findMarkerCategory DRC]
     if {$category eq "NULL"} { error "the block holds no DRC markers of the detailed route" }
     set drc [$category getMarkerCount]
+    # the last detailed route's own report, one "violation type" a marker, must agree
+    set rpt [open $env(FLOW_REPORTS)/5_route_drc.rpt]
+    set listed [regexp -all -line {violation type} [read $rpt]]
+    close $rpt
+    if {$listed != $drc} { error "5_route_drc.rpt lists $listed violations, the block $drc" }
     set antennas [check_antennas]
     puts "routing DRC markers: $drc, antenna violations: $antennas"
     puts "violations = [expr {$drc + $antennas}]"
@@ -90,7 +95,7 @@ if {$corner eq "typical"} {
 }
 TCL
 
-export FLOW_RESULTS=$results
+export FLOW_RESULTS=$results FLOW_REPORTS=$reports
 export FLOW_SDC=$root/flow/constraint.sdc
 read_corner() {
   FLOW_CORNER=$1 FLOW_LIB=$lib/$2 openroad -no_init -no_splash -exit "$work/read_final.tcl" \
@@ -100,6 +105,9 @@ read_corner() {
 read_corner slow sky130_fd_sc_hd__ss_n40C_1v60.lib
 read_corner fast sky130_fd_sc_hd__ff_n40C_1v95.lib
 read_corner typical sky130_fd_sc_hd__tt_025C_1v80.lib
+# the flow's own power report, at its two corners, for comparison
+awk '/^Corner:/ {c = $2} /^Total/ && c {print "flow power report, " c ": " $5 " W"; c = ""}' \
+  "$reports/6_finish.rpt"
 cat "$work"/read_{slow,fast,typical}.log | grep -E '^([a-z_]+ = |block: |routing DRC)' >"$work/figures.txt" || true
 
 # every figure must be there, once, as a number

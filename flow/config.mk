@@ -22,12 +22,12 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Hold is repaired 0.1 ns past zero, so that sign-off's own reading of the routed
-# block, one corner at a time, keeps a positive slack.
+# Setup and hold are repaired 0.1 ns past zero, so that flow/run.sh's reading of the
+# routed block, one corner at a time, keeps a positive slack.
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# A controller of about a hundred registers: a loose core so that the power grid,
+# A controller of 83 registers and about 300 gates: a loose core so that the power grid,
 # the pins and the repair buffers all fit without congestion.
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55

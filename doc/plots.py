@@ -1,0 +1,162 @@
+"""Datasheet curves from the run folders of a signoff run (or of signoff sim)."""
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+class PlotError(Exception):
+    pass
+
+
+def find_run(specs, bench, corner):
+    """The nominal run folder of a bench at a corner, from the first spec folder that has it."""
+    for spec in specs:
+        folder = spec / bench / corner
+        if folder.is_dir():
+            return folder
+    raise PlotError(f"no run of {bench} at {corner} under {', '.join(map(str, specs))}")
+
+
+def sample_runs(specs, bench, corner):
+    for spec in specs:
+        folders = sorted((spec / bench).glob(f"{corner}_sample_*"))
+        if folders:
+            return folders
+    return []
+
+
+def read_csv(path):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise PlotError(f"{path} has no rows")
+    return rows
+
+
+def column(rows, name, path):
+    try:
+        return np.array([float(row[name]) for row in rows])
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"{path}: column {name} unreadable ({error})") from None
+
+
+def read_wrdata(path):
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    with open(path) as handle:
+        names = handle.readline().split()
+        data = np.loadtxt(handle)
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise PlotError(f"{path}: {data.shape} does not match its header {names}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def figure(title, xlabel, ylabel):
+    fig, axes = plt.subplots(figsize=(5.2, 3.4), dpi=100)
+    axes.set_title(title, fontsize=10)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def save(fig, out, name):
+    fig.tight_layout()
+    path = out / name
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"wrote {path}")
+
+
+def plot_peak(specs, out):
+    fig, axes = figure("Peak error at read, 500 ns peaking", "peak (V)", "error (mV)")
+    for corner in CORNERS:
+        for folder in sample_runs(specs, "peak", corner):
+            path = folder / "peak.csv"
+            rows = read_csv(path)
+            axes.plot(column(rows, "truth_v", path), column(rows, "error_mv", path),
+                      color=COLOURS[corner], alpha=0.2, linewidth=0.8)
+        path = find_run(specs, "peak", corner) / "peak.csv"
+        rows = read_csv(path)
+        axes.plot(column(rows, "truth_v", path), column(rows, "error_mv", path), "o-",
+                  color=COLOURS[corner], label=corner)
+    axes.axhline(4, color="black", linestyle="--", linewidth=0.8)
+    axes.axhline(-4, color="black", linestyle="--", linewidth=0.8)
+    axes.legend(fontsize=8)
+    save(fig, out, "peak_error.png")
+
+
+def plot_walk(specs, out):
+    fig, axes = figure("Delay from true peak to pk", "peak (V)", "delay (ns)")
+    for corner in CORNERS:
+        path = find_run(specs, "peak", corner) / "peak.csv"
+        rows = read_csv(path)
+        axes.plot(column(rows, "truth_v", path), column(rows, "delay_ns", path), "o-",
+                  color=COLOURS[corner], label=corner)
+    axes.legend(fontsize=8)
+    save(fig, out, "walk.png")
+
+
+def plot_settle(specs, out):
+    fig, axes = figure("READ settling into 3 pF, 0.3 to 1.3 V", "time after os (ns)",
+                       "|pdd_out - final| (mV)")
+    for corner in CORNERS:
+        folder = find_run(specs, "settle", corner)
+        windows = read_csv(folder / "settle.csv")
+        first = windows[0]
+        rise, fall, final = (float(first[key]) * scale for key, scale in
+                             (("rise_ns", 1e-9), ("fall_ns", 1e-9), ("final_v", 1.0)))
+        wave = read_wrdata(folder / "settle.dat")
+        time, vout = wave["time"], wave["v(out)"]
+        keep = (time >= rise) & (time <= fall)
+        if not keep.any():
+            raise PlotError(f"{folder}/settle.dat has no samples in its first window")
+        deviation = np.maximum(np.abs(vout[keep] - final) * 1e3, 1e-3)
+        axes.semilogy((time[keep] - rise) * 1e9, deviation, color=COLOURS[corner], label=corner)
+    axes.axhline(1, color="black", linestyle="--", linewidth=0.8)
+    axes.axvline(250, color="black", linestyle=":", linewidth=0.8)
+    axes.set_xlim(0, 600)
+    axes.legend(fontsize=8)
+    save(fig, out, "settle.png")
+
+
+PLOTS = {"peak": plot_peak, "walk": plot_walk, "settle": plot_settle}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", action="append", type=Path,
+                        help="a spec folder of a signoff run; repeat to search several")
+    parser.add_argument("--out", type=Path, default=Path("doc/plots"))
+    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("plots", nargs="*", default=list(PLOTS))
+    args = parser.parse_args(argv)
+    specs = args.spec or [Path("build/signoff/ullpeak/spec")]
+    CORNERS[:] = args.corners.split(",")
+    args.out.mkdir(parents=True, exist_ok=True)
+    try:
+        for name in args.plots:
+            if name not in PLOTS:
+                raise PlotError(f"no plot named {name}")
+            PLOTS[name](specs, args.out)
+    except PlotError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -22,7 +22,7 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 
-.PHONY: all cosim rtl-test layout layout-png flow clean
+.PHONY: all cosim rtl-test layout layout-png flow datasheet clean
 
 all: cosim
 
@@ -64,6 +64,10 @@ layout-png: $(LAYOUT_DIR)/pdh.gds
 # controller through the stock OpenROAD flow into build/flow, with its figures
 flow: $(CTRL_RTL) flow/config.mk flow/constraint.sdc flow/run.sh
 	bash flow/run.sh
+
+# datasheet curves and table of rows from the last signoff run of ullpeak
+datasheet:
+	python3 doc/datasheet.py --datasheet doc/datasheet.md --out doc/plots
 
 clean:
 	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR) $(BUILD)/flow

@@ -1,8 +1,10 @@
-"""Datasheet curves from the run folders of a signoff run (or of signoff sim)."""
+"""Datasheet curves and its table of rows, from the run folders of a signoff run."""
 
 import argparse
 import csv
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -133,6 +135,81 @@ def plot_settle(specs, out):
     save(fig, out, "settle.png")
 
 
+# where each bench's figure comes from
+SOURCES = {
+    "model": "model",
+    "logic": "RTL in Icarus",
+    "flow": "routed controller",
+}
+TRANSISTORS = "extracted pdh"
+ROW_FILES = [Path("signoff/ullpeak.limits.toml"), Path("signoff/ullpeak.toml")]
+BEGIN = "<!-- rows: written by doc/datasheet.py from {source}; edit the script, not the table -->"
+END = "<!-- end of rows -->"
+
+
+def read_rows(paths):
+    rows = []
+    for path in paths:
+        with open(path, "rb") as handle:
+            rows += tomllib.load(handle).get("spec", [])
+    if not rows:
+        raise PlotError("no [[spec]] rows found")
+    return rows
+
+
+def read_values(path):
+    values = {}
+    for entry in read_csv(path):
+        try:
+            corner = entry["where"].split()[0]
+            values.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+        except (KeyError, IndexError, ValueError) as error:
+            raise PlotError(f"{path}: unreadable line {entry} ({error})") from None
+    return values
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def rows_table(rows, values):
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | from |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for row in rows:
+        unit = row.get("unit", "")
+        if "max" in row:
+            limit, worst = f"at most {number(row['max'])} {unit}", max
+        else:
+            limit, worst = f"at least {number(row['min'])} {unit}", min
+        if row.get("stretch"):
+            limit += " (stretch)"
+        found = values.get(row["name"], {})
+        cells = []
+        for corner in CORNERS:
+            if corner in found:
+                cells.append(f"{number(worst(found[corner]))} {unit}".strip())
+            else:
+                cells.append("")
+        if not found:
+            cells = ["not run"] + cells[1:]
+        bench = row["figure"].split(".")[0]
+        lines.append(f"| {row['name']} | {limit.strip()} | " + " | ".join(cells)
+                     + f" | {SOURCES.get(bench, TRANSISTORS)} |")
+    return "\n".join(lines)
+
+
+def write_table(specs, datasheet):
+    source = specs[0] / "values.csv"
+    table = rows_table(read_rows(ROW_FILES), read_values(source))
+    text = datasheet.read_text()
+    pattern = re.compile(r"<!-- rows: .*?<!-- end of rows -->", re.S)
+    if not pattern.search(text):
+        raise PlotError(f"{datasheet} has no rows markers")
+    block = BEGIN.format(source=source) + "\n" + table + "\n" + END
+    datasheet.write_text(pattern.sub(lambda _: block, text))
+    print(f"wrote the rows of {datasheet}")
+
+
 PLOTS = {"peak": plot_peak, "walk": plot_walk, "settle": plot_settle}
 
 
@@ -142,6 +219,7 @@ def main(argv=None):
                         help="a spec folder of a signoff run; repeat to search several")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--datasheet", type=Path, help="write the table of rows into this file")
     parser.add_argument("plots", nargs="*", default=list(PLOTS))
     args = parser.parse_args(argv)
     specs = args.spec or [Path("build/signoff/ullpeak/spec")]
@@ -152,6 +230,8 @@ def main(argv=None):
             if name not in PLOTS:
                 raise PlotError(f"no plot named {name}")
             PLOTS[name](specs, args.out)
+        if args.datasheet:
+            write_table(specs, args.datasheet)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -111,7 +111,7 @@ def write_deck(broken, header, netlist, subckt_file):
             lines += [f"alter iload dc = {current:g}", "op",
                       "let pout = v(xdut.out)",
                       "let pdiff = (v(hold) - v(vin))*1e6",
-                      f'echo "iv {level:g} {current:g} $&pout $&pdiff"']
+                      f'echo "iv {level:g} {current:g} $&pout $&pdiff" >> write.txt']
             if current in AC_CURRENTS:
                 stem = f"ota_{level:g}_{label(current)}".replace(".", "v")
                 lines += ["ac dec 40 100k 3g",
@@ -161,12 +161,12 @@ def read_deck(broken, header, netlist, subckt_file, vdd):
                   "op",
                   "let pout = (v(xdut.out) - v(hold))*1e6",
                   "let pleak = i(vhold)*1e15",
-                  f'echo "read {level:g} $&pout $&pleak"',
+                  f'echo "read {level:g} $&pout $&pleak" >> read.txt',
                   f"alter vwi dc = {vdd:g}",
                   f"alter vinsrc dc = {level - 0.05:g}", "op", "let phigh = v(xdut.out)",
-                  f'echo "rail_high {level:g} $&phigh"',
+                  f'echo "rail_high {level:g} $&phigh" >> read.txt',
                   f"alter vinsrc dc = {level + 0.05:g}", "op", "let plow = v(xdut.out)",
-                  f'echo "rail_low {level:g} $&plow"']
+                  f'echo "rail_low {level:g} $&plow" >> read.txt']
     control = "\n".join(lines)
     return f"""{deck_head("Model fit: READ offset, leakage into hold and the OTA's rails",
                           header, netlist, subckt_file)}
@@ -324,20 +324,23 @@ def peak_deck(header, netlist):
 # reading the runs
 
 
-def echo_rows(log, tag, count):
+def echo_rows(path, tag, count):
+    """Rows of numbers that a deck's control block echoed into a file after a tag."""
+    if not Path(path).is_file():
+        raise FitError(f"{Path(path).name} was not written")
     rows = []
-    for line in Path(log).read_text(errors="replace").splitlines():
+    for line in Path(path).read_text(errors="replace").splitlines():
         fields = line.split()
         if fields and fields[0] == tag:
             try:
                 values = [float(v) for v in fields[1:]]
             except ValueError:
-                raise FitError(f"{Path(log).name}: unparsed line {line!r}") from None
+                raise FitError(f"{Path(path).name}: unparsed line {line!r}") from None
             if len(values) != count or not all(math.isfinite(v) for v in values):
-                raise FitError(f"{Path(log).name}: unparsed line {line!r}")
+                raise FitError(f"{Path(path).name}: unparsed line {line!r}")
             rows.append(values)
     if not rows:
-        raise FitError(f"{Path(log).name}: no '{tag}' lines")
+        raise FitError(f"{Path(path).name}: no '{tag}' lines")
     return np.array(rows)
 
 
@@ -875,6 +878,7 @@ def run(args):
 
     for stale in list(folder.glob("ota_*.dat")) + [folder / n for n in (
             "hold_z.dat", "turn.dat", "comparator_dc.dat", "comparator_tran.dat",
+            "write.txt", "read.txt",
             "pdh_fit.txt", "model_agreement.csv")]:
         if stale.exists():
             stale.unlink()
@@ -915,8 +919,8 @@ def run(args):
                              ["time", "src", "hold", "xdut.out", "pdd_out", "wi"])
     cmp_dc = read_columns(folder / "comparator_dc.dat", ["cmp", "pk"])
     cmp_tran = read_columns(folder / "comparator_tran.dat", ["time", "cmp", "pk"])
-    fit, notes, turn = build_fit(vdd, temp, folder / "write.log", ota_files, folder / "hold_z.dat",
-                                 folder / "read.log", turn_wave, cmp_dc, cmp_tran)
+    fit, notes, turn = build_fit(vdd, temp, folder / "write.txt", ota_files, folder / "hold_z.dat",
+                                 folder / "read.txt", turn_wave, cmp_dc, cmp_tran)
     fit_path = folder / "pdh_fit.txt"
     fit_path.write_text(fit_file_text(fit))
     for note in notes:

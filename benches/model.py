@@ -445,73 +445,6 @@ def fit_ota(frequency, response, band=AC_BAND):
     return {"ft": p[0], "fz": p[1], "fp": p[2], "q": p[3]}, rms
 
 
-BOLTZMANN_OVER_Q = 8.617333e-5
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
-
-
-def ekv_current(params, ut, vdd, gate, source, drain):
-    """EKV PMOS with its body on vdd: forward less reverse current, times (1 + lambda vsd)."""
-    ispec, vt, n, lam = params
-    pinch = (vdd - np.asarray(gate) - vt) / n
-
-    def branch(node):
-        x = (pinch - (vdd - np.asarray(node))) / (2 * ut)
-        soft = np.where(x > 40, x, np.log1p(np.exp(np.minimum(x, 40))))
-        return soft ** 2
-
-    vsd = np.maximum(np.asarray(source) - np.asarray(drain), 0)
-    return ispec * (branch(source) - branch(drain)) * (1 + lam * vsd)
-
-
-def m1_gate(params, rs, ut, vdd, current, drain):
-    """Gate voltage at which the degenerated EKV M1 carries current (bisection)."""
-    current = np.asarray(current, float)
-    drain = np.asarray(drain, float)
-    source = vdd - current * rs
-    low = np.full(current.shape, -1.0)
-    high = np.full(current.shape, vdd)
-    for _ in range(60):
-        middle = 0.5 * (low + high)
-        flows = ekv_current(params, ut, vdd, middle, source, drain)
-        low = np.where(flows > current, middle, low)
-        high = np.where(flows > current, high, middle)
-    return 0.5 * (low + high)
-
-
-def fit_m1(vdd, ut, gate, current, drain):
-    """EKV M1 with a source resistor, fitted to the gate voltage at each current and level.
-
-    Returns ispec, vt, n, lambda and rs, and the rms gate misfit in volts.
-    """
-    gate, current, drain = (np.asarray(v, float) for v in (gate, current, drain))
-    if gate.size < 6 or not (gate.size == current.size == drain.size):
-        raise FitError("too few or uneven points of M1's current")
-    if (current <= 0).any() or not np.isfinite(gate).all():
-        raise FitError("M1's current points hold a value that is not positive or finite")
-
-    # start: the weak-inversion slope from the two lowest currents
-    order = np.argsort(current)
-    a, b = order[0], order[1]
-    slope = abs(gate[b] - gate[a]) / abs(math.log(current[b] / current[a])) if current[a] != current[b] else 0
-    n0 = min(max(slope / ut, 1.1), 3.0)
-    vt0 = max(vdd - float(np.max(gate)), 0.3)
-
-    def residual(p):
-        return (m1_gate(p[:4], p[4], ut, vdd, current, drain) - gate) / 1e-3
-    best = None
-    for rs0 in (5e3, 1e4, 2e4):
-        for ispec0 in (1e-7, 1e-6, 1e-5):
-            p, cost = levenberg(residual, [ispec0, vt0, n0, 0.2, rs0], iterations=100)
-            if best is None or cost < best[1]:
-                best = (p, cost)
-    p, cost = levenberg(residual, best[0])
-    rms = math.sqrt(cost / gate.size) * 1e-3
-    return {"ispec": p[0], "vt": p[1], "n": p[2], "lambda": p[3], "rs": p[4]}, rms
-
-
 def hold_impedance(params, frequency):
     cp, ch, rh = params
     s = 2j * np.pi * np.asarray(frequency)
@@ -665,11 +598,25 @@ def build_fit(vdd, temp, write_log, ota_files, z_file, read_log, turn_wave, cmp_
     good = (np.abs(diff) < 2e-3) & (gate > vlow + 0.05) & (gate < vhigh - 0.05)
     if good.sum() < 10:
         raise FitError(f"only {good.sum()} operating points of M1 have the loop closed")
-    ut = thermal_voltage(temp)
-    m1, m1_rms = fit_m1(vdd, ut, gate[good], current[good], level[good])
-    notes.append(f"M1: rms gate misfit {m1_rms * 1e3:.3f} mV over {good.sum()} points")
-    fit.update({"m1_ispec": m1["ispec"], "m1_vt": m1["vt"], "m1_n": m1["n"], "m1_ut": ut,
-                "m1_lambda": m1["lambda"], "m1_rs": m1["rs"]})
+    # M1: gate voltage at each current on each level, the currents where every level's
+    # loop held hold at vin
+    currents = sorted(set(current[good]))
+    kept = [c for c in currents
+            if all(((level == lv) & (current == c) & good).any() for lv in LEVELS)]
+    if len(kept) < 8:
+        raise FitError(f"only {len(kept)} currents of M1 hold at every level")
+    fit["m1_points"] = len(kept)
+    for k, c in enumerate(kept):
+        fit[f"m1_current_{k}"] = c
+    for i, lv in enumerate(LEVELS):
+        gates = [float(gate[(level == lv) & (current == c)][0]) for c in kept]
+        if any(b >= a for a, b in zip(gates, gates[1:])):
+            raise FitError(f"M1's gate voltage does not fall as its current rises at {lv:g} V")
+        for k, g in enumerate(gates):
+            fit[f"m1_gate_{i}_{k}"] = g
+    slope = (fit["m1_gate_2_0"] - fit["m1_gate_2_1"]) / math.log(kept[1] / kept[0])
+    notes.append(f"M1: {len(kept)} currents from {kept[0]:g} to {kept[-1]:g} A, "
+                 f"{slope * 1e3:.1f} mV a neper at the lowest at 0.8 V")
     fit.update({"ota_vlow": vlow, "ota_vhigh": vhigh})
 
     # DC gain and WRITE offset at each level, from the lowest currents (out near the peak)

@@ -21,8 +21,10 @@ module pdh_model (
     localparam real PI = 3.14159265358979;
     localparam int  LEVELS_MAX = 8;
     localparam int  POINTS_MAX = 8;
+    localparam int  M1_POINTS_MAX = 24;
 
-    // Built-in values: a fit of the extracted pdh at tt (1.8 V, 27 C) made by
+    // Fitted values, from the file named by +pdh_fit=PATH or else from builtin_fit at the
+    // end, which holds the fit of the extracted pdh at tt (1.8 V, 27 C) written by
     // `signoff sim signoff/ullpeak.toml model --corner tt` (benches/model.py).
     real vdd          = 1.8;
     int  levels       = 1;
@@ -42,12 +44,11 @@ module pdh_model (
     real ota_slew     = 100e6;
     real read_tau     = 20e-9;
     real read_slew    = 20e6;
-    real m1_ispec     = 1e-6;
-    real m1_vt        = 0.9;
-    real m1_n         = 1.4;
-    real m1_ut        = 0.02569;
-    real m1_lambda    = 0.2;
-    real m1_rs        = 10e3;
+    // M1 with its source resistor: gate voltage at each current and hold level
+    int  m1_points    = 0;
+    real m1_current_at [M1_POINTS_MAX];
+    real m1_gate       [LEVELS_MAX][M1_POINTS_MAX];
+    real m1_log        [M1_POINTS_MAX];
     real c_p          = 0.8e-12;
     real c_h          = 2.15e-12;
     real r_h          = 2.32e3;
@@ -58,7 +59,7 @@ module pdh_model (
     real leak_v_per_s = 0.0;
 
     // integration
-    real step_ns      = 0.1;       // Runge-Kutta step
+    real step_ns      = 0.25;      // Runge-Kutta step
     real tick_ns      = 1.0;       // own wake-up while something moves
     real quiet_v      = 1e-6;
 
@@ -104,12 +105,7 @@ module pdh_model (
         else if (name == "ota_slew")     ota_slew = value;
         else if (name == "read_tau")     read_tau = value;
         else if (name == "read_slew")    read_slew = value;
-        else if (name == "m1_ispec")     m1_ispec = value;
-        else if (name == "m1_vt")        m1_vt = value;
-        else if (name == "m1_n")         m1_n = value;
-        else if (name == "m1_ut")        m1_ut = value;
-        else if (name == "m1_lambda")    m1_lambda = value;
-        else if (name == "m1_rs")        m1_rs = value;
+        else if (name == "m1_points")    m1_points = int'(value);
         else if (name == "c_p")          c_p = value;
         else if (name == "c_h")          c_h = value;
         else if (name == "r_h")          r_h = value;
@@ -119,20 +115,30 @@ module pdh_model (
         else if (name == "cmp_delay")    cmp_delay = value;
         else if (name == "leak_v_per_s") leak_v_per_s = value;
         else begin
-            // tables: <what>_<level> and ota_<what>_<level>_<point>
+            // tables: <what>_<index> and <what>_<level>_<index>
             split_index(name, found, field, j);
-            if (!found || j < 0 || j >= POINTS_MAX || j >= LEVELS_MAX)
-                $fatal(1, "pdh_model: unknown fit parameter %s", name);
-            if      (field == "level")     level_v[j] = value;
-            else if (field == "ota_a0")    ota_a0[j] = value;
-            else if (field == "write_vos") write_vos[j] = value;
-            else if (field == "read_vos")  read_vos[j] = value;
-            else if (field == "step")      step_v[j] = value;
-            else begin
+            if (!found || j < 0 || j >= M1_POINTS_MAX)
+                $fatal(1, "pdh_model: unknown fit parameter or index %s", name);
+            if (field == "m1_current")
+                m1_current_at[j] = value;
+            else if (field == "level" || field == "ota_a0" || field == "write_vos"
+                     || field == "read_vos" || field == "step") begin
+                if (j >= LEVELS_MAX)
+                    $fatal(1, "pdh_model: index out of range in %s", name);
+                if      (field == "level")     level_v[j] = value;
+                else if (field == "ota_a0")    ota_a0[j] = value;
+                else if (field == "write_vos") write_vos[j] = value;
+                else if (field == "read_vos")  read_vos[j] = value;
+                else                           step_v[j] = value;
+            end else begin
                 split_index(field, found, inner, i);
                 if (!found || i < 0 || i >= LEVELS_MAX)
                     $fatal(1, "pdh_model: unknown fit parameter %s", name);
-                if      (inner == "ota_out") ota_out[i][j] = value;
+                if (inner == "m1_gate")
+                    m1_gate[i][j] = value;
+                else if (j >= POINTS_MAX)
+                    $fatal(1, "pdh_model: index out of range in %s", name);
+                else if (inner == "ota_out") ota_out[i][j] = value;
                 else if (inner == "ota_ft")  ota_ft[i][j] = value;
                 else if (inner == "ota_fz")  ota_fz[i][j] = value;
                 else if (inner == "ota_fp")  ota_fp[i][j] = value;
@@ -180,7 +186,17 @@ module pdh_model (
                     $fatal(1, "pdh_model: OTA point %0d_%0d missing or not positive", i, j);
             end
         end
-        if (c_p <= 0 || c_h <= 0 || r_h <= 0 || m1_n <= 0 || m1_ut <= 0 || m1_ispec <= 0
+        if (m1_points < 2 || m1_points > M1_POINTS_MAX)
+            $fatal(1, "pdh_model: m1_points %0d out of range", m1_points);
+        for (int k = 0; k < m1_points; k++) begin
+            if (m1_current_at[k] <= 0.0 || (k > 0 && m1_current_at[k] <= m1_current_at[k - 1]))
+                $fatal(1, "pdh_model: m1_current_%0d missing or not rising", k);
+            m1_log[k] = $ln(m1_current_at[k]);
+            for (int i = 0; i < levels; i++)
+                if (k > 0 && m1_gate[i][k] >= m1_gate[i][k - 1])
+                    $fatal(1, "pdh_model: m1_gate_%0d_%0d does not fall", i, k);
+        end
+        if (c_p <= 0 || c_h <= 0 || r_h <= 0
             || read_tau <= 0 || read_slew <= 0 || ota_slew <= 0 || reset_ohm <= 0
             || ota_vhigh <= ota_vlow)
             $fatal(1, "pdh_model: a fitted value that must be positive is not");
@@ -221,15 +237,16 @@ module pdh_model (
         return low + share * (high - low);
     endfunction
 
-    // OTA parameters between the fitted points, kept while vin and out move less than 2 mV
+    // OTA parameters between the fitted points, kept while vin moves less than 10 mV and
+    // out less than 5 mV
     real ota_level_done = -1.0;
     real ota_out_done = -1.0;
 
     task ota_at(input real level, input real out);
         int i, j, row, rows;
         real share_i, share_j, weight, ft, fz, fp, q;
-        if ((level - ota_level_done) < 2e-3 && (ota_level_done - level) < 2e-3
-            && (out - ota_out_done) < 2e-3 && (ota_out_done - out) < 2e-3)
+        if ((level - ota_level_done) < 10e-3 && (ota_level_done - level) < 10e-3
+            && (out - ota_out_done) < 5e-3 && (ota_out_done - out) < 5e-3)
             return;
         ota_level_done = level;
         ota_out_done = out;
@@ -271,49 +288,54 @@ module pdh_model (
 
     // ------------------------------------------------------------------ M1
 
-    // EKV PMOS, body on vdd: forward less reverse current, with channel-length modulation.
-    // ekv_ds is the derivative of the current with respect to the source voltage.
-    real ekv_ds;
-
-    function real softplus(input real x);
-        return (x > 40.0) ? x : ((x < -40.0) ? $exp(x) : $ln(1.0 + $exp(x)));
+    // M1's current at a gate voltage on one level row: exponential between the fitted
+    // points, on the weak-inversion slope above the first, on the resistor-limited line
+    // below the last
+    function real m1_row(input int i, input real gate);
+        int k;
+        real share;
+        if (gate >= m1_gate[i][0])
+            return $exp(m1_log[0] - (gate - m1_gate[i][0]) / (m1_gate[i][0] - m1_gate[i][1])
+                        * (m1_log[1] - m1_log[0]));
+        k = m1_points - 1;
+        if (gate <= m1_gate[i][k])
+            return m1_current_at[k] + (m1_gate[i][k] - gate)
+                   * (m1_current_at[k] - m1_current_at[k - 1]) / (m1_gate[i][k - 1] - m1_gate[i][k]);
+        k = 0;
+        while (gate < m1_gate[i][k + 1])
+            k++;
+        share = (m1_gate[i][k] - gate) / (m1_gate[i][k] - m1_gate[i][k + 1]);
+        return $exp(m1_log[k] + share * (m1_log[k + 1] - m1_log[k]));
     endfunction
 
-    function real ekv(input real gate, input real source, input real drain);
-        real pinch, xf, xr, f, r, vsd, clm, sigma;
-        pinch = (vdd - gate - m1_vt) / m1_n;
-        xf = (pinch - (vdd - source)) / (2.0 * m1_ut);
-        xr = (pinch - (vdd - drain)) / (2.0 * m1_ut);
-        f = softplus(xf);
-        r = softplus(xr);
-        vsd = (source > drain) ? source - drain : 0.0;
-        clm = 1.0 + m1_lambda * vsd;
-        sigma = 1.0 - $exp(-f);
-        ekv_ds = m1_ispec * (f * sigma / m1_ut * clm
-                             + (f * f - r * r) * ((source > drain) ? m1_lambda : 0.0));
-        return m1_ispec * (f * f - r * r) * clm;
-    endfunction
+    // ln of the current on a gate grid, filled from the rows when the fit is read, so a
+    // step needs one lookup per level
+    localparam int GRID = 1024;
+    real m1_grid [LEVELS_MAX][GRID];
+    real grid_step;
+    int  m1_level;                 // level row below the hold node for this step
+    real m1_share;
 
-    // current with the source resistor, by Newton from the last current; the function is
-    // concave in the current, so a step that lands below zero is halved instead
-    function real m1_current(input real gate, input real drain, input real guess);
-        real i, f, next;
-        int n;
-        i = ekv(gate, vdd, drain);
-        if (i < 1e-12)
-            return i;
-        if (guess > 0.0 && guess < i)
-            i = guess;
-        for (n = 0; n < 60; n++) begin
-            f = i - ekv(gate, vdd - i * m1_rs, drain);
-            next = i - f / (1.0 + m1_rs * ekv_ds);
-            if (next <= 0.0)
-                next = 0.5 * i;
-            if ((next > i ? next - i : i - next) < 1e-7 * i)
-                return next;
-            i = next;
-        end
-        return i;
+    task fill_grid();
+        grid_step = vdd / (GRID - 1);
+        for (int i = 0; i < levels; i++)
+            for (int g = 0; g < GRID; g++)
+                m1_grid[i][g] = $ln(m1_row(i, g * grid_step));
+    endtask
+
+    function real m1_current(input real gate);
+        real x, share, low, high;
+        int g;
+        x = gate / grid_step;
+        if (x < 0.0) x = 0.0;
+        if (x > GRID - 1.001) x = GRID - 1.001;
+        g = int'($floor(x));
+        share = x - g;
+        low = m1_grid[m1_level][g] + share * (m1_grid[m1_level][g + 1] - m1_grid[m1_level][g]);
+        if (m1_share == 0.0)
+            return $exp(low);
+        high = m1_grid[m1_level + 1][g] + share * (m1_grid[m1_level + 1][g + 1] - m1_grid[m1_level + 1][g]);
+        return $exp(low + m1_share * (high - low));
     endfunction
 
     // ------------------------------------------------------------------ dynamics
@@ -322,10 +344,17 @@ module pdh_model (
         return value < low ? low : (value > high ? high : value);
     endfunction
 
+    real target_level = -1.0;
+    real target_out;
+
     function real read_target(input real level);
         real a0;
+        if (level == target_level)
+            return target_out;
         a0 = level_value(level, 0);
-        return (level + level_value(level, 2)) * a0 / (1.0 + a0);
+        target_level = level;
+        target_out = (level + level_value(level, 2)) * a0 / (1.0 + a0);
+        return target_out;
     endfunction
 
     // derivatives per ns of v1, vo, vr, vh, vc
@@ -352,7 +381,7 @@ module pdh_model (
         if ((s_vo >= ota_vhigh && d_vo > 0.0) || (s_vo <= ota_vlow && d_vo < 0.0))
             d_vo = 0.0;
 
-        current = (wg_now && wi_now) ? m1_current(s_vo, s_vh, m1_i) : 0.0;
+        current = (wg_now && wi_now) ? m1_current(s_vo) : 0.0;
         m1_i = current;
         drive = (s_vh - s_vc) / r_h;
         d_vh = (current - drive) / c_p * 1e-9 + leak_v_per_s * 1e-9;
@@ -369,6 +398,8 @@ module pdh_model (
         real hs;
         ota_at(u0, vo);
         vos_now = level_value(u0, 1);
+        m1_level = level_index(vh);
+        m1_share = level_share(vh, m1_level);
         for (int k = 0; k < 4; k++) begin
             hs = (k == 0) ? 0.0 : ((k == 3) ? h : 0.5 * h);
             if (k == 0)
@@ -408,30 +439,106 @@ module pdh_model (
         return (a - b < quiet_v) && (b - a < quiet_v);
     endfunction
 
-    // Nothing moves but leakage: the output rests on its rail or READ target, M1 is off and
-    // the hold node is not being reset.
+    // No fine steps are needed in READ, nor in WRITE while the output rests on its high rail
+    // with vin more than 5 mV below the hold node, M1 being off; the hold nodes and the
+    // READ output then move analytically.
     function bit is_quiet(input real u);
-        if (!near(vh, vc))
-            return 0;
-        if (rs_now)
-            return near(vh, vth) && (!wi_now || (vo >= ota_vhigh && vh - u > 5e-3));
         if (!wi_now)
-            return near(vo, read_target(vh));
-        return vo >= ota_vhigh && v1 >= ota_vhigh && vh - u + level_value(u, 1) > 5e-3;
+            return 1;
+        return vo >= ota_vhigh && v1 >= ota_vhigh && vh - u + level_value(u, 1) > 5e-3
+               && (rs_now || near(vh, vc));
     endfunction
+
+    // READ output after dt ns from v0: slew-limited, then exponential into its load
+    function real read_relax(input real v0, input real target, input real dt);
+        real distance, band, ramp;
+        distance = target - v0;
+        band = read_slew * read_tau;
+        if (distance > band || distance < -band) begin
+            ramp = ((distance > 0.0 ? distance : -distance) - band) / read_slew * 1e9;
+            if (dt <= ramp)
+                return v0 + (distance > 0.0 ? 1.0 : -1.0) * read_slew * dt * 1e-9;
+            v0 = target - (distance > 0.0 ? band : -band);
+            dt = dt - ramp;
+            distance = target - v0;
+        end
+        return target - distance * $exp(-dt * 1e-9 / read_tau);
+    endfunction
+
+    // hold node and capacitor after dt ns: shared charge and leakage, or the reset to vth
+    task hold_relax(input real dt);
+        real total, mean, split, a11, a12, a21, a22, trace, det, root, l1, l2, e1, e2, x1, x2;
+        total = c_p + c_h;
+        if (!rs_now && vh == vc) begin
+            vh = vh + leak_v_per_s * dt * 1e-9;
+            vc = vh;
+            return;
+        end
+        if (!rs_now) begin
+            mean = (c_p * vh + c_h * vc) / total + leak_v_per_s * dt * 1e-9;
+            split = (vh - vc) * $exp(-dt * 1e-9 * total / (r_h * c_p * c_h));
+            if (split < 1e-12 && split > -1e-12)
+                split = 0.0;
+            vh = mean + split * c_h / total;
+            vc = mean - split * c_p / total;
+            return;
+        end
+        // two nodes against vth: d/dt [x1 x2] = [[a11 a12] [a21 a22]] [x1 x2]
+        a11 = -(1.0 / reset_ohm + 1.0 / r_h) / c_p;
+        a12 = 1.0 / (r_h * c_p);
+        a21 = 1.0 / (r_h * c_h);
+        a22 = -1.0 / (r_h * c_h);
+        trace = a11 + a22;
+        det = a11 * a22 - a12 * a21;
+        root = $sqrt(trace * trace / 4.0 - det);
+        l1 = trace / 2.0 + root;
+        l2 = trace / 2.0 - root;
+        e1 = $exp(l1 * dt * 1e-9);
+        e2 = $exp(l2 * dt * 1e-9);
+        x1 = vh - vth;
+        x2 = vc - vth;
+        // exp(A t) = (e1 (A - l2) - e2 (A - l1)) / (l1 - l2)
+        vh = vth + (e1 * ((a11 - l2) * x1 + a12 * x2) - e2 * ((a11 - l1) * x1 + a12 * x2)) / (l1 - l2);
+        vc = vth + (e1 * (a21 * x1 + (a22 - l2) * x2) - e2 * (a21 * x1 + (a22 - l1) * x2)) / (l1 - l2);
+    endtask
+
+    // comparator: out against its threshold, edge after its delay from the crossing at t_cross
+    task compare(input real t_cross);
+        real wait_ns;
+        if ((vo > cmp_vth) != above) begin
+            above = vo > cmp_vth;
+            wait_ns = t_cross - $realtime + cmp_delay * 1e9;
+            pk <= #(wait_ns > 0.0 ? wait_ns : 0.0) above;
+        end
+    endtask
 
     // integrate from t_last to t (ns)
     task advance_to(input real t);
-        real span, h, t0, drift, previous, t_cross, wait_ns;
+        real span, h, t0, previous, start, low, high, middle, target;
         span = t - t_last;
         if (span <= 0.0)
             return;
         if (quiet) begin
-            drift = leak_v_per_s * span * 1e-9;
-            vh = vh + drift;
-            vc = vc + drift;
-            if (!wi_now)
-                vo = read_target(vh);
+            hold_relax(span);
+            if (!wi_now) begin
+                // the READ output crosses the comparator threshold at most once on its way
+                start = vo;
+                target = read_target(vh);
+                vo = (start - target < 1e-9 && target - start < 1e-9) ? target
+                     : read_relax(start, target, span);
+                if ((vo > cmp_vth) != above) begin
+                    low = 0.0;
+                    high = span;
+                    for (int n = 0; n < 30; n++) begin
+                        middle = 0.5 * (low + high);
+                        if ((read_relax(start, target, middle) > cmp_vth) != above)
+                            high = middle;
+                        else
+                            low = middle;
+                    end
+                    compare(t_last + high);
+                end
+            end
         end else begin
             t0 = t_last;
             while (t0 < t) begin
@@ -439,13 +546,8 @@ module pdh_model (
                 previous = vo;
                 rk_step(h, input_at(t0), (t0 - t_vin < tick_ns) ? vin_slope : 0.0);
                 t0 = t0 + h;
-                // comparator: out against its threshold, edge after its delay
-                if ((vo > cmp_vth) != above) begin
-                    above = vo > cmp_vth;
-                    t_cross = t0 - h * (vo - cmp_vth) / (vo - previous);
-                    wait_ns = t_cross - $realtime + cmp_delay * 1e9;
-                    pk <= #(wait_ns > 0.0 ? wait_ns : 0.0) above;
-                end
+                if ((vo > cmp_vth) != above)
+                    compare(t0 - h * (vo - cmp_vth) / (vo - previous));
             end
         end
         t_last = t;
@@ -459,8 +561,11 @@ module pdh_model (
         string path;
         if ($value$plusargs("pdh_fit=%s", path))
             read_fit(path);
-        else
+        else begin
             builtin_fit();
+            check_fit();
+        end
+        fill_grid();
         v1 = ota_vhigh;
         vo = ota_vhigh;
         vr = 0.0;
@@ -502,12 +607,10 @@ module pdh_model (
             v1 = vo;
             vr = 0.0;
         end
-        // a new vin sample wakes the cell only where it can move it
-        if (wi != wi_now || wg != wg_now || rs != rs_now)
-            quiet = 1'b0;
         wi_now = wi;
         wg_now = wg;
         rs_now = rs;
+        // a new vin sample or phase wakes the cell only where it can move it
         if (quiet)
             quiet = is_quiet(vin_at);
     end
@@ -521,20 +624,234 @@ module pdh_model (
             wait (!quiet);
     end
 
-    // built-in fit
+    // built-in fit, written from the fit file of the tt run named at the top
     task builtin_fit();
-        levels = 1;
-        level_v[0] = 0.8;
-        ota_a0[0] = 40000.0;
-        write_vos[0] = 0.0;
-        read_vos[0] = 0.0;
-        step_v[0] = 0.0;
-        ota_points = 1;
-        ota_out[0][0] = 1.2;
-        ota_ft[0][0] = 476e6;
-        ota_fz[0][0] = 21e6;
-        ota_fp[0][0] = 211e6;
-        ota_q[0][0] = 0.84;
+        vdd = 1.8;
+        m1_points = 14;
+        m1_current_at[0] = 1e-09;
+        m1_current_at[1] = 2e-09;
+        m1_current_at[2] = 5e-09;
+        m1_current_at[3] = 1e-08;
+        m1_current_at[4] = 2e-08;
+        m1_current_at[5] = 5e-08;
+        m1_current_at[6] = 1e-07;
+        m1_current_at[7] = 2e-07;
+        m1_current_at[8] = 5e-07;
+        m1_current_at[9] = 1e-06;
+        m1_current_at[10] = 2e-06;
+        m1_current_at[11] = 5e-06;
+        m1_current_at[12] = 1e-05;
+        m1_current_at[13] = 2e-05;
+        m1_gate[0][0] = 1.38584;
+        m1_gate[0][1] = 1.35991;
+        m1_gate[0][2] = 1.32423;
+        m1_gate[0][3] = 1.29566;
+        m1_gate[0][4] = 1.26514;
+        m1_gate[0][5] = 1.22079;
+        m1_gate[0][6] = 1.18348;
+        m1_gate[0][7] = 1.14254;
+        m1_gate[0][8] = 1.0825;
+        m1_gate[0][9] = 1.0317;
+        m1_gate[0][10] = 0.973439;
+        m1_gate[0][11] = 0.872643;
+        m1_gate[0][12] = 0.757477;
+        m1_gate[0][13] = 0.571375;
+        m1_gate[1][0] = 1.38145;
+        m1_gate[1][1] = 1.35547;
+        m1_gate[1][2] = 1.31966;
+        m1_gate[1][3] = 1.29093;
+        m1_gate[1][4] = 1.26021;
+        m1_gate[1][5] = 1.21551;
+        m1_gate[1][6] = 1.17793;
+        m1_gate[1][7] = 1.13675;
+        m1_gate[1][8] = 1.07659;
+        m1_gate[1][9] = 1.02587;
+        m1_gate[1][10] = 0.967811;
+        m1_gate[1][11] = 0.867369;
+        m1_gate[1][12] = 0.752387;
+        m1_gate[1][13] = 0.566241;
+        m1_gate[2][0] = 1.37684;
+        m1_gate[2][1] = 1.3508;
+        m1_gate[2][2] = 1.31483;
+        m1_gate[2][3] = 1.28593;
+        m1_gate[2][4] = 1.25497;
+        m1_gate[2][5] = 1.2099;
+        m1_gate[2][6] = 1.17202;
+        m1_gate[2][7] = 1.13061;
+        m1_gate[2][8] = 1.07034;
+        m1_gate[2][9] = 1.01972;
+        m1_gate[2][10] = 0.96191;
+        m1_gate[2][11] = 0.861848;
+        m1_gate[2][12] = 0.747029;
+        m1_gate[2][13] = 0.560747;
+        m1_gate[3][0] = 1.37194;
+        m1_gate[3][1] = 1.34582;
+        m1_gate[3][2] = 1.30967;
+        m1_gate[3][3] = 1.28057;
+        m1_gate[3][4] = 1.24935;
+        m1_gate[3][5] = 1.20386;
+        m1_gate[3][6] = 1.16565;
+        m1_gate[3][7] = 1.124;
+        m1_gate[3][8] = 1.06365;
+        m1_gate[3][9] = 1.01318;
+        m1_gate[3][10] = 0.955646;
+        m1_gate[3][11] = 0.855978;
+        m1_gate[3][12] = 0.741274;
+        m1_gate[3][13] = 0.554672;
+        m1_gate[4][0] = 1.36663;
+        m1_gate[4][1] = 1.34042;
+        m1_gate[4][2] = 1.30407;
+        m1_gate[4][3] = 1.27472;
+        m1_gate[4][4] = 1.24321;
+        m1_gate[4][5] = 1.19723;
+        m1_gate[4][6] = 1.15867;
+        m1_gate[4][7] = 1.11676;
+        m1_gate[4][8] = 1.05636;
+        m1_gate[4][9] = 1.00608;
+        m1_gate[4][10] = 0.948863;
+        m1_gate[4][11] = 0.849571;
+        m1_gate[4][12] = 0.734849;
+        m1_gate[4][13] = 0.547388;
+        ota_vlow = 0.0174986;
+        ota_vhigh = 1.79998;
+        levels = 5;
+        level_v[0] = 0.3;
+        ota_a0[0] = 11865.7308;
+        write_vos[0] = -0.000513752166;
+        level_v[1] = 0.55;
+        ota_a0[1] = 19644.1244;
+        write_vos[1] = -0.000259803922;
+        level_v[2] = 0.8;
+        ota_a0[2] = 42921.4128;
+        write_vos[2] = -5.0160959e-05;
+        level_v[3] = 1.05;
+        ota_a0[3] = 48061.6719;
+        write_vos[3] = -1.51657663e-05;
+        level_v[4] = 1.3;
+        ota_a0[4] = 45143.212;
+        write_vos[4] = 3.33283805e-05;
+        ota_points = 4;
+        ota_out[0][0] = 0.757477;
+        ota_ft[0][0] = 211765761;
+        ota_fz[0][0] = 33340851.3;
+        ota_fp[0][0] = 245548032;
+        ota_q[0][0] = 0.991335296;
+        ota_out[0][1] = 1.0317;
+        ota_ft[0][1] = 211493099;
+        ota_fz[0][1] = 21429563.3;
+        ota_fp[0][1] = 206426865;
+        ota_q[0][1] = 1.02583423;
+        ota_out[0][2] = 1.18348;
+        ota_ft[0][2] = 211047747;
+        ota_fz[0][2] = 20137081.6;
+        ota_fp[0][2] = 201775707;
+        ota_q[0][2] = 1.01450256;
+        ota_out[0][3] = 1.29566;
+        ota_ft[0][3] = 210305886;
+        ota_fz[0][3] = 20133435.8;
+        ota_fp[0][3] = 201576447;
+        ota_q[0][3] = 0.971213057;
+        ota_out[1][0] = 0.752387;
+        ota_ft[1][0] = 298788350;
+        ota_fz[1][0] = 33739065.9;
+        ota_fp[1][0] = 250737476;
+        ota_q[1][0] = 0.914448592;
+        ota_out[1][1] = 1.02587;
+        ota_ft[1][1] = 298281784;
+        ota_fz[1][1] = 21678382.2;
+        ota_fp[1][1] = 212979070;
+        ota_q[1][1] = 0.916282033;
+        ota_out[1][2] = 1.17793;
+        ota_ft[1][2] = 297639072;
+        ota_fz[1][2] = 20219712.1;
+        ota_fp[1][2] = 207832671;
+        ota_q[1][2] = 0.903369524;
+        ota_out[1][3] = 1.29093;
+        ota_ft[1][3] = 296672829;
+        ota_fz[1][3] = 20221904.5;
+        ota_fp[1][3] = 207911605;
+        ota_q[1][3] = 0.867735123;
+        ota_out[2][0] = 0.747029;
+        ota_ft[2][0] = 476626931;
+        ota_fz[2][0] = 34514577;
+        ota_fp[2][0] = 244966592;
+        ota_q[2][0] = 0.820697576;
+        ota_out[2][1] = 1.01972;
+        ota_ft[2][1] = 475592154;
+        ota_fz[2][1] = 22192613;
+        ota_fp[2][1] = 214699119;
+        ota_q[2][1] = 0.783474964;
+        ota_out[2][2] = 1.17202;
+        ota_ft[2][2] = 474500859;
+        ota_fz[2][2] = 20529544.9;
+        ota_fp[2][2] = 209865599;
+        ota_q[2][2] = 0.767494054;
+        ota_out[2][3] = 1.28593;
+        ota_ft[2][3] = 473069396;
+        ota_fz[2][3] = 20540956.3;
+        ota_fp[2][3] = 209979656;
+        ota_q[2][3] = 0.742507646;
+        ota_out[3][0] = 0.741274;
+        ota_ft[3][0] = 489413840;
+        ota_fz[3][0] = 35062896.2;
+        ota_fp[3][0] = 239075439;
+        ota_q[3][0] = 0.831236548;
+        ota_out[3][1] = 1.01318;
+        ota_ft[3][1] = 488408067;
+        ota_fz[3][1] = 22613766.6;
+        ota_fp[3][1] = 212324145;
+        ota_q[3][1] = 0.791524758;
+        ota_out[3][2] = 1.16565;
+        ota_ft[3][2] = 487366966;
+        ota_fz[3][2] = 20738731.3;
+        ota_fp[3][2] = 207368951;
+        ota_q[3][2] = 0.774331692;
+        ota_out[3][3] = 1.28057;
+        ota_ft[3][3] = 486006375;
+        ota_fz[3][3] = 20771023.8;
+        ota_fp[3][3] = 207862640;
+        ota_q[3][3] = 0.747951735;
+        ota_out[4][0] = 0.734849;
+        ota_ft[4][0] = 423798264;
+        ota_fz[4][0] = 35292178.3;
+        ota_fp[4][0] = 230105585;
+        ota_q[4][0] = 0.886339663;
+        ota_out[4][1] = 1.00608;
+        ota_ft[4][1] = 423156010;
+        ota_fz[4][1] = 22868018.6;
+        ota_fp[4][1] = 203386152;
+        ota_q[4][1] = 0.878654896;
+        ota_out[4][2] = 1.15867;
+        ota_ft[4][2] = 422441898;
+        ota_fz[4][2] = 20776843.2;
+        ota_fp[4][2] = 197634852;
+        ota_q[4][2] = 0.866990219;
+        ota_out[4][3] = 1.27472;
+        ota_ft[4][3] = 421400824;
+        ota_fz[4][3] = 20871480.2;
+        ota_fp[4][3] = 198436460;
+        ota_q[4][3] = 0.837291566;
+        c_p = 8.00813172e-13;
+        c_h = 2.15292553e-12;
+        r_h = 2328.86974;
+        read_vos[0] = -0.000501607508;
+        read_vos[1] = -0.000259749454;
+        read_vos[2] = -5.02940905e-05;
+        read_vos[3] = -1.50472372e-05;
+        read_vos[4] = 3.34553252e-05;
+        leak_v_per_s = 1.08573247;
+        c_gd = 9.06620385e-16;
+        step_v[0] = -0.000468670955;
+        step_v[1] = 0.00025228208;
+        step_v[2] = 0.000434624953;
+        step_v[3] = 0.000551423164;
+        step_v[4] = 0.000678024797;
+        read_tau = 1.27762422e-08;
+        read_slew = 78211438.6;
+        reset_ohm = 5167.78119;
+        ota_slew = 613793379;
+        cmp_vth = 1.25354311;
+        cmp_delay = 1.02328911e-08;
     endtask
 
 endmodule

@@ -445,6 +445,29 @@ def fit_ota(frequency, response, band=AC_BAND):
     return {"ft": p[0], "fz": p[1], "fp": p[2], "q": p[3]}, rms
 
 
+def m1_table(level, current, gate, good, levels=LEVELS, least=8):
+    """M1's gate voltage at each current on each level, as fit entries.
+
+    Only the currents at which every level's loop held hold at vin are kept, and the gate
+    voltage must fall as the current rises.
+    """
+    level, current, gate, good = (np.asarray(v) for v in (level, current, gate, good))
+    kept = [c for c in sorted(set(current[good]))
+            if all(((level == lv) & (current == c) & good).any() for lv in levels)]
+    if len(kept) < least:
+        raise FitError(f"only {len(kept)} currents of M1 hold at every level")
+    table = {"m1_points": len(kept)}
+    for k, c in enumerate(kept):
+        table[f"m1_current_{k}"] = float(c)
+    for i, lv in enumerate(levels):
+        gates = [float(gate[(level == lv) & (current == c) & good][0]) for c in kept]
+        if any(b >= a for a, b in zip(gates, gates[1:])):
+            raise FitError(f"M1's gate voltage does not fall as its current rises at {lv:g} V")
+        for k, g in enumerate(gates):
+            table[f"m1_gate_{i}_{k}"] = g
+    return table
+
+
 def hold_impedance(params, frequency):
     cp, ch, rh = params
     s = 2j * np.pi * np.asarray(frequency)
@@ -598,23 +621,10 @@ def build_fit(vdd, temp, write_log, ota_files, z_file, read_log, turn_wave, cmp_
     good = (np.abs(diff) < 2e-3) & (gate > vlow + 0.05) & (gate < vhigh - 0.05)
     if good.sum() < 10:
         raise FitError(f"only {good.sum()} operating points of M1 have the loop closed")
-    # M1: gate voltage at each current on each level, the currents where every level's
-    # loop held hold at vin
-    currents = sorted(set(current[good]))
-    kept = [c for c in currents
-            if all(((level == lv) & (current == c) & good).any() for lv in LEVELS)]
-    if len(kept) < 8:
-        raise FitError(f"only {len(kept)} currents of M1 hold at every level")
-    fit["m1_points"] = len(kept)
-    for k, c in enumerate(kept):
-        fit[f"m1_current_{k}"] = c
-    for i, lv in enumerate(LEVELS):
-        gates = [float(gate[(level == lv) & (current == c)][0]) for c in kept]
-        if any(b >= a for a, b in zip(gates, gates[1:])):
-            raise FitError(f"M1's gate voltage does not fall as its current rises at {lv:g} V")
-        for k, g in enumerate(gates):
-            fit[f"m1_gate_{i}_{k}"] = g
-    slope = (fit["m1_gate_2_0"] - fit["m1_gate_2_1"]) / math.log(kept[1] / kept[0])
+    table = m1_table(level, current, gate, good)
+    fit.update(table)
+    kept = [table[f"m1_current_{k}"] for k in range(table["m1_points"])]
+    slope = (table["m1_gate_2_0"] - table["m1_gate_2_1"]) / math.log(kept[1] / kept[0])
     notes.append(f"M1: {len(kept)} currents from {kept[0]:g} to {kept[-1]:g} A, "
                  f"{slope * 1e3:.1f} mV a neper at the lowest at 0.8 V")
     fit.update({"ota_vlow": vlow, "ota_vhigh": vhigh})

@@ -155,6 +155,7 @@ module pdh_model (
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "pdh_model: cannot open fit file %s", path);
+        clear_fit();
         lines = 0;
         while ($fgets(line, fd)) begin
             if (line.len() < 2)
@@ -171,7 +172,39 @@ module pdh_model (
         check_fit();
     endtask
 
+    // a value that the fit file must set
+    localparam real UNSET = -1.0e300;
+
+    task clear_fit();
+        vdd = UNSET; ota_vlow = UNSET; ota_vhigh = UNSET; ota_slew = UNSET;
+        read_tau = UNSET; read_slew = UNSET; c_p = UNSET; c_h = UNSET; r_h = UNSET;
+        c_gd = UNSET; reset_ohm = UNSET; cmp_vth = UNSET; cmp_delay = UNSET;
+        leak_v_per_s = UNSET;
+        levels = 0; ota_points = 0; m1_points = 0;
+        for (int i = 0; i < LEVELS_MAX; i++) begin
+            level_v[i] = UNSET; ota_a0[i] = UNSET; write_vos[i] = UNSET;
+            read_vos[i] = UNSET; step_v[i] = UNSET;
+            for (int j = 0; j < POINTS_MAX; j++) begin
+                ota_out[i][j] = UNSET; ota_ft[i][j] = UNSET; ota_fz[i][j] = UNSET;
+                ota_fp[i][j] = UNSET; ota_q[i][j] = UNSET;
+            end
+            for (int k = 0; k < M1_POINTS_MAX; k++)
+                m1_gate[i][k] = UNSET;
+        end
+        for (int k = 0; k < M1_POINTS_MAX; k++)
+            m1_current_at[k] = UNSET;
+    endtask
+
     task check_fit();
+        if (vdd == UNSET || ota_vlow == UNSET || ota_vhigh == UNSET || ota_slew == UNSET
+            || read_tau == UNSET || read_slew == UNSET || c_p == UNSET || c_h == UNSET
+            || r_h == UNSET || c_gd == UNSET || reset_ohm == UNSET || cmp_vth == UNSET
+            || cmp_delay == UNSET || leak_v_per_s == UNSET)
+            $fatal(1, "pdh_model: the fit file leaves a scalar parameter unset");
+        for (int i = 0; i < levels; i++)
+            if (level_v[i] == UNSET || write_vos[i] == UNSET || read_vos[i] == UNSET
+                || step_v[i] == UNSET || ota_a0[i] == UNSET)
+                $fatal(1, "pdh_model: the fit file leaves level %0d unset", i);
         if (levels < 1 || levels > LEVELS_MAX || ota_points < 1 || ota_points > POINTS_MAX)
             $fatal(1, "pdh_model: levels %0d or ota_points %0d out of range", levels, ota_points);
         for (int i = 0; i < levels; i++) begin
@@ -193,8 +226,8 @@ module pdh_model (
                 $fatal(1, "pdh_model: m1_current_%0d missing or not rising", k);
             m1_log[k] = $ln(m1_current_at[k]);
             for (int i = 0; i < levels; i++)
-                if (k > 0 && m1_gate[i][k] >= m1_gate[i][k - 1])
-                    $fatal(1, "pdh_model: m1_gate_%0d_%0d does not fall", i, k);
+                if (m1_gate[i][k] == UNSET || (k > 0 && m1_gate[i][k] >= m1_gate[i][k - 1]))
+                    $fatal(1, "pdh_model: m1_gate_%0d_%0d unset or not falling", i, k);
         end
         if (c_p <= 0 || c_h <= 0 || r_h <= 0
             || read_tau <= 0 || read_slew <= 0 || ota_slew <= 0 || reset_ohm <= 0

@@ -1,0 +1,267 @@
+"""Tests of the model bench's own arithmetic: the fits on curves with known parameters, and
+refusal of missing or garbled inputs."""
+
+import importlib.util
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+FitError = bench.FitError
+
+
+def close(value, expected, tolerance):
+    return abs(value - expected) <= tolerance * abs(expected)
+
+
+# OTA open loop
+
+
+@pytest.mark.parametrize("params", [
+    {"ft": 480e6, "fz": 22e6, "fp": 215e6, "q": 0.84},
+    {"ft": 300e6, "fz": 45e6, "fp": 330e6, "q": 1.6},
+])
+def test_ota_fit_recovers_known_response(params):
+    frequency = np.logspace(5, np.log10(3e9), 200)
+    response = bench.ota_response([params[k] for k in ("ft", "fz", "fp", "q")], frequency)
+    fitted, misfit = bench.fit_ota(frequency, response)
+    assert misfit < 1e-3
+    for key, value in params.items():
+        assert close(fitted[key], value, 0.01), (key, fitted[key], value)
+
+
+def test_ota_fit_tells_zero_from_pole():
+    # the same integrator with the zero and the pair swapped far apart must not fit alike
+    frequency = np.logspace(5, np.log10(3e9), 200)
+    low = bench.fit_ota(frequency, bench.ota_response([480e6, 20e6, 250e6, 0.8], frequency))[0]
+    high = bench.fit_ota(frequency, bench.ota_response([480e6, 40e6, 250e6, 0.8], frequency))[0]
+    assert close(low["fz"], 20e6, 0.01) and close(high["fz"], 40e6, 0.01)
+
+
+def test_ota_fit_refuses_garbled_response():
+    frequency = np.logspace(5, 9, 100)
+    response = bench.ota_response([480e6, 22e6, 215e6, 0.84], frequency)
+    response[40] = np.nan
+    with pytest.raises(FitError):
+        bench.fit_ota(frequency, response)
+    with pytest.raises(FitError):
+        bench.fit_ota(frequency[:5], response[:5])
+
+
+# hold network
+
+
+@pytest.mark.parametrize("cp, ch, rh", [(0.8e-12, 2.15e-12, 2330.0), (2.0e-12, 0.5e-12, 900.0)])
+def test_hold_fit_recovers_known_network(cp, ch, rh):
+    frequency = np.logspace(5, 9.5, 180)
+    fitted, misfit = bench.fit_hold(frequency, bench.hold_impedance([cp, ch, rh], frequency))
+    assert misfit < 1e-4
+    assert close(fitted["c_p"], cp, 0.005)
+    assert close(fitted["c_h"], ch, 0.005)
+    assert close(fitted["r_h"], rh, 0.005)
+
+
+def test_hold_fit_refuses_a_lone_capacitor():
+    frequency = np.logspace(5, 9.5, 180)
+    impedance = 1 / (2j * np.pi * frequency * 2.9e-12)
+    with pytest.raises(FitError):
+        bench.fit_hold(frequency, impedance)
+
+
+# settling, comparator, agreement
+
+
+def settling(slew, tau, start, final, step=0.2e-9, stop=600e-9):
+    """Slew-limited approach to final, then exponential with tau."""
+    time = np.arange(0, stop, step)
+    band = slew * tau
+    distance = final - start
+    ramp = (abs(distance) - band) / slew
+    sign = math.copysign(1, distance)
+    values = np.where(time < ramp, start + sign * slew * time,
+                      final - sign * band * np.exp(-(time - ramp) / tau))
+    return time, values
+
+
+@pytest.mark.parametrize("start, final", [(1.8, 0.3), (0.3, 1.3)])
+def test_settle_fit_recovers_slew_and_tau(start, final):
+    # 0.4 V of exponential tail, so both steps slew first
+    time, values = settling(80e6, 5e-9, start, final)
+    slew, tau = bench.settle_fit(time, values, 0.0, time[-1], final)
+    assert close(slew, 80e6, 0.02)
+    assert close(tau, 5e-9, 0.02)
+
+
+def test_settle_fit_refuses_a_waveform_that_does_not_settle():
+    time = np.arange(0, 500e-9, 1e-9)
+    with pytest.raises(FitError):
+        bench.settle_fit(time, 0.5 + 0.0 * time, 0.0, time[-1], 0.3)
+
+
+def comparator_runs(trip, delays, vdd=1.8):
+    sweep = np.linspace(trip - 0.01, trip + 0.01, 401)
+    dc = {"cmp": sweep, "pk": np.where(sweep > trip, vdd, 0.0)}
+    step = 0.1e-9
+    time, cmp, pk = [], [], []
+    t = 0.0
+    for rate, delay in zip(bench.RAMP_RATES, delays):
+        span = 1.0 / rate
+        segment = np.arange(0, span + 300e-9, step)
+        level = np.minimum(0.8 + rate * segment, 1.8)
+        cross = (trip - 0.8) / rate
+        edge = cross + delay
+        # pk swings over 1 ns around its edge
+        logic = np.clip((segment - edge) / 1e-9 + 0.5, 0, 1) * vdd
+        time.append(t + segment)
+        cmp.append(level)
+        pk.append(logic)
+        t += segment[-1] + step
+        time.append(t + np.arange(0, 300e-9, step))
+        cmp.append(np.full(time[-1].size, 0.8))
+        pk.append(np.zeros(time[-1].size))
+        t = time[-1][-1] + step
+    return dc, {"time": np.concatenate(time), "cmp": np.concatenate(cmp),
+                "pk": np.concatenate(pk)}
+
+
+@pytest.mark.parametrize("delays", [(18e-9, 10e-9, 6e-9), (6e-9, 10e-9, 18e-9)])
+def test_comparator_fit_recovers_trip_and_delays(delays):
+    dc, tran = comparator_runs(1.2535, delays)
+    trip, found = bench.fit_comparator(dc, tran, 1.8)
+    assert abs(trip - 1.2535) < 1e-4
+    for rate, delay in zip(bench.RAMP_RATES, delays):
+        assert abs(found[rate] - delay) < 0.1e-9
+
+
+def test_comparator_fit_refuses_a_comparator_that_never_trips():
+    dc, tran = comparator_runs(1.2535, (10e-9, 10e-9, 10e-9))
+    dc["pk"] = np.zeros_like(dc["pk"])
+    with pytest.raises(FitError):
+        bench.fit_comparator(dc, tran, 1.8)
+
+
+@pytest.mark.parametrize("transistor, model, expected", [
+    ([2.0e-3, 2.7e-3, 2.4e-3], [1.5e-3, 2.7e-3, 2.5e-3], 0.5e-3),
+    ([2.4e-3, 2.7e-3, 2.0e-3], [2.5e-3, 2.7e-3, 2.9e-3], 0.9e-3),
+    ([-1.0e-3, 0.5e-3], [0.2e-3, 0.4e-3], 1.2e-3),
+])
+def test_agreement_is_the_largest_difference(transistor, model, expected):
+    assert math.isclose(bench.agreement(transistor, model), expected, rel_tol=1e-9)
+    assert math.isclose(bench.agreement(model, transistor), expected, rel_tol=1e-9)
+
+
+def test_agreement_refuses_uneven_or_missing_errors():
+    with pytest.raises(FitError):
+        bench.agreement([1e-3, 2e-3], [1e-3])
+    with pytest.raises(FitError):
+        bench.agreement([], [])
+    with pytest.raises(FitError):
+        bench.agreement([1e-3], [float("nan")])
+
+
+# M1's table
+
+
+def m1_points(levels, currents, slope=0.04, bad=()):
+    level, current, gate, good = [], [], [], []
+    for index, lv in enumerate(levels):
+        for c in currents:
+            level.append(lv)
+            current.append(c)
+            gate.append(1.4 - slope * math.log(c / currents[0]) - 0.01 * index)
+            good.append((lv, c) not in bad)
+    return level, current, gate, good
+
+
+def test_m1_table_keeps_the_measured_curve():
+    currents = [1e-9 * 2 ** k for k in range(12)]
+    level, current, gate, good = m1_points(bench.LEVELS, currents)
+    table = bench.m1_table(level, current, gate, good)
+    assert table["m1_points"] == 12
+    assert table["m1_current_3"] == currents[3]
+    assert math.isclose(table["m1_gate_2_3"], 1.4 - 0.04 * math.log(8) - 0.02)
+    # ln I against the gate falls on the slope the curve was made with
+    slope = (table["m1_gate_0_0"] - table["m1_gate_0_1"]) / math.log(2)
+    assert math.isclose(slope, 0.04, rel_tol=1e-9)
+
+
+def test_m1_table_drops_a_current_missing_at_one_level():
+    currents = [1e-9 * 2 ** k for k in range(12)]
+    level, current, gate, good = m1_points(bench.LEVELS, currents, bad={(1.3, currents[11])})
+    table = bench.m1_table(level, current, gate, good)
+    assert table["m1_points"] == 11
+    assert table["m1_current_10"] == currents[10]
+
+
+def test_m1_table_refuses_too_few_or_rising_gates():
+    currents = [1e-9 * 2 ** k for k in range(12)]
+    level, current, gate, good = m1_points(bench.LEVELS, currents[:5])
+    with pytest.raises(FitError):
+        bench.m1_table(level, current, gate, good)
+    level, current, gate, good = m1_points(bench.LEVELS, currents)
+    gate[3], gate[4] = gate[4], gate[3]
+    with pytest.raises(FitError):
+        bench.m1_table(level, current, gate, good)
+
+
+# inputs
+
+
+def test_echo_rows_reads_and_refuses(tmp_path):
+    path = tmp_path / "write.txt"
+    path.write_text("iv 0.3 1e-09 1.3858 631.7\niv 0.3 2e-09 1.3599 630.1\nother 1 2\n")
+    rows = bench.echo_rows(path, "iv", 4)
+    assert rows.shape == (2, 4) and rows[1, 2] == 1.3599
+    with pytest.raises(FitError):
+        bench.echo_rows(path, "read", 3)
+    path.write_text("iv 0.3 1e-09 1.3858\n")
+    with pytest.raises(FitError):
+        bench.echo_rows(path, "iv", 4)
+    path.write_text("iv 0.3 1e-09 x 631.7\n")
+    with pytest.raises(FitError):
+        bench.echo_rows(path, "iv", 4)
+    with pytest.raises(FitError):
+        bench.echo_rows(tmp_path / "absent.txt", "iv", 4)
+
+
+def test_read_columns_refuses_garbled_files(tmp_path):
+    path = tmp_path / "hold_z.dat"
+    rows = "\n".join(f"{1e5 * k:.6e} {1e3 / k:.6e} {-2e3 / k:.6e}" for k in range(1, 6))
+    path.write_text(" frequency zre zim\n" + rows + "\n")
+    data = bench.read_columns(path, ["frequency", "zre", "zim"])
+    assert data["zre"][1] == 500.0
+    with pytest.raises(FitError):
+        bench.read_columns(path, ["frequency", "are"])
+    path.write_text(" frequency zre zim\n" + rows.replace("500", "nan", 1) + "\n")
+    with pytest.raises(FitError):
+        bench.read_columns(path, ["frequency", "zre", "zim"])
+    path.write_text(" frequency zre zim\n1 2\n3 4 5\n6 7 8\n")
+    with pytest.raises(FitError):
+        bench.read_columns(path, ["frequency", "zre", "zim"])
+    with pytest.raises(FitError):
+        bench.read_columns(tmp_path / "absent.dat", ["frequency"])
+
+
+def test_peak_deck_takes_the_corner_cells():
+    deck = bench.peak_deck("/run/header.spice", "/run/cells.spice")
+    includes = [line for line in deck.splitlines() if line.lower().startswith(".include")]
+    assert includes == ['.include "/run/header.spice"', '.include "/run/cells.spice"']
+    assert "cells/" not in deck
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+def test_model_refuses_a_garbled_fit_file(tmp_path):
+    fit = tmp_path / "pdh_fit.txt"
+    fit.write_text("vdd 1.8\nlevels five\n")
+    with pytest.raises(FitError):
+        bench.run_model(tmp_path, fit)
+    fit.write_text("vdd 1.8\n")
+    with pytest.raises(FitError):
+        bench.run_model(tmp_path, fit)

@@ -1,26 +1,7 @@
-"""Real-number model of pdh: block runs of the drawn cell, the fit, and the model against
-the transistor peak deck at five amplitudes.
-
-A command bench: signoff runs it with cell = ["pdh", "bias"] from the project's root, once a
-corner, with $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set.
-
-Block runs, each on the extracted pdh at the corner:
-
-    write       OTA input gates on hold moved onto a new net (benches/loopgain.py), M1's
-                current set by a bench sink on hold: operating points give M1's current
-                against its gate voltage and the WRITE offset at five levels, AC runs give
-                the OTA's open loop and an AC current into hold gives the hold network
-    read        hold forced by a source: READ offset and leakage, and the OTA's rails
-    turn        a slow ramp to each level, static WRITE, the input stepped down, the turn to
-                READ, a read into 3 pF and a reset: M1's gate-drain coupling, the hold step
-                at the turn, READ settling and the reset resistance
-    comparator  comparator input gates on out moved onto a driven net: threshold and delay
-
-The fit comes from these runs and nothing else. The peak deck (benches/peak.sp with the cells
-replaced by the header and netlist) and the model in Icarus then run at the same amplitudes
-and phase timing, and the bench prints agreement_mv, the largest difference of the
-per-amplitude peak errors, and writes the table model_agreement.csv and the fit pdh_fit.txt.
-"""
+"""Real-number model of pdh: block runs of the drawn cell at the corner, the model's fit from
+them, and the model against the transistor peak deck at five amplitudes (a signoff command
+bench with cell = ["pdh", "bias"]; it prints agreement_mv and writes pdh_fit.txt and
+model_agreement.csv in $SIGNOFF_DIR)."""
 
 import argparse
 import concurrent.futures
@@ -67,7 +48,6 @@ RAMP_NS = (300, 1800)
 DROP_NS = 3300
 DROP_V = 0.02
 TURN_NS = 3400
-SETTLED_NS = 4000
 OS_NS = (4100, 4700)
 RESET_NS = 4700
 WRITE_AGAIN_NS = 4800
@@ -84,10 +64,6 @@ class FitError(Exception):
 
 # ---------------------------------------------------------------------------------------
 # decks
-
-
-def cell_nodes(broken, extra):
-    return loopgain.instance_line(broken, extra)
 
 
 def deck_head(title, header, netlist, subckt_file):
@@ -133,7 +109,7 @@ vwi wi 0 {{vdd}}
 vwg wg 0 {{vdd}}
 vrs rs 0 0
 vos os 0 0
-{cell_nodes(broken, {"hold": "hold", loopgain.NEW_NET: loopgain.NEW_NET})}
+{loopgain.instance_line(broken, {"hold": "hold", loopgain.NEW_NET: loopgain.NEW_NET})}
 cadc pdd_out 0 3p
 
 * DC through 1 GH from hold to the OTA input gates, AC drive through 1 F
@@ -178,7 +154,7 @@ vwg wg 0 0
 vrs rs 0 0
 vos os 0 0
 vhold hold 0 0.8
-{cell_nodes(broken, {"hold": "hold", loopgain.NEW_NET: "hold"})}
+{loopgain.instance_line(broken, {"hold": "hold", loopgain.NEW_NET: "hold"})}
 cadc pdd_out 0 3p
 
 .control
@@ -247,7 +223,7 @@ vwi wi 0 {logic_pwl(wi, vdd)}
 vwg wg 0 {logic_pwl(wg, vdd)}
 vos os 0 {logic_pwl(os_, vdd)}
 iload hold 0 {pwl(load)}
-{cell_nodes(broken, {"hold": "hold", loopgain.NEW_NET: "hold"})}
+{loopgain.instance_line(broken, {"hold": "hold", loopgain.NEW_NET: "hold"})}
 cadc pdd_out 0 3p
 cwvin vin 0 30f
 
@@ -283,7 +259,7 @@ vrs rs 0 {{vdd}}
 vos os 0 0
 vdrive drive 0 {pwl(points)}
 rdrive drive cmp 2k
-{cell_nodes(broken, {"out": "out", loopgain.NEW_NET: "cmp"})}
+{loopgain.instance_line(broken, {"out": "out", loopgain.NEW_NET: "cmp"})}
 cadc pdd_out 0 3p
 
 .control
@@ -607,7 +583,7 @@ def fit_file_text(fit):
     return "\n".join(lines) + "\n"
 
 
-def build_fit(vdd, temp, write_log, ota_files, z_file, read_log, turn_wave, cmp_dc, cmp_tran):
+def build_fit(vdd, write_log, ota_files, z_file, read_log, turn_wave, cmp_dc, cmp_tran):
     """Every model parameter from the block runs; returns (fit, notes)."""
     notes = []
     fit = {"vdd": vdd}
@@ -797,6 +773,11 @@ def run_peak(folder, header, netlist):
         raise FitError(f"peak deck: {error}") from None
     if len(rows) != len(AMPLITUDES):
         raise FitError(f"peak deck gave {len(rows)} pulses")
+    # the model's testbench repeats the deck's pulses, so they must be the same
+    for row, amplitude in zip(rows, AMPLITUDES):
+        if abs(row["truth_v"] - BASELINE - amplitude) > 1e-3:
+            raise FitError(f"benches/peak.sp has a {row['truth_v']:.3f} V peak where the model "
+                           f"bench expects {BASELINE + amplitude:.3f} V")
     return [row["error_mv"] * 1e-3 for row in rows], [row["truth_v"] for row in rows]
 
 
@@ -820,7 +801,6 @@ def run(args):
     folder = loopgain.environment_path(args.dir, "SIGNOFF_DIR", "run folder")
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", args.vdd))
-    temp = float(os.environ.get("SIGNOFF_TEMP", args.temp))
     for path in (header, netlist):
         if not path.is_file():
             raise FitError(f"{path} is missing")
@@ -876,7 +856,7 @@ def run(args):
                              ["time", "src", "hold", "xdut.out", "pdd_out", "wi"])
     cmp_dc = read_columns(folder / "comparator_dc.dat", ["cmp", "pk"])
     cmp_tran = read_columns(folder / "comparator_tran.dat", ["time", "cmp", "pk"])
-    fit, notes, turn = build_fit(vdd, temp, folder / "write.txt", ota_files, folder / "hold_z.dat",
+    fit, notes, turn = build_fit(vdd, folder / "write.txt", ota_files, folder / "hold_z.dat",
                                  folder / "read.txt", turn_wave, cmp_dc, cmp_tran)
     fit_path = folder / "pdh_fit.txt"
     fit_path.write_text(fit_file_text(fit))
@@ -908,8 +888,6 @@ def main(argv=None):
     parser.add_argument("--header", help="models and corner (default: $SIGNOFF_HEADER)")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=1.8, help="supply when $SIGNOFF_VDD is unset")
-    parser.add_argument("--temp", type=float, default=27.0,
-                        help="temperature when $SIGNOFF_TEMP is unset")
     args = parser.parse_args(argv)
     try:
         return run(args)

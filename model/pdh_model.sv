@@ -59,7 +59,7 @@ module pdh_model (
     real leak_v_per_s = 0.0;
 
     // integration
-    real step_ns      = 0.25;      // Runge-Kutta step
+    real step_ns      = 0.5;       // Runge-Kutta step
     real tick_ns      = 1.0;       // own wake-up while something moves
     real quiet_v      = 1e-6;
 
@@ -492,10 +492,15 @@ module pdh_model (
     // with vin more than 5 mV below the hold node, M1 being off; the hold nodes and the
     // READ output then move analytically.
     function bit is_quiet(input real u);
+        real margin;
         if (!wi_now)
             return 1;
-        return vo >= ota_vhigh && v1 >= ota_vhigh && vh - u + level_value(u, 1) > 5e-3
-               && (rs_now || near(vh, vc));
+        if (!rs_now && !near(vh, vc))
+            return 0;
+        margin = vh - u + level_value(u, 1);
+        // the output also rests on its low rail while M1's gate is held off
+        return (vo >= ota_vhigh && v1 >= ota_vhigh && margin > 5e-3)
+               || (!wg_now && vo <= ota_vlow && v1 <= ota_vlow && margin < -5e-3);
     endfunction
 
     // READ output after dt ns from v0: slew-limited, then exponential into its load
@@ -640,9 +645,10 @@ module pdh_model (
         hold = vh;
     end
 
-    // A resting cell ignores vin samples below this level (WRITE, hold settled), and all of
-    // them in READ, where vin is not connected.
+    // A resting cell ignores vin samples below wake_below or above wake_above (WRITE, hold
+    // settled), and all of them in READ, where vin is not connected.
     real wake_below = -1.0;
+    real wake_above = 1e9;
     real vth_was = 0.25;
     event wake;
 
@@ -656,17 +662,21 @@ module pdh_model (
     endtask
 
     task set_wake_level();
-        if (quiet && wi_now && vh == vc && (!rs_now || vh == vth))
-            wake_below = vh + level_value(vh, 1) - 5e-3;
-        else
-            wake_below = -1.0;
+        wake_below = -1.0;
+        wake_above = 1e9;
+        if (quiet && wi_now && vh == vc && (!rs_now || vh == vth)) begin
+            if (vo >= ota_vhigh)
+                wake_below = vh + level_value(vh, 1) - 5e-3;
+            else
+                wake_above = vh + level_value(vh, 1) + 5e-3;
+        end
     endtask
 
     // input and phase events
     always @(vin or wi or wg or rs or vth) begin
         real kick;
         if (quiet && wi === wi_now && wg === wg_now && rs === rs_now && vth == vth_was
-            && (!wi_now || vin < wake_below))
+            && (!wi_now || vin < wake_below || vin > wake_above))
             take_sample();
         else begin
             advance_to($realtime);

@@ -118,7 +118,8 @@ module shaper_source (
     function automatic real next_update(input real now);
         real wait_ns;
         int first;
-        first = started(now, lead_ns);
+        // a lead-in that starts within the time precision has started
+        first = started(now + 1e-3, lead_ns);
         wait_ns = (first < peak_at.size()) ? peak_at[first] - tpeak - lead_ns - now : 1e12;
         for (int k = first - 1; k >= 0; k--) begin
             if (now < peak_at[k] + after_ns)
@@ -135,7 +136,7 @@ module shaper_source (
     function automatic real fine_end(input real now);
         real last;
         last = now;
-        for (int k = first_live; k < peak_at.size() && peak_at[k] - tpeak - lead_ns <= now; k++)
+        for (int k = first_live; k < peak_at.size() && peak_at[k] - tpeak - lead_ns <= now + 1e-3; k++)
             if (peak_at[k] + after_ns > last)
                 last = peak_at[k] + after_ns;
         return last;

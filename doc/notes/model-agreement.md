@@ -4,16 +4,16 @@ The real-number model (`model/pdh_model.sv`) agrees with the extracted pdh withi
 peak error at the five amplitudes of the peak deck, at every corner. The row allows 1 mV.
 The figures below come from `signoff sim signoff/ullpeak.toml model --corner C`, which fits
 the model from block runs at the corner and then runs the peak deck and the model side by
-side (about 60 to 75 s a corner).
+side (60 to 75 s a corner).
 
 | peak | tt transistors / model | ss_cold transistors / model | ff_hot transistors / model |
 |---|---|---|---|
 | 0.30 V | 2.058 / 1.879 mV | 2.175 / 1.945 mV | 1.730 / 1.795 mV |
-| 0.55 V | 2.731 / 2.655 mV | 2.914 / 2.822 mV | 1.957 / 2.041 mV |
-| 0.80 V | 2.413 / 2.419 mV | 2.454 / 2.422 mV | 1.895 / 2.091 mV |
-| 1.05 V | 2.658 / 2.671 mV | 2.903 / 2.856 mV | 2.182 / 2.428 mV |
-| 1.30 V | 3.198 / 3.182 mV | 3.273 / 3.225 mV | 2.506 / 2.742 mV |
-| agreement | 0.179 mV | 0.230 mV | 0.246 mV |
+| 0.55 V | 2.731 / 2.655 mV | 2.914 / 2.822 mV | 1.957 / 2.042 mV |
+| 0.80 V | 2.413 / 2.423 mV | 2.454 / 2.424 mV | 1.895 / 2.091 mV |
+| 1.05 V | 2.658 / 2.676 mV | 2.903 / 2.857 mV | 2.182 / 2.430 mV |
+| 1.30 V | 3.198 / 3.189 mV | 3.273 / 3.224 mV | 2.506 / 2.744 mV |
+| agreement | 0.179 mV | 0.230 mV | 0.248 mV |
 
 Most of the error is the WRITE loop's overshoot at the peak, 2 to 2.5 mV, which is why a
 first-order lag cannot agree (design review, DR7). The static parts nearly cancel. At tt
@@ -31,4 +31,5 @@ degeneration in it, which gave the figures above.
 
 The worst amplitude is the 0.3 V pulse at tt and ss_cold, where the model reads 0.18 and
 0.23 mV lower than the transistors, and the 1.05 and 1.3 V pulses at ff_hot, where it reads
-0.25 and 0.24 mV higher.
+0.25 and 0.24 mV higher. The model steps by 0.5 ns; at 0.1 ns its errors move by less than
+0.01 mV.

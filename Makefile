@@ -22,7 +22,7 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 
-.PHONY: all cosim rtl-test layout layout-png clean
+.PHONY: all cosim rtl-test logic-test record layout layout-png clean
 
 all: cosim
 
@@ -45,6 +45,14 @@ rtl-test: $(CTRL_RTL) $(CTRL_TB)
 	mkdir -p $(RTL_DIR)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s pdd_ctrl_tb -o $(RTL_DIR)/pdd_ctrl_tb.vvp $(CTRL_TB) $(CTRL_RTL)
 	$(VVP) -n $(RTL_DIR)/pdd_ctrl_tb.vvp
+
+# controller testbenches with the model cells, and the reset test (bench logic)
+logic-test:
+	python3 benches/logic.py --dir $(BUILD)/logic
+
+# the model's 10,000-pulse record with the built-in typical values
+record:
+	python3 benches/record.py --dir $(BUILD)/record
 
 # drawn pdh cell: Magic in batch writes build/layout/pdh.gds and pdh.mag
 layout: $(LAYOUT_DIR)/pdh.gds

@@ -1,0 +1,39 @@
+"""Build and run an Icarus testbench in a run folder."""
+
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+class IcarusError(Exception):
+    """A testbench that cannot be built or run."""
+
+
+def run_icarus(name, top, sources, folder, plusargs=(), timeout=1800):
+    """Compile sources (relative to the project's root) and run top in folder.
+
+    Returns the simulation's exit status and its output, which is also kept in NAME.out.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{name}.vvp"
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
+        + [str(ROOT / source) for source in sources],
+        capture_output=True, text=True,
+    )
+    (folder / f"{name}.build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0 or not image.is_file():
+        raise IcarusError(f"{name}: iverilog failed\n{build.stdout}{build.stderr}")
+
+    try:
+        run = subprocess.run(
+            ["vvp", "-n", str(image), *plusargs],
+            cwd=folder, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise IcarusError(f"{name}: no end after {timeout} s") from None
+    output = run.stdout + run.stderr
+    (folder / f"{name}.out").write_text(output)
+    return run.returncode, output

@@ -1,0 +1,399 @@
+// Self-checking testbench of pdd_ctrl with two model cells and a scoreboard of the reads
+
+`timescale 1ns / 1ps
+
+module pdd_logic_tb;
+
+  localparam real PERIOD_NS  = 20.0;
+  localparam real VTH        = 0.25;
+  localparam real SAMPLE_NS  = 440.0;
+  localparam real SPELL_LEAK = 100.0;  // V/s, the droop row's 100 mV/ms
+
+  // The record judges accuracy. Here a read only has to name its pulse, and the heights
+  // within each sequence lie at least 100 mV apart.
+  localparam real MATCH_V = 0.020;
+
+  logic       clk = 1'b0;
+  logic       rst_n = 1'b0;
+  logic       read = 1'b0;
+  logic       reset = 1'b0;
+  logic       tsel = 1'b0;
+  logic       force_write = 1'b0;
+  logic       force_read = 1'b0;
+  logic [1:0] pk, wi, wg, rs, os;
+  logic       pk_fnd, addr, valid;
+  real        vin, vth, vout0, vout1, hold0, hold1, pdd_out;
+
+  assign vth = VTH;
+
+  shaper_source source (.vin(vin));
+
+  pdh_model cell0 (
+      .vin(vin), .vth(vth), .wi(wi[0]), .wg(wg[0]), .rs(rs[0]), .os(os[0]),
+      .pk(pk[0]), .vout(vout0), .hold(hold0)
+  );
+
+  pdh_model cell1 (
+      .vin(vin), .vth(vth), .wi(wi[1]), .wg(wg[1]), .rs(rs[1]), .os(os[1]),
+      .pk(pk[1]), .vout(vout1), .hold(hold1)
+  );
+
+  pdd_ctrl ctrl (.*);
+
+  initial pdd_out = VTH;
+  always @(os or vout0 or vout1)
+    if (os[0]) pdd_out = vout0;
+    else if (os[1]) pdd_out = vout1;
+
+  initial begin
+    #5;
+    forever begin
+      clk = 1'b1;
+      #(PERIOD_NS / 2);
+      clk = 1'b0;
+      #(PERIOD_NS / 2);
+    end
+  end
+
+  // bookkeeping
+  int passed = 0;
+  int failed = 0;
+
+  task automatic check(input bit ok, input string what);
+    if (ok) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL at %0.1f ns: %s", $realtime, what);
+    end
+  endtask
+
+  task automatic wait_until(input real at_ns);
+    if (at_ns > $realtime) #(at_ns - $realtime);
+  endtask
+
+  function automatic int armed_cell();
+    return wg == 2'b01 ? 0 : (wg == 2'b10 ? 1 : -1);
+  endfunction
+
+  // largest vin since the last clear, the truth of a capture
+  real vin_top;
+
+  always @(vin)
+    if (vin > vin_top) vin_top = vin;
+
+  // scoreboard
+  real   expected_value[$];
+  int    expected_cell[$];
+  string expected_name[$];
+
+  // Expect the pulse that peaks at peak_ns to be captured by the cell armed ahead of it,
+  // with the largest vin around the peak as its truth. Returns after the peak.
+  task automatic note_capture(input real peak_ns, input string name);
+    int slot;
+    wait_until(peak_ns - 200.0);
+    vin_top = vin;
+    wait_until(peak_ns - 100.0);
+    slot = armed_cell();
+    check(slot >= 0, $sformatf("%s: a cell is armed ahead of the peak (wg %b)", name, wg));
+    wait_until(peak_ns + 200.0);
+    expected_value.push_back(vin_top);
+    expected_cell.push_back(slot);
+    expected_name.push_back(name);
+  endtask
+
+  task automatic note_lost(input real peak_ns, input string name);
+    wait_until(peak_ns - 100.0);
+    check(wg == 2'b00, $sformatf("%s: no cell armed with both full (wg %b)", name, wg));
+  endtask
+
+  // DAQ handshake from now: read for 200 ns, sample 440 ns after the output select rises,
+  // reset from 600 to 700 ns, done at 1 us.
+  task automatic daq(input bit do_read, input bit do_reset, input string name);
+    real  start, selected;
+    logic had_valid;
+    start = $realtime;
+    had_valid = valid;
+    selected = -1.0;
+    if (do_read) begin
+      read = 1'b1;
+      fork : wait_select
+        begin
+          wait (os != 2'b00);
+          selected = $realtime;
+        end
+        begin
+          #300;
+        end
+      join_any
+      disable wait_select;
+      wait_until(start + 200.0);
+      read = 1'b0;
+
+      if (selected < 0.0) begin
+        check(!had_valid, $sformatf("%s: read with valid high selects a cell", name));
+      end else if (!had_valid) begin
+        check(1'b0, $sformatf("%s: read with nothing valid selected cell %0d", name, addr));
+      end else if (expected_value.size() == 0) begin
+        check(1'b0, $sformatf("%s: read of cell %0d with nothing expected", name, addr));
+      end else begin
+        real   value;
+        int    slot;
+        string what;
+        wait_until(selected + SAMPLE_NS);
+        value = expected_value.pop_front();
+        slot  = expected_cell.pop_front();
+        what  = expected_name.pop_front();
+        check(addr == slot && os == (2'b01 << slot),
+              $sformatf("%s: %s read from cell %0d (addr %b, os %b)", name, what, slot, addr, os));
+        check(pdd_out - value <= MATCH_V && value - pdd_out <= MATCH_V,
+              $sformatf("%s: %s read as %.4f V, truth %.4f V", name, what, pdd_out, value));
+      end
+    end
+    if (do_reset) begin
+      wait_until(start + 600.0);
+      reset = 1'b1;
+      wait_until(start + 700.0);
+      reset = 1'b0;
+    end
+    wait_until(start + 1000.0);
+  endtask
+
+  // read until valid falls, then nothing may be left expected
+  task automatic drain(input string name);
+    int reads;
+    reads = 0;
+    while (valid && reads < 4) begin
+      daq(1'b1, 1'b1, name);
+      reads++;
+    end
+    #(3 * PERIOD_NS);
+    check(!valid, $sformatf("%s: valid low after %0d reads", name, reads));
+    check(expected_value.size() == 0,
+          $sformatf("%s: every capture read (%0d left)", name, expected_value.size()));
+    expected_value.delete();
+    expected_cell.delete();
+    expected_name.delete();
+  endtask
+
+  // wait for an armed cell on the baseline
+  task automatic armed_within(input real limit_ns, input string name);
+    real start;
+    start = $realtime;
+    while (armed_cell() < 0 && $realtime - start < limit_ns) #(PERIOD_NS);
+    check(armed_cell() >= 0, $sformatf("%s: a cell armed on the baseline", name));
+  endtask
+
+  // rs pulses of an armed cell
+  int refreshes = 0;
+
+  always @(posedge rs[0]) if (wg[0]) refreshes++;
+  always @(posedge rs[1]) if (wg[1]) refreshes++;
+
+  // A hung wait must still end the run with a failure.
+  initial begin
+    #20ms;
+    failed++;
+    $display("FAIL at %0.1f ns: testbench timed out", $realtime);
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(1);
+  end
+
+  initial begin
+    real t, peak, first, second;
+    int  slot;
+
+    #100;
+    rst_n = 1'b1;
+    armed_within(2000.0, "start");
+    check(wg == 2'b01, "cell 0 armed first");
+
+    // order and addresses, and a pulse with both cells full
+    t = $realtime;
+    fork
+      begin
+        note_capture(t + 2000.0, "order 0.5 V");
+        note_capture(t + 5000.0, "order 0.9 V");
+        note_lost(t + 8000.0, "order 0.7 V with both cells full");
+      end
+      begin
+        source.add_pulse(t + 2000.0, 0.3);
+        source.add_pulse(t + 5000.0, 0.7);
+        source.add_pulse(t + 8000.0, 0.5);
+      end
+    join
+    check(expected_cell.size() == 2 && expected_cell[0] != expected_cell[1],
+          "order: the two captures in different cells");
+    wait_until(t + 10000.0);
+    check(valid === 1'b1, "order: valid with both cells full");
+    daq(1'b1, 1'b1, "order first read");
+    check(valid === 1'b1, "order: valid after the first read");
+    daq(1'b1, 1'b1, "order second read");
+    check(valid === 1'b0, "order: valid low after the second read");
+    daq(1'b1, 1'b1, "order read with nothing valid");
+    check(os == 2'b00 && expected_value.size() == 0, "order: the lost pulse is never read");
+    drain("order");
+
+    // read with nothing valid while a capture rises, reset at its peak, reset without read
+    armed_within(3000.0, "handshake");
+    t = $realtime;
+    peak = t + 2000.0;
+    source.add_pulse(peak, 0.8);
+    fork
+      note_capture(peak, "handshake 1.0 V");
+      begin
+        wait_until(peak - 650.0);
+        daq(1'b1, 1'b1, "read during a capture");
+      end
+    join
+    wait_until(peak + 1000.0);
+    check(valid === 1'b1, "handshake: capture queued after a read and reset during it");
+    daq(1'b0, 1'b1, "reset without read");
+    check(valid === 1'b1 && os == 2'b00 && wi != 2'b11, "handshake: reset without read keeps the cell held");
+    daq(1'b1, 1'b0, "read after a reset without read");
+    check(os != 2'b00 && valid === 1'b0, "handshake: cell read out until its reset");
+    daq(1'b0, 1'b1, "late reset");
+    drain("handshake");
+
+    // release on the falling tail of a large pulse: no tail is recorded
+    armed_within(3000.0, "tail");
+    t = $realtime;
+    first = t + 2000.0;
+    second = t + 5000.0;
+    source.add_pulse(first, 0.2);
+    source.add_pulse(second, 1.1);
+    source.add_pulse(second + 4000.0, 0.5);
+    note_capture(first, "tail 0.4 V");
+    fork
+      note_capture(second, "tail 1.3 V");
+      begin
+        wait_until(second - 500.0);
+        daq(1'b1, 1'b1, "read releasing on the tail");
+      end
+    join
+    wait_until(second + 400.0);
+    check(wg == 2'b00, "tail: no cell armed while the tail is above vth");
+    wait_until(second + 2500.0);
+    check(armed_cell() >= 0, "tail: the released cell armed below vth");
+    daq(1'b1, 1'b1, "tail read of the large pulse");
+    check(valid === 1'b0, "tail: nothing queued from the tail");
+    note_capture(second + 4000.0, "tail 0.7 V after");
+    wait_until(second + 5000.0);
+    drain("tail");
+
+    // pile-up 300 ns apart is one capture at the top of the sum; a pair 1.5 us apart is two
+    armed_within(3000.0, "pile-up");
+    t = $realtime;
+    first = t + 2000.0;
+    source.add_pulse(first, 0.4);
+    source.add_pulse(first + 300.0, 0.4);
+    wait_until(first - 100.0);
+    slot = armed_cell();
+    check(slot >= 0, "pile-up: a cell armed ahead of the pile");
+    vin_top = vin;
+    wait_until(first + 600.0);
+    expected_value.push_back(vin_top);
+    expected_cell.push_back(slot);
+    expected_name.push_back("pile-up top");
+    wait_until(first + 2000.0);
+    check(valid === 1'b1 && wg == 2'b00 || armed_cell() == 1 - slot, "pile-up: one capture");
+    drain("pile-up");
+
+    armed_within(3000.0, "pair");
+    t = $realtime;
+    first = t + 2000.0;
+    source.add_pulse(first, 1.1);
+    source.add_pulse(first + 1500.0, 0.1);
+    note_capture(first, "pair 1.3 V");
+    note_capture(first + 1500.0, "pair 0.3 V on the tail");
+    wait_until(first + 2500.0);
+    drain("pair");
+
+    // refresh of an armed cell against upward leakage at the droop row's limit
+    armed_within(3000.0, "refresh");
+    slot = armed_cell();
+    cell0.leak_v_per_s = SPELL_LEAK;
+    cell1.leak_v_per_s = SPELL_LEAK;
+    refreshes = 0;
+    #1ms;
+    check(refreshes >= 12, $sformatf("refresh: %0d refresh pulses in 1 ms", refreshes));
+    check(armed_cell() == slot, "refresh: the cell stays armed");
+    peak = $realtime + 2000.0;
+    source.add_pulse(peak, 0.1);
+    note_capture(peak, "refresh 0.3 V after 1 ms");
+    cell0.leak_v_per_s = 0.0;
+    cell1.leak_v_per_s = 0.0;
+    wait_until(peak + 1000.0);
+    drain("refresh");
+
+    // rst_n in the middle of a capture clears it, and the next pulse is read alone
+    armed_within(3000.0, "rst_n");
+    t = $realtime;
+    peak = t + 2000.0;
+    source.add_pulse(peak, 0.8);
+    source.add_pulse(peak + 5000.0, 0.4);
+    wait_until(peak - 150.0);
+    rst_n = 1'b0;
+    #100;
+    check(wg == 2'b00 && rs == 2'b11 && !valid, "rst_n: both cells empty at once");
+    rst_n = 1'b1;
+    wait_until(peak + 3000.0);
+    check(!valid && armed_cell() == 0, "rst_n: nothing queued, cell 0 armed again");
+    note_capture(peak + 5000.0, "rst_n 0.6 V after");
+    wait_until(peak + 6000.0);
+    drain("rst_n");
+
+    // test pins: force_write captures on the chosen cell and keeps it armed, force_read then
+    // shows the held peak with its address, and leaving test mode clears both cells
+    armed_within(3000.0, "force_write");
+    tsel = 1'b1;
+    force_write = 1'b1;
+    #1000;
+    check(wg == 2'b10 && wi[0] && rs[0] && !valid, "force_write: cell 1 armed, cell 0 empty, FIFO clear");
+    t = $realtime;
+    peak = t + 2000.0;
+    source.add_pulse(peak, 0.6);
+    wait_until(peak - 200.0);
+    vin_top = vin;
+    wait_until(peak + 1000.0);
+    check(wg == 2'b10 && !valid, "force_write: cell 1 still armed after its peak, nothing queued");
+    check(hold1 - vin_top <= MATCH_V && vin_top - hold1 <= MATCH_V,
+          $sformatf("force_write: cell 1 holds %.4f V, truth %.4f V", hold1, vin_top));
+    first = vin_top;
+    force_read = 1'b1;
+    wait (os != 2'b00);
+    #(SAMPLE_NS);
+    check(os == 2'b10 && addr && wg == 2'b00 && !valid, "force_read: cell 1 read out, addr 1");
+    check(pdd_out - first <= MATCH_V && first - pdd_out <= MATCH_V,
+          $sformatf("force_read: cell 1 shows %.4f V, truth %.4f V", pdd_out, first));
+    force_write = 1'b0;
+    #1000;
+    check(os == 2'b10 && pdd_out - first <= MATCH_V && first - pdd_out <= MATCH_V,
+          "force_read alone keeps cell 1 read out");
+    force_read = 1'b0;
+    #2000;
+    check(os == 2'b00 && !valid && armed_cell() >= 0, "test mode left: cells empty, FIFO clear, one armed");
+
+    tsel = 1'b0;
+    force_read = 1'b1;
+    wait (os != 2'b00);
+    #(SAMPLE_NS);
+    check(os == 2'b01 && !addr && wg == 2'b00, "force_read from empty: cell 0 read out, addr 0");
+    check(pdd_out - VTH <= MATCH_V && VTH - pdd_out <= MATCH_V,
+          $sformatf("force_read from empty: cell 0 shows %.4f V, vth %.4f V", pdd_out, VTH));
+    force_read = 1'b0;
+    #2000;
+
+    // normal operation after test mode
+    armed_within(3000.0, "after test mode");
+    peak = $realtime + 2000.0;
+    source.add_pulse(peak, 0.9);
+    note_capture(peak, "after test mode 1.1 V");
+    wait_until(peak + 1000.0);
+    drain("after test mode");
+
+    $display("%0d passed, %0d failed", passed, failed);
+    $finish_and_return(failed != 0);
+  end
+
+endmodule

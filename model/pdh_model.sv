@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
 // One pdh cell in real numbers. In WRITE the OTA integrates the difference between the hold
-// node and vin, with its zero and finite gain, and drives M1, whose degenerated current
-// charges the hold capacitor through its series resistor. In READ the OTA follows the hold
-// node, which keeps the step it took at the turn to READ and drifts by leakage. We step
-// finely only while something moves and hold analytically otherwise.
+// node and vin, with its zero, a pole pair and finite gain, and drives M1, whose degenerated
+// current charges the hold node and, through its series resistor, the hold capacitor. In
+// READ the OTA follows the hold node, which keeps the step it took at the turn to READ and
+// drifts by leakage. We step finely only while something moves and hold analytically
+// otherwise.
 module pdh_model (
     input  real  vin,
     input  real  vth,
@@ -18,95 +19,68 @@ module pdh_model (
 );
 
     localparam real PI = 3.14159265358979;
-    localparam int  OTA_POINTS_MAX = 12;
-    localparam int  A0 = 0, FT = 1, FZ = 2, FP = 3;
+    localparam int  LEVELS_MAX = 8;
+    localparam int  POINTS_MAX = 8;
+    localparam int  M1_POINTS_MAX = 24;
 
-    // Built-in values: typical corner (tt, 1.8 V, 27 C), fitted from the extracted pdh by
-    // benches/model.py (signoff sim signoff/ullpeak.toml model --corner tt).
-    real vdd            = 1.8;
-    int  ota_points     = 2;
-    real ota_level [OTA_POINTS_MAX] = '{0.6, 1.5, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    real ota_a0    [OTA_POINTS_MAX] = '{3000.0, 3000.0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    real ota_ft    [OTA_POINTS_MAX] = '{300e6, 300e6, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    real ota_fz    [OTA_POINTS_MAX] = '{110e6, 24e6, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    real ota_fp    [OTA_POINTS_MAX] = '{600e6, 600e6, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0};
-    real ota_vlow       = 0.05;
-    real ota_vhigh      = 1.75;
-    real ota_slew       = 30e6;
-    real write_vos_0    = 0.0;
-    real write_vos_1    = 0.0;
-    real read_vos_0     = 0.0;
-    real read_vos_1     = 0.0;
-    real read_tau       = 20e-9;
-    real read_slew      = 20e6;
-    real m1_ispec       = 20e-6;
-    real m1_vt          = 0.95;
-    real m1_nut         = 0.036;
-    real m1_rs          = 10e3;
-    real m1_lambda      = 0.3;
-    real c_p            = 0.85e-12;
-    real c_h            = 2.1e-12;
-    real r_h            = 2.33e3;
-    real step_0         = 0.0;
-    real step_1         = 0.0;
-    real reset_ohm      = 5e3;
-    real cmp_vth        = 1.3;
-    real cmp_delay      = 5e-9;
-    real leak_v_per_s   = 0.0;
+    // Fitted values, from the file named by +pdh_fit=PATH or else from builtin_fit at the
+    // end, which holds the fit of the extracted pdh at tt (1.8 V, 27 C) written by
+    // `signoff sim signoff/ullpeak.toml model --corner tt` (benches/model.py).
+    real vdd          = 1.8;
+    int  levels       = 1;
+    real level_v      [LEVELS_MAX];
+    real ota_a0       [LEVELS_MAX];
+    real write_vos    [LEVELS_MAX];
+    real read_vos     [LEVELS_MAX];
+    real step_v       [LEVELS_MAX];
+    int  ota_points   = 1;
+    real ota_out      [LEVELS_MAX][POINTS_MAX];
+    real ota_ft       [LEVELS_MAX][POINTS_MAX];
+    real ota_fz       [LEVELS_MAX][POINTS_MAX];
+    real ota_fp       [LEVELS_MAX][POINTS_MAX];
+    real ota_q        [LEVELS_MAX][POINTS_MAX];
+    real ota_vlow     = 0.05;
+    real ota_vhigh    = 1.75;
+    real ota_slew     = 100e6;
+    real read_tau     = 20e-9;
+    real read_slew    = 20e6;
+    // M1 with its source resistor: gate voltage at each current and hold level
+    int  m1_points    = 0;
+    real m1_current_at [M1_POINTS_MAX];
+    real m1_gate       [LEVELS_MAX][M1_POINTS_MAX];
+    real m1_log        [M1_POINTS_MAX];
+    real c_p          = 0.8e-12;
+    real c_h          = 2.15e-12;
+    real r_h          = 2.32e3;
+    real c_gd         = 10e-15;
+    real reset_ohm    = 5e3;
+    real cmp_vth      = 1.5;
+    real cmp_delay    = 5e-9;
+    real leak_v_per_s = 0.0;
 
     // integration
-    real step_ns        = 0.1;     // Runge-Kutta step
-    real tick_ns        = 1.0;     // own wake-up while something moves
-    real quiet_v        = 1e-6;
+    real step_ns      = 0.25;      // Runge-Kutta step
+    real tick_ns      = 1.0;       // own wake-up while something moves
+    real quiet_v      = 1e-6;
 
-    // state
-    real v1, vo, vh, vc;           // OTA integrator, OTA output, hold node, hold capacitor
-    real m1_i;                     // last M1 current, Newton's starting point
-    real t_last;                   // ns
-    real vin_at, vin_slope, t_vin; // last vin sample and its slope per ns
-    real vin_prev;
+    // state: OTA integrator, output and its rate (V/ns), hold node, hold capacitor
+    real v1, vo, vr, vh, vc;
+    real m1_i;
+    real t_last;
+    real vin_at, vin_slope, t_vin;
     logic wi_now, wg_now, rs_now;
-    logic above;                   // comparator decision ahead of its delay
-    bit   quiet;
+    logic above;
+    bit quiet;
 
-    // fit file
-    function automatic void set_parameter(input string name, input real value);
-        case (name)
-            "vdd":          vdd = value;
-            "ota_points":   ota_points = int'(value);
-            "ota_vlow":     ota_vlow = value;
-            "ota_vhigh":    ota_vhigh = value;
-            "ota_slew":     ota_slew = value;
-            "write_vos_0":  write_vos_0 = value;
-            "write_vos_1":  write_vos_1 = value;
-            "read_vos_0":   read_vos_0 = value;
-            "read_vos_1":   read_vos_1 = value;
-            "read_tau":     read_tau = value;
-            "read_slew":    read_slew = value;
-            "m1_ispec":     m1_ispec = value;
-            "m1_vt":        m1_vt = value;
-            "m1_nut":       m1_nut = value;
-            "m1_rs":        m1_rs = value;
-            "m1_lambda":    m1_lambda = value;
-            "c_p":          c_p = value;
-            "c_h":          c_h = value;
-            "r_h":          r_h = value;
-            "step_0":       step_0 = value;
-            "step_1":       step_1 = value;
-            "reset_ohm":    reset_ohm = value;
-            "cmp_vth":      cmp_vth = value;
-            "cmp_delay":    cmp_delay = value;
-            "leak_v_per_s": leak_v_per_s = value;
-            default: begin
-                if (!set_table(name, value))
-                    $fatal(1, "pdh_model: unknown fit parameter %s", name);
-            end
-        endcase
-    endfunction
+    // OTA parameters of the current step
+    real a0_now, wt_now, wz_now, wp_now, q_now, vos_now;
 
-    function automatic bit set_table(input string name, input real value);
-        int cut, index;
-        string field;
+    // ------------------------------------------------------------------ fit file
+
+    task automatic split_index(input string name, output bit found, output string field,
+                               output int index);
+        int cut;
+        found = 0;
         cut = -1;
         for (int i = name.len() - 1; i >= 0; i--)
             if (name[i] == "_") begin
@@ -114,20 +88,65 @@ module pdh_model (
                 break;
             end
         if (cut < 1 || $sscanf(name.substr(cut + 1, name.len() - 1), "%d", index) != 1)
-            return 0;
-        if (index < 0 || index >= OTA_POINTS_MAX)
-            $fatal(1, "pdh_model: table index out of range in %s", name);
+            return;
         field = name.substr(0, cut - 1);
-        case (field)
-            "ota_level": ota_level[index] = value;
-            "ota_a0":    ota_a0[index] = value;
-            "ota_ft":    ota_ft[index] = value;
-            "ota_fz":    ota_fz[index] = value;
-            "ota_fp":    ota_fp[index] = value;
-            default:     return 0;
-        endcase
-        return 1;
-    endfunction
+        found = 1;
+    endtask
+
+    task automatic set_parameter(input string name, input real value);
+        string field, inner;
+        int i, j;
+        bit found;
+        if      (name == "vdd")          vdd = value;
+        else if (name == "levels")       levels = int'(value);
+        else if (name == "ota_points")   ota_points = int'(value);
+        else if (name == "ota_vlow")     ota_vlow = value;
+        else if (name == "ota_vhigh")    ota_vhigh = value;
+        else if (name == "ota_slew")     ota_slew = value;
+        else if (name == "read_tau")     read_tau = value;
+        else if (name == "read_slew")    read_slew = value;
+        else if (name == "m1_points")    m1_points = int'(value);
+        else if (name == "c_p")          c_p = value;
+        else if (name == "c_h")          c_h = value;
+        else if (name == "r_h")          r_h = value;
+        else if (name == "c_gd")         c_gd = value;
+        else if (name == "reset_ohm")    reset_ohm = value;
+        else if (name == "cmp_vth")      cmp_vth = value;
+        else if (name == "cmp_delay")    cmp_delay = value;
+        else if (name == "leak_v_per_s") leak_v_per_s = value;
+        else begin
+            // tables: <what>_<index> and <what>_<level>_<index>
+            split_index(name, found, field, j);
+            if (!found || j < 0 || j >= M1_POINTS_MAX)
+                $fatal(1, "pdh_model: unknown fit parameter or index %s", name);
+            if (field == "m1_current")
+                m1_current_at[j] = value;
+            else if (field == "level" || field == "ota_a0" || field == "write_vos"
+                     || field == "read_vos" || field == "step") begin
+                if (j >= LEVELS_MAX)
+                    $fatal(1, "pdh_model: index out of range in %s", name);
+                if      (field == "level")     level_v[j] = value;
+                else if (field == "ota_a0")    ota_a0[j] = value;
+                else if (field == "write_vos") write_vos[j] = value;
+                else if (field == "read_vos")  read_vos[j] = value;
+                else                           step_v[j] = value;
+            end else begin
+                split_index(field, found, inner, i);
+                if (!found || i < 0 || i >= LEVELS_MAX)
+                    $fatal(1, "pdh_model: unknown fit parameter %s", name);
+                if (inner == "m1_gate")
+                    m1_gate[i][j] = value;
+                else if (j >= POINTS_MAX)
+                    $fatal(1, "pdh_model: index out of range in %s", name);
+                else if (inner == "ota_out") ota_out[i][j] = value;
+                else if (inner == "ota_ft")  ota_ft[i][j] = value;
+                else if (inner == "ota_fz")  ota_fz[i][j] = value;
+                else if (inner == "ota_fp")  ota_fp[i][j] = value;
+                else if (inner == "ota_q")   ota_q[i][j] = value;
+                else $fatal(1, "pdh_model: unknown fit parameter %s", name);
+            end
+        end
+    endtask
 
     task automatic read_fit(input string path);
         int fd, count, lines;
@@ -136,6 +155,7 @@ module pdh_model (
         fd = $fopen(path, "r");
         if (fd == 0)
             $fatal(1, "pdh_model: cannot open fit file %s", path);
+        clear_fit();
         lines = 0;
         while ($fgets(line, fd)) begin
             if (line.len() < 2)
@@ -149,136 +169,298 @@ module pdh_model (
         $fclose(fd);
         if (lines == 0)
             $fatal(1, "pdh_model: fit file %s is empty", path);
-        if (ota_points < 1 || ota_points > OTA_POINTS_MAX)
-            $fatal(1, "pdh_model: ota_points %0d out of range", ota_points);
-        for (int k = 1; k < ota_points; k++)
-            if (ota_level[k] <= ota_level[k - 1])
-                $fatal(1, "pdh_model: ota_level_%0d does not rise", k);
-        if (c_p <= 0 || c_h <= 0 || r_h <= 0 || m1_nut <= 0 || m1_ispec <= 0 || read_tau <= 0)
+        check_fit();
+    endtask
+
+    // a value that the fit file must set
+    localparam real UNSET = -1.0e300;
+
+    task clear_fit();
+        vdd = UNSET; ota_vlow = UNSET; ota_vhigh = UNSET; ota_slew = UNSET;
+        read_tau = UNSET; read_slew = UNSET; c_p = UNSET; c_h = UNSET; r_h = UNSET;
+        c_gd = UNSET; reset_ohm = UNSET; cmp_vth = UNSET; cmp_delay = UNSET;
+        leak_v_per_s = UNSET;
+        levels = 0; ota_points = 0; m1_points = 0;
+        for (int i = 0; i < LEVELS_MAX; i++) begin
+            level_v[i] = UNSET; ota_a0[i] = UNSET; write_vos[i] = UNSET;
+            read_vos[i] = UNSET; step_v[i] = UNSET;
+            for (int j = 0; j < POINTS_MAX; j++) begin
+                ota_out[i][j] = UNSET; ota_ft[i][j] = UNSET; ota_fz[i][j] = UNSET;
+                ota_fp[i][j] = UNSET; ota_q[i][j] = UNSET;
+            end
+            for (int k = 0; k < M1_POINTS_MAX; k++)
+                m1_gate[i][k] = UNSET;
+        end
+        for (int k = 0; k < M1_POINTS_MAX; k++)
+            m1_current_at[k] = UNSET;
+    endtask
+
+    task check_fit();
+        if (vdd == UNSET || ota_vlow == UNSET || ota_vhigh == UNSET || ota_slew == UNSET
+            || read_tau == UNSET || read_slew == UNSET || c_p == UNSET || c_h == UNSET
+            || r_h == UNSET || c_gd == UNSET || reset_ohm == UNSET || cmp_vth == UNSET
+            || cmp_delay == UNSET || leak_v_per_s == UNSET)
+            $fatal(1, "pdh_model: the fit file leaves a scalar parameter unset");
+        for (int i = 0; i < levels; i++)
+            if (level_v[i] == UNSET || write_vos[i] == UNSET || read_vos[i] == UNSET
+                || step_v[i] == UNSET || ota_a0[i] == UNSET)
+                $fatal(1, "pdh_model: the fit file leaves level %0d unset", i);
+        if (levels < 1 || levels > LEVELS_MAX || ota_points < 1 || ota_points > POINTS_MAX)
+            $fatal(1, "pdh_model: levels %0d or ota_points %0d out of range", levels, ota_points);
+        for (int i = 0; i < levels; i++) begin
+            if (i > 0 && level_v[i] <= level_v[i - 1])
+                $fatal(1, "pdh_model: level_%0d does not rise", i);
+            if (ota_a0[i] <= 1.0)
+                $fatal(1, "pdh_model: ota_a0_%0d missing or below one", i);
+            for (int j = 0; j < ota_points; j++) begin
+                if (j > 0 && ota_out[i][j] <= ota_out[i][j - 1])
+                    $fatal(1, "pdh_model: ota_out_%0d_%0d does not rise", i, j);
+                if (ota_ft[i][j] <= 0 || ota_fz[i][j] <= 0 || ota_fp[i][j] <= 0 || ota_q[i][j] <= 0)
+                    $fatal(1, "pdh_model: OTA point %0d_%0d missing or not positive", i, j);
+            end
+        end
+        if (m1_points < 2 || m1_points > M1_POINTS_MAX)
+            $fatal(1, "pdh_model: m1_points %0d out of range", m1_points);
+        for (int k = 0; k < m1_points; k++) begin
+            if (m1_current_at[k] <= 0.0 || (k > 0 && m1_current_at[k] <= m1_current_at[k - 1]))
+                $fatal(1, "pdh_model: m1_current_%0d missing or not rising", k);
+            m1_log[k] = $ln(m1_current_at[k]);
+            for (int i = 0; i < levels; i++)
+                if (m1_gate[i][k] == UNSET || (k > 0 && m1_gate[i][k] >= m1_gate[i][k - 1]))
+                    $fatal(1, "pdh_model: m1_gate_%0d_%0d unset or not falling", i, k);
+        end
+        if (c_p <= 0 || c_h <= 0 || r_h <= 0
+            || read_tau <= 0 || read_slew <= 0 || ota_slew <= 0 || reset_ohm <= 0
+            || ota_vhigh <= ota_vlow)
             $fatal(1, "pdh_model: a fitted value that must be positive is not");
     endtask
 
-    // OTA parameters at an output level, linear between fitted levels
-    function automatic real column(input int field, input int k);
-        case (field)
-            0: return ota_a0[k];
-            1: return ota_ft[k];
-            2: return ota_fz[k];
-            default: return ota_fp[k];
-        endcase
-    endfunction
+    // ------------------------------------------------------------------ tables
 
-    function automatic real at_level(input real level, input int field);
-        real share;
-        if (ota_points == 1 || level <= ota_level[0])
-            return column(field, 0);
-        for (int k = 1; k < ota_points; k++)
-            if (level <= ota_level[k]) begin
-                share = (level - ota_level[k - 1]) / (ota_level[k] - ota_level[k - 1]);
-                return column(field, k - 1) + share * (column(field, k) - column(field, k - 1));
-            end
-        return column(field, ota_points - 1);
-    endfunction
-
-    // M1: EKV current from weak to strong inversion, source degenerated by m1_rs
-    function automatic real ekv(input real vsg, input real vsd);
-        real x, f;
-        x = (vsg - m1_vt) / (2.0 * m1_nut);
-        f = (x > 40.0) ? x : $ln(1.0 + $exp(x));
-        return m1_ispec * f * f * (1.0 + m1_lambda * ((vsd > 0.0) ? vsd : 0.0));
-    endfunction
-
-    function automatic real m1_current(input real gate, input real drain, input real guess);
-        real i, lo, hi, f, fi, di, vs;
-        lo = 0.0;
-        hi = ekv(vdd - gate, vdd - drain);
-        if (hi < 1e-18)
-            return 0.0;
-        i = (guess > lo && guess < hi) ? guess : 0.5 * hi;
-        for (int n = 0; n < 40; n++) begin
-            vs = vdd - i * m1_rs;
-            f = i - ekv(vs - gate, vs - drain);
-            if (f > 0.0) hi = i; else lo = i;
-            fi = 1.0 + m1_rs * (ekv(vs - gate + 1e-4, vs - drain + 1e-4) - ekv(vs - gate, vs - drain)) / 1e-4;
-            di = i - f / fi;
-            if (di <= lo || di >= hi)
-                di = 0.5 * (lo + hi);
-            if ((di > i ? di - i : i - di) < 1e-6 * i + 1e-16) begin
-                i = di;
-                break;
-            end
-            i = di;
-        end
+    // fitted level at or below level, and the share towards the next one
+    function int level_index(input real level);
+        int i;
+        i = 0;
+        if (levels == 1 || level <= level_v[0])
+            return 0;
+        if (level >= level_v[levels - 1])
+            return levels - 1;
+        while (level > level_v[i + 1])
+            i++;
         return i;
     endfunction
 
-    function automatic real write_vos(input real level);
-        return write_vos_0 + write_vos_1 * (level - 0.8);
+    function real level_share(input real level, input int i);
+        if (i >= levels - 1 || level <= level_v[i])
+            return 0.0;
+        return (level - level_v[i]) / (level_v[i + 1] - level_v[i]);
     endfunction
 
-    function automatic real read_target(input real level);
-        real a0;
-        a0 = at_level(level, A0);
-        return (level + read_vos_0 + read_vos_1 * (level - 0.8)) * a0 / (1.0 + a0);
+    function real level_value(input real level, input int what);
+        int i;
+        real share, low, high;
+        i = level_index(level);
+        share = level_share(level, i);
+        case (what)
+            0: begin low = ota_a0[i];    high = ota_a0[i + (share > 0)]; end
+            1: begin low = write_vos[i]; high = write_vos[i + (share > 0)]; end
+            2: begin low = read_vos[i];  high = read_vos[i + (share > 0)]; end
+            default: begin low = step_v[i]; high = step_v[i + (share > 0)]; end
+        endcase
+        return low + share * (high - low);
     endfunction
 
-    function automatic real clip(input real value, input real low, input real high);
+    // OTA parameters between the fitted points, kept while vin moves less than 10 mV and
+    // out less than 5 mV
+    real ota_level_done = -1.0;
+    real ota_out_done = -1.0;
+
+    task ota_at(input real level, input real out);
+        int i, j, row, rows;
+        real share_i, share_j, weight, ft, fz, fp, q;
+        if ((level - ota_level_done) < 10e-3 && (ota_level_done - level) < 10e-3
+            && (out - ota_out_done) < 5e-3 && (ota_out_done - out) < 5e-3)
+            return;
+        ota_level_done = level;
+        ota_out_done = out;
+        a0_now = level_value(level, 0);
+        i = level_index(level);
+        share_i = level_share(level, i);
+        rows = (share_i > 0.0) ? 2 : 1;
+        ft = 0.0; fz = 0.0; fp = 0.0; q = 0.0;
+        for (row = i; row < i + rows; row++) begin
+            weight = (row == i) ? 1.0 - share_i : share_i;
+            j = 0;
+            share_j = 0.0;
+            if (ota_points > 1 && out > ota_out[row][0]) begin
+                if (out >= ota_out[row][ota_points - 1])
+                    j = ota_points - 1;
+                else begin
+                    while (out > ota_out[row][j + 1])
+                        j++;
+                    share_j = (out - ota_out[row][j]) / (ota_out[row][j + 1] - ota_out[row][j]);
+                end
+            end
+            if (share_j > 0.0) begin
+                ft = ft + weight * (ota_ft[row][j] + share_j * (ota_ft[row][j + 1] - ota_ft[row][j]));
+                fz = fz + weight * (ota_fz[row][j] + share_j * (ota_fz[row][j + 1] - ota_fz[row][j]));
+                fp = fp + weight * (ota_fp[row][j] + share_j * (ota_fp[row][j + 1] - ota_fp[row][j]));
+                q = q + weight * (ota_q[row][j] + share_j * (ota_q[row][j + 1] - ota_q[row][j]));
+            end else begin
+                ft = ft + weight * ota_ft[row][j];
+                fz = fz + weight * ota_fz[row][j];
+                fp = fp + weight * ota_fp[row][j];
+                q = q + weight * ota_q[row][j];
+            end
+        end
+        wt_now = 2.0 * PI * ft * 1e-9;
+        wz_now = 2.0 * PI * fz * 1e-9;
+        wp_now = 2.0 * PI * fp * 1e-9;
+        q_now = q;
+    endtask
+
+    // ------------------------------------------------------------------ M1
+
+    // M1's current at a gate voltage on one level row: exponential between the fitted
+    // points, on the weak-inversion slope above the first, on the resistor-limited line
+    // below the last
+    function real m1_row(input int i, input real gate);
+        int k;
+        real share;
+        if (gate >= m1_gate[i][0])
+            return $exp(m1_log[0] - (gate - m1_gate[i][0]) / (m1_gate[i][0] - m1_gate[i][1])
+                        * (m1_log[1] - m1_log[0]));
+        k = m1_points - 1;
+        if (gate <= m1_gate[i][k])
+            return m1_current_at[k] + (m1_gate[i][k] - gate)
+                   * (m1_current_at[k] - m1_current_at[k - 1]) / (m1_gate[i][k - 1] - m1_gate[i][k]);
+        k = 0;
+        while (gate < m1_gate[i][k + 1])
+            k++;
+        share = (m1_gate[i][k] - gate) / (m1_gate[i][k] - m1_gate[i][k + 1]);
+        return $exp(m1_log[k] + share * (m1_log[k + 1] - m1_log[k]));
+    endfunction
+
+    // ln of the current on a gate grid, filled from the rows when the fit is read, so a
+    // step needs one lookup per level
+    localparam int GRID = 1024;
+    real m1_grid [LEVELS_MAX][GRID];
+    real grid_step;
+    int  m1_level;                 // level row below the hold node for this step
+    real m1_share;
+
+    task fill_grid();
+        grid_step = vdd / (GRID - 1);
+        for (int i = 0; i < levels; i++)
+            for (int g = 0; g < GRID; g++)
+                m1_grid[i][g] = $ln(m1_row(i, g * grid_step));
+    endtask
+
+    function real m1_current(input real gate);
+        real x, share, low, high;
+        int g;
+        x = gate / grid_step;
+        if (x < 0.0) x = 0.0;
+        if (x > GRID - 1.001) x = GRID - 1.001;
+        g = int'($floor(x));
+        share = x - g;
+        low = m1_grid[m1_level][g] + share * (m1_grid[m1_level][g + 1] - m1_grid[m1_level][g]);
+        if (m1_share == 0.0)
+            return $exp(low);
+        high = m1_grid[m1_level + 1][g] + share * (m1_grid[m1_level + 1][g + 1] - m1_grid[m1_level + 1][g]);
+        return $exp(low + m1_share * (high - low));
+    endfunction
+
+    // ------------------------------------------------------------------ dynamics
+
+    function real clip(input real value, input real low, input real high);
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    // derivatives in volts per ns; state order v1, vo, vh, vc
-    task automatic slopes(input real s_v1, input real s_vo, input real s_vh, input real s_vc,
-                          input real u_in, output real d_v1, output real d_vo,
-                          output real d_vh, output real d_vc);
-        real a0, wt, wz, wp, e, current, u, drive, target, tau;
+    real target_level = -1.0;
+    real target_out;
+
+    function real read_target(input real level);
+        real a0;
+        if (level == target_level)
+            return target_out;
+        a0 = level_value(level, 0);
+        target_level = level;
+        target_out = (level + level_value(level, 2)) * a0 / (1.0 + a0);
+        return target_out;
+    endfunction
+
+    // derivatives per ns of v1, vo, vr, vh, vc
+    task slopes(input real s_v1, input real s_vo, input real s_vr, input real s_vh,
+                          input real s_vc, input real u_in, output real d_v1, output real d_vo,
+                          output real d_vr, output real d_vh, output real d_vc);
+        real e, u, current, drive, limit;
         d_v1 = 0.0;
-        d_vo = 0.0;
+        d_vr = 0.0;
         if (wi_now) begin
-            a0 = at_level(s_vo, A0);
-            wt = 2.0 * PI * at_level(s_vo, FT) * 1e-9;
-            wz = 2.0 * PI * at_level(s_vo, FZ) * 1e-9;
-            wp = 2.0 * PI * at_level(s_vo, FP) * 1e-9;
-            e = s_vh - u_in + write_vos(u_in);
-            d_v1 = wt / a0 * (a0 * e - s_v1);
+            // out = a0 (1 + s/wz) / ((1 + s a0/wt) (1 + s/(q wp) + s^2/wp^2)) (hold - vin + vos)
+            e = s_vh - u_in + vos_now;
+            d_v1 = wt_now / a0_now * (a0_now * e - s_v1);
             if ((s_v1 >= ota_vhigh && d_v1 > 0.0) || (s_v1 <= ota_vlow && d_v1 < 0.0))
                 d_v1 = 0.0;
-            u = s_v1 + d_v1 / wz;
-            d_vo = clip(wp * (u - s_vo), -ota_slew * 1e-9, ota_slew * 1e-9);
+            u = s_v1 + d_v1 / wz_now;
+            limit = ota_slew * 1e-9;
+            d_vo = clip(s_vr, -limit, limit);
+            d_vr = wp_now * wp_now * (u - s_vo) - wp_now / q_now * s_vr;
         end else begin
-            target = read_target(s_vh);
-            tau = read_tau * 1e9;
-            d_vo = clip((target - s_vo) / tau, -read_slew * 1e-9, read_slew * 1e-9);
+            limit = read_slew * 1e-9;
+            d_vo = clip((read_target(s_vh) - s_vo) / (read_tau * 1e9), -limit, limit);
         end
         if ((s_vo >= ota_vhigh && d_vo > 0.0) || (s_vo <= ota_vlow && d_vo < 0.0))
             d_vo = 0.0;
 
-        current = (wg_now && wi_now) ? m1_current(s_vo, s_vh, m1_i) : 0.0;
+        current = (wg_now && wi_now) ? m1_current(s_vo) : 0.0;
         m1_i = current;
         drive = (s_vh - s_vc) / r_h;
         d_vh = (current - drive) / c_p * 1e-9 + leak_v_per_s * 1e-9;
+        if (wg_now && wi_now)
+            d_vh = d_vh + c_gd / c_p * d_vo;
         d_vc = drive / c_h * 1e-9 + leak_v_per_s * 1e-9;
         if (rs_now)
             d_vh = d_vh + (vth - s_vh) / (reset_ohm * c_p) * 1e-9;
     endtask
 
-    // one Runge-Kutta step of h ns with vin at u0 and moving by slope per ns
-    task automatic rk_step(input real h, input real u0, input real slope);
-        real a1, b1, c1, e1, a2, b2, c2, e2, a3, b3, c3, e3, a4, b4, c4, e4;
-        slopes(v1, vo, vh, vc, u0, a1, b1, c1, e1);
-        slopes(v1 + 0.5 * h * a1, vo + 0.5 * h * b1, vh + 0.5 * h * c1, vc + 0.5 * h * e1,
-               u0 + 0.5 * h * slope, a2, b2, c2, e2);
-        slopes(v1 + 0.5 * h * a2, vo + 0.5 * h * b2, vh + 0.5 * h * c2, vc + 0.5 * h * e2,
-               u0 + 0.5 * h * slope, a3, b3, c3, e3);
-        slopes(v1 + h * a3, vo + h * b3, vh + h * c3, vc + h * e3, u0 + h * slope,
-               a4, b4, c4, e4);
-        v1 = clip(v1 + h / 6.0 * (a1 + 2.0 * a2 + 2.0 * a3 + a4), ota_vlow, ota_vhigh);
-        vo = clip(vo + h / 6.0 * (b1 + 2.0 * b2 + 2.0 * b3 + b4), ota_vlow, ota_vhigh);
-        vh = vh + h / 6.0 * (c1 + 2.0 * c2 + 2.0 * c3 + c4);
-        vc = vc + h / 6.0 * (e1 + 2.0 * e2 + 2.0 * e3 + e4);
+    // one Runge-Kutta step of h ns, vin starting at u0 and moving by slope per ns
+    task rk_step(input real h, input real u0, input real slope);
+        real a[4], b[4], c[4], d[4], e[4];
+        real hs;
+        ota_at(u0, vo);
+        vos_now = level_value(u0, 1);
+        m1_level = level_index(vh);
+        m1_share = level_share(vh, m1_level);
+        for (int k = 0; k < 4; k++) begin
+            hs = (k == 0) ? 0.0 : ((k == 3) ? h : 0.5 * h);
+            if (k == 0)
+                slopes(v1, vo, vr, vh, vc, u0, a[0], b[0], c[0], d[0], e[0]);
+            else
+                slopes(v1 + hs * a[k - 1], vo + hs * b[k - 1], vr + hs * c[k - 1],
+                       vh + hs * d[k - 1], vc + hs * e[k - 1], u0 + hs * slope,
+                       a[k], b[k], c[k], d[k], e[k]);
+        end
+        v1 = clip(v1 + h / 6.0 * (a[0] + 2.0 * a[1] + 2.0 * a[2] + a[3]), ota_vlow, ota_vhigh);
+        vo = vo + h / 6.0 * (b[0] + 2.0 * b[1] + 2.0 * b[2] + b[3]);
+        vr = vr + h / 6.0 * (c[0] + 2.0 * c[1] + 2.0 * c[2] + c[3]);
+        vh = vh + h / 6.0 * (d[0] + 2.0 * d[1] + 2.0 * d[2] + d[3]);
+        vc = vc + h / 6.0 * (e[0] + 2.0 * e[1] + 2.0 * e[2] + e[3]);
+        // the output stage stops at its rails
+        if (vo >= ota_vhigh) begin
+            vo = ota_vhigh;
+            if (vr > 0.0) vr = 0.0;
+        end else if (vo <= ota_vlow) begin
+            vo = ota_vlow;
+            if (vr < 0.0) vr = 0.0;
+        end
+        if (!wi_now)
+            vr = 0.0;
     endtask
 
     // vin between samples: the last sample carried on its slope for one sample interval
-    function automatic real input_at(input real t);
+    function real input_at(input real t);
         real span;
         span = t - t_vin;
         if (span > tick_ns)
@@ -286,46 +468,119 @@ module pdh_model (
         return vin_at + vin_slope * span;
     endfunction
 
-    // Nothing moves but leakage: the output sits on a rail or on its READ target, M1 is off
-    // and the hold node is not being reset.
-    function automatic bit is_quiet(input real u);
-        real margin;
-        if (rs_now)
-            return (vh - vth < quiet_v && vth - vh < quiet_v && vh - vc < quiet_v && vc - vh < quiet_v
-                    && (!wi_now || vo >= ota_vhigh));
-        if (!wi_now)
-            return (vo - read_target(vh) < quiet_v && read_target(vh) - vo < quiet_v
-                    && vh - vc < quiet_v && vc - vh < quiet_v);
-        margin = vh - u + write_vos(u);
-        return vo >= ota_vhigh && v1 >= ota_vhigh && margin > 5e-3 && (!wg_now || m1_i < 1e-13)
-               && vh - vc < quiet_v && vc - vh < quiet_v;
+    function bit near(input real a, input real b);
+        return (a - b < quiet_v) && (b - a < quiet_v);
     endfunction
 
+    // No fine steps are needed in READ, nor in WRITE while the output rests on its high rail
+    // with vin more than 5 mV below the hold node, M1 being off; the hold nodes and the
+    // READ output then move analytically.
+    function bit is_quiet(input real u);
+        if (!wi_now)
+            return 1;
+        return vo >= ota_vhigh && v1 >= ota_vhigh && vh - u + level_value(u, 1) > 5e-3
+               && (rs_now || near(vh, vc));
+    endfunction
+
+    // READ output after dt ns from v0: slew-limited, then exponential into its load
+    function real read_relax(input real v0, input real target, input real dt);
+        real distance, band, ramp;
+        distance = target - v0;
+        band = read_slew * read_tau;
+        if (distance > band || distance < -band) begin
+            ramp = ((distance > 0.0 ? distance : -distance) - band) / read_slew * 1e9;
+            if (dt <= ramp)
+                return v0 + (distance > 0.0 ? 1.0 : -1.0) * read_slew * dt * 1e-9;
+            v0 = target - (distance > 0.0 ? band : -band);
+            dt = dt - ramp;
+            distance = target - v0;
+        end
+        return target - distance * $exp(-dt * 1e-9 / read_tau);
+    endfunction
+
+    // hold node and capacitor after dt ns: shared charge and leakage, or the reset to vth
+    task hold_relax(input real dt);
+        real total, mean, split, a11, a12, a21, a22, trace, det, root, l1, l2, e1, e2, x1, x2;
+        total = c_p + c_h;
+        if (!rs_now && vh == vc) begin
+            vh = vh + leak_v_per_s * dt * 1e-9;
+            vc = vh;
+            return;
+        end
+        if (!rs_now) begin
+            mean = (c_p * vh + c_h * vc) / total + leak_v_per_s * dt * 1e-9;
+            split = (vh - vc) * $exp(-dt * 1e-9 * total / (r_h * c_p * c_h));
+            if (split < 1e-12 && split > -1e-12)
+                split = 0.0;
+            vh = mean + split * c_h / total;
+            vc = mean - split * c_p / total;
+            return;
+        end
+        // two nodes against vth: d/dt [x1 x2] = [[a11 a12] [a21 a22]] [x1 x2]
+        a11 = -(1.0 / reset_ohm + 1.0 / r_h) / c_p;
+        a12 = 1.0 / (r_h * c_p);
+        a21 = 1.0 / (r_h * c_h);
+        a22 = -1.0 / (r_h * c_h);
+        trace = a11 + a22;
+        det = a11 * a22 - a12 * a21;
+        root = $sqrt(trace * trace / 4.0 - det);
+        l1 = trace / 2.0 + root;
+        l2 = trace / 2.0 - root;
+        e1 = $exp(l1 * dt * 1e-9);
+        e2 = $exp(l2 * dt * 1e-9);
+        x1 = vh - vth;
+        x2 = vc - vth;
+        // exp(A t) = (e1 (A - l2) - e2 (A - l1)) / (l1 - l2)
+        vh = vth + (e1 * ((a11 - l2) * x1 + a12 * x2) - e2 * ((a11 - l1) * x1 + a12 * x2)) / (l1 - l2);
+        vc = vth + (e1 * (a21 * x1 + (a22 - l2) * x2) - e2 * (a21 * x1 + (a22 - l1) * x2)) / (l1 - l2);
+    endtask
+
+    // comparator: out against its threshold, edge after its delay from the crossing at t_cross
+    task compare(input real t_cross);
+        real wait_ns;
+        if ((vo > cmp_vth) != above) begin
+            above = vo > cmp_vth;
+            wait_ns = t_cross - $realtime + cmp_delay * 1e9;
+            pk <= #(wait_ns > 0.0 ? wait_ns : 0.0) above;
+        end
+    endtask
+
     // integrate from t_last to t (ns)
-    task automatic advance_to(input real t);
-        real span, h, t0, drift, level, t_cross, wait_ns;
+    task advance_to(input real t);
+        real span, h, t0, previous, start, low, high, middle, target;
         span = t - t_last;
         if (span <= 0.0)
             return;
         if (quiet) begin
-            drift = leak_v_per_s * span * 1e-9;
-            vh = vh + drift;
-            vc = vc + drift;
-            if (!wi_now)
-                vo = read_target(vh);
+            hold_relax(span);
+            if (!wi_now) begin
+                // the READ output crosses the comparator threshold at most once on its way
+                start = vo;
+                target = read_target(vh);
+                vo = (start - target < 1e-9 && target - start < 1e-9) ? target
+                     : read_relax(start, target, span);
+                if ((vo > cmp_vth) != above) begin
+                    low = 0.0;
+                    high = span;
+                    for (int n = 0; n < 30; n++) begin
+                        middle = 0.5 * (low + high);
+                        if ((read_relax(start, target, middle) > cmp_vth) != above)
+                            high = middle;
+                        else
+                            low = middle;
+                    end
+                    compare(t_last + high);
+                end
+            end
         end else begin
             t0 = t_last;
             while (t0 < t) begin
                 h = (t - t0 < step_ns) ? t - t0 : step_ns;
-                level = vo;
+                previous = vo;
                 rk_step(h, input_at(t0), (t0 - t_vin < tick_ns) ? vin_slope : 0.0);
                 t0 = t0 + h;
-                if ((vo > cmp_vth) != above) begin
-                    above = vo > cmp_vth;
-                    t_cross = t0 - h * (vo - cmp_vth) / (vo - level);
-                    wait_ns = t_cross - $realtime + cmp_delay * 1e9;
-                    pk <= #(wait_ns > 0.0 ? wait_ns : 0.0) above;
-                end
+                if ((vo > cmp_vth) != above)
+                    compare(t0 - h * (vo - cmp_vth) / (vo - previous));
             end
         end
         t_last = t;
@@ -333,22 +588,25 @@ module pdh_model (
         hold = vh;
     endtask
 
-    task automatic settle_check();
-        quiet = is_quiet(input_at($realtime));
-    endtask
+    // ------------------------------------------------------------------ processes
 
     initial begin
         string path;
         if ($value$plusargs("pdh_fit=%s", path))
             read_fit(path);
+        else begin
+            builtin_fit();
+            check_fit();
+        end
+        fill_grid();
         v1 = ota_vhigh;
         vo = ota_vhigh;
+        vr = 0.0;
         vh = 0.25;
         vc = 0.25;
         m1_i = 0.0;
         t_last = 0.0;
         vin_at = 0.2;
-        vin_prev = 0.2;
         vin_slope = 0.0;
         t_vin = 0.0;
         wi_now = 1'b1;
@@ -371,26 +629,262 @@ module pdh_model (
             vin_at = vin;
             t_vin = $realtime;
         end
+        // the turn to READ leaves its charge on the hold node and capacitor alike
         if (wi_now && !wi) begin
-            kick = step_0 + step_1 * (vh - 0.8);
+            kick = level_value(vh, 3);
             vh = vh + kick;
             vc = vc + kick;
+            vr = 0.0;
         end
-        if (!wi_now && wi)
+        if (!wi_now && wi) begin
             v1 = vo;
+            vr = 0.0;
+        end
         wi_now = wi;
         wg_now = wg;
         rs_now = rs;
-        quiet = 1'b0;
+        // a new vin sample or phase wakes the cell only where it can move it
+        if (quiet)
+            quiet = is_quiet(vin_at);
     end
 
     // own steps while something moves
     always begin
         #(tick_ns);
         advance_to($realtime);
-        settle_check();
+        quiet = is_quiet(input_at($realtime));
         if (quiet)
             wait (!quiet);
     end
+
+    // built-in fit, written from the fit file of the tt run named at the top
+    task builtin_fit();
+        vdd = 1.8;
+        m1_points = 14;
+        m1_current_at[0] = 1e-09;
+        m1_current_at[1] = 2e-09;
+        m1_current_at[2] = 5e-09;
+        m1_current_at[3] = 1e-08;
+        m1_current_at[4] = 2e-08;
+        m1_current_at[5] = 5e-08;
+        m1_current_at[6] = 1e-07;
+        m1_current_at[7] = 2e-07;
+        m1_current_at[8] = 5e-07;
+        m1_current_at[9] = 1e-06;
+        m1_current_at[10] = 2e-06;
+        m1_current_at[11] = 5e-06;
+        m1_current_at[12] = 1e-05;
+        m1_current_at[13] = 2e-05;
+        m1_gate[0][0] = 1.38584;
+        m1_gate[0][1] = 1.35991;
+        m1_gate[0][2] = 1.32423;
+        m1_gate[0][3] = 1.29566;
+        m1_gate[0][4] = 1.26514;
+        m1_gate[0][5] = 1.22079;
+        m1_gate[0][6] = 1.18348;
+        m1_gate[0][7] = 1.14254;
+        m1_gate[0][8] = 1.0825;
+        m1_gate[0][9] = 1.0317;
+        m1_gate[0][10] = 0.973439;
+        m1_gate[0][11] = 0.872643;
+        m1_gate[0][12] = 0.757477;
+        m1_gate[0][13] = 0.571375;
+        m1_gate[1][0] = 1.38145;
+        m1_gate[1][1] = 1.35547;
+        m1_gate[1][2] = 1.31966;
+        m1_gate[1][3] = 1.29093;
+        m1_gate[1][4] = 1.26021;
+        m1_gate[1][5] = 1.21551;
+        m1_gate[1][6] = 1.17793;
+        m1_gate[1][7] = 1.13675;
+        m1_gate[1][8] = 1.07659;
+        m1_gate[1][9] = 1.02587;
+        m1_gate[1][10] = 0.967811;
+        m1_gate[1][11] = 0.867369;
+        m1_gate[1][12] = 0.752387;
+        m1_gate[1][13] = 0.566241;
+        m1_gate[2][0] = 1.37684;
+        m1_gate[2][1] = 1.3508;
+        m1_gate[2][2] = 1.31483;
+        m1_gate[2][3] = 1.28593;
+        m1_gate[2][4] = 1.25497;
+        m1_gate[2][5] = 1.2099;
+        m1_gate[2][6] = 1.17202;
+        m1_gate[2][7] = 1.13061;
+        m1_gate[2][8] = 1.07034;
+        m1_gate[2][9] = 1.01972;
+        m1_gate[2][10] = 0.96191;
+        m1_gate[2][11] = 0.861848;
+        m1_gate[2][12] = 0.747029;
+        m1_gate[2][13] = 0.560747;
+        m1_gate[3][0] = 1.37194;
+        m1_gate[3][1] = 1.34582;
+        m1_gate[3][2] = 1.30967;
+        m1_gate[3][3] = 1.28057;
+        m1_gate[3][4] = 1.24935;
+        m1_gate[3][5] = 1.20386;
+        m1_gate[3][6] = 1.16565;
+        m1_gate[3][7] = 1.124;
+        m1_gate[3][8] = 1.06365;
+        m1_gate[3][9] = 1.01318;
+        m1_gate[3][10] = 0.955646;
+        m1_gate[3][11] = 0.855978;
+        m1_gate[3][12] = 0.741274;
+        m1_gate[3][13] = 0.554672;
+        m1_gate[4][0] = 1.36663;
+        m1_gate[4][1] = 1.34042;
+        m1_gate[4][2] = 1.30407;
+        m1_gate[4][3] = 1.27472;
+        m1_gate[4][4] = 1.24321;
+        m1_gate[4][5] = 1.19723;
+        m1_gate[4][6] = 1.15867;
+        m1_gate[4][7] = 1.11676;
+        m1_gate[4][8] = 1.05636;
+        m1_gate[4][9] = 1.00608;
+        m1_gate[4][10] = 0.948863;
+        m1_gate[4][11] = 0.849571;
+        m1_gate[4][12] = 0.734849;
+        m1_gate[4][13] = 0.547388;
+        ota_vlow = 0.0174986;
+        ota_vhigh = 1.79998;
+        levels = 5;
+        level_v[0] = 0.3;
+        ota_a0[0] = 11865.7308;
+        write_vos[0] = -0.000513752166;
+        level_v[1] = 0.55;
+        ota_a0[1] = 19644.1244;
+        write_vos[1] = -0.000259803922;
+        level_v[2] = 0.8;
+        ota_a0[2] = 42921.4128;
+        write_vos[2] = -5.0160959e-05;
+        level_v[3] = 1.05;
+        ota_a0[3] = 48061.6719;
+        write_vos[3] = -1.51657663e-05;
+        level_v[4] = 1.3;
+        ota_a0[4] = 45143.212;
+        write_vos[4] = 3.33283805e-05;
+        ota_points = 4;
+        ota_out[0][0] = 0.757477;
+        ota_ft[0][0] = 211765761;
+        ota_fz[0][0] = 33340851.3;
+        ota_fp[0][0] = 245548032;
+        ota_q[0][0] = 0.991335296;
+        ota_out[0][1] = 1.0317;
+        ota_ft[0][1] = 211493099;
+        ota_fz[0][1] = 21429563.3;
+        ota_fp[0][1] = 206426865;
+        ota_q[0][1] = 1.02583423;
+        ota_out[0][2] = 1.18348;
+        ota_ft[0][2] = 211047747;
+        ota_fz[0][2] = 20137081.6;
+        ota_fp[0][2] = 201775707;
+        ota_q[0][2] = 1.01450256;
+        ota_out[0][3] = 1.29566;
+        ota_ft[0][3] = 210305886;
+        ota_fz[0][3] = 20133435.8;
+        ota_fp[0][3] = 201576447;
+        ota_q[0][3] = 0.971213057;
+        ota_out[1][0] = 0.752387;
+        ota_ft[1][0] = 298788350;
+        ota_fz[1][0] = 33739065.9;
+        ota_fp[1][0] = 250737476;
+        ota_q[1][0] = 0.914448592;
+        ota_out[1][1] = 1.02587;
+        ota_ft[1][1] = 298281784;
+        ota_fz[1][1] = 21678382.2;
+        ota_fp[1][1] = 212979070;
+        ota_q[1][1] = 0.916282033;
+        ota_out[1][2] = 1.17793;
+        ota_ft[1][2] = 297639072;
+        ota_fz[1][2] = 20219712.1;
+        ota_fp[1][2] = 207832671;
+        ota_q[1][2] = 0.903369524;
+        ota_out[1][3] = 1.29093;
+        ota_ft[1][3] = 296672829;
+        ota_fz[1][3] = 20221904.5;
+        ota_fp[1][3] = 207911605;
+        ota_q[1][3] = 0.867735123;
+        ota_out[2][0] = 0.747029;
+        ota_ft[2][0] = 476626931;
+        ota_fz[2][0] = 34514577;
+        ota_fp[2][0] = 244966592;
+        ota_q[2][0] = 0.820697576;
+        ota_out[2][1] = 1.01972;
+        ota_ft[2][1] = 475592154;
+        ota_fz[2][1] = 22192613;
+        ota_fp[2][1] = 214699119;
+        ota_q[2][1] = 0.783474964;
+        ota_out[2][2] = 1.17202;
+        ota_ft[2][2] = 474500859;
+        ota_fz[2][2] = 20529544.9;
+        ota_fp[2][2] = 209865599;
+        ota_q[2][2] = 0.767494054;
+        ota_out[2][3] = 1.28593;
+        ota_ft[2][3] = 473069396;
+        ota_fz[2][3] = 20540956.3;
+        ota_fp[2][3] = 209979656;
+        ota_q[2][3] = 0.742507646;
+        ota_out[3][0] = 0.741274;
+        ota_ft[3][0] = 489413840;
+        ota_fz[3][0] = 35062896.2;
+        ota_fp[3][0] = 239075439;
+        ota_q[3][0] = 0.831236548;
+        ota_out[3][1] = 1.01318;
+        ota_ft[3][1] = 488408067;
+        ota_fz[3][1] = 22613766.6;
+        ota_fp[3][1] = 212324145;
+        ota_q[3][1] = 0.791524758;
+        ota_out[3][2] = 1.16565;
+        ota_ft[3][2] = 487366966;
+        ota_fz[3][2] = 20738731.3;
+        ota_fp[3][2] = 207368951;
+        ota_q[3][2] = 0.774331692;
+        ota_out[3][3] = 1.28057;
+        ota_ft[3][3] = 486006375;
+        ota_fz[3][3] = 20771023.8;
+        ota_fp[3][3] = 207862640;
+        ota_q[3][3] = 0.747951735;
+        ota_out[4][0] = 0.734849;
+        ota_ft[4][0] = 423798264;
+        ota_fz[4][0] = 35292178.3;
+        ota_fp[4][0] = 230105585;
+        ota_q[4][0] = 0.886339663;
+        ota_out[4][1] = 1.00608;
+        ota_ft[4][1] = 423156010;
+        ota_fz[4][1] = 22868018.6;
+        ota_fp[4][1] = 203386152;
+        ota_q[4][1] = 0.878654896;
+        ota_out[4][2] = 1.15867;
+        ota_ft[4][2] = 422441898;
+        ota_fz[4][2] = 20776843.2;
+        ota_fp[4][2] = 197634852;
+        ota_q[4][2] = 0.866990219;
+        ota_out[4][3] = 1.27472;
+        ota_ft[4][3] = 421400824;
+        ota_fz[4][3] = 20871480.2;
+        ota_fp[4][3] = 198436460;
+        ota_q[4][3] = 0.837291566;
+        c_p = 8.00813172e-13;
+        c_h = 2.15292553e-12;
+        r_h = 2328.86974;
+        read_vos[0] = -0.000501607508;
+        read_vos[1] = -0.000259749454;
+        read_vos[2] = -5.02940905e-05;
+        read_vos[3] = -1.50472372e-05;
+        read_vos[4] = 3.34553252e-05;
+        leak_v_per_s = 1.08573247;
+        c_gd = 9.06620385e-16;
+        step_v[0] = -0.000468670955;
+        step_v[1] = 0.00025228208;
+        step_v[2] = 0.000434624953;
+        step_v[3] = 0.000551423164;
+        step_v[4] = 0.000678024797;
+        read_tau = 1.27762422e-08;
+        read_slew = 78211438.6;
+        reset_ohm = 5167.78119;
+        ota_slew = 613793379;
+        cmp_vth = 1.25354311;
+        cmp_delay = 1.02328911e-08;
+    endtask
 
 endmodule

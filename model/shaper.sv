@@ -27,20 +27,15 @@ module shaper_source (
         ->added;
     endtask
 
-    // one pulse, t in ns from its start
-    function automatic real unit_pulse(input real t);
-        real x;
-        if (t <= 0.0)
-            return 0.0;
-        x = t / tpeak;
-        return x * x * x * x * $exp(4.0 * (1.0 - x));
-    endfunction
-
+    // sum of the pulses at t (ns); x is the time from a pulse's start in peaking times
     function automatic real level_at(input real t);
-        real sum;
+        real sum, x;
         sum = baseline;
-        foreach (peak_at[k])
-            sum = sum + height[k] * unit_pulse(t - (peak_at[k] - tpeak));
+        foreach (peak_at[k]) begin
+            x = (t - peak_at[k]) / tpeak + 1.0;
+            if (x > 0.0 && x < tail_end)
+                sum = sum + height[k] * x * x * x * x * $exp(4.0 * (1.0 - x));
+        end
         return sum;
     endfunction
 

@@ -1,9 +1,18 @@
 """Build and run an Icarus testbench in a run folder."""
 
+import resource
 import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# A simulation that grows past this stops with an allocation error instead of taking the
+# machine's memory from every other run.
+MEMORY_LIMIT = 4 << 30
+
+
+def _limit_memory():
+    resource.setrlimit(resource.RLIMIT_AS, (MEMORY_LIMIT, MEMORY_LIMIT))
 
 
 class IcarusError(Exception):
@@ -31,6 +40,7 @@ def run_icarus(name, top, sources, folder, plusargs=(), timeout=1800):
         run = subprocess.run(
             ["vvp", "-n", str(image), *plusargs],
             cwd=folder, capture_output=True, text=True, timeout=timeout,
+            preexec_fn=_limit_memory,
         )
     except subprocess.TimeoutExpired:
         raise IcarusError(f"{name}: no end after {timeout} s") from None

@@ -169,16 +169,14 @@ module record_tb;
       if (valid === 1'b1) begin
         read = 1'b1;
         selected = -1.0;
-        fork : wait_select
-          begin
-            wait (os != 2'b00);
-            selected = $realtime;
-          end
-          begin
-            #300;
-          end
-        join_any
-        disable wait_select;
+
+        // os changes only on a rising clock edge; polling there avoids a fork per read,
+        // which Icarus does not free
+        for (int edges = 0; edges < 15 && selected < 0.0; edges++) begin
+          @(posedge clk);
+          #1;
+          if (os != 2'b00) selected = $realtime - 1.0;
+        end
 
         wait_until(tick + 200.0);
         read = 1'b0;

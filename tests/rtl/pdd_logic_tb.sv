@@ -117,16 +117,11 @@ module pdd_logic_tb;
     selected = -1.0;
     if (do_read) begin
       read = 1'b1;
-      fork : wait_select
-        begin
-          wait (os != 2'b00);
-          selected = $realtime;
-        end
-        begin
-          #300;
-        end
-      join_any
-      disable wait_select;
+      for (int edges = 0; edges < 15 && selected < 0.0; edges++) begin
+        @(posedge clk);
+        #1;
+        if (os != 2'b00) selected = $realtime - 1.0;
+      end
       wait_until(start + 200.0);
       read = 1'b0;
 

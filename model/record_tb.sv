@@ -102,9 +102,13 @@ module record_tb;
         t             = spell_to_ns + 1.0e3;
         amplitude[i]  = 0.1;
       end
-      peak_ns[i] = t;
+
+      // Peaks sit on the 1 ns grid. A peak between grid points can leave the source a wait
+      // below the 1 ps time precision, which Icarus runs as zero, so the source would loop
+      // at one instant.
+      peak_ns[i] = $floor(t + 0.5);
     end
-    last_ns = t;
+    last_ns = peak_ns[pulses - 1];
   endfunction
 
   task automatic wait_until(input real at_ns);

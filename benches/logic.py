@@ -1,9 +1,4 @@
-"""Logic bench of pdd_ctrl in Icarus: the directed testbench, the testbench with two model
-cells and its scoreboard, and the reset test.
-
-Prints failures (of both testbenches) and reset_unknowns (unknown output bits counted by the
-reset test), and exits non-zero when a testbench cannot be built or ends without its summary.
-"""
+"""Logic bench of pdd_ctrl in Icarus: failures of both testbenches and the reset test's unknown bits."""
 
 import argparse
 import os

@@ -1,8 +1,4 @@
-"""Poisson record of pdd_ctrl with two model cells in Icarus, scored in arrival order.
-
-Prints record_misses, record_max_error_mv, record_rms_error_mv, record_lost, record_pulses and
-record_seconds, and writes every pulse's read and error to record_errors.csv in the run folder.
-"""
+"""Poisson record of pdd_ctrl with two model cells in Icarus, scored in arrival order."""
 
 import argparse
 import os

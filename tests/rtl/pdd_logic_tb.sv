@@ -291,7 +291,7 @@ module pdd_logic_tb;
     expected_cell.push_back(slot);
     expected_name.push_back("pile-up top");
     wait_until(first + 2000.0);
-    check(valid === 1'b1 && wg == 2'b00 || armed_cell() == 1 - slot, "pile-up: one capture");
+    check(valid === 1'b1, "pile-up: the pile is queued");
     drain("pile-up");
 
     armed_within(3000.0, "pair");

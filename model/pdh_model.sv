@@ -59,7 +59,7 @@ module pdh_model (
     real leak_v_per_s = 0.0;
 
     // integration
-    real step_ns      = 0.25;      // Runge-Kutta step
+    real step_ns      = 0.5;       // Runge-Kutta step
     real tick_ns      = 1.0;       // own wake-up while something moves
     real quiet_v      = 1e-6;
 
@@ -73,7 +73,8 @@ module pdh_model (
     bit quiet;
 
     // OTA parameters of the current step
-    real a0_now, wt_now, wz_now, wp_now, q_now, vos_now;
+    real a0_now, wt_now, wz_now, wp_now, q_now;
+    real vos_now, vos_level = -1.0;
 
     // ------------------------------------------------------------------ fit file
 
@@ -390,63 +391,78 @@ module pdh_model (
         return target_out;
     endfunction
 
+    // constants of the current step, per ns
+    real pole_ns, zero_ns, pair2_ns, damp_ns, slew_ns, read_slew_ns, read_rate_ns;
+    real couple, to_hold_ns, to_cap_ns, leak_ns, reset_ns;
+
+    task step_constants();
+        pole_ns = wt_now / a0_now;
+        zero_ns = 1.0 / wz_now;
+        pair2_ns = wp_now * wp_now;
+        damp_ns = wp_now / q_now;
+        slew_ns = ota_slew * 1e-9;
+        read_slew_ns = read_slew * 1e-9;
+        read_rate_ns = 1e-9 / read_tau;
+        couple = (wg_now && wi_now) ? c_gd / c_p : 0.0;
+        to_hold_ns = 1e-9 / c_p;
+        to_cap_ns = 1e-9 / c_h;
+        leak_ns = leak_v_per_s * 1e-9;
+        reset_ns = rs_now ? 1e-9 / (reset_ohm * c_p) : 0.0;
+    endtask
+
     // derivatives per ns of v1, vo, vr, vh, vc
     task slopes(input real s_v1, input real s_vo, input real s_vr, input real s_vh,
-                          input real s_vc, input real u_in, output real d_v1, output real d_vo,
-                          output real d_vr, output real d_vh, output real d_vc);
-        real e, u, current, drive, limit;
+                input real s_vc, input real u_in, output real d_v1, output real d_vo,
+                output real d_vr, output real d_vh, output real d_vc);
+        real current, drive;
         d_v1 = 0.0;
         d_vr = 0.0;
         if (wi_now) begin
             // out = a0 (1 + s/wz) / ((1 + s a0/wt) (1 + s/(q wp) + s^2/wp^2)) (hold - vin + vos)
-            e = s_vh - u_in + vos_now;
-            d_v1 = wt_now / a0_now * (a0_now * e - s_v1);
+            d_v1 = pole_ns * (a0_now * (s_vh - u_in + vos_now) - s_v1);
             if ((s_v1 >= ota_vhigh && d_v1 > 0.0) || (s_v1 <= ota_vlow && d_v1 < 0.0))
                 d_v1 = 0.0;
-            u = s_v1 + d_v1 / wz_now;
-            limit = ota_slew * 1e-9;
-            d_vo = clip(s_vr, -limit, limit);
-            d_vr = wp_now * wp_now * (u - s_vo) - wp_now / q_now * s_vr;
+            d_vo = s_vr > slew_ns ? slew_ns : (s_vr < -slew_ns ? -slew_ns : s_vr);
+            d_vr = pair2_ns * (s_v1 + d_v1 * zero_ns - s_vo) - damp_ns * s_vr;
         end else begin
-            limit = read_slew * 1e-9;
-            d_vo = clip((read_target(s_vh) - s_vo) / (read_tau * 1e9), -limit, limit);
+            d_vo = (read_target(s_vh) - s_vo) * read_rate_ns;
+            d_vo = d_vo > read_slew_ns ? read_slew_ns : (d_vo < -read_slew_ns ? -read_slew_ns : d_vo);
         end
         if ((s_vo >= ota_vhigh && d_vo > 0.0) || (s_vo <= ota_vlow && d_vo < 0.0))
             d_vo = 0.0;
 
         current = (wg_now && wi_now) ? m1_current(s_vo) : 0.0;
-        m1_i = current;
         drive = (s_vh - s_vc) / r_h;
-        d_vh = (current - drive) / c_p * 1e-9 + leak_v_per_s * 1e-9;
-        if (wg_now && wi_now)
-            d_vh = d_vh + c_gd / c_p * d_vo;
-        d_vc = drive / c_h * 1e-9 + leak_v_per_s * 1e-9;
-        if (rs_now)
-            d_vh = d_vh + (vth - s_vh) / (reset_ohm * c_p) * 1e-9;
+        d_vh = (current - drive) * to_hold_ns + leak_ns + couple * d_vo + reset_ns * (vth - s_vh);
+        d_vc = drive * to_cap_ns + leak_ns;
     endtask
 
     // one Runge-Kutta step of h ns, vin starting at u0 and moving by slope per ns
     task rk_step(input real h, input real u0, input real slope);
-        real a[4], b[4], c[4], d[4], e[4];
-        real hs;
+        real a1, b1, c1, d1, e1, a2, b2, c2, d2, e2, a3, b3, c3, d3, e3, a4, b4, c4, d4, e4;
+        real half, sixth;
         ota_at(u0, vo);
-        vos_now = level_value(u0, 1);
+        if (u0 - vos_level > 1e-3 || vos_level - u0 > 1e-3) begin
+            vos_now = level_value(u0, 1);
+            vos_level = u0;
+        end
         m1_level = level_index(vh);
         m1_share = level_share(vh, m1_level);
-        for (int k = 0; k < 4; k++) begin
-            hs = (k == 0) ? 0.0 : ((k == 3) ? h : 0.5 * h);
-            if (k == 0)
-                slopes(v1, vo, vr, vh, vc, u0, a[0], b[0], c[0], d[0], e[0]);
-            else
-                slopes(v1 + hs * a[k - 1], vo + hs * b[k - 1], vr + hs * c[k - 1],
-                       vh + hs * d[k - 1], vc + hs * e[k - 1], u0 + hs * slope,
-                       a[k], b[k], c[k], d[k], e[k]);
-        end
-        v1 = clip(v1 + h / 6.0 * (a[0] + 2.0 * a[1] + 2.0 * a[2] + a[3]), ota_vlow, ota_vhigh);
-        vo = vo + h / 6.0 * (b[0] + 2.0 * b[1] + 2.0 * b[2] + b[3]);
-        vr = vr + h / 6.0 * (c[0] + 2.0 * c[1] + 2.0 * c[2] + c[3]);
-        vh = vh + h / 6.0 * (d[0] + 2.0 * d[1] + 2.0 * d[2] + d[3]);
-        vc = vc + h / 6.0 * (e[0] + 2.0 * e[1] + 2.0 * e[2] + e[3]);
+        step_constants();
+        half = 0.5 * h;
+        slopes(v1, vo, vr, vh, vc, u0, a1, b1, c1, d1, e1);
+        slopes(v1 + half * a1, vo + half * b1, vr + half * c1, vh + half * d1, vc + half * e1,
+               u0 + half * slope, a2, b2, c2, d2, e2);
+        slopes(v1 + half * a2, vo + half * b2, vr + half * c2, vh + half * d2, vc + half * e2,
+               u0 + half * slope, a3, b3, c3, d3, e3);
+        slopes(v1 + h * a3, vo + h * b3, vr + h * c3, vh + h * d3, vc + h * e3,
+               u0 + h * slope, a4, b4, c4, d4, e4);
+        sixth = h / 6.0;
+        v1 = clip(v1 + sixth * (a1 + 2.0 * a2 + 2.0 * a3 + a4), ota_vlow, ota_vhigh);
+        vo = vo + sixth * (b1 + 2.0 * b2 + 2.0 * b3 + b4);
+        vr = vr + sixth * (c1 + 2.0 * c2 + 2.0 * c3 + c4);
+        vh = vh + sixth * (d1 + 2.0 * d2 + 2.0 * d3 + d4);
+        vc = vc + sixth * (e1 + 2.0 * e2 + 2.0 * e3 + e4);
         // the output stage stops at its rails
         if (vo >= ota_vhigh) begin
             vo = ota_vhigh;
@@ -476,10 +492,15 @@ module pdh_model (
     // with vin more than 5 mV below the hold node, M1 being off; the hold nodes and the
     // READ output then move analytically.
     function bit is_quiet(input real u);
+        real margin;
         if (!wi_now)
             return 1;
-        return vo >= ota_vhigh && v1 >= ota_vhigh && vh - u + level_value(u, 1) > 5e-3
-               && (rs_now || near(vh, vc));
+        if (!rs_now && !near(vh, vc))
+            return 0;
+        margin = vh - u + level_value(u, 1);
+        // the output also rests on its low rail while M1's gate is held off
+        return (vo >= ota_vhigh && v1 >= ota_vhigh && margin > 5e-3)
+               || (!wg_now && vo <= ota_vlow && v1 <= ota_vlow && margin < -5e-3);
     endfunction
 
     // READ output after dt ns from v0: slew-limited, then exponential into its load
@@ -514,6 +535,11 @@ module pdh_model (
                 split = 0.0;
             vh = mean + split * c_h / total;
             vc = mean - split * c_p / total;
+            return;
+        end
+        if (vh - vth < 1e-7 && vth - vh < 1e-7 && vc - vth < 1e-7 && vth - vc < 1e-7) begin
+            vh = vth;
+            vc = vth;
             return;
         end
         // two nodes against vth: d/dt [x1 x2] = [[a11 a12] [a21 a22]] [x1 x2]
@@ -619,42 +645,84 @@ module pdh_model (
         hold = vh;
     end
 
-    // input and phase events
-    always @(vin or wi or wg or rs or vth) begin
-        real kick;
-        advance_to($realtime);
+    // A resting cell ignores vin samples below wake_below or above wake_above (WRITE, hold
+    // settled), and all of them in READ, where vin is not connected.
+    real wake_below = -1.0;
+    real wake_above = 1e9;
+    real vth_was = 0.25;
+    event wake;
+
+    task take_sample();
         if (vin != vin_at) begin
             vin_slope = ($realtime > t_vin && $realtime - t_vin <= 2.0 * tick_ns)
                         ? (vin - vin_at) / ($realtime - t_vin) : 0.0;
             vin_at = vin;
             t_vin = $realtime;
         end
-        // the turn to READ leaves its charge on the hold node and capacitor alike
-        if (wi_now && !wi) begin
-            kick = level_value(vh, 3);
-            vh = vh + kick;
-            vc = vc + kick;
-            vr = 0.0;
+    endtask
+
+    task set_wake_level();
+        wake_below = -1.0;
+        wake_above = 1e9;
+        if (quiet && wi_now && vh == vc && (!rs_now || vh == vth)) begin
+            if (vo >= ota_vhigh)
+                wake_below = vh + level_value(vh, 1) - 5e-3;
+            else
+                wake_above = vh + level_value(vh, 1) + 5e-3;
         end
-        if (!wi_now && wi) begin
-            v1 = vo;
-            vr = 0.0;
+    endtask
+
+    // input and phase events
+    always @(vin or wi or wg or rs or vth) begin
+        real kick;
+        if (quiet && wi === wi_now && wg === wg_now && rs === rs_now && vth == vth_was
+            && (!wi_now || vin < wake_below || vin > wake_above))
+            take_sample();
+        else begin
+            advance_to($realtime);
+            take_sample();
+            // the turn to READ leaves its charge on the hold node and capacitor alike
+            if (wi_now && !wi) begin
+                kick = level_value(vh, 3);
+                vh = vh + kick;
+                vc = vc + kick;
+                vr = 0.0;
+            end
+            if (!wi_now && wi) begin
+                v1 = vo;
+                vr = 0.0;
+            end
+            wi_now = wi;
+            wg_now = wg;
+            rs_now = rs;
+            vth_was = vth;
+            if (quiet) begin
+                quiet = is_quiet(vin_at);
+                if (!quiet)
+                    ->wake;
+            end else if (!wi_now)
+                quiet = 1'b1;
+            set_wake_level();
         end
-        wi_now = wi;
-        wg_now = wg;
-        rs_now = rs;
-        // a new vin sample or phase wakes the cell only where it can move it
-        if (quiet)
-            quiet = is_quiet(vin_at);
     end
 
-    // own steps while something moves
+    // Own steps while something moves; at rest, a wake-up every rest_ns keeps the outputs
+    // on their analytic course (every 2 ns while the READ output settles).
+    real rest_ns = 100.0;
+
     always begin
-        #(tick_ns);
+        if (quiet) begin
+            fork : resting
+                #((!wi_now && (vo - read_target(vh) > 1e-6 || read_target(vh) - vo > 1e-6))
+                  ? 2.0 : rest_ns);
+                @(wake);
+            join_any
+            disable resting;
+        end else
+            #(tick_ns);
         advance_to($realtime);
         quiet = is_quiet(input_at($realtime));
-        if (quiet)
-            wait (!quiet);
+        set_wake_level();
     end
 
     // built-in fit, written from the fit file of the tt run named at the top

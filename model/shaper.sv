@@ -13,28 +13,52 @@ module shaper_source (
     real lead_ns  = 100.0;
     real after_ns = 1500.0;
     real tail_end = 10.0;      // tail length in peaking times
-    real keep_ns  = 20000.0;   // a pulse is kept this long after its tail for true_peak
 
+    // every pulse, in order of its peak
     real peak_at [$];
     real height  [$];
     event added;
 
+    // number of pulses that start (less lead) at or before t
+    function automatic int started(input real t, input real lead);
+        int low, high, middle;
+        low = 0;
+        high = peak_at.size();
+        while (low < high) begin
+            middle = (low + high) / 2;
+            if (peak_at[middle] - tpeak - lead <= t)
+                low = middle + 1;
+            else
+                high = middle;
+        end
+        return low;
+    endfunction
+
     task automatic add_pulse(input realtime peak_time, input real amplitude);
+        int at;
         if (peak_time - tpeak < $realtime)
             $fatal(1, "shaper_source: pulse at %0.3f ns added after its start", peak_time);
-        peak_at.push_back(peak_time);
-        height.push_back(amplitude);
+        if (peak_at.size() == 0 || peak_time >= peak_at[peak_at.size() - 1]) begin
+            peak_at.push_back(peak_time);
+            height.push_back(amplitude);
+        end else begin
+            at = started(peak_time - tpeak, 0.0);
+            peak_at.insert(at, peak_time);
+            height.insert(at, amplitude);
+        end
         ->added;
     endtask
 
-    // sum of the pulses at t (ns); x is the time from a pulse's start in peaking times
+    // sum of the pulses at t (ns); x is the time from a pulse's start in peaking times, and
+    // pulses all last as long, so the walk back stops at the first that has ended
     function automatic real level_at(input real t);
         real sum, x;
         sum = baseline;
-        foreach (peak_at[k]) begin
+        for (int k = started(t, 0.0) - 1; k >= 0; k--) begin
             x = (t - peak_at[k]) / tpeak + 1.0;
-            if (x > 0.0 && x < tail_end)
-                sum = sum + height[k] * x * x * x * x * $exp(4.0 * (1.0 - x));
+            if (x >= tail_end)
+                break;
+            sum = sum + height[k] * x * x * x * x * $exp(4.0 * (1.0 - x));
         end
         return sum;
     endfunction
@@ -74,44 +98,74 @@ module shaper_source (
         return value > best ? value : best;
     endfunction
 
+    // the sum now, from the first pulse whose tail has not ended
+    int first_live = 0;
+
+    function automatic real level_now(input real t);
+        real sum, x;
+        while (first_live < peak_at.size()
+               && peak_at[first_live] - tpeak + tail_end * tpeak <= t)
+            first_live++;
+        sum = baseline;
+        for (int k = first_live; k < peak_at.size() && peak_at[k] - tpeak <= t; k++) begin
+            x = (t - peak_at[k]) / tpeak + 1.0;
+            sum = sum + height[k] * x * x * x * x * $exp(4.0 * (1.0 - x));
+        end
+        return sum;
+    endfunction
+
     // time to the next update: fine near a pulse, coarse on a tail, else the next lead-in
     function automatic real next_update(input real now);
-        real wait_ns, start;
-        wait_ns = 1e12;
-        foreach (peak_at[k]) begin
-            start = peak_at[k] - tpeak;
-            if (now >= start - lead_ns && now < peak_at[k] + after_ns)
+        real wait_ns;
+        int first;
+        // a lead-in that starts within the time precision has started
+        first = started(now + 1e-3, lead_ns);
+        wait_ns = (first < peak_at.size()) ? peak_at[first] - tpeak - lead_ns - now : 1e12;
+        for (int k = first - 1; k >= 0; k--) begin
+            if (now < peak_at[k] + after_ns)
                 return step_ns;
-            if (now >= peak_at[k] + after_ns && now < start + tail_end * tpeak)
-                wait_ns = (tail_ns < wait_ns) ? tail_ns : wait_ns;
-            else if (now < start - lead_ns && start - lead_ns - now < wait_ns)
-                wait_ns = start - lead_ns - now;
+            if (now >= peak_at[k] - tpeak + tail_end * tpeak)
+                break;
+            wait_ns = (tail_ns < wait_ns) ? tail_ns : wait_ns;
         end
         // a pulse added in the same time step as the last wake-up is caught here
         return (wait_ns < 0.5 * lead_ns) ? wait_ns : 0.5 * lead_ns;
     endfunction
 
-    // pulses whose tails have ended
-    task automatic drop_old(input real now);
-        for (int k = peak_at.size() - 1; k >= 0; k--)
-            if (now > peak_at[k] - tpeak + tail_end * tpeak + keep_ns) begin
-                peak_at.delete(k);
-                height.delete(k);
-            end
-    endtask
+    // end of the fine window of the pulses under way at now
+    function automatic real fine_end(input real now);
+        real last;
+        last = now;
+        for (int k = first_live; k < peak_at.size() && peak_at[k] - tpeak - lead_ns <= now + 1e-3; k++)
+            if (peak_at[k] + after_ns > last)
+                last = peak_at[k] + after_ns;
+        return last;
+    endfunction
+
+    // fine updates run to fine_until without a new look at the pulses, unless one is added
+    real fine_until = -1.0;
+    always @(added) fine_until = -1.0;
 
     initial begin
         real wait_ns;
         vin = baseline;
         forever begin
-            drop_old($realtime);
-            vin = level_at($realtime);
-            wait_ns = next_update($realtime);
-            fork : idle
+            vin = level_now($realtime);
+            if ($realtime + step_ns < fine_until)
+                wait_ns = step_ns;
+            else begin
+                wait_ns = next_update($realtime);
+                fine_until = (wait_ns <= step_ns) ? fine_end($realtime) : -1.0;
+            end
+            if (wait_ns <= step_ns)
                 #(wait_ns);
-                @(added);
-            join_any
-            disable idle;
+            else begin
+                fork : idle
+                    #(wait_ns);
+                    @(added);
+                join_any
+                disable idle;
+            end
         end
     end
 

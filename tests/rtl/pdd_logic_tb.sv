@@ -244,7 +244,9 @@ module pdd_logic_tb;
     wait_until(peak + 1000.0);
     check(valid === 1'b1, "handshake: capture queued after a read and reset during it");
     daq(1'b0, 1'b1, "reset without read");
-    check(valid === 1'b1 && os == 2'b00 && wi != 2'b11, "handshake: reset without read keeps the cell held");
+    slot = expected_cell.size() != 0 ? expected_cell[0] : 0;
+    check(valid === 1'b1 && os == 2'b00 && !wi[slot] && !rs[slot],
+          "handshake: reset without read keeps the cell held");
     daq(1'b1, 1'b0, "read after a reset without read");
     check(os != 2'b00 && valid === 1'b0, "handshake: cell read out until its reset");
     daq(1'b0, 1'b1, "late reset");

@@ -9,7 +9,9 @@ loop) take 280 MB, while the same loop with a plain `#50` stays at 7 MB.
 The record and the logic testbench wait for the output select by polling it one nanosecond
 after each rising clock edge, since os only changes there. `benches/icarus.py` limits every
 simulation it starts to 4 GB of address space, so a run that still leaks stops with an
-allocation error and a non-zero status instead of taking the machine's memory.
+allocation error and a non-zero status instead of taking the machine's memory. The shaper
+source and the model cell of this commit still wait that way in their idle loops, so the full
+record stops at the limit until they wait without a fork.
 
 A second trap was found alongside it. A pulse peaking between points of the 1 ps time grid
 could give the source a wait shorter than 1 ps, which Icarus runs as zero, and the source

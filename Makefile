@@ -73,9 +73,11 @@ layout-png: $(LAYOUT_DIR)/pdh.gds
 flow: $(CTRL_RTL) flow/config.mk flow/constraint.sdc flow/run.sh
 	bash flow/run.sh
 
-# datasheet curves and table of rows from the last signoff run of ullpeak
+# datasheet curves and the table of rows in the datasheet and README, from the last
+# signoff run of ullpeak (SPEC=folder to read another run)
+SPEC ?= $(BUILD)/signoff/ullpeak/spec
 datasheet:
-	python3 doc/datasheet.py --datasheet doc/datasheet.md --out doc/plots
+	python3 doc/datasheet.py --spec $(SPEC) --table doc/datasheet.md --table README.md --out doc/plots
 
 clean:
 	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR) $(BUILD)/flow

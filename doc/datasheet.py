@@ -135,6 +135,33 @@ def plot_settle(specs, out):
     save(fig, out, "settle.png")
 
 
+def plot_agreement(specs, out):
+    fig, axes = figure("Model against transistors on peak error", "peak (V)", "error (mV)")
+    for corner in CORNERS:
+        path = find_run(specs, "model", corner) / "model_agreement.csv"
+        rows = read_csv(path)
+        truth = column(rows, "amplitude_v", path)
+        axes.plot(truth, column(rows, "transistor_error_mv", path), "o-", color=COLOURS[corner],
+                  label=f"{corner} transistors")
+        axes.plot(truth, column(rows, "model_error_mv", path), "x--", color=COLOURS[corner],
+                  label=f"{corner} model")
+    axes.legend(fontsize=7, ncol=2)
+    save(fig, out, "agreement.png")
+
+
+def plot_record(specs, out):
+    fig, axes = figure("Record at tt: errors of the unpiled pulses read", "error (mV)", "pulses")
+    path = find_run(specs, "model", "tt") / "record_errors.csv"
+    rows = [row for row in read_csv(path) if row.get("status") == "read"]
+    if not rows:
+        raise PlotError(f"{path} has no pulse read")
+    errors = column(rows, "error_mv", path)
+    axes.hist(errors, bins=np.arange(-4, 4.01, 0.1), color=COLOURS["tt"])
+    axes.axvline(0, color="black", linewidth=0.8)
+    axes.set_xlim(-4, 4)
+    save(fig, out, "record_errors.png")
+
+
 # where each bench's figure comes from
 SOURCES = {
     "model": "model",
@@ -210,7 +237,13 @@ def write_table(specs, datasheet):
     print(f"wrote the rows of {datasheet}")
 
 
-PLOTS = {"peak": plot_peak, "walk": plot_walk, "settle": plot_settle}
+PLOTS = {
+    "peak": plot_peak,
+    "walk": plot_walk,
+    "settle": plot_settle,
+    "agreement": plot_agreement,
+    "record": plot_record,
+}
 
 
 def main(argv=None):
@@ -219,7 +252,8 @@ def main(argv=None):
                         help="a spec folder of a signoff run; repeat to search several")
     parser.add_argument("--out", type=Path, default=Path("doc/plots"))
     parser.add_argument("--corners", default=",".join(CORNERS))
-    parser.add_argument("--datasheet", type=Path, help="write the table of rows into this file")
+    parser.add_argument("--table", action="append", type=Path, default=[],
+                        help="write the table of rows between the rows markers of this file; repeatable")
     parser.add_argument("plots", nargs="*", default=list(PLOTS))
     args = parser.parse_args(argv)
     specs = args.spec or [Path("build/signoff/ullpeak/spec")]
@@ -230,8 +264,8 @@ def main(argv=None):
             if name not in PLOTS:
                 raise PlotError(f"no plot named {name}")
             PLOTS[name](specs, args.out)
-        if args.datasheet:
-            write_table(specs, args.datasheet)
+        for target in args.table:
+            write_table(specs, target)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

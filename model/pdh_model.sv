@@ -651,6 +651,7 @@ module pdh_model (
     real wake_above = 1e9;
     real vth_was = 0.25;
     event wake;
+    int   wakes = 0;
 
     task take_sample();
         if (vin != vin_at) begin
@@ -698,8 +699,10 @@ module pdh_model (
             vth_was = vth;
             if (quiet) begin
                 quiet = is_quiet(vin_at);
-                if (!quiet)
+                if (!quiet) begin
+                    wakes++;
                     ->wake;
+                end
             end else if (!wi_now)
                 quiet = 1'b1;
             set_wake_level();
@@ -708,16 +711,21 @@ module pdh_model (
 
     // Own steps while something moves; at rest, a wake-up every rest_ns keeps the outputs
     // on their analytic course (every 2 ns while the READ output settles).
+    // The rest ends on a delayed assignment of a fresh token, not a fork, because Icarus
+    // never frees a disabled fork; an alarm from an earlier rest carries an old token.
     real rest_ns = 100.0;
+    int  alarm = 0;
+    int  token = 0;
 
     always begin
+        int seen;
         if (quiet) begin
-            fork : resting
-                #((!wi_now && (vo - read_target(vh) > 1e-6 || read_target(vh) - vo > 1e-6))
-                  ? 2.0 : rest_ns);
-                @(wake);
-            join_any
-            disable resting;
+            token++;
+            alarm <= #((!wi_now && (vo - read_target(vh) > 1e-6 || read_target(vh) - vo > 1e-6))
+                       ? 2.0 : rest_ns) token;
+            seen = wakes;
+            while (alarm != token && wakes == seen)
+                @(alarm or wake);
         end else
             #(tick_ns);
         advance_to($realtime);

@@ -18,6 +18,7 @@ module shaper_source (
     real peak_at [$];
     real height  [$];
     event added;
+    int   additions = 0;
 
     // number of pulses that start (less lead) at or before t
     function automatic int started(input real t, input real lead);
@@ -46,6 +47,7 @@ module shaper_source (
             peak_at.insert(at, peak_time);
             height.insert(at, amplitude);
         end
+        additions++;
         ->added;
     endtask
 
@@ -146,8 +148,15 @@ module shaper_source (
     real fine_until = -1.0;
     always @(added) fine_until = -1.0;
 
+    // The idle wait ends on its own alarm or on a new pulse. The alarm is a delayed
+    // assignment of a fresh token rather than a fork, because Icarus never frees a disabled
+    // fork; an alarm left over from an earlier wait carries an old token and is ignored.
+    int alarm = 0;
+    int token = 0;
+
     initial begin
         real wait_ns;
+        int seen;
         vin = baseline;
         forever begin
             vin = level_now($realtime);
@@ -160,11 +169,11 @@ module shaper_source (
             if (wait_ns <= step_ns)
                 #(wait_ns);
             else begin
-                fork : idle
-                    #(wait_ns);
-                    @(added);
-                join_any
-                disable idle;
+                token++;
+                alarm <= #(wait_ns) token;
+                seen = additions;
+                while (alarm != token && additions == seen)
+                    @(alarm or added);
             end
         end
     end

@@ -1,7 +1,8 @@
 """Real-number model of pdh: block runs of the drawn cell at the corner, the model's fit from
-them, and the model against the transistor peak deck at five amplitudes (a signoff command
-bench with cell = ["pdh", "bias"]; it prints agreement_mv and writes pdh_fit.txt and
-model_agreement.csv in $SIGNOFF_DIR)."""
+them, the model against the transistor peak deck at five amplitudes, and the 10,000-pulse
+record on that fit (a signoff command bench with cell = ["pdh", "bias"]; it prints
+agreement_mv and the record_* figures and writes pdh_fit.txt, model_agreement.csv,
+record.log and record_errors.csv in $SIGNOFF_DIR)."""
 
 import argparse
 import concurrent.futures
@@ -23,6 +24,7 @@ sys.path.insert(0, str(ROOT))
 
 import loopgain  # noqa: E402
 from loopgain import LoopError  # noqa: E402
+from record import RecordError, print_figures, run_record  # noqa: E402
 from measure.peak import measure_peak  # noqa: E402
 from measure.waveform import MeasureError, read_waveform  # noqa: E402
 
@@ -816,7 +818,7 @@ def run(args):
     for stale in list(folder.glob("ota_*.dat")) + [folder / n for n in (
             "hold_z.dat", "turn.dat", "comparator_dc.dat", "comparator_tran.dat",
             "write.txt", "read.txt",
-            "pdh_fit.txt", "model_agreement.csv")]:
+            "pdh_fit.txt", "model_agreement.csv", "record.log", "record_errors.csv")]:
         if stale.exists():
             stale.unlink()
 
@@ -876,6 +878,8 @@ def run(args):
     for truth, t, m in zip(truths, transistor, model):
         print(f"peak {truth:.2f} V: transistors {t * 1e3:+.3f} mV, model {m * 1e3:+.3f} mV")
     print(f"agreement_mv = {figure * 1e3:.4f}")
+
+    print_figures(run_record(folder, fit_path))
     return 0
 
 
@@ -891,7 +895,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return run(args)
-    except (LoopError, FitError, MeasureError, OSError, subprocess.SubprocessError) as error:
+    except (LoopError, FitError, MeasureError, RecordError, OSError,
+            subprocess.SubprocessError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

@@ -158,7 +158,7 @@ module pdh_model (
             $fatal(1, "pdh_model: cannot open fit file %s", path);
         clear_fit();
         lines = 0;
-        while ($fgets(line, fd)) begin
+        while ($fgets(line, fd) != 0) begin
             if (line.len() < 2)
                 continue;
             count = $sscanf(line, "%s %f", name, value);

@@ -14,7 +14,7 @@ module record_tb;
   // record settings
   int    pulses   = 10000;
   int    seed     = 20230517;
-  int    state;
+  int unsigned state;
   real   spell_ms = 100.0;
   string log_name = "record.log";
 
@@ -79,8 +79,24 @@ module record_tb;
   int  log_file;
   bit  ready = 1'b0;
 
+  // The full-range $random of IEEE 1364 Annex N, written out step by step. The $random
+  // of Verilator follows a sequence of its own, and both simulators must draw the same
+  // record from one seed.
+  function automatic int unsigned annex_random();
+    localparam real STEP = 0.00000011920928955078125;  // 2**-23
+    real c, r;
+    if (state == 0) state = 259341593;
+    state = 69069 * state + 1;
+    c = 1.0 + real'(state >> 9) * STEP;
+    c = c + c * STEP;
+    c = 4294967295.0 * (c - 1.0) - 2147483648.0;
+    r = (c + 2147483648.0) / 4294967295.0;
+    r = r * 4294967296.0 - 2147483648.0;
+    return (r >= 0.0) ? int'(longint'($floor(r))) : int'(-longint'($floor(1.0 - r)));
+  endfunction
+
   function automatic real uniform();
-    return ($unsigned($random(state)) + 0.5) / 4294967296.0;
+    return (annex_random() + 0.5) / 4294967296.0;
   endfunction
 
   function automatic void make_record();
@@ -206,10 +222,7 @@ module record_tb;
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("spell_ms=%f", spell_ms));
     log_file = $fopen(log_name, "w");
-    if (log_file == 0) begin
-      $display("record_tb: cannot open %s", log_name);
-      $finish_and_return(2);
-    end
+    if (log_file == 0) $fatal(1, "record_tb: cannot open %s", log_name);
     make_record();
     ready = 1'b1;
     $fdisplay(log_file, "record %0d %0d %.3f", pulses, seed, source.tpeak);

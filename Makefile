@@ -22,7 +22,7 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 
-.PHONY: all cosim rtl-test logic-test record layout layout-png flow datasheet clean
+.PHONY: all cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
 
 all: cosim
 
@@ -50,9 +50,13 @@ rtl-test: $(CTRL_RTL) $(CTRL_TB)
 logic-test:
 	python3 benches/logic.py --dir $(BUILD)/logic
 
-# the model's 10,000-pulse record with the built-in typical values
+# the model's 10,000-pulse record with the built-in typical values, built by Verilator;
+# record-icarus runs the same sources in Icarus (about 20 minutes)
 record:
 	python3 benches/record.py --dir $(BUILD)/record
+
+record-icarus:
+	python3 benches/record.py --simulator icarus --dir $(BUILD)/record-icarus
 
 # drawn pdh cell: Magic in batch writes build/layout/pdh.gds and pdh.mag
 layout: $(LAYOUT_DIR)/pdh.gds

@@ -9,9 +9,14 @@ loop) take 280 MB, while the same loop with a plain `#50` stays at 7 MB.
 The record and the logic testbench wait for the output select by polling it one nanosecond
 after each rising clock edge, since os only changes there. `benches/icarus.py` limits every
 simulation it starts to 4 GB of address space, so a run that still leaks stops with an
-allocation error and a non-zero status instead of taking the machine's memory. The shaper
-source and the model cell of this commit still wait that way in their idle loops, so the full
-record stops at the limit until they wait without a fork.
+allocation error and a non-zero status instead of taking the machine's memory.
+
+The shaper source and the model cell now end an idle wait on an alarm of their own. Each
+wait takes a fresh token, schedules `alarm <= #(wait) token` and waits on `@(alarm or wake)`
+until the alarm carries that token or a wake-up has been counted. An alarm left from a wait
+that ended early carries an old token and is ignored, so a wait ends exactly where the fork
+ended it, and the 100-pulse record writes the same log as before. The full record in Icarus
+now stays below 10 MB.
 
 A second trap was found alongside it. A pulse peaking between points of the 1 ps time grid
 could give the source a wait shorter than 1 ps, which Icarus runs as zero, and the source

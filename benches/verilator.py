@@ -47,6 +47,11 @@ def run_verilator(name, top, sources, folder, plusargs=(), timeout=1800, jobs=2)
     if build.returncode != 0 or not binary.is_file():
         raise VerilatorError(f"{name}: verilator failed\n{build.stdout[-2000:]}{build.stderr[-2000:]}")
 
+    # the precompiled headers and objects take about 150 MB a run folder
+    for pattern in ("*.gch", "*.o", "*.a"):
+        for stale in objects.glob(pattern):
+            stale.unlink()
+
     try:
         run = subprocess.run(
             [str(binary), *plusargs],

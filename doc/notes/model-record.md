@@ -1,7 +1,7 @@
 # The model's Poisson record runs in Verilator
 
-The 10,000-pulse record (`model/record_tb.sv`) took 20 minutes on one core in Icarus, which
-is too long for a bench that CI runs at three corners. Verilator 5 (`--binary --timing`)
+The 10,000-pulse record (`model/record_tb.sv`) takes 27 minutes on one core in Icarus
+(1650 s, 9.5 MB), which is too long for a bench that CI runs at three corners. Verilator 5 (`--binary --timing`)
 builds the same sources, the two model cells, the shaper source and `rtl/pdd_ctrl.sv`, in
 about 20 s on two jobs and runs the whole record in 26 s on one thread. `benches/model.py`
 now runs it after the fit, with the fit file of its corner, and prints the record figures
@@ -15,9 +15,9 @@ in SystemVerilog, which gives exactly the pulse list that Icarus's `$random` gav
 The lint waivers (LATCH, INITIALDLY, ZERODLY) are listed in `benches/verilator.py`, because
 each one is a testbench habit that the model needs.
 
-On 100 pulses with a 1 ms quiet spell, both simulators write the same log, line for line.
-On the full record at the built-in typical fit, Verilator gives 6 misses, 3.187 mV largest
-error, 2.5721 mV rms and 1568 lost pulses.
+Both simulators write the same log, line for line, on 100 pulses with a 1 ms quiet spell
+and on the full record at the built-in typical fit. That record gives 6 misses, 3.187 mV
+largest error, 2.5721 mV rms and 1568 lost pulses.
 
 | corner | agreement | misses | largest error | rms error | lost | record | bench |
 |---|---|---|---|---|---|---|---|

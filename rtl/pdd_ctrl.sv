@@ -1,8 +1,9 @@
 // Controller of the two-cell peak detector and derandomizer. It arms one empty
 // cell at a time once the input sits below that cell's hold capacitor, and takes
 // a rising comparator output after at least three synchronised clocks low as the
-// peak. The addresses of full cells wait in a two-deep FIFO for the DAQ's read
-// and reset handshakes, and the test pins take over the cell chosen by tsel.
+// peak, counting only samples taken after the gate switch closed. The addresses of
+// full cells wait in a two-deep FIFO for the DAQ's read and reset handshakes, and
+// the test pins take over the cell chosen by tsel.
 
 module pdd_ctrl (
     input  logic       clk,
@@ -26,11 +27,15 @@ module pdd_ctrl (
   localparam int QUALIFY_CLOCKS = 3;
   localparam int RELEASE_CLOCKS = 4;
   localparam int REFRESH_CLOCKS = 4096;
+  localparam int EARLY_CLOCKS   = 2;
+  localparam int STUCK_CLOCKS   = 16;
 
   localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
   localparam logic [1:0]  QUALIFIED    = 2'(QUALIFY_CLOCKS);
   localparam logic [1:0]  RELEASE_LAST = 2'(RELEASE_CLOCKS - 1);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
+  localparam logic [1:0]  EARLY_DONE   = 2'(EARLY_CLOCKS);
+  localparam logic [11:0] STUCK_LAST   = 12'(STUCK_CLOCKS - 1);
 
   typedef enum logic [2:0] {
     EMPTY,
@@ -120,6 +125,8 @@ module pdd_ctrl (
     logic [1:0]  low_count, low_next;
     logic [1:0]  release_count, release_next;
     logic [11:0] refresh_count, refresh_next;
+    logic [1:0]  early_count, early_next;
+    logic        early, late_arm, late_reg, stuck;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay, refresh;
     logic        qualified_reg, input_switch, gate_switch, cap_reset, output_select;
 
@@ -131,6 +138,18 @@ module pdd_ctrl (
     assign peak         = state == ARMED && pk_now && qualified[c];
     assign quiet        = pk_now && pk_last && low_count == 0;
     assign stay         = state_next == state;
+
+    // Late arm
+    // The synchronised pk of ARMING and of the first two ARMED clocks was sampled
+    // before wg closed. If it is low there, the input had risen above vth and wg
+    // closed on an OTA output at its low rail, so M1 pumped C_H above the input.
+    // Those samples do not count towards the qualification, so the short pk low of
+    // the pump is not taken as a peak. A late arm that sees no qualified event and
+    // then stays quiet for STUCK_CLOCKS returns to empty, since its C_H may sit
+    // above a small pulse until the next refresh.
+    assign early    = state == ARMED && early_count != EARLY_DONE;
+    assign late_arm = (state == ARMING || early) && !pk_now;
+    assign stuck    = state == ARMED && late_reg && !early && quiet && refresh_count >= STUCK_LAST;
 
     assign writing[c]  = state == ARMING || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
@@ -181,6 +200,7 @@ module pdd_ctrl (
           EMPTY:     if (arm_this) state_next = ARMING;
           ARMING:    state_next = ARMED;
           ARMED:     if (peak) state_next = CLOSING;
+                     else if (stuck) state_next = EMPTY;
           CLOSING:   state_next = HELD;
           HELD:      if (popped) state_next = READOUT;
           READOUT:   if (reset_edge) state_next = RELEASING;
@@ -196,6 +216,7 @@ module pdd_ctrl (
       release_next = '0;
       low_next     = '0;
       refresh_next = '0;
+      early_next   = '0;
       refresh      = 1'b0;
 
       if (stay && state == EMPTY)
@@ -204,7 +225,10 @@ module pdd_ctrl (
       if (stay && state == RELEASING)
         release_next = release_count == RELEASE_LAST ? release_count : release_count + 2'd1;
 
-      if (stay && state == ARMED && !pk_now)
+      if (stay && state == ARMED)
+        early_next = early_count == EARLY_DONE ? early_count : early_count + 2'd1;
+
+      if (stay && state == ARMED && !early && !pk_now)
         low_next = low_count == QUALIFIED ? low_count : low_count + 2'd1;
 
       // A refresh due during an event waits at the last count until pk is quiet.
@@ -224,6 +248,8 @@ module pdd_ctrl (
         low_count     <= '0;
         release_count <= '0;
         refresh_count <= '0;
+        early_count   <= '0;
+        late_reg      <= 1'b0;
         qualified_reg <= 1'b0;
         input_switch  <= 1'b1;
         gate_switch   <= 1'b0;
@@ -236,6 +262,10 @@ module pdd_ctrl (
         low_count     <= low_next;
         release_count <= release_next;
         refresh_count <= refresh_next;
+        early_count   <= early_next;
+        if (state_next != ARMED)        late_reg <= 1'b0;
+        else if (late_arm)              late_reg <= 1'b1;
+        else if (low_next == QUALIFIED) late_reg <= 1'b0;
         qualified_reg <= low_next == QUALIFIED;
         input_switch  <= state_next == EMPTY || state_next == ARMING || state_next == ARMED
                          || state_next == CLOSING;

@@ -479,6 +479,46 @@ module pdd_ctrl_tb;
       pulse_reset();
     end
 
+    // Late arm: pk falls just after the arm decision, as when the input rises above vth
+    // before wg closes. The pump's short pk low is no peak, and a quiet late arm empties.
+    power_on();
+    pk = 2'b11;
+    wait_code(0, SWITCHING, 20, taken);
+    rises = pk_fnd_rises;
+    pk[0] = 1'b0;
+    clocks(3);
+    #6;
+    pk[0] = 1'b1;
+    clocks(8);
+    check(code(0) == ARMED && pk_fnd_rises == rises, "late arm: the pump's pk low is no peak");
+    count = 0;
+    while (code(0) == ARMED && count < 30) begin
+      clocks(1);
+      count++;
+    end
+    check(code(0) == EMPTY && count >= 5 && count <= 10,
+          $sformatf("late arm: quiet cell empties 16 clocks after the arm (%0d more)", count));
+    expect_code(1, ARMED, 20, "late arm: cell 1 armed next on the baseline");
+    check(code(0) == EMPTY && pk_fnd_rises == rises, "late arm: cell 0 empty, no pk_fnd");
+
+    // late arm that the input then overtakes: one peak
+    pk_event(1, 10);
+    expect_code(1, HELD, 5, "clean arm: peak taken");
+    expect_code(0, SWITCHING, 20, "late arm: cell 0 arming");
+    rises = pk_fnd_rises;
+    pk[0] = 1'b0;
+    clocks(3);
+    #6;
+    pk[0] = 1'b1;
+    clocks(2);
+    pk_event(0, 10);
+    expect_code(0, HELD, 5, "late arm: the following event is taken");
+    check(pk_fnd_rises == rises + 1, $sformatf("late arm: one pk_fnd pulse (%0d)", pk_fnd_rises - rises));
+    pulse_read();
+    pulse_reset();
+    pulse_read();
+    pulse_reset();
+
     // invariants
     check(bad_unknown == 0, $sformatf("no unknown output (%0d)", bad_unknown));
     check(bad_double == 0, $sformatf("never two cells armed (%0d)", bad_double));

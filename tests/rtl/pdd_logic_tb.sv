@@ -306,6 +306,19 @@ module pdd_logic_tb;
     wait_until(first + 2500.0);
     drain("pair");
 
+    // Two piled pulses 1.35 us apart whose sum dips below vth for about 120 ns. The other
+    // cell arms in the dip while the second pulse already rises, and must record that
+    // pulse once, with its own height.
+    armed_within(3000.0, "dip");
+    t = PERIOD_NS * $ceil($realtime / PERIOD_NS);
+    first = t + 2000.0;
+    source.add_pulse(first, 0.783);
+    source.add_pulse(first + 1352.0, 0.394);
+    note_capture(first, "dip 0.98 V");
+    note_capture(first + 1352.0, "dip 0.60 V after the dip");
+    wait_until(first + 2500.0);
+    drain("dip");
+
     // refresh of an armed cell against upward leakage at the droop row's limit
     armed_within(3000.0, "refresh");
     slot = armed_cell();

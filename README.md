@@ -130,7 +130,10 @@ One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak 
 The comparator senses the OTA output ahead of the gate switch, so an empty cell's pk tells
 whether the input sits below vth. The controller arms a cell only after pk has been high on
 two synchronised samples while the cell is empty, which keeps a cell off the falling tail of
-a large pulse without timed retries. While a cell is armed and quiet, its rs is pulsed for
+a large pulse without timed retries. A peak needs three low samples of pk taken after the
+gate switch closed. A cell armed just as the input rose above vth, whose C_H the closing
+switch has pumped, returns to empty if it then stays quiet for 16 clocks (note on the false
+capture between piled pulses). While a cell is armed and quiet, its rs is pulsed for
 one clock every 4096 clocks to undo leakage. A released cell keeps its input switch open
 while the other cell has an event in progress.
 

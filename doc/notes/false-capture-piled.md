@@ -50,7 +50,11 @@ The whole record with the same model files:
 |---|---|---|---|---|---|
 | before | 6 | 1568 | 2220 | 3.187 mV | 2.572 mV |
 | abort (dropped, below) | 0 | 1598 | 2192 | 3.187 mV | 2.572 mV |
-| fix | FULLC |
+| fix | 0 | 1562 | 2226 | 3.187 mV | 2.572 mV |
+
+With the fix the record took 34 late arms. Each was cleared after 4 to 8 clocks by the
+input overtaking the pumped C_H, and none returned to empty. The 5558 unpiled pulses were
+read with the same values as before.
 
 A scan of two pulses (first 0.3, 0.5, 0.8 and 1.1 V, second 0.1 to 0.5 V above the
 baseline, 600 to 1500 ns apart in 20 ns steps, then a 0.1 V pulse 8 us later, DAQ at 1 MHz)

@@ -40,9 +40,10 @@ clean capture are unchanged.
 The six cases were run in Icarus as short windows of the record (its pulses from a few
 before each case to a few after, shifted to start near 20 us on the same DAQ grid and clock
 phase), with copies of the model cell and shaper source whose idle loops no longer fork
-(Icarus fork-memory note), so that the whole record fits in memory. With the old controller each window gave its false read. With the fix
-each of them gave a read of the second pulse instead, 2.0 to 2.6 mV above its truth (for
-example 0.5353 V against 0.5327 V in the third case).
+(Icarus fork-memory note), so that the whole record fits in memory. With the old controller
+each window gave its false read. With the fix each of them gave a read of the second pulse
+instead, 2.0 to 2.6 mV above its truth (for example 0.5353 V against 0.5327 V in the third
+case).
 
 The whole record with the same model files:
 
@@ -83,4 +84,5 @@ Returning a late arm to empty at once also removed every false read, but a cell 
 waits for the input to fall below vth, so the rising pulse is lost. In the record 30 more
 piled pulses were lost. With two 1.3 V pulses, the model lost the second one when they were
 1460 ns apart or closer, against 1420 ns with the old controller, which leaves 40 ns of
-margin to the specification's 1.5 us pair.
+margin to the specification's 1.5 us pair. The kept fix captures that pair down to 1440 ns,
+as the old controller does.

@@ -37,6 +37,15 @@ XWGN gate wg out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 
 XWGP gate wgb out vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.6 as=0.6 pd=4.6 ps=4.6
 XPU gate wg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.13 as=0.13 pd=1.46 ps=1.46
 
+* hold dummies on wg
+* Both pull hold down when wg falls, against the WRITE loop's overshoot and M1's gate kick
+* (about +2 mV). XDP's channel forms only then and only above |Vtp|, so it takes most at high
+* levels, and XDN's channel from WRITE gives back most at low levels. Together they take about
+* 2.2 mV off every level at tt. XDP alone would not do: per um of width it moves 0.3 V by
+* 0.09 mV and 1.3 V by 0.32 mV (hold-dummy note).
+XDP hold wg hold vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.5 as=1.5 pd=10.6 ps=10.6
+XDN hold wg hold vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.9 as=0.9 pd=6.6 ps=6.6
+
 * reset switch, plain and long because its leakage is droop. W=1.68 (four times the
 * minimum) brings the 2.65 pF of hold capacitance from 1.3 V to within 1 mV of vth in the
 * controller's 240 ns reset at ss_cold; at W=0.42 it stopped 43 to 58 mV high there and

@@ -74,6 +74,8 @@ array set SZ {
     rect.XPU  {pfet_01v8      0.42 0.5  1}
     rect.XRSN {nfet_01v8      1.68 1    1}
     rect.XRSP {pfet_01v8      1.68 1    1}
+    rect.XDP  {pfet_01v8      5    0.15 1}
+    rect.XDN  {nfet_01v8      3    0.15 1}
     rect.XIN  {nfet_01v8      0.5  0.15 1}
     rect.XIP  {pfet_01v8      1    0.15 1}
     cmp.XR    {pfet_01v8      24   0.25 6}
@@ -377,14 +379,15 @@ set OTA_R [concat {
 # M1 sits among the comparator's replica units (see comparator).
 set RECT_N {
     {m XWIN rect.XWIN inn wi vin} {m XFBN rect.XFBN inn wib out}
-    {m XWGN rect.XWGN gate wg out} {m XRSN rect.XRSN hold rs vth}
+    {m XWGN rect.XWGN gate wg out} {m XDN rect.XDN hold wg hold}
+    {m XRSN rect.XRSN hold rs vth}
     {m XI1N rect.XIN wib wi vss} {m XI2N rect.XIN wgb wg vss}
     {m XI3N rect.XIN rsb rs vss}
 }
 set RECT_P {
     {m XWIP rect.XWIP inn wib vin} {m XFBP rect.XFBP inn wi out}
     {m XWGP rect.XWGP gate wgb out} {m XPU rect.XPU gate wg vdd}
-    {m XRSP rect.XRSP hold rsb vth}
+    {m XDP rect.XDP hold wg hold} {m XRSP rect.XRSP hold rsb vth}
     {m XI1P rect.XIP wib wi vdd} {m XI2P rect.XIP wgb wg vdd}
     {m XI3P rect.XIP rsb rs vdd}
 }

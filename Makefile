@@ -22,7 +22,9 @@ PDK_ROOT  ?= /opt/pdk
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 
-.PHONY: all cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
+SHELL := /bin/bash
+
+.PHONY: all test cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
 
 all: cosim
 
@@ -82,6 +84,22 @@ flow: $(CTRL_RTL) flow/config.mk flow/constraint.sdc flow/run.sh
 SPEC ?= $(BUILD)/signoff/ullpeak/spec
 datasheet:
 	python3 doc/datasheet.py --spec $(SPEC) --table doc/datasheet.md --table README.md --out doc/plots
+
+# the project's tests: build from source, the controller's testbench, the unit tests, then
+# the whole sign-off of every configuration in signoff/ (the drawn pdh cell alone, then the
+# whole of ullpeak); only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means
+# that all that failed stands in signoff/pending
+test: cosim rtl-test layout
+	python3 -m pytest -q tests
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	set -o pipefail; for config in signoff/pdh.toml signoff/ullpeak.toml; do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config | tee $(BUILD)/signoff-$$name.log || exit 1; \
+	  case "$$(tail -n 1 $(BUILD)/signoff-$$name.log)" in \
+	    "SIGNOFF PASS "*|"SIGNOFF OPEN "*) ;; \
+	    *) echo "sign-off verdict of $$config is neither PASS nor OPEN"; exit 1 ;; \
+	  esac; \
+	done
 
 clean:
 	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR) $(BUILD)/flow

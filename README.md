@@ -28,50 +28,47 @@ reset handshake.
 ## Results
 
 One pdh cell is drawn (`layout/pdh.tcl`, a Magic script that places the kit's device
-generators and draws its own wires; 80.5 x 240.9 um, clean in KLayout's and Magic's DRC and
+generators and draws its own wires; 80.5 x 241.9 um, clean in KLayout's and Magic's DRC and
 matched by LVS). Every bench that holds pdh simulates its extracted netlist (capacitance
 only, from `signoff extract`); the bias tree, which is not drawn, stays a schematic, and so
-do the block benches of ota, comparator, outsel and bias.
+do the block benches of ota, comparator, outsel and bias. The model's rows come from
+`model/pdh_model.sv`, fitted at each corner from block runs of the extracted cell; the logic
+rows from the RTL in Icarus; the flow rows from the routed controller.
 
 ![pdh as drawn](doc/pdh_layout.png)
 
-The figures below are from the extracted pdh with the schematic bias tree, made by
-`signoff sim signoff/ullpeak.toml BENCH --corner C` for each bench and corner on the
-commit that added this table. Peak error is the worst of ten fixed-seed mismatch samples at
-each corner; walk is the run without mismatch, as the row judges it. CI's `signoff run` of
-`signoff/pdh.toml` and `signoff/ullpeak.toml` reruns all of them on every landing, and its
-log holds the current figures.
+RESULTS_SOURCE
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| peak error, 0.3 to 1.3 V, 500 ns peaking, with mismatch | at most 4 mV | 3.30 mV | 3.44 mV | 2.63 mV | met |
-| pair error, pulses 1.5 us apart (whole circuit) | at most 4 mV | 3.30 mV | 3.41 mV | 2.64 mV | met |
-| walk, true peak to pk | at most 30 ns | 6.6 ns | 10.9 ns | 5.2 ns | met |
-| READ settling to 1 mV into 3 pF | at most 250 ns | 132 ns | 157 ns | 116 ns | met |
-| READ follower phase margin | at least 55 deg | 75.2 deg | 100.1 deg | 62.4 deg | met |
-| WRITE loop phase margin, 25 and 2.5 uA | at least 45 deg | 67.2 deg | 68.9 deg | 63.4 deg | met |
-| droop at ff_hot | at most 100 mV/ms | | | 5.1 mV/ms | met |
-| supply current at tt | at most 720 uA | 371 uA | | | met |
-| misses of the whole circuit | 0 | 0 | 0 | 0 | met |
-| peak error at 250 ns peaking (stretch) | at most 4 mV | 4.35 mV | 4.54 mV | 3.80 mV | missed at tt and ss_cold, gates nothing |
+<!-- rows: not written yet -->
+<!-- end of rows -->
 
-Beside the rows, from the same runs: the WRITE loop keeps 33.8, 34.3 and 27.6 deg at
-0.25 uA of M1 current and 10.7, 11.3 and 4.8 deg at 0.03 uA, where the peak is captured
-(no row judges these); the READ follower with its output switch open keeps 95.1, 48.5 and
-90.1 deg; over the ten mismatch samples the walk reaches 18.5, 25.3 and 13.6 ns.
-`signoff/pdh.toml` runs the same peak bench on the drawn cell alone (at tt, worst of ten samples 3.30 mV, `signoff sim signoff/pdh.toml peak --corner tt`).
+RESULTS_BESIDE
 
-The supply current is the transistors' I(vdd) averaged over the whole-circuit bench. On the
-schematic it is 339 uA at tt; the extracted cells draw about 26 uA more in a quiet stretch,
-a static difference whose cause was not found. The controller draws nothing in ngspice (it
-runs through d_cosim), so its share will be listed from the flow's power report once that
-flow exists.
+## Set-up
 
-The real-number model and its record, the logic bench and reset test, the controller's flow
-and two of the four planted faults (the one that moves a model figure and the logic one) are
-not built yet. They are listed in `signoff/pending`, which CI prints. Two planted faults are
-in: five OTA bias units of cell 0 wired to cell 1 (caught by row settle) and the MIM
-top-plate vias left out of the drawing (caught by LVS).
+On a fresh machine, build the controller for d_cosim and draw the pdh cell, then run the
+whole sign-off of ullpeak (about 15 minutes on 8 cores; signoff extracts the drawn cell
+itself):
+
+```
+make cosim layout
+signoff run signoff/ullpeak.toml
+```
+
+The project's tests, which CI (`.ci/run`) runs after it has checked and installed its tools:
+the controller's directed testbench, the unit tests and the sign-off of every configuration.
+
+```
+make test
+```
+
+One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak --corner ss_cold`.
+
+## What stays open
+
+`signoff/pending` holds what is not met, and CI prints it:
+
+PENDING
 
 ## Sign-off
 
@@ -86,42 +83,27 @@ means that everything that failed stands in `signoff/pending`.
 | ss_cold | ss | 1.62 V | -20 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
 
-## Running it
-
-On a fresh machine, the whole circuit at typical (builds the controller for d_cosim and
-draws the pdh cell first; signoff extracts the drawn cell itself):
-
-```
-make cosim layout && signoff sim signoff/ullpeak.toml top --corner tt
-```
-
-The tests, as CI runs them (RTL testbench, measurement tests and the whole sign-off):
-
-```
-bash .ci/run
-```
-
-One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak --corner ss_cold`.
-
 ## Layout of the project
 
 | path | contents |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `ota`, `rectifier`, `comparator`, `outsel`, `bias`, and the levels above, `pdh` and `ullpeak` |
 | `rtl/` | `pdd_ctrl.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and `loopgain.py`, the command bench that breaks both loops at the OTA input gates inside one pdh netlist |
-| `measure/` | peak error, walk, misses and settling time, read from the benches' waveform files |
-| `tests/` | pytest tests of `measure` and of the loop break, the controller's Icarus testbench, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
+| `model/` | `pdh_model.sv`, the real-number model of one cell, `shaper.sv`, the record's pulse source, `record_tb.sv`, the 10,000-pulse record, and `builtin_fit.py`, which writes the model's built-in typical fit from a fit file |
+| `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and the command benches: `loopgain.py` (both loops broken at the OTA input gates), `model.py` (block runs, fit, agreement and record), `logic.py` (the controller's testbenches and reset test in Icarus); `tester.sp` uses the test pins through the real pdd_ctrl |
+| `measure/` | peak error, walk, misses, settling time and the record's score, read from the benches' output files |
+| `flow/` | pdd_ctrl's stock OpenROAD-flow-scripts run on sky130hd (`make flow`, bench `flow`) |
+| `tests/` | pytest tests of `measure`, of the loop break, the model fit and the bench runners, the controller's Icarus testbenches in `tests/rtl/`, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `layout/` | `pdh.tcl`, the drawing of one pdh cell (`make layout` builds it into `build/layout/`), and `png.py`, which makes `doc/pdh_layout.png` (`make layout-png`) |
 | `signoff/` | the locked limits, the configurations (`ullpeak.toml` for the whole circuit, `pdh.toml` for the drawn cell alone) and the pending list |
-| `doc/` | the design review table, the layout picture and `notes/`, one note a design failure |
+| `doc/` | the datasheet and `datasheet.py`, which draws its curves into `plots/` and writes the table of rows in the datasheet and this README (`make datasheet`), the design review table, the layout picture and `notes/`, one note a design failure |
 
 ## Blocks
 
 | block | what it holds |
 |---|---|
 | ota | LVT complementary input pairs at 40 uA each into a folded cascode, NMOS common-source second stage (6/0.25) at 80 uA; 128 fF Miller capacitor with a nulling resistor that follows M1's current (about 11 kOhm above 1 uA, 52 kOhm in the capture region) always in, 2.1 pF with about 1.6 kOhm switched in for READ (wi low) |
-| rectifier | M1 (pfet_01v8, 12/0.25 um) with a 10 kOhm source resistor; C_H as two 22.4 um cap_mim_m3_1 units behind a 2.33 kOhm resistor (the WRITE loop's zero) and 0.65 pF straight on the hold node; LVT input, feedback and gate switches, plain long reset switch to vth, local inverters |
+| rectifier | M1 (pfet_01v8, 12/0.25 um) with a 10 kOhm source resistor; C_H as two 22.4 um cap_mim_m3_1 units behind a 2.33 kOhm resistor (the WRITE loop's zero) and 0.65 pF straight on the hold node; LVT input, feedback and gate switches; two hold dummies on wg (pfet 5/0.15, nfet 3/0.15) that take about 2.2 mV off the step at the end of WRITE; plain long reset switch to vth (1.68/1); local inverters |
 | comparator | five-transistor LVT stage and inverter comparing the OTA output with a ten-unit replica of M1 at 0.3 uA (15 nA equivalent in M1); 3 uA tail |
 | outsel | LVT transmission gate to pdd_out with its own drivers |
 | bias | repeated nfet_01v8 mirror units from the 10 uA bench current: 10 uA to each OTA, 3 uA to each comparator tail, 0.31 uA to each replica |

@@ -95,8 +95,12 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | read rises with valid high | os of the oldest full cell rises, addr shows its address, valid falls if the FIFO is then empty | 2 to 3 clocks |
 | pdd_out settles to 1 mV | | within 250 ns of os |
 | reset rises | os falls, rs rises (C_H back to vth) | 2 to 3 clocks |
-| the same | cell armed again, if it is next and the input is below vth | about 16 clocks |
+| the same | cell armed again, once no other cell is armed and its pk shows the input below its C_H | about 16 clocks |
+| a cell armed while the input was already rising, with no qualified pk low since | cell back to empty, C_H reset to vth (late arm) | 16 clocks after arming |
+| a cell armed and quiet | rs high for one clock (C_H refreshed to vth) | every 4096 clocks (82 us) |
 
+A peak is taken only after pk has been low for three synchronised clocks, counting none
+of the first two armed clocks, whose samples were taken before the gate switch closed.
 A read with valid low and a reset while no cell is being read are ignored. The DAQ must
 leave at least 250 ns between os rising and its sample; the benches sample 440 ns after
 os. A reset before the conversion ends loses that peak, and a read while a cell is still

@@ -2,8 +2,11 @@
 
 The architecture gave pdd_ctrl at most 30 uA, estimated from the flow's power report. The
 stock flow on sky130hd (`bash flow/run.sh`, 50 MHz, the flow's own SPEF read with the
-typical Liberty, tt 25 C 1.8 V, OpenSTA's default activity) reports 486 uW, or 270 uA at
-1.8 V.
+typical Liberty, tt 25 C 1.8 V, OpenSTA's default activity) reported 486 uW, or 270 uA at
+1.8 V, for the RTL of that time (83 registers). The RTL with the late-arm rule (89
+registers: 85 dfrtp and 4 dfstp) reports 455 uW, or 253 uA, in `signoff sim
+signoff/ullpeak.toml flow` on commit 018c884 (428 cells after the flow's buffering, die
+124.5 um square); the figures of the breakdown below are from the earlier run.
 
 Cause: 83 registers clocked at 50 MHz all the time. With every input held still, so that
 only the clock moves, the block still draws 302 uW (168 uA): 168 uW in the registers'
@@ -20,4 +23,6 @@ on the 50 MHz clock, a gated clock for the counters of a cell that is not armed,
 slower clock for the refresh count. None of these is made yet.
 
 Against the specification the sum still holds: the transistors' 371 uA at tt with the
-controller's 270 uA is 641 uA against 720 uA, where the architecture expected about 510 uA.
+controller's 253 uA is 624 uA against 720 uA, where the architecture expected about 510 uA.
+The specification's row counts the transistors only (row supply_current); the controller's
+share is listed beside it in the README and the datasheet.

@@ -18,7 +18,17 @@ scripts but not judged by signoff. The same loopgain.py call on the unswapped he
 signoff's 69.81 degrees, and the schematic blocks give the previous table's figures to the
 last digit.
 
-## Current design: extracted pdh
+## Current design: extracted pdh with its hold dummies
+
+Since the hold dummies (hold-dummy note) only the crossing that stood open was run again, ss
+at 1.62 V and 85 C (`signoff sim signoff/ullpeak.toml peak --corner ss_cold --at temp=85 -j
+1`, extracted pdh): the peak error over ten mismatch samples is 1.62 to 1.75 mV, against
+3.78 to 4.01 mV before, so that crossing now holds its row. The walk there is 19.1 ns without
+mismatch and 11.2 to 29.4 ns over the samples. The other three crossings, and every other
+bench at the crossings, were not run again with the dummies; the table below is the design
+before them.
+
+## Extracted pdh before the hold dummies
 
 Design of commit 0974d81: the WRITE loop's zero on the hold capacitor (write-loop note,
 attempt 7), the reset switch four times wider (reset-time note), and pdh drawn

@@ -80,10 +80,12 @@ flow: $(CTRL_RTL) flow/config.mk flow/constraint.sdc flow/run.sh
 	bash flow/run.sh
 
 # datasheet curves and the table of rows in the datasheet and README, from the last
-# signoff run of ullpeak (SPEC=folder to read another run)
+# signoff run of ullpeak (SPEC=folder to read another run, RUN="words" to name it in the
+# tables); needs matplotlib (python3 -m pip install matplotlib)
 SPEC ?= $(BUILD)/signoff/ullpeak/spec
+RUN  ?= $(SPEC)/values.csv
 datasheet:
-	python3 doc/datasheet.py --spec $(SPEC) --table doc/datasheet.md --table README.md --out doc/plots
+	python3 doc/datasheet.py --spec $(SPEC) --run "$(RUN)" --table doc/datasheet.md --table README.md --out doc/plots
 
 # the project's tests: build from source, the controller's testbench, the unit tests, then
 # the whole sign-off of every configuration in signoff/ (the drawn pdh cell alone, then the

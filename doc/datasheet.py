@@ -168,9 +168,9 @@ SOURCES = {
     "logic": "RTL in Icarus",
     "flow": "routed controller",
 }
-TRANSISTORS = "extracted pdh"
+TRANSISTORS = "extracted pdh, schematic bias"
 ROW_FILES = [Path("signoff/ullpeak.limits.toml"), Path("signoff/ullpeak.toml")]
-BEGIN = "<!-- rows: written by doc/datasheet.py from {source}; edit the script, not the table -->"
+BEGIN = "<!-- rows: written by doc/datasheet.py from the values of {run}; edit the script, not the table -->"
 END = "<!-- end of rows -->"
 
 
@@ -225,14 +225,14 @@ def rows_table(rows, values):
     return "\n".join(lines)
 
 
-def write_table(specs, datasheet):
+def write_table(specs, datasheet, run=None):
     source = specs[0] / "values.csv"
     table = rows_table(read_rows(ROW_FILES), read_values(source))
     text = datasheet.read_text()
     pattern = re.compile(r"<!-- rows: .*?<!-- end of rows -->", re.S)
     if not pattern.search(text):
         raise PlotError(f"{datasheet} has no rows markers")
-    block = BEGIN.format(source=source) + "\n" + table + "\n" + END
+    block = BEGIN.format(run=run or source) + "\n" + table + "\n" + END
     datasheet.write_text(pattern.sub(lambda _: block, text))
     print(f"wrote the rows of {datasheet}")
 
@@ -254,6 +254,8 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--table", action="append", type=Path, default=[],
                         help="write the table of rows between the rows markers of this file; repeatable")
+    parser.add_argument("--run", help="the run that made the spec folder, named in the tables "
+                        "(default: the folder's values.csv)")
     parser.add_argument("plots", nargs="*", default=list(PLOTS))
     args = parser.parse_args(argv)
     specs = args.spec or [Path("build/signoff/ullpeak/spec")]
@@ -265,7 +267,7 @@ def main(argv=None):
                 raise PlotError(f"no plot named {name}")
             PLOTS[name](specs, args.out)
         for target in args.table:
-            write_table(specs, target)
+            write_table(specs, target, args.run)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -77,9 +77,51 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 ## Results
 
-FIGURES_SOURCE
+All figures below are from the CI run of commit 38d4d5f (`.ci/run` on a fresh clone with an
+empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
+signoff/ullpeak.toml`), and the table and curves are written from that run's values by
+`doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
+error is the worst of ten fixed-seed mismatch samples, the other transistor rows are the run
+without mismatch. The rows of the logic and the flow have no corner and stand under tt.
 
-<!-- rows: not written yet -->
+The last column says what was simulated. One pdh cell is drawn (80.5 x 241.9 um, clean in
+KLayout's and Magic's DRC, matched by LVS), and every transistor bench simulates its
+capacitance-only extraction, with the bias tree, which is not drawn, as a schematic. The
+model rows come from `model/pdh_model.sv`, fitted at each corner from block runs of the
+extracted cell and from nothing else. The logic rows are the RTL with two model cells in
+Icarus, and the flow rows the controller routed by the stock OpenROAD flow on sky130hd.
+signoff's own table labels the transistor rows "met on the schematic", although the
+netlist of each of those runs holds Magic's extracted pdh.
+
+Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
+
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 38d4d5f; edit the script, not the table -->
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | extracted pdh, schematic bias |
+| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.789 mV | 1.173 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8072 mV | 1.569 mV | 1.029 mV | extracted pdh, schematic bias |
+| walk | at most 30 ns | 7.913 ns | 12.28 ns | 6.113 ns | extracted pdh, schematic bias |
+| settle | at most 250 ns | 131.6 ns | 156.9 ns | 116 ns | extracted pdh, schematic bias |
+| follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | extracted pdh, schematic bias |
+| write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | extracted pdh, schematic bias |
+| droop | at most 100 mV/ms |  |  | 8.235 mV/ms | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 370.9 uA |  |  | extracted pdh, schematic bias |
+| function_typical | at most 0 | 0 |  |  | extracted pdh, schematic bias |
+| function | at most 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| model_agreement | at most 1 mV | 0.2782 mV | 0.2712 mV | 0.3298 mV | model |
+| record_misses | at most 0 | 0 | 0 | 0 | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | model |
+| record_rms_error | at most 2 mV | 0.581 mV |  |  | model |
+| logic_bench | at most 0 | 0 |  |  | RTL in Icarus |
+| logic_reset | at most 0 | 0 |  |  | RTL in Icarus |
+| flow_violations | at most 0 | 0 |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.963 ns |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.3437 ns |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.2 ns |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.1528 ns |  |  | routed controller |
+| tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 ## Readout handshake
@@ -116,12 +158,67 @@ microseconds, its droop can be read. Dropping both pins releases the cell. The b
 
 ## Curves
 
-CURVES
+Made by `doc/datasheet.py` from the run folders of the same CI run.
+
+Peak error at read against the true peak of the input, 500 ns peaking, extracted pdh (bench
+`peak`). The marked lines are the runs without mismatch, the faint ones the ten mismatch
+samples of each corner; the dashed lines are the 4 mV limit.
+
+![peak error](plots/peak_error.png)
+
+Delay from the true peak to pk, the run without mismatch (bench `peak`). The walk is the
+spread of each curve: 7.9, 12.3 and 6.1 ns at tt, ss_cold and ff_hot.
+
+![walk](plots/walk.png)
+
+READ settling of pdd_out into 3 pF after os rises, first window of bench `settle` (a 1.3 V
+hold level read after a 0.3 V sample). The dashed line is 1 mV, the dotted one the 250 ns limit. The floor
+at 1 uV is the plot's, not the circuit's.
+
+![READ settling](plots/settle.png)
+
+The model against the transistors on peak error at the five amplitudes of bench `model`,
+at each corner (row model_agreement is the largest difference).
+
+![model agreement](plots/agreement.png)
+
+The record's errors at tt: the unpiled pulses of the 10,000-pulse Poisson record, read by
+the model cells and pdd_ctrl (bench `model`; rms 0.58 mV, largest 0.76 mV).
+
+![record errors](plots/record_errors.png)
+
+The drawn pdh cell (`layout/pdh.tcl`, `make layout-png`): 80.5 x 241.9 um. The two hold capacitor units lie
+along the bottom, the OTA's compensation capacitors and the 0.65 pF on hold above them, then
+the OTA's rows, and at the top the comparator, the output switch and the rectifier's
+switches.
+
+![pdh layout](pdh_layout.png)
 
 ## Power
 
-POWER
+| part | current at tt, 1.8 V | from |
+|---|---|---|
+| transistors of both cells and the bias tree (row supply_current) | 371 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
+| pdd_ctrl at 50 MHz | 253 uA (455 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
+| together | about 624 uA | against the specification's 720 uA, which counts the transistors only |
+
+The bench bias current (10 uA) is not counted. pdd_ctrl runs in d_cosim and draws nothing
+in ngspice, so its share comes from the flow alone; most of it is its 89 registers' clock
+pins and the clock tree (controller-power note).
 
 ## Open items
 
-OPEN
+- Planted fault hold_capacitor_unit_left_out (one of the two hold capacitor units left out):
+  since the hold dummies no row catches it. Pair error 1.18 mV at ss_cold and 2.96 mV at
+  ff_hot against 4 mV; in the model's record, rms error 2.23 mV at ff_hot, where row
+  record_rms_error (at tt only) does not apply. It stays in `signoff/pending` as a listed
+  miss. The other four planted faults are caught.
+- Corner crossings are not part of CI. They were run once outside it (corner-crossings
+  note); with the hold dummies only ss at 1.62 V and 85 C was run again (peak error 1.62 to
+  1.75 mV over ten mismatch samples, walk up to 29.4 ns over them).
+- No row judges the WRITE loop in its capture region: 3.7 deg at 0.03 uA of M1 current at
+  ff_hot (9.7 and 10.4 deg at tt and ss_cold). The READ follower with its output switch open
+  keeps 48.5 deg at ss_cold.
+- Over the ten mismatch samples the walk reaches 29.7 ns at ss_cold, against a row of 30 ns
+  that judges the run without mismatch (12.3 ns).
+- The bias tree is not drawn and is simulated as a schematic.

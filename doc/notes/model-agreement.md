@@ -33,3 +33,7 @@ The worst amplitude is the 0.3 V pulse at tt and ss_cold, where the model reads 
 0.23 mV lower than the transistors, and the 1.05 and 1.3 V pulses at ff_hot, where it reads
 0.25 and 0.24 mV higher. The model steps by 0.5 ns; at 0.1 ns its errors move by less than
 0.01 mV.
+
+With the hold dummies (hold-dummy note) the same bench gives 0.2782, 0.2712 and 0.3298 mV at
+tt, ss_cold and ff_hot in the CI run of commit 38d4d5f; the datasheet's agreement curve is
+drawn from that run.

@@ -115,8 +115,9 @@ def pile_tops(pulses):
 def score_record(pulses, reads, tolerance=TOLERANCE):
     """Match the reads to the pulses that found an armed cell, in arrival order.
 
-    An unpiled pulse matches a read within tolerance of its truth. A piled pulse is not
-    judged, so a read between the baseline and the top of its pile may stand for it; a
+    An unpiled pulse matches a read within tolerance of its truth, and one that found no
+    armed cell is a miss. A piled pulse is not judged, so a read between the baseline and
+    the top of its pile may stand for it, and one that found no armed cell is lost; a
     following unpiled pulse that matches the same read is preferred. Returns the figures
     and one row per pulse, plus one per read that matches nothing.
     """
@@ -125,7 +126,10 @@ def score_record(pulses, reads, tolerance=TOLERANCE):
     expected = [index for index, pulse in enumerate(pulses) if pulse["armed"]]
     rows = [dict(pulse, unpiled=int(flags[index])) for index, pulse in enumerate(pulses)]
     for row in rows:
-        row["status"] = "lost" if not row["armed"] else ("missed" if row["unpiled"] else "piled")
+        if row["unpiled"]:
+            row["status"] = "missed"
+        else:
+            row["status"] = "piled" if row["armed"] else "lost"
 
     def fits(index, value):
         if flags[index]:

@@ -109,17 +109,25 @@ def test_wrong_address_is_a_miss():
     assert rows[1]["status"] == "wrong cell"
 
 
-def test_pulse_with_both_cells_full_is_lost_and_must_not_be_read():
+def test_piled_pulse_with_both_cells_full_is_lost_and_must_not_be_read():
+    pulses = spaced([0.4, 0.6, 0.9])
+    pulses.insert(2, (pulses[1][0] + 1000.0, 0.7, 0))
+    reads = read_each(pulses, [0.5, 0.2, None, -0.5])
+    figures, rows = score(pulses, reads)
+    assert figures == pytest.approx({**figures, "record_misses": 0, "record_lost": 1})
+    assert rows[2]["status"] == "lost"
+
+    reads.insert(2, (pulses[2][0] + 1500.0, 1, 0.3))
+    figures, _ = score(pulses, reads)
+    assert figures["record_misses"] == 1
+
+
+def test_unpiled_pulse_that_finds_no_armed_cell_is_a_miss():
     pulses = spaced([0.4, 0.6, 0.9])
     pulses[1] = (pulses[1][0], pulses[1][1], 0)
     figures, rows = score(pulses, read_each(pulses, [0.5, None, -0.5]))
-    assert figures == pytest.approx({**figures, "record_misses": 0, "record_lost": 1})
-    assert rows[1]["status"] == "lost"
-
-    reads = read_each(pulses, [0.5, None, -0.5])
-    reads.insert(1, (pulses[1][0] + 1500.0, 1, pulses[1][1]))
-    figures, _ = score(pulses, reads)
-    assert figures["record_misses"] == 1
+    assert figures == pytest.approx({**figures, "record_misses": 1, "record_lost": 0})
+    assert rows[1]["status"] == "missed"
 
 
 def test_empty_read_is_a_miss():

@@ -38,7 +38,7 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 38d4d5f (`.ci/run` on a fresh clone with an empty HOME, which ran `signoff
+CI run of commit a0c6873 (`.ci/run` on a fresh clone with an empty HOME, which ran `signoff
 run` on both configurations; the commits after it change only the documents, their plots,
 and the script and Makefile target that write them). Each column is the
 worst figure at that corner: peak error is the worst of ten fixed-seed mismatch samples, the
@@ -50,7 +50,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 38d4d5f; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit a0c6873; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | extracted pdh, schematic bias |
@@ -86,11 +86,11 @@ Beside the rows, from the same run:
   supply_current counts the transistors only, 371 uA, since pdd_ctrl runs in d_cosim and
   draws nothing in ngspice; with the controller the block draws about 624 uA against the
   specification's 720 uA (controller-power note).
-- **Record.** The 10,000-pulse record ran in 151 to 187 s a corner in Verilator, and the
-  whole `model` bench, block runs, fit, agreement and record, in 233 to 254 s a corner, with
-  the other benches running beside it. 1540 to 1584 pulses of each record find no armed cell
-  (both cells full, or the free one not yet armed again) and are not
-  scored; nor are piled pulses, those with another peak within 1.5 us.
+- **Record.** The 10,000-pulse record ran in 154 to 166 s a corner in Verilator, and the
+  whole `model` bench, block runs, fit, agreement and record, in 219 to 229 s a corner, with
+  the other benches running beside it. Every one of the 5558 unpiled pulses of each record is
+  read. Piled pulses (another peak within 1.5 us) are not scored, and 1540 to 1584 of them
+  find no armed cell and are lost; an unpiled pulse that found none would be a miss.
 - **Outside the rows.** The WRITE loop keeps 33.2, 33.7 and 26.9 deg at 0.25 uA of M1 current
   and 9.7, 10.4 and 3.7 deg at 0.03 uA, where the peak is captured (tt, ss_cold, ff_hot; no
   row judges these). The READ follower with its output switch open keeps 95.1, 48.5 and 90.1
@@ -109,7 +109,7 @@ The main curves, made by `doc/datasheet.py` from the same run, are in the datash
 ## Set-up
 
 On a fresh machine, build the controller for d_cosim and draw the pdh cell, then run the
-whole sign-off of ullpeak (about 11 minutes on 8 cores in the CI run above; signoff
+whole sign-off of ullpeak (about 10 minutes on 8 cores in the CI run above; signoff
 extracts the drawn cell itself):
 
 ```

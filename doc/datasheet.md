@@ -77,7 +77,7 @@ high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
 
 ## Results
 
-All figures below are from the CI run of commit 38d4d5f (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit a0c6873 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
 signoff/ullpeak.toml`), and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
@@ -95,7 +95,7 @@ netlist of each of those runs holds Magic's extracted pdh.
 
 Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 38d4d5f; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit a0c6873; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | extracted pdh, schematic bias |

@@ -11,7 +11,7 @@ that the dummies cancel and their own charge grow, so the error stays well insid
 rows. On a patched copy (`signoff sim` of pair and model at each corner) the pair error is
 1.18 mV at ss_cold and 2.96 mV at ff_hot, and the model's record gives at most 3.67 mV and
 an rms error of 2.23 mV at ff_hot, where row record_rms_error, stated at tt, does not apply
-(0.59 mV at tt). The faults check of the CI run of commit 38d4d5f confirms it: no item of
+(0.59 mV at tt). The faults check of the CI run of commit a0c6873 confirms it: no item of
 pair_error went from pass to fail (1.50, 1.18 and 2.96 mV at tt, ss_cold and ff_hot).
 
 Fix: the fault stays in as it was, as a listed miss in `signoff/pending`, and is not

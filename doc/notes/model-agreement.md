@@ -35,5 +35,5 @@ The worst amplitude is the 0.3 V pulse at tt and ss_cold, where the model reads 
 0.01 mV.
 
 With the hold dummies (hold-dummy note) the same bench gives 0.2782, 0.2712 and 0.3298 mV at
-tt, ss_cold and ff_hot in the CI run of commit 38d4d5f; the datasheet's agreement curve is
+tt, ss_cold and ff_hot in the CI run of commit a0c6873; the datasheet's agreement curve is
 drawn from that run.

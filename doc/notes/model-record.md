@@ -34,13 +34,13 @@ Every miss at tt and ff_hot is a read that matches no pulse.
 The misses were reads that matched no pulse, from a cell armed on a dip between piled pulses
 (false-capture note, design review DR19), and the rms error was every held peak reading
 +1.7 to +3.3 mV high (DR20). With the late-arm rule in pdd_ctrl and the hold dummies in the
-rectifier, the CI run of commit 38d4d5f gives:
+rectifier, the CI run of commit a0c6873 gives:
 
 | corner | agreement | misses | largest error | rms error | lost | record | bench |
 |---|---|---|---|---|---|---|---|
-| tt | 0.2782 mV | 0 | 0.760 mV | 0.581 mV | 1562 | 187 s | 254 s |
-| ss_cold | 0.2712 mV | 0 | 1.519 mV | 1.278 mV (no row) | 1540 | 178 s | 254 s |
-| ff_hot | 0.3298 mV | 0 | 1.763 mV | 1.001 mV (no row) | 1584 | 151 s | 233 s |
+| tt | 0.2782 mV | 0 | 0.760 mV | 0.581 mV | 1562 | 166 s | 219 s |
+| ss_cold | 0.2712 mV | 0 | 1.519 mV | 1.278 mV (no row) | 1540 | 160 s | 229 s |
+| ff_hot | 0.3298 mV | 0 | 1.763 mV | 1.001 mV (no row) | 1584 | 154 s | 223 s |
 
 Every model row is met. The record and bench times are longer than in the first table
 because CI runs the other benches beside the model on the same cores.

@@ -3,7 +3,8 @@
 // a rising comparator output after at least three synchronised clocks low as the
 // peak, counting only samples taken after the gate switch closed. The addresses of
 // full cells wait in a two-deep FIFO for the DAQ's read and reset handshakes, and
-// the test pins take over the cell chosen by tsel.
+// the test pins take over the cell chosen by tsel. No cell leaves vth within vth's
+// settling time after another cell's reset, which dumps its held charge into vth.
 
 module pdd_ctrl (
     input  logic       clk,
@@ -29,6 +30,7 @@ module pdd_ctrl (
   localparam int REFRESH_CLOCKS = 4096;
   localparam int EARLY_CLOCKS   = 2;
   localparam int STUCK_CLOCKS   = 16;
+  localparam int VTH_CLOCKS     = 10;
 
   localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
   localparam logic [1:0]  QUALIFIED    = 2'(QUALIFY_CLOCKS);
@@ -36,6 +38,7 @@ module pdd_ctrl (
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [1:0]  EARLY_DONE   = 2'(EARLY_CLOCKS);
   localparam logic [11:0] STUCK_LAST   = 12'(STUCK_CLOCKS - 1);
+  localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
 
   typedef enum logic [2:0] {
     EMPTY,
@@ -101,14 +104,31 @@ module pdd_ctrl (
 
   // shared cell status
   logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
+  logic [1:0] cap_held, reset_rose;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
   logic [1:0] fifo_count;
   logic       fifo_head, fifo_tail;
 
+  // vth recovery
+  // A reset dumps the held charge into vth through its source impedance, and an empty
+  // cell's C_H follows vth. A cell that lowered rs then would keep the raised level,
+  // so rs falls only VTH_CLOCKS after the last rising rs, counting the reset that a
+  // read-out cell is about to take on this clock.
+  logic [3:0] vth_count;
+  logic       vth_quiet, reset_coming;
+
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n)              vth_count <= '0;
+    else if (reset_rose != 0) vth_count <= '0;
+    else if (vth_count != VTH_LAST) vth_count <= vth_count + 4'd1;
+
+  assign reset_coming = normal && reset_edge && reading != '0;
+  assign vth_quiet    = vth_count == VTH_LAST && reset_rose == '0 && !reset_coming;
+
   // arming order
-  assign arm_turn  = normal && writing == '0 && ready[turn];
-  assign arm_other = normal && writing == '0 && !ready[turn] && ready[!turn];
+  assign arm_turn  = normal && vth_quiet && writing == '0 && ready[turn];
+  assign arm_other = normal && vth_quiet && writing == '0 && !ready[turn] && ready[!turn];
   assign arm       = turn ? {arm_turn, arm_other} : {arm_other, arm_turn};
 
   always_ff @(posedge clk or negedge arst_n)
@@ -128,7 +148,8 @@ module pdd_ctrl (
     logic [1:0]  early_count, early_next;
     logic        early, late_arm, late_reg, stuck;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay, refresh;
-    logic        qualified_reg, input_switch, gate_switch, cap_reset, output_select;
+    logic        qualified_reg, input_switch, gate_switch, cap_reset, output_select, rose_reg;
+    logic        cap_reset_next;
 
     assign pk_now       = pk_sync[c];
     assign selected     = tsel_sync == ID;
@@ -158,10 +179,14 @@ module pdd_ctrl (
     assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST && pk_now && pk_last;
 
     assign qualified[c] = qualified_reg;
+    assign cap_held[c]  = !cap_reset;
+    assign reset_rose[c] = rose_reg;
     assign wi[c]        = input_switch;
     assign wg[c]        = gate_switch;
     assign rs[c]        = cap_reset;
     assign os[c]        = output_select;
+
+    assign cap_reset_next = state_next == EMPTY || state_next == RELEASING || refresh;
 
     // sequence
     always_comb begin
@@ -170,7 +195,8 @@ module pdd_ctrl (
         case (state)
           EMPTY:
             if (force_sync) state_next = CLOSING;
-            else if (write_sync && settle_count == SETTLE_LAST) state_next = ARMING;
+            else if (write_sync && settle_count == SETTLE_LAST && vth_quiet && cap_held == '0)
+              state_next = ARMING;
           ARMING:
             if (force_sync) state_next = CLOSING;
             else state_next = ARMED;
@@ -251,6 +277,7 @@ module pdd_ctrl (
         early_count   <= '0;
         late_reg      <= 1'b0;
         qualified_reg <= 1'b0;
+        rose_reg      <= 1'b0;
         input_switch  <= 1'b1;
         gate_switch   <= 1'b0;
         cap_reset     <= 1'b1;
@@ -270,7 +297,8 @@ module pdd_ctrl (
         input_switch  <= state_next == EMPTY || state_next == ARMING || state_next == ARMED
                          || state_next == CLOSING;
         gate_switch   <= state_next == ARMED;
-        cap_reset     <= state_next == EMPTY || state_next == RELEASING || refresh;
+        cap_reset     <= cap_reset_next;
+        rose_reg      <= cap_reset_next && !cap_reset;
         output_select <= state_next == READOUT;
       end
   end

@@ -1,7 +1,9 @@
 import csv
 
+import numpy as np
 import pytest
 
+from measure import MeasureError
 from measure.pair import measure_pair
 from test_measure_signals import (
     NS,
@@ -13,7 +15,7 @@ from test_measure_signals import (
     write_wrdata,
 )
 
-NAMES = ["src", "out", "os"]
+NAMES = ["src", "out", "os", "wg"]
 BASELINE = 0.1
 PAIRS = [(1500, 1.3), (2500, 0.3), (8000, 0.3), (9000, 1.3)]
 
@@ -21,8 +23,11 @@ PAIRS = [(1500, 1.3), (2500, 0.3), (8000, 0.3), (9000, 1.3)]
 def pair_record(errors_mv, extra=()):
     """Two pairs 1 us apart, 1.3 then 0.3 V and 0.3 then 1.3 V, read with known errors."""
     record = Record(baseline=BASELINE)
+    previous = 0
     for peak, amplitude in PAIRS:
         record.pulse(peak * NS, amplitude)
+        record.arm((previous + 200) * NS, (peak + 60) * NS)
+        previous = peak
     truths = record.peaks()
     for (time, truth), error, delay in zip(truths, errors_mv, [2500, 3000, 2500, 3000]):
         if error is not None:
@@ -78,6 +83,56 @@ def test_tolerance_can_be_set():
     assert result["misses"] == 3
 
 
+def crossing_before(record, peak):
+    """Last rising crossing of 0.25 V before a peak, on a 0.01 ns grid."""
+    fine = np.arange((peak - 1000) * NS, peak * NS, 0.01 * NS)
+    above = record.source(fine) >= 0.25
+    return fine[np.flatnonzero(~above[:-1] & above[1:])[-1] + 1]
+
+
+def two_large_pulses(second_arm):
+    record = Record(baseline=BASELINE)
+    record.pulse(1500 * NS, 1.3)
+    record.pulse(3000 * NS, 1.3)
+    record.arm(200 * NS, 1560 * NS)
+    record.arm(second_arm * NS, 3060 * NS)
+    record.read(4000 * NS, 1.3 + BASELINE)
+    record.read(5000 * NS, 1.3 + BASELINE)
+    return record
+
+
+def test_arm_margin_runs_from_the_validated_arm_to_the_vth_crossing():
+    record = two_large_pulses(2550)
+    result, rows = measure_pair(record.columns())
+    expected = crossing_before(record, 3000) - (2550 + 40) * NS
+    assert result["arm_margin_ns"] == pytest.approx(expected / NS, abs=0.1)
+    assert rows[1]["arm_margin_ns"] == pytest.approx(expected / NS, abs=0.1)
+    assert rows[0]["arm_margin_ns"] > rows[1]["arm_margin_ns"]
+
+
+def test_an_arm_after_the_crossing_gives_a_negative_margin():
+    record = two_large_pulses(2800)
+    result, _ = measure_pair(record.columns())
+    assert result["arm_margin_ns"] == pytest.approx(
+        (crossing_before(record, 3000) - 2840 * NS) / NS, abs=0.1
+    )
+    assert result["arm_margin_ns"] < 0
+
+
+def test_the_validation_time_can_be_set():
+    record = two_large_pulses(2550)
+    result, _ = measure_pair(record.columns(), validation=0.0)
+    assert result["arm_margin_ns"] == pytest.approx((crossing_before(record, 3000) - 2550 * NS) / NS, abs=0.1)
+
+
+def test_a_record_without_an_arm_is_refused():
+    record = Record(baseline=BASELINE)
+    record.pulse(1500 * NS, 1.3)
+    record.read(4000 * NS, 1.3 + BASELINE)
+    with pytest.raises(MeasureError, match="no pulse has a wg rise"):
+        measure_pair(record.columns())
+
+
 # command line
 
 def write_case(folder, errors, extra=()):
@@ -89,11 +144,14 @@ def test_command_prints_figures_and_writes_the_table(tmp_path):
     write_case(tmp_path, [2.5, -4.1, 1.0, 5.0], extra=[(16000, 0.4)])
     result = run_command("pair", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result) == pytest.approx({"error_mv": 5.0, "misses": 3}, abs=0.01)
+    printed = figures(result)
+    assert printed.pop("arm_margin_ns") > 0
+    assert printed == pytest.approx({"error_mv": 5.0, "misses": 3}, abs=0.01)
 
     with open(tmp_path / "pair.csv") as stream:
         rows = list(csv.DictReader(stream))
     assert [row["miss"] for row in rows] == ["0", "1", "0", "1", "1"]
+    assert float(rows[0]["arm_margin_ns"]) > 0
 
 
 def test_command_takes_the_tolerance(tmp_path):

@@ -49,6 +49,7 @@ class Record:
         self.select = [(0.0, 0.0)]
         self.comparator = [(0.0, VDD)]
         self.output = [(0.0, rest)]
+        self.gate = [(0.0, 0.0)]
 
     def pulse(self, peak_time, amplitude):
         self.pulses.append((peak_time - TP, amplitude))
@@ -77,6 +78,11 @@ class Record:
         self.toggle(self.comparator, fall, 0.0)
         self.toggle(self.comparator, rise, VDD)
 
+    def arm(self, rise, fall):
+        """wg high from rise to fall."""
+        self.toggle(self.gate, rise, VDD)
+        self.toggle(self.gate, fall, 0.0)
+
     def read(self, edge, value, width=560 * NS, sample=SAMPLE, slope=SLOPE):
         """os high from edge for width; out passes through value at edge + sample."""
         fall = edge + width
@@ -91,7 +97,7 @@ class Record:
         ]
 
     def end(self):
-        corners = [t for points in (self.select, self.comparator, self.output) for t, _ in points]
+        corners = [t for points in (self.select, self.comparator, self.output, self.gate) for t, _ in points]
         last_peak = max((start + TP for start, _ in self.pulses), default=0.0)
         return max(corners + [last_peak]) + 300 * NS
 
@@ -100,7 +106,7 @@ class Record:
         rng = np.random.default_rng(self.seed)
         grid = np.arange(self.step, end, self.step)
         grid = grid + rng.uniform(-0.3, 0.3, grid.size) * self.step
-        corners = [t for points in (self.select, self.comparator, self.output) for t, _ in points]
+        corners = [t for points in (self.select, self.comparator, self.output, self.gate) for t, _ in points]
         time = np.unique(np.r_[0.0, grid, corners, end])
         time = time[(time >= 0) & (time <= end)]
 
@@ -114,6 +120,7 @@ class Record:
             "pk": drawn(self.comparator),
             "out": drawn(self.output),
             "os": drawn(self.select),
+            "wg": drawn(self.gate),
         }
 
 

@@ -113,13 +113,15 @@ def pile_tops(pulses):
 
 
 def score_record(pulses, reads, tolerance=TOLERANCE):
-    """Match the reads to the pulses that found an armed cell, in arrival order.
+    """Match the reads to the pulses that found an armed cell, by arrival order and address.
 
-    An unpiled pulse matches a read within tolerance of its truth, and one that found no
-    armed cell is a miss. A piled pulse is not judged, so a read between the baseline and
-    the top of its pile may stand for it, and one that found no armed cell is lost; a
-    following unpiled pulse that matches the same read is preferred. Returns the figures
-    and one row per pulse, plus one per read that matches nothing.
+    The FIFO hands held peaks out in arrival order, so a read stands for the capture held by
+    the cell that it names, and the pending captures before that one were never read. Every
+    read of an unpiled pulse counts in the largest error and the rms, and one more than
+    tolerance off or from the wrong cell is a miss, as is an unpiled pulse that is not read.
+    A piled pulse is not judged, so a read between the baseline and the top of its pile may
+    stand for it, and one that found no armed cell is lost. Returns the figures and one row
+    per pulse, plus one per read that stands for no pulse.
     """
     flags = unpiled([pulse["peak_ns"] for pulse in pulses])
     tops = pile_tops(pulses)
@@ -131,52 +133,64 @@ def score_record(pulses, reads, tolerance=TOLERANCE):
         else:
             row["status"] = "piled" if row["armed"] else "lost"
 
-    def fits(index, value):
-        if flags[index]:
-            return abs(value - pulses[index]["truth_v"]) <= tolerance
-        return BASELINE <= value <= tops[index] + tolerance
-
     spurious = []
     position = 0
     for read in reads:
-        choice = None
-        if read["read_v"] is not None:
-            piled_fit = None
-            for candidate in range(position, len(expected)):
-                index = expected[candidate]
-                if pulses[index]["peak_ns"] >= read["read_ns"]:
-                    break
-                if flags[index]:
-                    if fits(index, read["read_v"]):
-                        choice = candidate
-                        break
-                    if piled_fit is not None:
-                        break
-                elif piled_fit is None and fits(index, read["read_v"]):
-                    piled_fit = candidate
-            if choice is None:
-                choice = piled_fit
-        if choice is None:
-            spurious.append(dict(read, status="spurious" if read["read_v"] is not None else "empty"))
+        if read["read_v"] is None:
+            spurious.append(dict(read, status="empty"))
             continue
+
+        # captures that this read may stand for
+        end = position
+        while end < len(expected) and pulses[expected[end]]["peak_ns"] < read["read_ns"]:
+            end += 1
+        if end == position:
+            spurious.append(dict(read, status="spurious"))
+            continue
+
+        # A cell holds one capture until it is read, so an earlier capture of the same cell
+        # that is still pending was never held and is skipped. Pulses of one pile caught by
+        # the same cell share its read, which goes to the first of them.
+        same = [
+            candidate for candidate in range(position, end)
+            if pulses[expected[candidate]]["armed"] >> read["addr"] & 1
+        ]
+        if same:
+            choice = same[-1]
+            while (
+                choice - 1 in same
+                and pulses[expected[choice]]["peak_ns"] - pulses[expected[choice - 1]]["peak_ns"]
+                < PILE_NS
+            ):
+                choice -= 1
+        else:
+            # a read of a cell that holds nothing takes the oldest capture's turn
+            choice = position
 
         index = expected[choice]
         position = choice + 1
         row = rows[index]
         row.update(read_ns=read["read_ns"], addr=read["addr"], read_v=read["read_v"])
-        if not flags[index]:
-            row["status"] = "piled, read"
-            continue
-        row["error_mv"] = (read["read_v"] - row["truth_v"]) * 1e3
         cell = {1: 0, 2: 1}.get(row["armed"])
         select = {"01": 0, "10": 1}.get(read["select"])
-        row["status"] = "read" if cell == read["addr"] == select else "wrong cell"
+        right_cell = cell == read["addr"] == select
+        if not flags[index]:
+            fits = BASELINE <= read["read_v"] <= tops[index] + tolerance
+            row["status"] = "piled, read" if fits and right_cell else "piled, misread"
+            continue
+        row["error_mv"] = (read["read_v"] - row["truth_v"]) * 1e3
+        if not right_cell:
+            row["status"] = "wrong cell"
+        else:
+            row["status"] = "read" if abs(row["error_mv"]) <= tolerance * 1e3 else "misread"
 
-    errors = [row["error_mv"] for row in rows if row["status"] == "read"]
+    errors = [row["error_mv"] for row in rows if "error_mv" in row]
     if not errors:
         raise MeasureError("no unpiled pulse was read")
     figures = {
-        "record_misses": sum(row["status"] in ("missed", "wrong cell") for row in rows)
+        "record_misses": sum(
+            row["status"] in ("missed", "misread", "wrong cell", "piled, misread") for row in rows
+        )
         + len(spurious),
         "record_max_error_mv": max(abs(error) for error in errors),
         "record_rms_error_mv": math.sqrt(sum(error * error for error in errors) / len(errors)),

@@ -71,10 +71,22 @@ def test_rms_of_known_errors():
 def test_error_just_past_tolerance_is_a_miss():
     pulses = spaced([0.4, 0.6, 0.9])
     figures, rows = score(pulses, read_each(pulses, [1.0, -4.2, 3.0]))
-    assert figures["record_misses"] == 2  # the pulse is missed and its read matches nothing
-    assert rows[1]["status"] == "missed"
-    assert rows[-1]["status"] == "spurious"
-    assert figures["record_max_error_mv"] == pytest.approx(3.0, abs=2e-3)
+    assert figures["record_misses"] == 1
+    assert [row["status"] for row in rows] == ["read", "misread", "read"]
+    assert figures["record_max_error_mv"] == pytest.approx(4.2, abs=2e-3)
+
+
+def test_read_5_mv_off_counts_in_the_errors_and_as_one_miss():
+    pulses = spaced([0.3, 0.8, 1.3, 0.55])
+    errors = [0.5, 5.0, -1.0, 0.2]
+    figures, rows = score(pulses, read_each(pulses, errors))
+    assert figures["record_max_error_mv"] > 4.0
+    assert figures["record_max_error_mv"] == pytest.approx(5.0, abs=2e-3)
+    rms = math.sqrt(sum(error * error for error in errors) / len(errors))
+    assert figures["record_rms_error_mv"] == pytest.approx(rms, abs=2e-3)
+    assert figures["record_misses"] == 1
+    assert len(rows) == 4
+    assert rows[1]["status"] == "misread"
 
 
 def test_skipped_pulse_is_a_miss():
@@ -88,8 +100,23 @@ def test_reads_out_of_order_are_misses():
     pulses = spaced([0.4, 0.6, 0.9, 0.5])
     reads = read_each(pulses, [0.0, 0.0, 0.0, 0.0], delay_ns=6000.0)
     reads[1], reads[2] = (reads[1][0], *reads[2][1:]), (reads[2][0], *reads[1][1:])
-    figures, _ = score(pulses, reads)
-    assert figures["record_misses"] == 2
+    figures, rows = score(pulses, reads)
+
+    # pulse 1 is passed over, the late read of cell 1 is taken as pulse 3's, and the
+    # last read finds cell 1 with nothing new
+    assert figures["record_misses"] == 3
+    assert [row["status"] for row in rows] == ["read", "missed", "read", "misread", "spurious"]
+    assert figures["record_max_error_mv"] == pytest.approx(100.0, abs=2e-3)
+
+
+def test_earlier_capture_of_the_read_cell_is_skipped():
+    # cell 0 was armed for pulse 0 but held pulse 1, so its one read is pulse 1's
+    pulses = [(5000.0, 0.4, 1), (10000.0, 0.6, 1), (15000.0, 0.9, 2)]
+    reads = [(11500.0, 0, 0.6005), (16500.0, 1, 0.899)]
+    figures, rows = score(pulses, reads)
+    assert figures["record_misses"] == 1
+    assert [row["status"] for row in rows] == ["missed", "read", "read"]
+    assert figures["record_max_error_mv"] == pytest.approx(1.0, abs=2e-3)
 
 
 def test_read_before_its_peak_matches_nothing():
@@ -107,6 +134,12 @@ def test_wrong_address_is_a_miss():
     figures, rows = score(pulses, reads)
     assert figures["record_misses"] == 1
     assert rows[1]["status"] == "wrong cell"
+
+    # its error counts too
+    reads[1] = (reads[1][0], 0, reads[1][2] + 0.02)
+    figures, _ = score(pulses, reads)
+    assert figures["record_misses"] == 1
+    assert figures["record_max_error_mv"] == pytest.approx(20.5, abs=2e-3)
 
 
 def test_piled_pulse_with_both_cells_full_is_lost_and_must_not_be_read():

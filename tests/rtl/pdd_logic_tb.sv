@@ -76,6 +76,66 @@ module pdd_logic_tb;
     return wg == 2'b01 ? 0 : (wg == 2'b10 ? 1 : -1);
   endfunction
 
+  // arming reference
+  // The reference keeps its own view of the cells: free after the DAQ resets a read-out
+  // cell, taken at an arm, full at a capture. Arms alternate, and a cell that is not free
+  // leaves its turn to the other. rst_n and the test pins clear it like the controller.
+  bit ref_free [2] = '{1'b1, 1'b1};
+  bit ref_turn = 1'b0;
+  int ref_armed = -1;
+  int ref_reading = -1;
+  int test_quiet = 0;
+
+  function automatic int next_arm();
+    if (ref_armed >= 0) return -1;
+    if (ref_free[ref_turn]) return ref_turn;
+    if (ref_free[!ref_turn]) return !ref_turn;
+    return -1;
+  endfunction
+
+  function automatic void ref_clear();
+    ref_free    = '{1'b1, 1'b1};
+    ref_armed   = -1;
+    ref_reading = -1;
+  endfunction
+
+  always @(negedge rst_n) begin
+    ref_clear();
+    ref_turn = 1'b0;
+  end
+
+  // Test mode lasts a few clocks beyond the pins behind the synchronisers.
+  always @(posedge clk)
+    if (force_write || force_read) begin
+      ref_clear();
+      test_quiet = 0;
+    end else if (test_quiet < 8) begin
+      test_quiet++;
+    end
+
+  task automatic note_arm(input int c);
+    int expected;
+    if (test_quiet < 8) begin
+      check(c == tsel, $sformatf("test mode arms cell %0d with tsel %b", c, tsel));
+    end else begin
+      expected = next_arm();
+      check(c == expected, $sformatf("cell %0d armed where the reference arms %0d (free %b%b, turn %0d)",
+                                     c, expected, ref_free[1], ref_free[0], ref_turn));
+      ref_armed   = c;
+      ref_free[c] = 1'b0;
+      ref_turn    = !c;
+    end
+  endtask
+
+  always @(posedge wg[0]) if (rst_n) note_arm(0);
+  always @(posedge wg[1]) if (rst_n) note_arm(1);
+
+  // The reference's armed cell must be the one that wg shows.
+  task automatic check_armed(input string name);
+    check(ref_armed >= 0 && armed_cell() == ref_armed,
+          $sformatf("%s: cell %0d armed as the reference expects (wg %b)", name, ref_armed, wg));
+  endtask
+
   // largest vin since the last clear, the truth of a capture
   real vin_top;
 
@@ -94,8 +154,9 @@ module pdd_logic_tb;
     wait_until(peak_ns - 200.0);
     vin_top = vin;
     wait_until(peak_ns - 100.0);
-    slot = armed_cell();
-    check(slot >= 0, $sformatf("%s: a cell is armed ahead of the peak (wg %b)", name, wg));
+    check_armed($sformatf("%s ahead of the peak", name));
+    slot = ref_armed;
+    ref_armed = -1;
     wait_until(peak_ns + 200.0);
     expected_value.push_back(vin_top);
     expected_cell.push_back(slot);
@@ -104,7 +165,8 @@ module pdd_logic_tb;
 
   task automatic note_lost(input real peak_ns, input string name);
     wait_until(peak_ns - 100.0);
-    check(wg == 2'b00, $sformatf("%s: no cell armed with both full (wg %b)", name, wg));
+    check(wg == 2'b00 && next_arm() < 0 && ref_armed < 0,
+          $sformatf("%s: no cell armed with both full (wg %b)", name, wg));
   endtask
 
   // DAQ handshake from now: read for 200 ns, sample 440 ns after the output select rises,
@@ -139,6 +201,7 @@ module pdd_logic_tb;
         value = expected_value.pop_front();
         slot  = expected_cell.pop_front();
         what  = expected_name.pop_front();
+        ref_reading = slot;
         check(addr == slot && os == (2'b01 << slot),
               $sformatf("%s: %s read from cell %0d (addr %b, os %b)", name, what, slot, addr, os));
         check(pdd_out - value <= MATCH_V && value - pdd_out <= MATCH_V,
@@ -148,6 +211,8 @@ module pdd_logic_tb;
     if (do_reset) begin
       wait_until(start + 600.0);
       reset = 1'b1;
+      if (ref_reading >= 0) ref_free[ref_reading] = 1'b1;
+      ref_reading = -1;
       wait_until(start + 700.0);
       reset = 1'b0;
     end
@@ -176,8 +241,35 @@ module pdd_logic_tb;
     real start;
     start = $realtime;
     while (armed_cell() < 0 && $realtime - start < limit_ns) #(PERIOD_NS);
-    check(armed_cell() >= 0, $sformatf("%s: a cell armed on the baseline", name));
+    check_armed($sformatf("%s on the baseline", name));
   endtask
+
+  // vth recovery
+  // A cell lowers rs only VTH_CLOCKS clocks after the last rising rs of any cell, since a
+  // reset dumps its held charge into vth. An armed cell holds about vth, so the end of its
+  // refresh (wg high) is measured from the other cell's rs only.
+  int         edge_count = 0;
+  int         rose_at [2] = '{0, 0};
+  logic [1:0] rs_last = 2'b00;
+
+  task automatic check_vth(input int c);
+    int latest, since;
+    latest = 1 - c;
+    if (!wg[c] && rose_at[c] > rose_at[latest]) latest = c;
+    since = edge_count - rose_at[latest];
+    check(since >= ctrl.VTH_CLOCKS,
+          $sformatf("rs[%0d] falls %0d clocks after rs[%0d] rose (wg %b)", c, since, latest, wg));
+  endtask
+
+  always @(posedge clk) begin
+    #1;
+    edge_count++;
+    for (int c = 0; c < 2; c++)
+      if (rs[c] === 1'b1 && rs_last[c] !== 1'b1) rose_at[c] = edge_count;
+    for (int c = 0; c < 2; c++)
+      if (rs[c] === 1'b0 && rs_last[c] !== 1'b0) check_vth(c);
+    rs_last = rs;
+  end
 
   // rs pulses of an armed cell
   int refreshes = 0;
@@ -195,7 +287,7 @@ module pdd_logic_tb;
   end
 
   initial begin
-    real t, peak, first, second;
+    real t, peak, first, second, arm_after;
     int  slot;
 
     #100;
@@ -271,7 +363,7 @@ module pdd_logic_tb;
     wait_until(second + 400.0);
     check(wg == 2'b00, "tail: no cell armed while the tail is above vth");
     wait_until(second + 2500.0);
-    check(armed_cell() >= 0, "tail: the released cell armed below vth");
+    check_armed("tail: the released cell below vth");
     daq(1'b1, 1'b1, "tail read of the large pulse");
     check(valid === 1'b0, "tail: nothing queued from the tail");
     note_capture(second + 4000.0, "tail 0.7 V after");
@@ -285,8 +377,9 @@ module pdd_logic_tb;
     source.add_pulse(first, 0.4);
     source.add_pulse(first + 300.0, 0.4);
     wait_until(first - 100.0);
-    slot = armed_cell();
-    check(slot >= 0, "pile-up: a cell armed ahead of the pile");
+    check_armed("pile-up ahead of the pile");
+    slot = ref_armed;
+    ref_armed = -1;
     vin_top = vin;
     wait_until(first + 600.0);
     expected_value.push_back(vin_top);
@@ -297,14 +390,84 @@ module pdd_logic_tb;
     drain("pile-up");
 
     armed_within(3000.0, "pair");
-    t = $realtime;
+    t = PERIOD_NS * $ceil($realtime / PERIOD_NS);
     first = t + 2000.0;
     source.add_pulse(first, 1.1);
     source.add_pulse(first + 1500.0, 0.1);
     note_capture(first, "pair 1.3 V");
+    fork
+      wait (wg != 2'b00);
+      #1300;
+    join_any
+    disable fork;
+    check(wg != 2'b00, "pair: the other cell arms on the tail");
+    arm_after = $realtime - first;
     note_capture(first + 1500.0, "pair 0.3 V on the tail");
     wait_until(first + 2500.0);
     drain("pair");
+
+    // The same pair with the DAQ's reset of the first cell stepped by one clock across the
+    // other cell's arm on the tail. The arm waits for vth to recover and still takes the
+    // second pulse.
+    for (int step = -14; step <= 2; step++) begin
+      string name;
+      name = $sformatf("reset %0d ns from the arm", step * int'(PERIOD_NS));
+      armed_within(3000.0, name);
+      t = PERIOD_NS * $ceil($realtime / PERIOD_NS);
+      first = t + 2000.0;
+      source.add_pulse(first, 1.1);
+      source.add_pulse(first + 1500.0, 0.1);
+      fork
+        begin
+          note_capture(first, {name, ", 1.3 V"});
+          note_capture(first + 1500.0, {name, ", 0.3 V on the tail"});
+        end
+        begin
+          wait_until(first + arm_after + step * PERIOD_NS - 600.0);
+          daq(1'b1, 1'b1, name);
+        end
+      join
+      wait_until(first + 2500.0);
+      drain(name);
+    end
+
+    // Both cells are read and reset during a long pile, so both become ready on the clock
+    // where it ends and the turn picks one. The cell that fills first holds the turn, and
+    // each cell takes that place once.
+    for (int first_cell = 1; first_cell >= 0; first_cell--) begin
+      string name;
+      name = $sformatf("turn of cell %0d", first_cell);
+      armed_within(3000.0, name);
+      if (ref_armed != first_cell) begin
+        peak = $realtime + 2000.0;
+        source.add_pulse(peak, 0.2);
+        note_capture(peak, {name, ", lead-in 0.4 V"});
+        wait_until(peak + 1000.0);
+        drain({name, ", lead-in"});
+        armed_within(3000.0, name);
+      end
+      t = PERIOD_NS * $ceil($realtime / PERIOD_NS);
+      peak = t + 7000.0;
+      source.add_pulse(peak - 5000.0, 0.2);
+      source.add_pulse(peak - 2500.0, 0.4);
+      source.add_pulse(peak, 1.1);
+      source.add_pulse(peak + 1000.0, 0.8);
+      source.add_pulse(peak + 4000.0, 0.3);
+      note_capture(peak - 5000.0, {name, ", 0.4 V"});
+      note_capture(peak - 2500.0, {name, ", 0.6 V"});
+      check(ref_turn == first_cell && expected_cell.size() == 2 && expected_cell[0] == first_cell,
+            $sformatf("%s: cell %0d full first", name, first_cell));
+      wait_until(peak - 700.0);
+      daq(1'b1, 1'b1, "first read in the pile");
+      daq(1'b1, 1'b1, "second read in the pile");
+      check(wg == 2'b00 && ref_free[0] && ref_free[1], $sformatf("%s: both cells free and unarmed in the pile", name));
+      wait_until(peak + 2500.0);
+      check_armed({name, " after the pile"});
+      check(ref_armed == first_cell, $sformatf("%s: cell %0d armed after the pile", name, first_cell));
+      note_capture(peak + 4000.0, {name, ", 0.5 V after the pile"});
+      wait_until(peak + 5000.0);
+      drain(name);
+    end
 
     // Two piled pulses 1.35 us apart whose sum dips below vth for about 120 ns. The other
     // cell arms in the dip while the second pulse already rises, and must record that
@@ -321,7 +484,7 @@ module pdd_logic_tb;
 
     // refresh of an armed cell against upward leakage at the droop row's limit
     armed_within(3000.0, "refresh");
-    slot = armed_cell();
+    slot = ref_armed;
     cell0.leak_v_per_s = SPELL_LEAK;
     cell1.leak_v_per_s = SPELL_LEAK;
     refreshes = 0;
@@ -382,7 +545,8 @@ module pdd_logic_tb;
           "force_read alone keeps cell 1 read out");
     force_read = 1'b0;
     #2000;
-    check(os == 2'b00 && !valid && armed_cell() >= 0, "test mode left: cells empty, FIFO clear, one armed");
+    check(os == 2'b00 && !valid, "test mode left: cells empty, FIFO clear");
+    check_armed("test mode left");
 
     tsel = 1'b0;
     force_read = 1'b1;

@@ -119,6 +119,23 @@ module pdd_ctrl_tb;
     monitor_on = 1'b1;
   endtask
 
+  // vth recovery
+  // A cell lowers rs only VTH_CLOCKS clocks after the last rising rs of any cell, since a
+  // reset dumps its held charge into vth. An armed cell holds about vth, so the end of its
+  // refresh (wg high) is measured from the other cell's rs only.
+  int         edge_count = 0;
+  int         rose_at [2] = '{0, 0};
+  logic [1:0] rs_last = 2'b00;
+
+  task automatic check_vth(input int c);
+    int latest, since;
+    latest = 1 - c;
+    if (!wg[c] && rose_at[c] > rose_at[latest]) latest = c;
+    since = edge_count - rose_at[latest];
+    check(since >= dut.VTH_CLOCKS,
+          $sformatf("rs[%0d] falls %0d clocks after rs[%0d] rose (wg %b)", c, since, latest, wg));
+  endtask
+
   // invariants, sampled after every rising edge
 
   always @(posedge pk_fnd) pk_fnd_rises++;
@@ -143,6 +160,13 @@ module pdd_ctrl_tb;
       empty_run[c] = rst_n && code(c) == EMPTY ? empty_run[c] + 1 : 0;
       last_code[c] = rst_n ? code(c) : EMPTY;
     end
+
+    edge_count++;
+    for (int c = 0; c < 2; c++)
+      if (rs[c] === 1'b1 && rs_last[c] !== 1'b1) rose_at[c] = edge_count;
+    for (int c = 0; c < 2; c++)
+      if (rs[c] === 1'b0 && rs_last[c] !== 1'b0) check_vth(c);
+    rs_last = rs;
   end
 
   // A hung wait must still end the run with a failure.
@@ -518,6 +542,127 @@ module pdd_ctrl_tb;
     pulse_reset();
     pulse_read();
     pulse_reset();
+
+    // Reset of cell 1 while cell 0 is ready to arm. Cell 0's pk rises from one clock before
+    // the reset pin to past vth's recovery. Its arm waits for vth, then happens.
+    for (int offset = -1; offset <= dut.VTH_CLOCKS + 2; offset++) begin
+      power_on();
+      pk = 2'b11;
+      expect_code(0, ARMED, 20, "arm after a reset: cell 0 armed");
+      pk_event(0, 6);
+      expect_code(1, ARMED, 20, "arm after a reset: cell 1 armed");
+      pk_event(1, 6);
+      expect_code(1, HELD, 5, "arm after a reset: cell 1 held");
+      pk = 2'b00;
+      pulse_read();
+      pulse_reset();
+      clocks(dut.VTH_CLOCKS + 8);
+      pulse_read();
+      check(code(0) == EMPTY && code(1) == READOUT,
+            $sformatf("reset %0d clocks before pk: cell 0 empty, cell 1 read out", offset));
+      @(posedge clk);
+      #5;
+      fork
+        begin
+          if (offset < 0) #(-offset * PERIOD);
+          reset = 1'b1;
+        end
+        begin
+          if (offset > 0) #(offset * PERIOD);
+          pk[0] = 1'b1;
+        end
+      join
+      wait_code(0, SWITCHING, dut.VTH_CLOCKS + 8, taken);
+      check(code(0) == SWITCHING && code(1) != READOUT,
+            $sformatf("reset %0d clocks before pk: cell 1 released, cell 0 arms", offset));
+      clocks(8);
+      reset = 1'b0;
+    end
+
+    // force_write with the other cell held: test mode resets that cell first, and the
+    // chosen cell arms once vth has recovered
+    power_on();
+    pk = 2'b01;
+    expect_code(0, ARMED, 20, "force_write over a held cell: cell 0 armed");
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, "force_write over a held cell: cell 0 held");
+    clocks(dut.VTH_CLOCKS + 8);
+    check(code(1) == EMPTY, "force_write over a held cell: cell 1 empty");
+    test_window = 1'b1;
+    @(posedge clk);
+    #3;
+    tsel = 1'b1;
+    force_write = 1'b1;
+    expect_code(1, SWITCHING, dut.VTH_CLOCKS + 12, "force_write over a held cell: cell 1 arms");
+    check(code(0) == RELEASING || code(0) == EMPTY, "force_write over a held cell: cell 0 released");
+    force_write = 1'b0;
+    clocks(4);
+    test_window = 1'b0;
+
+    // force_read on an empty cell with the other cell held, which test mode resets
+    power_on();
+    pk = 2'b01;
+    expect_code(0, ARMED, 20, "force_read over a held cell: cell 0 armed");
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, "force_read over a held cell: cell 0 held");
+    clocks(dut.VTH_CLOCKS + 8);
+    test_window = 1'b1;
+    @(posedge clk);
+    #3;
+    tsel = 1'b1;
+    force_read = 1'b1;
+    expect_code(1, READOUT, dut.VTH_CLOCKS + 12, "force_read over a held cell: cell 1 read out");
+    force_read = 1'b0;
+    clocks(4);
+    test_window = 1'b0;
+
+    // refresh of the armed cell due 4 clocks after the other cell's reset
+    power_on();
+    pk = 2'b11;
+    expect_code(0, ARMED, 20, "refresh after a reset: cell 0 armed");
+    pk_event(0, 6);
+    expect_code(1, ARMED, 20, "refresh after a reset: cell 1 armed");
+    pulse_read();
+    check(code(0) == READOUT, "refresh after a reset: cell 0 read out");
+    wait_code(1, REFRESHED, REFRESH + 20, taken);
+    check(code(1) == REFRESHED, "refresh after a reset: first refresh of cell 1");
+    clocks(REFRESH - 8);
+    @(posedge clk);
+    #5;
+    reset = 1'b1;
+    count = 0;
+    for (int i = 0; i < 2 * dut.VTH_CLOCKS + 8; i++) begin
+      clocks(1);
+      if (i == 8) reset = 1'b0;
+      if (code(1) == REFRESHED) count++;
+    end
+    check(code(0) == EMPTY, "refresh after a reset: cell 0 released");
+    check(count == 1 && code(1) == ARMED, $sformatf("refresh after a reset: one refresh of cell 1 (%0d)", count));
+
+    // force_write holds a capture past the refresh interval, since the refresh counts only
+    // outside test mode
+    power_on();
+    test_window = 1'b1;
+    pk = 2'b11;
+    tsel = 1'b0;
+    force_write = 1'b1;
+    expect_code(0, ARMED, 30, "forced capture: force_write arms cell 0");
+    rises = pk_fnd_rises;
+    pk_event(0, 6);
+    clocks(3);
+    check(code(0) == ARMED && pk_fnd_rises == rises + 1, "forced capture: peak on cell 0");
+    count = 0;
+    repeat (REFRESH + 100) begin
+      clocks(1);
+      if (rs !== 2'b10 || code(0) != ARMED) count++;
+    end
+    check(count == 0, $sformatf("forced capture: no rs pulse in 4196 clocks after the peak (%0d)", count));
+    force_read = 1'b1;
+    expect_code(0, READOUT, 10, "forced capture: cell 0 read out");
+    force_write = 1'b0;
+    force_read = 1'b0;
+    clocks(4);
+    test_window = 1'b0;
 
     // invariants
     check(bad_unknown == 0, $sformatf("no unknown output (%0d)", bad_unknown));

@@ -30,7 +30,7 @@ module pdd_ctrl (
   localparam int REFRESH_CLOCKS = 4096;
   localparam int EARLY_CLOCKS   = 2;
   localparam int STUCK_CLOCKS   = 16;
-  localparam int VTH_CLOCKS     = 10;
+  localparam int VTH_CLOCKS     = 5;
 
   localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
   localparam logic [1:0]  QUALIFIED    = 2'(QUALIFY_CLOCKS);
@@ -194,9 +194,10 @@ module pdd_ctrl (
       if (test_mode && selected) begin
         case (state)
           EMPTY:
-            if (force_sync) state_next = CLOSING;
-            else if (write_sync && settle_count == SETTLE_LAST && vth_quiet && cap_held == '0)
-              state_next = ARMING;
+            if (vth_quiet && cap_held == '0) begin
+              if (force_sync) state_next = CLOSING;
+              else if (write_sync && settle_count == SETTLE_LAST) state_next = ARMING;
+            end
           ARMING:
             if (force_sync) state_next = CLOSING;
             else state_next = ARMED;
@@ -257,9 +258,9 @@ module pdd_ctrl (
       if (stay && state == ARMED && !early && !pk_now)
         low_next = low_count == QUALIFIED ? low_count : low_count + 2'd1;
 
-      // A refresh due during an event waits at the last count until pk is quiet.
+      // A refresh due during an event or within vth recovery waits at the last count.
       if (stay && state == ARMED && normal) begin
-        refresh = refresh_count == REFRESH_LAST && quiet;
+        refresh = refresh_count == REFRESH_LAST && quiet && vth_quiet;
         if (refresh)                            refresh_next = '0;
         else if (refresh_count == REFRESH_LAST) refresh_next = refresh_count;
         else                                    refresh_next = refresh_count + 12'd1;

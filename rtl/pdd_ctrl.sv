@@ -3,8 +3,9 @@
 // a rising comparator output after at least three synchronised clocks low as the
 // peak, counting only samples taken after the gate switch closed. The addresses of
 // full cells wait in a two-deep FIFO for the DAQ's read and reset handshakes, and
-// the test pins take over the cell chosen by tsel. No cell leaves vth within vth's
-// settling time after another cell's reset, which dumps its held charge into vth.
+// the test pins take over the cell chosen by tsel. A reset dumps the held charge
+// into vth, so a read-out cell waits for its reset while the other cell is still to
+// arm, and no cell leaves vth within vth's settling time after any reset.
 
 module pdd_ctrl (
     input  logic       clk,
@@ -47,6 +48,7 @@ module pdd_ctrl (
     CLOSING,
     HELD,
     READOUT,
+    WAITING,
     RELEASING
   } cell_state_t;
 
@@ -104,7 +106,7 @@ module pdd_ctrl (
 
   // shared cell status
   logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
-  logic [1:0] cap_held, reset_rose;
+  logic [1:0] cap_held, reset_rose, unarmed, release_start;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
   logic [1:0] fifo_count;
@@ -123,7 +125,7 @@ module pdd_ctrl (
     else if (reset_rose != 0) vth_count <= '0;
     else if (vth_count != VTH_LAST) vth_count <= vth_count + 4'd1;
 
-  assign reset_coming = normal && reset_edge && reading != '0;
+  assign reset_coming = release_start != '0;
   assign vth_quiet    = vth_count == VTH_LAST && reset_rose == '0 && !reset_coming;
 
   // arming order
@@ -149,7 +151,7 @@ module pdd_ctrl (
     logic        early, late_arm, late_reg, stuck;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay, refresh;
     logic        qualified_reg, input_switch, gate_switch, cap_reset, output_select, rose_reg;
-    logic        cap_reset_next;
+    logic        cap_reset_next, release_held;
 
     assign pk_now       = pk_sync[c];
     assign selected     = tsel_sync == ID;
@@ -159,6 +161,7 @@ module pdd_ctrl (
     assign peak         = state == ARMED && pk_now && qualified[c];
     assign quiet        = pk_now && pk_last && low_count == 0;
     assign stay         = state_next == state;
+    assign release_held = unarmed[1 - c];
 
     // Late arm
     // The synchronised pk of ARMING and of the first two ARMED clocks was sampled
@@ -174,6 +177,9 @@ module pdd_ctrl (
 
     assign writing[c]  = state == ARMING || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
+    assign unarmed[c]  = state == EMPTY || state == ARMING;
+    assign release_start[c] = normal && !release_held
+                              && ((state == READOUT && reset_edge) || state == WAITING);
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
     assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST && pk_now && pk_last;
@@ -210,6 +216,8 @@ module pdd_ctrl (
             else if (write_sync) state_next = RELEASING;
           READOUT:
             if (!force_sync && write_sync) state_next = RELEASING;
+          WAITING:
+            state_next = RELEASING;
           RELEASING:
             if (release_done) state_next = EMPTY;
           default:
@@ -218,7 +226,7 @@ module pdd_ctrl (
       end else if (test_mode || test_exit) begin
         case (state)
           ARMING, ARMED, CLOSING: state_next = EMPTY;
-          HELD, READOUT:          state_next = RELEASING;
+          HELD, READOUT, WAITING: state_next = RELEASING;
           RELEASING:              if (release_done) state_next = EMPTY;
           default:                state_next = EMPTY;
         endcase
@@ -230,7 +238,11 @@ module pdd_ctrl (
                      else if (stuck) state_next = EMPTY;
           CLOSING:   state_next = HELD;
           HELD:      if (popped) state_next = READOUT;
-          READOUT:   if (reset_edge) state_next = RELEASING;
+          // The reset of a full cell kicks vth while the other cell's C_H still follows
+          // it, so the reset waits until that cell has left vth.
+          READOUT:   if (reset_edge && release_held) state_next = WAITING;
+                     else if (reset_edge) state_next = RELEASING;
+          WAITING:   if (!release_held) state_next = RELEASING;
           RELEASING: if (release_done) state_next = EMPTY;
           default:   state_next = EMPTY;
         endcase

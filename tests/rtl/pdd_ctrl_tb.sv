@@ -36,7 +36,7 @@ module pdd_ctrl_tb;
   int         failed = 0;
   bit         monitor_on = 1'b0;
   bit         test_window = 1'b0;
-  int         bad_unknown = 0, bad_double = 0, bad_gate = 0, bad_select = 0, bad_order = 0, bad_settle = 0;
+  int         bad_unknown = 0, bad_double = 0, bad_gate = 0, bad_select = 0, bad_order = 0, bad_settle = 0, bad_reset = 0;
   logic [3:0] last_code [2] = '{EMPTY, EMPTY};
   int         empty_run [2] = '{0, 0};
   int         pk_fnd_rises = 0;
@@ -154,6 +154,9 @@ module pdd_ctrl_tb;
         if (now[2] && !last_code[c][2] && last_code[c] != SWITCHING) bad_order++;
         if (!now[3] && last_code[c][3] && last_code[c][2]) bad_order++;
         if (last_code[c] == EMPTY && now == SWITCHING && !test_window && empty_run[c] < 8) bad_settle++;
+        // a reset waits while the other cell's C_H follows vth
+        if (now == RELEASING && !last_code[c][1] && !last_code[c][3] && !test_window
+            && (last_code[1 - c] == EMPTY || last_code[1 - c] == SWITCHING)) bad_reset++;
       end
     end
     for (int c = 0; c < 2; c++) begin
@@ -664,6 +667,30 @@ module pdd_ctrl_tb;
     clocks(4);
     test_window = 1'b0;
 
+    // reset of a read-out cell while the other cell is still to arm
+    power_on();
+    pk = 2'b01;
+    expect_code(0, ARMED, 20, "reset before an arm: cell 0 armed");
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, "reset before an arm: cell 0 held");
+    pulse_read();
+    check(code(0) == READOUT && code(1) == EMPTY, "reset before an arm: cell 0 read out, cell 1 empty");
+    pulse_reset();
+    ok = 1'b1;
+    repeat (30) begin
+      clocks(1);
+      ok &= code(0) == HELD && code(1) == EMPTY;
+    end
+    check(ok, "reset before an arm: cell 0 keeps its cap while cell 1 waits for the input");
+    set_pk(1, 1'b1);
+    wait_code(1, SWITCHING, 5, taken);
+    check(code(1) == SWITCHING && code(0) == HELD, "reset before an arm: cell 1 arms first");
+    wait_code(0, RELEASING, 5, taken);
+    check(code(0) == RELEASING && code(1) == ARMED, "reset before an arm: cell 0 released once cell 1 is armed");
+    expect_code(0, EMPTY, 10, "reset before an arm: cell 0 empty");
+    pulse_read();
+    check(code(0) == EMPTY && code(1) == ARMED, "reset before an arm: nothing left to read");
+
     // invariants
     check(bad_unknown == 0, $sformatf("no unknown output (%0d)", bad_unknown));
     check(bad_double == 0, $sformatf("never two cells armed (%0d)", bad_double));
@@ -671,6 +698,7 @@ module pdd_ctrl_tb;
     check(bad_select == 0, $sformatf("os only in READ, one cell at a time (%0d)", bad_select));
     check(bad_order == 0, $sformatf("wg closes after rs, opens before wi (%0d)", bad_order));
     check(bad_settle == 0, $sformatf("eight empty clocks before an arm (%0d)", bad_settle));
+    check(bad_reset == 0, $sformatf("no reset while the other cell is still to arm (%0d)", bad_reset));
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);

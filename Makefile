@@ -24,7 +24,7 @@ LAYOUT_DIR := $(BUILD)/layout
 
 SHELL := /bin/bash
 
-.PHONY: all test cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
+.PHONY: all test signoff phase-sweep cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
 
 all: cosim
 
@@ -87,14 +87,15 @@ RUN  ?= $(SPEC)/values.csv
 datasheet:
 	python3 doc/datasheet.py --spec $(SPEC) --run "$(RUN)" --table doc/datasheet.md --table README.md --out doc/plots
 
-# the project's tests: build from source, the controller's testbench, the unit tests, then
-# the whole sign-off of every configuration in signoff/ (the drawn pdh cell alone, then the
-# whole of ullpeak); only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means
-# that all that failed stands in signoff/pending
-test: cosim rtl-test layout
-	python3 -m pytest -q tests
-	@echo "open items (signoff/pending):"; cat signoff/pending
-	set -o pipefail; for config in signoff/pdh.toml signoff/ullpeak.toml; do \
+# the whole sign-off: build what it needs (the d_cosim library and the drawn cell), then
+# run every configuration in signoff/ (the drawn pdh cell alone, then the whole of ullpeak);
+# only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that all that
+# failed stands in signoff/pending
+CONFIGS := signoff/pdh.toml signoff/ullpeak.toml
+
+signoff: cosim layout
+	mkdir -p $(BUILD)
+	set -o pipefail; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config | tee $(BUILD)/signoff-$$name.log || exit 1; \
 	  case "$$(tail -n 1 $(BUILD)/signoff-$$name.log)" in \
@@ -102,6 +103,23 @@ test: cosim rtl-test layout
 	    *) echo "sign-off verdict of $$config is neither PASS nor OPEN"; exit 1 ;; \
 	  esac; \
 	done
+
+# the project's tests: build from source, the controller's testbench, the unit tests, then
+# the whole sign-off
+test: cosim rtl-test layout
+	python3 -m pytest -q tests
+	@echo "open items (signoff/pending):"; cat signoff/pending
+	$(MAKE) --no-print-directory signoff
+
+# the DAQ's read grid swept in 20 ns steps across the second cell's arm at every corner
+# (bench phase of signoff/sweep.toml, about 80 runs); CI runs the losing phase in bench pair
+PHASES  ?= 300n,320n,340n,360n,380n,400n,420n,440n,460n,480n,500n,520n,540n,560n,580n,600n
+CORNERS ?= tt,ss_cold,ff_hot,ss_hot,ff_cold
+JOBS    ?= $(shell nproc)
+phase-sweep: cosim layout
+	mkdir -p $(BUILD)
+	set -o pipefail; signoff sim signoff/sweep.toml phase --corner $(CORNERS) --at phase=$(PHASES) \
+	  -j $(JOBS) --out $(BUILD)/phase-sweep | tee $(BUILD)/phase-sweep.log
 
 clean:
 	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR) $(BUILD)/flow

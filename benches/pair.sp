@@ -2,8 +2,9 @@ pairs of pulses 1.5 us apart through the whole circuit
 .include cells/pdh.spice
 .include cells/ullpeak.spice
 .include benches/pdd_ctrl.inc
-* 1.3 then 0.3 V, 0.3 then 1.3 V, 1.3 then 1.3 V; the truth is each local maximum of
-* the summed source waveform
+* 1.3 then 0.3 V, 0.3 then 1.3 V, 1.3 then 1.3 V, and 1.3 then 0.3 V again with the
+* first cell's reset at the second cell's arm; the truth is each local maximum of the
+* summed source waveform
 
 .param tpeak=500n
 * shift of every pulse against the 50 MHz clock, swept by hand over one period
@@ -16,6 +17,7 @@ ibias bsup ibias 10u
 
 bsrc src 0 v = 0.2 + shaper({1.5u+phase}, 1.1) + shaper({3u+phase}, 0.1) + shaper({6.5u+phase}, 0.1)
 + + shaper({8u+phase}, 1.1) + shaper({11.5u+phase}, 1.1) + shaper({13u+phase}, 1.1)
++ + shaper({16.1u+phase}, 1.1) + shaper({17.6u+phase}, 0.1)
 rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k
@@ -33,14 +35,15 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 + os0 os1 pk_fnd addr valid pdd_ctrl_bridge
 cadc out 0 3p
 
-.save v(src) v(out) v(os0) v(os1)
-.tran 0.5n 16.5u 0 2n
+.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1)
+.tran 0.5n 20.6u 0 2n
 .control
 run
 let os = v(os0) + v(os1)
+let wg = v(wg0) + v(wg1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pair.dat v(src) v(out) os
+wrdata pair.dat v(src) v(out) os wg
 .endc
 .end

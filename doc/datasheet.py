@@ -13,8 +13,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot"]
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ss_hot": "tab:orange",
+           "ff_cold": "tab:purple"}
 
 
 class PlotError(Exception):
@@ -152,7 +153,7 @@ def plot_agreement(specs, out):
 def plot_record(specs, out):
     fig, axes = figure("Record at tt: errors of the unpiled pulses read", "error (mV)", "pulses")
     path = find_run(specs, "model", "tt") / "record_errors.csv"
-    rows = [row for row in read_csv(path) if row.get("status") == "read"]
+    rows = [row for row in read_csv(path) if row.get("status") in ("read", "misread")]
     if not rows:
         raise PlotError(f"{path} has no pulse read")
     errors = column(rows, "error_mv", path)

@@ -1,0 +1,50 @@
+whole circuit: the DAQ's read grid swept across the second cell's arm
+.include cells/pdh.spice
+.include cells/ullpeak.spice
+.include benches/pdd_ctrl.inc
+* 1.3 then 0.3 V and 1.3 then 1.3 V, 1.5 us apart. The first cell is read and reset
+* on the grid, so shifting the grid by phase moves its reset, and the kick that the
+* reset gives vth, across the second cell's arm after the first pulse's tail.
+
+.param tpeak=500n
+* shift of the read and reset grid, swept by make phase-sweep over one read period
+.param phase=0
+.func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
+
+vdd vdd 0 {vdd}
+vsup bsup 0 {vdd}
+ibias bsup ibias 10u
+
+bsrc src 0 v = 0.2 + shaper(1.5u, 1.1) + shaper(3u, 0.1) + shaper(6.5u, 1.1) + shaper(8u, 1.1)
+rsrc src vin 2k
+vth thsrc 0 0.25
+rth thsrc vth 1k
+
+vclk clk 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
+vread read 0 pulse(0 {vdd} {1u+phase} 1n 1n 200n 1u)
+vreset reset 0 pulse(0 {vdd} {1.6u+phase} 1n 1n 100n 1u)
+vtsel tsel 0 0
+vfw force_write 0 0
+vfr force_read 0 0
+
+xdut vdd 0 vin vth ibias out pk0 pk1 wi0 wg0 rs0 os0 wi1 wg1 rs1 os1 ullpeak
+xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 wg1 rs0 rs1
++ os0 os1 pk_fnd addr valid pdd_ctrl_bridge
+cadc out 0 3p
+
+.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(rs0) v(rs1) v(vth)
+.tran 0.5n 11.5u 0 2n
+.control
+run
+meas tran vth_peak max v(vth) from=1u to=11.5u
+let vth_kick_mv = (vth_peak - 0.25)*1e3
+echo "vth_kick_mv = $&vth_kick_mv"
+let os = v(os0) + v(os1)
+let wg = v(wg0) + v(wg1)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata phase.dat v(src) v(out) os wg v(vth) v(rs0) v(rs1)
+.endc
+.end

@@ -66,14 +66,20 @@ and os (output select) of each cell, and reads each cell's pk.
 | supply | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
 | input | 0.2 V baseline, peaks 0.3 to 1.3 V, CR-RC^4 shaping at 500 ns peaking, 2 kOhm source |
-| vth | 0.25 V |
+| vth | 0.25 V, from a source of at most 1 kOhm |
 | ibias | 10 uA |
 | pdd_out load | 3 pF |
 | clock | 50 MHz |
 | readout | one read and reset cycle a microsecond (1 MHz) |
 
+Every bench drives vth through 1 kOhm. The reset of a cell holding 1.3 V puts about 2.8 pC
+into vth, which lifts it by 65 to 161 mV for about 100 ns through that source, so the
+controller never lets a cell leave vth then (see the handshake below). A stiffer vth source
+only shrinks the kick; one above 1 kOhm is not covered.
+
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low).
+high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
+(ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -20 C, low).
 
 ## Results
 
@@ -137,13 +143,15 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | read rises with valid high | os of the oldest full cell rises, addr shows its address, valid falls if the FIFO is then empty | 2 to 3 clocks |
 | pdd_out settles to 1 mV | | within 250 ns of os |
 | reset rises | os falls, rs rises (C_H back to vth) | 2 to 3 clocks |
+| reset rises while the other cell is empty or arming | os falls; rs rises once the other cell has armed | 2 to 3 clocks, then until that arm |
 | the same | cell armed again, once no other cell is armed and its pk shows the input below its C_H | about 16 clocks |
 | a cell armed while the input was already rising, with no qualified pk low since | cell back to empty, C_H reset to vth (late arm) | 16 clocks after arming |
 | a cell armed and quiet | rs high for one clock (C_H refreshed to vth) | every 4096 clocks (82 us) |
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none
 of the first two armed clocks, whose samples were taken before the gate switch closed.
-A read with valid low and a reset while no cell is being read are ignored. The DAQ must
+A read with valid low and a reset while no cell is being read are ignored. No cell lowers
+rs within 5 clocks after any cell's rs rose, since vth is then still disturbed by the reset. The DAQ must
 leave at least 250 ns between os rising and its sample; the benches sample 440 ns after
 os. A reset before the conversion ends loses that peak, and a read while a cell is still
 being read is ignored.

@@ -423,6 +423,22 @@ def fit_ota(frequency, response, band=AC_BAND):
     return {"ft": p[0], "fz": p[1], "fp": p[2], "q": p[3]}, rms
 
 
+def loop_held(level, gate, diff, vlow, vhigh, band=2e-3, margin=0.05):
+    """Operating points at which the WRITE loop held hold at vin plus its own offset.
+
+    The OTA output must sit inside its rails, and hold - vin within band of the level's
+    median over those points. The offset itself is not bounded, since the fit carries it.
+    """
+    level, gate, diff = (np.asarray(v, float) for v in (level, gate, diff))
+    inside = (gate > vlow + margin) & (gate < vhigh - margin)
+    held = np.zeros(level.shape, bool)
+    for lv in np.unique(level):
+        rows = inside & (level == lv)
+        if rows.any():
+            held |= rows & (np.abs(diff - np.median(diff[rows])) < band)
+    return held
+
+
 def m1_table(level, current, gate, good, levels=LEVELS, least=8):
     """M1's gate voltage at each current on each level, as fit entries.
 
@@ -595,8 +611,7 @@ def build_fit(vdd, write_log, ota_files, z_file, read_log, turn_wave, cmp_dc, cm
     gate, current, level, diff = iv[:, 2], iv[:, 1], iv[:, 0], iv[:, 3] * 1e-6
     vlow = float(echo_rows(read_log, "rail_low", 2)[:, 1].max())
     vhigh = float(echo_rows(read_log, "rail_high", 2)[:, 1].min())
-    # points where the loop held hold at vin
-    good = (np.abs(diff) < 2e-3) & (gate > vlow + 0.05) & (gate < vhigh - 0.05)
+    good = loop_held(level, gate, diff, vlow, vhigh)
     if good.sum() < 10:
         raise FitError(f"only {good.sum()} operating points of M1 have the loop closed")
     table = m1_table(level, current, gate, good)
@@ -624,6 +639,9 @@ def build_fit(vdd, write_log, ota_files, z_file, read_log, turn_wave, cmp_dc, cm
         fit[f"level_{i}"] = lv
         fit[f"ota_a0_{i}"] = a0
         fit[f"write_vos_{i}"] = vos
+    offsets = [-fit[f"write_vos_{i}"] * 1e3 for i in range(len(LEVELS))]
+    notes.append("WRITE: hold - vin = " + ", ".join(f"{v:+.2f}" for v in offsets)
+                 + f" mV at {', '.join(f'{lv:g}' for lv in LEVELS)} V")
 
     # OTA open loop, per level and current
     fit["ota_points"] = len(AC_CURRENTS)

@@ -211,6 +211,30 @@ def test_m1_table_refuses_too_few_or_rising_gates():
         bench.m1_table(level, current, gate, good)
 
 
+def test_loop_held_keeps_a_level_with_a_large_offset():
+    # ss_hot: hold sits 3.4 to 3.8 mV above vin at 0.3 V and within 0.3 mV elsewhere
+    currents = [1e-9 * 2 ** k for k in range(12)]
+    level, current, gate, _ = m1_points(bench.LEVELS, currents)
+    offsets = {0.3: 3.7e-3, 0.55: 1.8e-3, 0.8: 0.35e-3, 1.05: 0.05e-3, 1.3: -0.15e-3}
+    diff = [offsets[lv] - 0.4e-3 * k / 11 for lv in bench.LEVELS for k in range(12)]
+    held = bench.loop_held(level, gate, diff, 0.03, 1.6)
+    assert held.all()
+    table = bench.m1_table(level, current, gate, held)
+    assert table["m1_points"] == 12
+
+
+def test_loop_held_drops_railed_and_stray_points():
+    currents = [1e-9 * 2 ** k for k in range(12)]
+    level, current, gate, _ = m1_points(bench.LEVELS, currents)
+    diff = [0.5e-3] * len(level)
+    # out on its low rail with the loop open, and one point 5 mV off its level's offset
+    gate[11], diff[11] = 0.05, 40e-3
+    diff[14] = 5.5e-3
+    held = bench.loop_held(level, gate, diff, 0.03, 1.6)
+    assert not held[11] and not held[14]
+    assert held.sum() == len(level) - 2
+
+
 # inputs
 
 

@@ -37,3 +37,6 @@ The worst amplitude is the 0.3 V pulse at tt and ss_cold, where the model reads 
 With the hold dummies (hold-dummy note) the same bench gives 0.2782, 0.2712 and 0.3298 mV at
 tt, ss_cold and ff_hot in the CI run of commit a0c6873; the datasheet's agreement curve is
 drawn from that run.
+
+At the two crossings of the five-corner limits the bench gives 0.0514 mV at ss_hot and
+0.1779 mV at ff_cold (model fit at ss_hot note).

@@ -108,23 +108,25 @@ The main curves, made by `doc/datasheet.py` from the same run, are in the datash
 
 ## Set-up
 
-On a fresh machine, build the controller for d_cosim and draw the pdh cell, then run the
-whole sign-off of ullpeak (about 10 minutes on 8 cores in the CI run above; signoff
-extracts the drawn cell itself):
+The whole sign-off is one command. It builds what the sign-off needs (the controller's
+d_cosim library and the drawn pdh cell) and runs `signoff run` on both configurations,
+`signoff/pdh.toml` for the drawn cell alone and `signoff/ullpeak.toml` for the whole
+circuit:
 
 ```
-make cosim layout
-signoff run signoff/ullpeak.toml
+make signoff
 ```
 
-The project's tests, which CI (`.ci/run`) runs after it has checked and installed its tools:
-the controller's directed testbench, the unit tests and the sign-off of every configuration.
+The project's tests, which CI (`.ci/run`) runs after it has checked and installed its tools,
+are the controller's directed testbench, the unit tests and then `make signoff`:
 
 ```
 make test
 ```
 
 One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak --corner ss_cold`.
+The sweep of the DAQ's read grid across an arm, which CI does not run, is
+`make phase-sweep` (bench phase of `signoff/sweep.toml`, 16 phases at five corners).
 
 ## What stays open
 
@@ -153,6 +155,8 @@ item the listed fault.
 | tt | tt | 1.8 V | 27 C | typical |
 | ss_cold | ss | 1.62 V | -20 C | high |
 | ff_hot | ff | 1.98 V | 85 C | low |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_cold | ff | 1.98 V | -20 C | low |
 
 ## Layout of the project
 
@@ -188,7 +192,9 @@ gate switch closed. A cell armed just as the input rose above vth, whose C_H the
 switch has pumped, returns to empty if it then stays quiet for 16 clocks (note on the false
 capture between piled pulses). While a cell is armed and quiet, its rs is pulsed for
 one clock every 4096 clocks to undo leakage. A released cell keeps its input switch open
-while the other cell has an event in progress.
+while the other cell has an event in progress. The reset of a full cell kicks vth, so a
+read-out cell waits for its reset while the other cell is still to arm, and no cell lowers rs
+within 5 clocks after any rs rose (vth-kick note).
 
 ## Ports of ullpeak
 
@@ -196,7 +202,7 @@ while the other cell has an event in progress.
 |---|---|---|
 | vdd, vss | supply | 1.8 V, 1.62 to 1.98 V |
 | vin | in | shaper output through the channel multiplexer |
-| vth | in | reset level of C_H, 0.25 V |
+| vth | in | reset level of C_H, 0.25 V, from a source of at most 1 kOhm |
 | ibias | in | 10 uA from a bench source on its own supply |
 | pdd_out | out | held peak of the cell being read, into 3 pF |
 | pk0, pk1 | out | comparator outputs, high when M1 is cut off |

@@ -93,3 +93,8 @@ falling through vth to pk rising:
 The transistor cell is therefore ready later than the model, and would miss the same pulse.
 The row can only be met by the controller, since a fit that slowed the model down would make
 it worse.
+
+With the controller that holds the reset instead of the arm (vth-kick note), the same bench
+gives 0 misses at ss_hot (largest error 1.68 mV, rms 1.387 mV, 1594 lost piled pulses) and
+the figures above at tt with 1563 lost (`signoff sim signoff/ullpeak.toml model --corner
+ss_hot,tt`, on the merge of both changes).

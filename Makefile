@@ -19,6 +19,8 @@ RTL_DIR   := $(BUILD)/rtl
 MAGIC     ?= magic
 PYTHON_EXE ?= python3
 PDK_ROOT  ?= /opt/pdk
+# Magic's start-up file finds the kit through the environment
+export PDK_ROOT
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
 

@@ -38,3 +38,21 @@ mode, where leaving a cell releases the others, and for the refresh of an armed 
 now waits for it as well. With
 this controller, bench phase at phases 400n to 460n gave no miss at any of the five corners,
 with errors of 0.71 to 1.67 mV.
+
+## Phase sweep
+
+`make phase-sweep` on commit 79fb651 ran bench phase at the 16 phases from 300n to 600n, in
+which the first cell's reset moves from before the second cell can arm to after it has
+armed, at all five corners (80 runs, extracted pdh, no mismatch). No pulse was lost or
+misread in any run. The largest errors of the four pulses were:
+
+| corner | largest error over the phases | vth kick | arm margin of the second 1.3 V pulse |
+|---|---|---|---|
+| tt | 0.71 to 0.77 mV | 105 mV | -57 ns |
+| ss_cold | 1.42 to 1.52 mV | 77 mV | -37 ns |
+| ff_hot | 0.96 to 1.04 mV | 127 mV | -77 ns |
+| ss_hot | 1.64 to 1.69 mV | 65 mV | -77 ns |
+| ff_cold | 1.65 to 1.67 mV | 161 mV | -57 ns |
+
+CI runs the phase that lost the 0.3 V pulse before the fix as the fourth pair of bench pair
+(1.3 V at 16.6 us, 0.3 V 1.5 us later, the read grid 400 ns after the first peak).

@@ -84,18 +84,32 @@ def save(fig, out, name):
     print(f"wrote {path}")
 
 
+def sample_curves(specs, corner, name):
+    """Peak and one column of each mismatch sample of bench peak at a corner."""
+    folders = sample_runs(specs, "peak", corner)
+    if not folders:
+        raise PlotError(f"no mismatch sample of peak at {corner}")
+    curves = []
+    for folder in folders:
+        path = folder / "peak.csv"
+        rows = read_csv(path)
+        curves.append((column(rows, "truth_v", path), column(rows, name, path)))
+    return curves
+
+
+def plot_samples(axes, curves, corner):
+    # Every sample runs the same pulses, so the mean is taken amplitude by amplitude.
+    for truth, values in curves:
+        axes.plot(truth, values, color=COLOURS[corner], alpha=0.25, linewidth=0.8)
+    truth = np.mean([truth for truth, _ in curves], axis=0)
+    mean = np.mean([values for _, values in curves], axis=0)
+    axes.plot(truth, mean, "o-", color=COLOURS[corner], label=corner)
+
+
 def plot_peak(specs, out):
     fig, axes = figure("Peak error at read, 500 ns peaking", "peak (V)", "error (mV)")
     for corner in CORNERS:
-        for folder in sample_runs(specs, "peak", corner):
-            path = folder / "peak.csv"
-            rows = read_csv(path)
-            axes.plot(column(rows, "truth_v", path), column(rows, "error_mv", path),
-                      color=COLOURS[corner], alpha=0.2, linewidth=0.8)
-        path = find_run(specs, "peak", corner) / "peak.csv"
-        rows = read_csv(path)
-        axes.plot(column(rows, "truth_v", path), column(rows, "error_mv", path), "o-",
-                  color=COLOURS[corner], label=corner)
+        plot_samples(axes, sample_curves(specs, corner, "error_mv"), corner)
     axes.axhline(4, color="black", linestyle="--", linewidth=0.8)
     axes.axhline(-4, color="black", linestyle="--", linewidth=0.8)
     axes.legend(fontsize=8)
@@ -105,10 +119,7 @@ def plot_peak(specs, out):
 def plot_walk(specs, out):
     fig, axes = figure("Delay from true peak to pk", "peak (V)", "delay (ns)")
     for corner in CORNERS:
-        path = find_run(specs, "peak", corner) / "peak.csv"
-        rows = read_csv(path)
-        axes.plot(column(rows, "truth_v", path), column(rows, "delay_ns", path), "o-",
-                  color=COLOURS[corner], label=corner)
+        plot_samples(axes, sample_curves(specs, corner, "delay_ns"), corner)
     axes.legend(fontsize=8)
     save(fig, out, "walk.png")
 

@@ -38,11 +38,12 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit a0c6873 (`.ci/run` on a fresh clone with an empty HOME, which ran `signoff
-run` on both configurations; the commits after it change only the documents, their plots,
-and the script and Makefile target that write them). Each column is the
-worst figure at that corner: peak error is the worst of ten fixed-seed mismatch samples, the
-other transistor rows are the run without mismatch. The rows of the logic and the flow have
+CI run of commit 96b1c50 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+signoff` on both configurations in 44 minutes on 8 cores; the commits after it change only
+the documents, their plots, the script that writes them, a note and the wording of the
+pending row). Each column is the worst figure at that corner: peak error and walk are the
+worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
+mismatch. The rows of the logic and the flow have
 no corner and stand under tt. The last column says what was simulated: the extracted pdh
 with the schematic bias tree, the model fitted to it, the RTL in Icarus, or the routed
 controller. signoff's own table labels the transistor rows "met on the schematic", although
@@ -50,57 +51,61 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit a0c6873; edit the script, not the table -->
-| row | limit | tt | ss_cold | ff_hot | from |
-|---|---|---|---|---|---|
-| peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | extracted pdh, schematic bias |
-| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.789 mV | 1.173 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8072 mV | 1.569 mV | 1.029 mV | extracted pdh, schematic bias |
-| walk | at most 30 ns | 7.913 ns | 12.28 ns | 6.113 ns | extracted pdh, schematic bias |
-| settle | at most 250 ns | 131.6 ns | 156.9 ns | 116 ns | extracted pdh, schematic bias |
-| follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | extracted pdh, schematic bias |
-| write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | extracted pdh, schematic bias |
-| droop | at most 100 mV/ms |  |  | 8.235 mV/ms | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 370.9 uA |  |  | extracted pdh, schematic bias |
-| function_typical | at most 0 | 0 |  |  | extracted pdh, schematic bias |
-| function | at most 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| model_agreement | at most 1 mV | 0.2782 mV | 0.2712 mV | 0.3298 mV | model |
-| record_misses | at most 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | model |
-| record_rms_error | at most 2 mV | 0.581 mV |  |  | model |
-| logic_bench | at most 0 | 0 |  |  | RTL in Icarus |
-| logic_reset | at most 0 | 0 |  |  | RTL in Icarus |
-| flow_violations | at most 0 | 0 |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.963 ns |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.3437 ns |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.2 ns |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1528 ns |  |  | routed controller |
-| tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | extracted pdh, schematic bias |
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 96b1c50; edit the script, not the table -->
+| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|---|---|
+| peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | 1.753 mV | 1.941 mV | extracted pdh, schematic bias |
+| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.789 mV | 1.173 mV | 3.543 mV | 2.078 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8072 mV | 1.569 mV | 1.035 mV | 1.747 mV | 1.669 mV | extracted pdh, schematic bias |
+| walk | at most 30 ns | 25.71 ns | 29.66 ns | 14.85 ns | 29.43 ns | 13.47 ns | extracted pdh, schematic bias |
+| settle | at most 250 ns | 131.6 ns | 156.9 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
+| follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
+| write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
+| droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 370.9 uA |  |  |  |  | extracted pdh, schematic bias |
+| function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
+| function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| model_agreement | at most 1 mV | 0.2782 mV | 0.2712 mV | 0.3298 mV | 0.0514 mV | 0.1779 mV | model |
+| record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | 1.68 mV | 2.152 mV | model |
+| record_rms_error | at most 2 mV | 0.581 mV |  |  |  |  | model |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.963 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.3864 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.1064 ns |  |  |  |  | routed controller |
+| tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | 1.315 mV | 1.151 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 455 uW at 50 MHz, or
-  253 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`). Row
+- **Controller power.** The stock flow's power report gives pdd_ctrl 547 uW at 50 MHz, or
+  304 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`). Row
   supply_current counts the transistors only, 371 uA, since pdd_ctrl runs in d_cosim and
-  draws nothing in ngspice; with the controller the block draws about 624 uA against the
+  draws nothing in ngspice; with the controller the block draws about 675 uA against the
   specification's 720 uA (controller-power note).
-- **Record.** The 10,000-pulse record ran in 154 to 166 s a corner in Verilator, and the
-  whole `model` bench, block runs, fit, agreement and record, in 219 to 229 s a corner, with
-  the other benches running beside it. Every one of the 5558 unpiled pulses of each record is
-  read. Piled pulses (another peak within 1.5 us) are not scored, and 1540 to 1584 of them
-  find no armed cell and are lost; an unpiled pulse that found none would be a miss.
-- **Outside the rows.** The WRITE loop keeps 33.2, 33.7 and 26.9 deg at 0.25 uA of M1 current
-  and 9.7, 10.4 and 3.7 deg at 0.03 uA, where the peak is captured (tt, ss_cold, ff_hot; no
-  row judges these). The READ follower with its output switch open keeps 95.1, 48.5 and 90.1
-  deg. Over the ten mismatch samples the walk reaches 25.7, 29.7 and 14.9 ns, where the row
-  judges the run without mismatch.
+- **Record.** The 10,000-pulse record ran in 334 to 370 s a corner in Verilator, with the
+  other benches running beside it. Reads are matched to pulses by arrival order and cell
+  address, and every one of the 5558 unpiled pulses of each record is read within 4 mV.
+  Piled pulses (another peak within 1.5 us) are not judged, and 1541 to 1594 of them find no
+  armed cell and are lost; an unpiled pulse that found none would be a miss.
+- **Arm margin.** Bench `pair` prints the time from the second cell's validated arm to the
+  second of two 1.3 V pulses crossing vth: -57, -37, -77, -77 and -57 ns at tt, ss_cold,
+  ff_hot, ss_hot and ff_cold. The cell arms as that pulse rises through vth and still
+  captures it (vth-kick note).
+- **Outside the rows.** The WRITE loop keeps 33.2, 33.7, 26.9, 35.4 and 29.7 deg at 0.25 uA
+  of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at 0.03 uA, where the peak is captured
+  (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges these). The READ follower with its
+  output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch
+  sample is 25.7, 29.7, 14.8, 29.4 and 13.5 ns against 30 ns.
 - **Planted faults.** Five are in, each a patch that the faults check applies to a copy:
-  five OTA bias units of cell 0 wired to cell 1 (caught by row settle, 277 ns at ss_cold), the MIM
+  five OTA bias units of cell 0 wired to cell 1 (caught by row settle, up to 281 ns), the MIM
   top-plate vias left out of the drawing (caught by LVS), the hold dummies' gates on wgb
-  (caught by row record_rms_error, 3.20 mV at tt), the FIFO popping the newest address
-  (caught by row logic_bench, 54 failures), and one hold capacitor unit left out, which no
+  (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping the newest address
+  (caught by row logic_bench, 87 failures), and one hold capacitor unit left out, which no
   row catches since the hold dummies and which stays listed as a miss.
 
 The main curves, made by `doc/datasheet.py` from the same run, are in the datasheet
@@ -134,12 +139,11 @@ The sweep of the DAQ's read grid across an arm, which CI does not run, is
 
 | item | reason |
 |---|---|
-| planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it: pair error 1.18 mV at ss_cold and 2.96 mV at ff_hot against 4 mV, and the model's record rms error 2.23 mV at ff_hot, where row record_rms_error (at tt only) does not apply. It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
+| planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it: pair error 1.50, 1.18, 2.96, 1.08 and 3.32 mV at tt, ss_cold, ff_hot, ss_hot and ff_cold against 4 mV. It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
-Every row of the specification is met at every corner in the run above, and every row, cell
-and fault of the specification is built. Not run in CI, and run once outside it: the corner
-crossings (corner-crossings note; with the hold dummies only ss at 1.62 V and 85 C was run
-again, and its peak error is 1.62 to 1.75 mV).
+Every row of the specification is met at all five corners in the run above, and every row,
+cell and fault of the specification is built. Not run in CI: the phase sweep (`make
+phase-sweep`, run once at five corners, vth-kick note).
 
 ## Sign-off
 

@@ -83,12 +83,12 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit a0c6873 (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 96b1c50 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
 signoff/ullpeak.toml`), and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
-error is the worst of ten fixed-seed mismatch samples, the other transistor rows are the run
-without mismatch. The rows of the logic and the flow have no corner and stand under tt.
+error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
+are the run without mismatch. The rows of the logic and the flow have no corner and stand under tt.
 
 The last column says what was simulated. One pdh cell is drawn (80.5 x 241.9 um, clean in
 KLayout's and Magic's DRC, matched by LVS), and every transistor bench simulates its
@@ -101,33 +101,33 @@ netlist of each of those runs holds Magic's extracted pdh.
 
 Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit a0c6873; edit the script, not the table -->
-| row | limit | tt | ss_cold | ff_hot | from |
-|---|---|---|---|---|---|
-| peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | extracted pdh, schematic bias |
-| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.789 mV | 1.173 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8072 mV | 1.569 mV | 1.029 mV | extracted pdh, schematic bias |
-| walk | at most 30 ns | 7.913 ns | 12.28 ns | 6.113 ns | extracted pdh, schematic bias |
-| settle | at most 250 ns | 131.6 ns | 156.9 ns | 116 ns | extracted pdh, schematic bias |
-| follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | extracted pdh, schematic bias |
-| write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | extracted pdh, schematic bias |
-| droop | at most 100 mV/ms |  |  | 8.235 mV/ms | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 370.9 uA |  |  | extracted pdh, schematic bias |
-| function_typical | at most 0 | 0 |  |  | extracted pdh, schematic bias |
-| function | at most 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| model_agreement | at most 1 mV | 0.2782 mV | 0.2712 mV | 0.3298 mV | model |
-| record_misses | at most 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | model |
-| record_rms_error | at most 2 mV | 0.581 mV |  |  | model |
-| logic_bench | at most 0 | 0 |  |  | RTL in Icarus |
-| logic_reset | at most 0 | 0 |  |  | RTL in Icarus |
-| flow_violations | at most 0 | 0 |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.963 ns |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.3437 ns |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.2 ns |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1528 ns |  |  | routed controller |
-| tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | extracted pdh, schematic bias |
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 96b1c50; edit the script, not the table -->
+| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
+|---|---|---|---|---|---|---|---|
+| peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | 1.753 mV | 1.941 mV | extracted pdh, schematic bias |
+| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.789 mV | 1.173 mV | 3.543 mV | 2.078 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8072 mV | 1.569 mV | 1.035 mV | 1.747 mV | 1.669 mV | extracted pdh, schematic bias |
+| walk | at most 30 ns | 25.71 ns | 29.66 ns | 14.85 ns | 29.43 ns | 13.47 ns | extracted pdh, schematic bias |
+| settle | at most 250 ns | 131.6 ns | 156.9 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
+| follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
+| write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
+| droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 370.9 uA |  |  |  |  | extracted pdh, schematic bias |
+| function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
+| function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| model_agreement | at most 1 mV | 0.2782 mV | 0.2712 mV | 0.3298 mV | 0.0514 mV | 0.1779 mV | model |
+| record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | 1.68 mV | 2.152 mV | model |
+| record_rms_error | at most 2 mV | 0.581 mV |  |  |  |  | model |
+| logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.963 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.3864 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.1064 ns |  |  |  |  | routed controller |
+| tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | 1.315 mV | 1.151 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 ## Readout handshake
@@ -169,13 +169,14 @@ microseconds, its droop can be read. Dropping both pins releases the cell. The b
 Made by `doc/datasheet.py` from the run folders of the same CI run.
 
 Peak error at read against the true peak of the input, 500 ns peaking, extracted pdh (bench
-`peak`). The marked lines are the runs without mismatch, the faint ones the ten mismatch
-samples of each corner; the dashed lines are the 4 mV limit.
+`peak`). The faint lines are the ten mismatch samples of each corner and the marked lines
+their mean; the dashed lines are the 4 mV limit.
 
 ![peak error](plots/peak_error.png)
 
-Delay from the true peak to pk, the run without mismatch (bench `peak`). The walk is the
-spread of each curve: 7.9, 12.3 and 6.1 ns at tt, ss_cold and ff_hot.
+Delay from the true peak to pk over the ten mismatch samples (faint) and their mean
+(marked), bench `peak`. The walk is the spread of one sample's curve. Its worst sample is
+25.7, 29.7, 14.8, 29.4 and 13.5 ns at tt, ss_cold, ff_hot, ss_hot and ff_cold.
 
 ![walk](plots/walk.png)
 
@@ -207,26 +208,22 @@ switches.
 | part | current at tt, 1.8 V | from |
 |---|---|---|
 | transistors of both cells and the bias tree (row supply_current) | 371 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 253 uA (455 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
-| together | about 624 uA | against the specification's 720 uA, which counts the transistors only |
+| pdd_ctrl at 50 MHz | 304 uA (547 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
+| together | about 675 uA | against the specification's 720 uA, which counts the transistors only |
 
 The bench bias current (10 uA) is not counted. pdd_ctrl runs in d_cosim and draws nothing
-in ngspice, so its share comes from the flow alone; most of it is its 89 registers' clock
-pins and the clock tree (controller-power note).
+in ngspice, so its share comes from the flow alone; most of it is its registers' clock pins
+and the clock tree (controller-power note).
 
 ## Open items
 
 - Planted fault hold_capacitor_unit_left_out (one of the two hold capacitor units left out):
-  since the hold dummies no row catches it. Pair error 1.18 mV at ss_cold and 2.96 mV at
-  ff_hot against 4 mV; in the model's record, rms error 2.23 mV at ff_hot, where row
-  record_rms_error (at tt only) does not apply. It stays in `signoff/pending` as a listed
-  miss. The other four planted faults are caught.
-- Corner crossings are not part of CI. They were run once outside it (corner-crossings
-  note); with the hold dummies only ss at 1.62 V and 85 C was run again (peak error 1.62 to
-  1.75 mV over ten mismatch samples, walk up to 29.4 ns over them).
+  since the hold dummies no row catches it. Its pair error is 1.50, 1.18, 2.96, 1.08 and
+  3.32 mV at tt, ss_cold, ff_hot, ss_hot and ff_cold against 4 mV. It stays in
+  `signoff/pending` as a listed miss. The other four planted faults are caught.
 - No row judges the WRITE loop in its capture region: 3.7 deg at 0.03 uA of M1 current at
-  ff_hot (9.7 and 10.4 deg at tt and ss_cold). The READ follower with its output switch open
-  keeps 48.5 deg at ss_cold.
-- Over the ten mismatch samples the walk reaches 29.7 ns at ss_cold, against a row of 30 ns
-  that judges the run without mismatch (12.3 ns).
+  ff_hot (7.6 to 11.2 deg at the other corners). The READ follower with its output switch
+  open keeps 48.5 deg at ss_cold.
+- The walk's worst mismatch sample reaches 29.7 ns at ss_cold and 29.4 ns at ss_hot, against
+  30 ns.
 - The bias tree is not drawn and is simulated as a schematic.

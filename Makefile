@@ -10,7 +10,7 @@ BUILD := build
 # controller sources
 CTRL_RTL  := rtl/pdd_ctrl.sv
 COSIM_RTL := rtl/pdd_ctrl_cosim.sv
-CTRL_TB   := tests/rtl/pdd_ctrl_tb.sv
+CTRL_TB   := tests/rtl/pdd_ctrl_tb.sv tests/rtl/vth_recovery_check.sv
 
 COSIM_DIR := $(BUILD)/cosim
 COSIM_LIB := $(COSIM_DIR)/pdd_ctrl_cosim.so

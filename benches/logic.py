@@ -10,11 +10,12 @@ from icarus import IcarusError, run_icarus
 
 CTRL = "rtl/pdd_ctrl.sv"
 MODEL = ["model/pdh_model.sv", "model/shaper.sv"]
+CHECK = "tests/rtl/vth_recovery_check.sv"
 
 # name, top, sources
 BENCHES = [
-    ("directed", "pdd_ctrl_tb", ["tests/rtl/pdd_ctrl_tb.sv", CTRL]),
-    ("cells", "pdd_logic_tb", ["tests/rtl/pdd_logic_tb.sv", CTRL, *MODEL]),
+    ("directed", "pdd_ctrl_tb", ["tests/rtl/pdd_ctrl_tb.sv", CHECK, CTRL]),
+    ("cells", "pdd_logic_tb", ["tests/rtl/pdd_logic_tb.sv", CHECK, CTRL, *MODEL]),
 ]
 RESET = ("reset", "pdd_reset_tb", ["tests/rtl/pdd_reset_tb.sv", CTRL])
 

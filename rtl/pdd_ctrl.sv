@@ -151,7 +151,7 @@ module pdd_ctrl (
     logic        early, late_arm, late_reg, stuck;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay, refresh;
     logic        qualified_reg, input_switch, gate_switch, cap_reset, output_select, rose_reg;
-    logic        cap_reset_next, release_held;
+    logic        cap_reset_next, release_held, release_now;
 
     assign pk_now       = pk_sync[c];
     assign selected     = tsel_sync == ID;
@@ -178,8 +178,9 @@ module pdd_ctrl (
     assign writing[c]  = state == ARMING || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
     assign unarmed[c]  = state == EMPTY || state == ARMING;
-    assign release_start[c] = normal && !release_held
-                              && ((state == READOUT && reset_edge) || state == WAITING);
+    assign release_now = normal && !release_held
+                         && ((state == READOUT && reset_edge) || state == WAITING);
+    assign release_start[c] = release_now;
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
     assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST && pk_now && pk_last;
@@ -240,9 +241,9 @@ module pdd_ctrl (
           HELD:      if (popped) state_next = READOUT;
           // The reset of a full cell kicks vth while the other cell's C_H still follows
           // it, so the reset waits until that cell has left vth.
-          READOUT:   if (reset_edge && release_held) state_next = WAITING;
-                     else if (reset_edge) state_next = RELEASING;
-          WAITING:   if (!release_held) state_next = RELEASING;
+          READOUT:   if (release_now) state_next = RELEASING;
+                     else if (reset_edge) state_next = WAITING;
+          WAITING:   if (release_now) state_next = RELEASING;
           RELEASING: if (release_done) state_next = EMPTY;
           default:   state_next = EMPTY;
         endcase

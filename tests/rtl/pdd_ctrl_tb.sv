@@ -119,22 +119,7 @@ module pdd_ctrl_tb;
     monitor_on = 1'b1;
   endtask
 
-  // vth recovery
-  // A cell lowers rs only VTH_CLOCKS clocks after the last rising rs of any cell, since a
-  // reset dumps its held charge into vth. An armed cell holds about vth, so the end of its
-  // refresh (wg high) is measured from the other cell's rs only.
-  int         edge_count = 0;
-  int         rose_at [2] = '{0, 0};
-  logic [1:0] rs_last = 2'b00;
-
-  task automatic check_vth(input int c);
-    int latest, since;
-    latest = 1 - c;
-    if (!wg[c] && rose_at[c] > rose_at[latest]) latest = c;
-    since = edge_count - rose_at[latest];
-    check(since >= dut.VTH_CLOCKS,
-          $sformatf("rs[%0d] falls %0d clocks after rs[%0d] rose (wg %b)", c, since, latest, wg));
-  endtask
+  vth_recovery_check recovery (.vth_clocks(dut.VTH_CLOCKS), .clk, .rs, .wg);
 
   // invariants, sampled after every rising edge
 
@@ -164,12 +149,6 @@ module pdd_ctrl_tb;
       last_code[c] = rst_n ? code(c) : EMPTY;
     end
 
-    edge_count++;
-    for (int c = 0; c < 2; c++)
-      if (rs[c] === 1'b1 && rs_last[c] !== 1'b1) rose_at[c] = edge_count;
-    for (int c = 0; c < 2; c++)
-      if (rs[c] === 1'b0 && rs_last[c] !== 1'b0) check_vth(c);
-    rs_last = rs;
   end
 
   // A hung wait must still end the run with a failure.
@@ -177,7 +156,7 @@ module pdd_ctrl_tb;
     #10ms;
     failed++;
     $display("FAIL at %0t: testbench timed out", $realtime);
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
     $finish_and_return(1);
   end
 
@@ -700,8 +679,8 @@ module pdd_ctrl_tb;
     check(bad_settle == 0, $sformatf("eight empty clocks before an arm (%0d)", bad_settle));
     check(bad_reset == 0, $sformatf("no reset while the other cell is still to arm (%0d)", bad_reset));
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish_and_return(failed != 0);
+    $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
+    $finish_and_return(failed + recovery.failed != 0);
   end
 
 endmodule

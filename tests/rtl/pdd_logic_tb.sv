@@ -244,32 +244,7 @@ module pdd_logic_tb;
     check_armed($sformatf("%s on the baseline", name));
   endtask
 
-  // vth recovery
-  // A cell lowers rs only VTH_CLOCKS clocks after the last rising rs of any cell, since a
-  // reset dumps its held charge into vth. An armed cell holds about vth, so the end of its
-  // refresh (wg high) is measured from the other cell's rs only.
-  int         edge_count = 0;
-  int         rose_at [2] = '{0, 0};
-  logic [1:0] rs_last = 2'b00;
-
-  task automatic check_vth(input int c);
-    int latest, since;
-    latest = 1 - c;
-    if (!wg[c] && rose_at[c] > rose_at[latest]) latest = c;
-    since = edge_count - rose_at[latest];
-    check(since >= ctrl.VTH_CLOCKS,
-          $sformatf("rs[%0d] falls %0d clocks after rs[%0d] rose (wg %b)", c, since, latest, wg));
-  endtask
-
-  always @(posedge clk) begin
-    #1;
-    edge_count++;
-    for (int c = 0; c < 2; c++)
-      if (rs[c] === 1'b1 && rs_last[c] !== 1'b1) rose_at[c] = edge_count;
-    for (int c = 0; c < 2; c++)
-      if (rs[c] === 1'b0 && rs_last[c] !== 1'b0) check_vth(c);
-    rs_last = rs;
-  end
+  vth_recovery_check recovery (.vth_clocks(ctrl.VTH_CLOCKS), .clk, .rs, .wg);
 
   // rs pulses of an armed cell
   int refreshes = 0;
@@ -282,7 +257,7 @@ module pdd_logic_tb;
     #20ms;
     failed++;
     $display("FAIL at %0.1f ns: testbench timed out", $realtime);
-    $display("%0d passed, %0d failed", passed, failed);
+    $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
     $finish_and_return(1);
   end
 
@@ -566,8 +541,8 @@ module pdd_logic_tb;
     wait_until(peak + 1000.0);
     drain("after test mode");
 
-    $display("%0d passed, %0d failed", passed, failed);
-    $finish_and_return(failed != 0);
+    $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
+    $finish_and_return(failed + recovery.failed != 0);
   end
 
 endmodule

@@ -87,16 +87,16 @@ Beside the rows, from the same run:
   supply_current counts the transistors only, 371 uA, since pdd_ctrl runs in d_cosim and
   draws nothing in ngspice; with the controller the block draws about 675 uA against the
   specification's 720 uA (controller-power note).
-- **Record.** The 10,000-pulse record ran in 334 to 370 s a corner in Verilator, with the
+- **Record (model).** The model's 10,000-pulse record ran in 334 to 370 s a corner in Verilator, with the
   other benches running beside it. Reads are matched to pulses by arrival order and cell
   address, and every one of the 5558 unpiled pulses of each record is read within 4 mV.
   Piled pulses (another peak within 1.5 us) are not judged, and 1541 to 1594 of them find no
   armed cell and are lost; an unpiled pulse that found none would be a miss.
-- **Arm margin.** Bench `pair` prints the time from the second cell's validated arm to the
+- **Arm margin (extracted pdh).** Bench `pair` prints the time from the second cell's validated arm to the
   second of two 1.3 V pulses crossing vth: -57, -37, -77, -77 and -57 ns at tt, ss_cold,
   ff_hot, ss_hot and ff_cold. The cell arms as that pulse rises through vth and still
   captures it (vth-kick note).
-- **Outside the rows.** The WRITE loop keeps 33.2, 33.7, 26.9, 35.4 and 29.7 deg at 0.25 uA
+- **Outside the rows (extracted pdh).** The WRITE loop keeps 33.2, 33.7, 26.9, 35.4 and 29.7 deg at 0.25 uA
   of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at 0.03 uA, where the peak is captured
   (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges these). The READ follower with its
   output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch

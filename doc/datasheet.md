@@ -73,7 +73,8 @@ and os (output select) of each cell, and reads each cell's pk.
 | readout | one read and reset cycle a microsecond (1 MHz) |
 
 Every bench drives vth through 1 kOhm. The reset of a cell holding 1.3 V puts about 2.8 pC
-into vth, which lifts it by 65 to 161 mV for about 100 ns through that source, so the
+into vth, which lifts it by 65 to 161 mV for about 100 ns through that source (bench phase
+over the five corners, extracted pdh, `make phase-sweep` on commit 79fb651), so the
 controller never lets a cell leave vth then (see the handshake below). A stiffer vth source
 only shrinks the kick; one above 1 kOhm is not covered.
 

@@ -38,8 +38,8 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 96b1c50 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
-signoff` on both configurations in 44 minutes on 8 cores; the commits after it change only
+CI run of commit fec21a7 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+signoff` on both configurations in 42 minutes on 8 cores; the commits after it change only
 the documents, their plots, the script that writes them, a note and the wording of the
 pending row). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
@@ -51,7 +51,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 96b1c50; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit fec21a7; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | 1.753 mV | 1.941 mV | extracted pdh, schematic bias |
@@ -72,22 +72,22 @@ peak_error, ended SIGNOFF PASS in the same run.
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.963 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.3864 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.961 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.2561 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1064 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.0942 ns |  |  |  |  | routed controller |
 | tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | 1.315 mV | 1.151 mV | extracted pdh, schematic bias |
 | tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 547 uW at 50 MHz, or
-  304 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`). Row
+- **Controller power.** The stock flow's power report gives pdd_ctrl 526 uW at 50 MHz, or
+  292 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`). Row
   supply_current counts the transistors only, 371 uA, since pdd_ctrl runs in d_cosim and
-  draws nothing in ngspice; with the controller the block draws about 675 uA against the
+  draws nothing in ngspice; with the controller the block draws about 663 uA against the
   specification's 720 uA (controller-power note).
-- **Record (model).** The model's 10,000-pulse record ran in 334 to 370 s a corner in Verilator, with the
+- **Record (model).** The model's 10,000-pulse record ran in 351 to 391 s a corner in Verilator, with the
   other benches running beside it. Reads are matched to pulses by arrival order and cell
   address, and every one of the 5558 unpiled pulses of each record is read within 4 mV.
   Piled pulses (another peak within 1.5 us) are not judged, and 1541 to 1594 of them find no

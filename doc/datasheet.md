@@ -84,7 +84,7 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit 96b1c50 (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit fec21a7 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
 signoff/ullpeak.toml`), and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
@@ -102,7 +102,7 @@ netlist of each of those runs holds Magic's extracted pdh.
 
 Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 96b1c50; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit fec21a7; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | 1.753 mV | 1.941 mV | extracted pdh, schematic bias |
@@ -123,10 +123,10 @@ Every row is met at every corner it applies to, the stretch row at 250 ns peakin
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.963 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.3864 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.961 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.2561 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1064 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.0942 ns |  |  |  |  | routed controller |
 | tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | 1.315 mV | 1.151 mV | extracted pdh, schematic bias |
 | tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
@@ -209,8 +209,8 @@ switches.
 | part | current at tt, 1.8 V | from |
 |---|---|---|
 | transistors of both cells and the bias tree (row supply_current) | 371 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 304 uA (547 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
-| together | about 675 uA | against the specification's 720 uA, which counts the transistors only |
+| pdd_ctrl at 50 MHz | 292 uA (526 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
+| together | about 663 uA | against the specification's 720 uA, which counts the transistors only |
 
 The bench bias current (10 uA) is not counted. pdd_ctrl runs in d_cosim and draws nothing
 in ngspice, so its share comes from the flow alone; most of it is its registers' clock pins

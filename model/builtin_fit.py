@@ -1,4 +1,4 @@
-"""Writes the model's built-in fit (task builtin_fit in model/pdh_model.sv) from a fit file."""
+"""Writes the model's built-in fit (the lines of builtin_fit in model/pdh_model.sv) from a fit file."""
 
 import argparse
 import math
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 MODEL = Path(__file__).with_name("pdh_model.sv")
-TASK = re.compile(r"(    // built-in fit.*?\n    task builtin_fit\(\);\n)(.*?)(    endtask\n)", re.S)
+BLOCK = re.compile(r"    // built-in fit.*?\n    };\n", re.S)
 NAME = re.compile(r"[a-z][a-z0-9_]*$")
 
 
@@ -28,13 +28,14 @@ def read_fit(path):
     return pairs
 
 
-def builtin_task(pairs, run):
-    head = (f"    // built-in fit, written by model/builtin_fit.py from the fit file of {run};\n"
+def builtin_block(pairs, run):
+    lines = ",\n".join(f'        "{name} {value}"' for name, value in pairs)
+    return (f"    // built-in fit, written by model/builtin_fit.py from the fit file of {run};\n"
             "    // run it again rather than editing these lines\n"
-            "    task builtin_fit();\n")
-    body = "        clear_fit();\n"
-    body += "".join(f'        set_parameter("{name}", {value});\n' for name, value in pairs)
-    return head, body
+            f"    localparam int BUILTIN_LINES = {len(pairs)};\n"
+            "    string builtin_fit [BUILTIN_LINES] = '{\n"
+            f"{lines}\n"
+            "    };\n")
 
 
 def main(argv=None):
@@ -48,11 +49,11 @@ def main(argv=None):
         print(f"builtin_fit: {error}", file=sys.stderr)
         return 1
     text = MODEL.read_text()
-    if not TASK.search(text):
-        print(f"builtin_fit: no builtin_fit task in {MODEL}", file=sys.stderr)
+    if not BLOCK.search(text):
+        print(f"builtin_fit: no builtin_fit lines in {MODEL}", file=sys.stderr)
         return 1
-    head, body = builtin_task(pairs, args.run)
-    MODEL.write_text(TASK.sub(lambda match: head + body + match.group(3), text, count=1))
+    block = builtin_block(pairs, args.run)
+    MODEL.write_text(BLOCK.sub(lambda match: block, text, count=1))
     print(f"wrote {len(pairs)} values into {MODEL}")
     return 0
 

@@ -76,166 +76,6 @@ module pdh_model (
     real a0_now, wt_now, wz_now, wp_now, q_now;
     real vos_now, vos_level = -1.0;
 
-    // ------------------------------------------------------------------ fit file
-
-    task automatic split_index(input string name, output bit found, output string field,
-                               output int index);
-        int cut;
-        found = 0;
-        cut = -1;
-        for (int i = name.len() - 1; i >= 0; i--)
-            if (name[i] == "_") begin
-                cut = i;
-                break;
-            end
-        if (cut < 1 || $sscanf(name.substr(cut + 1, name.len() - 1), "%d", index) != 1)
-            return;
-        field = name.substr(0, cut - 1);
-        found = 1;
-    endtask
-
-    task automatic set_parameter(input string name, input real value);
-        string field, inner;
-        int i, j;
-        bit found;
-        if      (name == "vdd")          vdd = value;
-        else if (name == "levels")       levels = int'(value);
-        else if (name == "ota_points")   ota_points = int'(value);
-        else if (name == "ota_vlow")     ota_vlow = value;
-        else if (name == "ota_vhigh")    ota_vhigh = value;
-        else if (name == "ota_slew")     ota_slew = value;
-        else if (name == "read_tau")     read_tau = value;
-        else if (name == "read_slew")    read_slew = value;
-        else if (name == "m1_points")    m1_points = int'(value);
-        else if (name == "c_p")          c_p = value;
-        else if (name == "c_h")          c_h = value;
-        else if (name == "r_h")          r_h = value;
-        else if (name == "c_gd")         c_gd = value;
-        else if (name == "reset_ohm")    reset_ohm = value;
-        else if (name == "cmp_vth")      cmp_vth = value;
-        else if (name == "cmp_delay")    cmp_delay = value;
-        else if (name == "leak_v_per_s") leak_v_per_s = value;
-        else begin
-            // tables: <what>_<index> and <what>_<level>_<index>
-            split_index(name, found, field, j);
-            if (!found || j < 0 || j >= M1_POINTS_MAX)
-                $fatal(1, "pdh_model: unknown fit parameter or index %s", name);
-            if (field == "m1_current")
-                m1_current_at[j] = value;
-            else if (field == "level" || field == "ota_a0" || field == "write_vos"
-                     || field == "read_vos" || field == "step") begin
-                if (j >= LEVELS_MAX)
-                    $fatal(1, "pdh_model: index out of range in %s", name);
-                if      (field == "level")     level_v[j] = value;
-                else if (field == "ota_a0")    ota_a0[j] = value;
-                else if (field == "write_vos") write_vos[j] = value;
-                else if (field == "read_vos")  read_vos[j] = value;
-                else                           step_v[j] = value;
-            end else begin
-                split_index(field, found, inner, i);
-                if (!found || i < 0 || i >= LEVELS_MAX)
-                    $fatal(1, "pdh_model: unknown fit parameter %s", name);
-                if (inner == "m1_gate")
-                    m1_gate[i][j] = value;
-                else if (j >= POINTS_MAX)
-                    $fatal(1, "pdh_model: index out of range in %s", name);
-                else if (inner == "ota_out") ota_out[i][j] = value;
-                else if (inner == "ota_ft")  ota_ft[i][j] = value;
-                else if (inner == "ota_fz")  ota_fz[i][j] = value;
-                else if (inner == "ota_fp")  ota_fp[i][j] = value;
-                else if (inner == "ota_q")   ota_q[i][j] = value;
-                else $fatal(1, "pdh_model: unknown fit parameter %s", name);
-            end
-        end
-    endtask
-
-    task automatic read_fit(input string path);
-        int fd, count, lines;
-        string line, name;
-        real value;
-        fd = $fopen(path, "r");
-        if (fd == 0)
-            $fatal(1, "pdh_model: cannot open fit file %s", path);
-        clear_fit();
-        lines = 0;
-        while ($fgets(line, fd) != 0) begin
-            if (line.len() < 2)
-                continue;
-            count = $sscanf(line, "%s %f", name, value);
-            if (count != 2)
-                $fatal(1, "pdh_model: %s: line not of the form 'name value': %s", path, line);
-            set_parameter(name, value);
-            lines++;
-        end
-        $fclose(fd);
-        if (lines == 0)
-            $fatal(1, "pdh_model: fit file %s is empty", path);
-        check_fit();
-    endtask
-
-    // a value that the fit file must set
-    localparam real UNSET = -1.0e300;
-
-    task clear_fit();
-        vdd = UNSET; ota_vlow = UNSET; ota_vhigh = UNSET; ota_slew = UNSET;
-        read_tau = UNSET; read_slew = UNSET; c_p = UNSET; c_h = UNSET; r_h = UNSET;
-        c_gd = UNSET; reset_ohm = UNSET; cmp_vth = UNSET; cmp_delay = UNSET;
-        leak_v_per_s = UNSET;
-        levels = 0; ota_points = 0; m1_points = 0;
-        for (int i = 0; i < LEVELS_MAX; i++) begin
-            level_v[i] = UNSET; ota_a0[i] = UNSET; write_vos[i] = UNSET;
-            read_vos[i] = UNSET; step_v[i] = UNSET;
-            for (int j = 0; j < POINTS_MAX; j++) begin
-                ota_out[i][j] = UNSET; ota_ft[i][j] = UNSET; ota_fz[i][j] = UNSET;
-                ota_fp[i][j] = UNSET; ota_q[i][j] = UNSET;
-            end
-            for (int k = 0; k < M1_POINTS_MAX; k++)
-                m1_gate[i][k] = UNSET;
-        end
-        for (int k = 0; k < M1_POINTS_MAX; k++)
-            m1_current_at[k] = UNSET;
-    endtask
-
-    task check_fit();
-        if (vdd == UNSET || ota_vlow == UNSET || ota_vhigh == UNSET || ota_slew == UNSET
-            || read_tau == UNSET || read_slew == UNSET || c_p == UNSET || c_h == UNSET
-            || r_h == UNSET || c_gd == UNSET || reset_ohm == UNSET || cmp_vth == UNSET
-            || cmp_delay == UNSET || leak_v_per_s == UNSET)
-            $fatal(1, "pdh_model: the fit file leaves a scalar parameter unset");
-        for (int i = 0; i < levels; i++)
-            if (level_v[i] == UNSET || write_vos[i] == UNSET || read_vos[i] == UNSET
-                || step_v[i] == UNSET || ota_a0[i] == UNSET)
-                $fatal(1, "pdh_model: the fit file leaves level %0d unset", i);
-        if (levels < 1 || levels > LEVELS_MAX || ota_points < 1 || ota_points > POINTS_MAX)
-            $fatal(1, "pdh_model: levels %0d or ota_points %0d out of range", levels, ota_points);
-        for (int i = 0; i < levels; i++) begin
-            if (i > 0 && level_v[i] <= level_v[i - 1])
-                $fatal(1, "pdh_model: level_%0d does not rise", i);
-            if (ota_a0[i] <= 1.0)
-                $fatal(1, "pdh_model: ota_a0_%0d missing or below one", i);
-            for (int j = 0; j < ota_points; j++) begin
-                if (j > 0 && ota_out[i][j] <= ota_out[i][j - 1])
-                    $fatal(1, "pdh_model: ota_out_%0d_%0d does not rise", i, j);
-                if (ota_ft[i][j] <= 0 || ota_fz[i][j] <= 0 || ota_fp[i][j] <= 0 || ota_q[i][j] <= 0)
-                    $fatal(1, "pdh_model: OTA point %0d_%0d missing or not positive", i, j);
-            end
-        end
-        if (m1_points < 2 || m1_points > M1_POINTS_MAX)
-            $fatal(1, "pdh_model: m1_points %0d out of range", m1_points);
-        for (int k = 0; k < m1_points; k++) begin
-            if (m1_current_at[k] <= 0.0 || (k > 0 && m1_current_at[k] <= m1_current_at[k - 1]))
-                $fatal(1, "pdh_model: m1_current_%0d missing or not rising", k);
-            m1_log[k] = $ln(m1_current_at[k]);
-            for (int i = 0; i < levels; i++)
-                if (m1_gate[i][k] == UNSET || (k > 0 && m1_gate[i][k] >= m1_gate[i][k - 1]))
-                    $fatal(1, "pdh_model: m1_gate_%0d_%0d unset or not falling", i, k);
-        end
-        if (c_p <= 0 || c_h <= 0 || r_h <= 0
-            || read_tau <= 0 || read_slew <= 0 || ota_slew <= 0 || reset_ohm <= 0
-            || ota_vhigh <= ota_vlow)
-            $fatal(1, "pdh_model: a fitted value that must be positive is not");
-    endtask
-
     // ------------------------------------------------------------------ tables
 
     // fitted level at or below level, and the share towards the next one
@@ -618,12 +458,9 @@ module pdh_model (
 
     initial begin
         string path;
-        if ($value$plusargs("pdh_fit=%s", path))
-            read_fit(path);
-        else begin
-            builtin_fit();
-            check_fit();
-        end
+        path = "";
+        void'($value$plusargs("pdh_fit=%s", path));
+        load_fit(path);
         fill_grid();
         v1 = ota_vhigh;
         vo = ota_vhigh;
@@ -733,236 +570,407 @@ module pdh_model (
         set_wake_level();
     end
 
+    // ------------------------------------------------------------------ fit file
+
     // built-in fit, written by model/builtin_fit.py from the fit file of signoff sim signoff/ullpeak.toml model --corner tt on commit a97197d;
     // run it again rather than editing these lines
-    task builtin_fit();
-        clear_fit();
-        set_parameter("vdd", 1.8);
-        set_parameter("m1_points", 14);
-        set_parameter("m1_current_0", 1e-09);
-        set_parameter("m1_current_1", 2e-09);
-        set_parameter("m1_current_2", 5e-09);
-        set_parameter("m1_current_3", 1e-08);
-        set_parameter("m1_current_4", 2e-08);
-        set_parameter("m1_current_5", 5e-08);
-        set_parameter("m1_current_6", 1e-07);
-        set_parameter("m1_current_7", 2e-07);
-        set_parameter("m1_current_8", 5e-07);
-        set_parameter("m1_current_9", 1e-06);
-        set_parameter("m1_current_10", 2e-06);
-        set_parameter("m1_current_11", 5e-06);
-        set_parameter("m1_current_12", 1e-05);
-        set_parameter("m1_current_13", 2e-05);
-        set_parameter("m1_gate_0_0", 1.38593);
-        set_parameter("m1_gate_0_1", 1.35996);
-        set_parameter("m1_gate_0_2", 1.32425);
-        set_parameter("m1_gate_0_3", 1.29567);
-        set_parameter("m1_gate_0_4", 1.26515);
-        set_parameter("m1_gate_0_5", 1.2208);
-        set_parameter("m1_gate_0_6", 1.18349);
-        set_parameter("m1_gate_0_7", 1.14254);
-        set_parameter("m1_gate_0_8", 1.0825);
-        set_parameter("m1_gate_0_9", 1.0317);
-        set_parameter("m1_gate_0_10", 0.973439);
-        set_parameter("m1_gate_0_11", 0.872643);
-        set_parameter("m1_gate_0_12", 0.757477);
-        set_parameter("m1_gate_0_13", 0.571375);
-        set_parameter("m1_gate_1_0", 1.38151);
-        set_parameter("m1_gate_1_1", 1.3555);
-        set_parameter("m1_gate_1_2", 1.31967);
-        set_parameter("m1_gate_1_3", 1.29093);
-        set_parameter("m1_gate_1_4", 1.26021);
-        set_parameter("m1_gate_1_5", 1.21551);
-        set_parameter("m1_gate_1_6", 1.17793);
-        set_parameter("m1_gate_1_7", 1.13675);
-        set_parameter("m1_gate_1_8", 1.07659);
-        set_parameter("m1_gate_1_9", 1.02587);
-        set_parameter("m1_gate_1_10", 0.967811);
-        set_parameter("m1_gate_1_11", 0.86737);
-        set_parameter("m1_gate_1_12", 0.752387);
-        set_parameter("m1_gate_1_13", 0.566241);
-        set_parameter("m1_gate_2_0", 1.37686);
-        set_parameter("m1_gate_2_1", 1.35081);
-        set_parameter("m1_gate_2_2", 1.31484);
-        set_parameter("m1_gate_2_3", 1.28593);
-        set_parameter("m1_gate_2_4", 1.25497);
-        set_parameter("m1_gate_2_5", 1.2099);
-        set_parameter("m1_gate_2_6", 1.17202);
-        set_parameter("m1_gate_2_7", 1.13061);
-        set_parameter("m1_gate_2_8", 1.07034);
-        set_parameter("m1_gate_2_9", 1.01972);
-        set_parameter("m1_gate_2_10", 0.96191);
-        set_parameter("m1_gate_2_11", 0.861848);
-        set_parameter("m1_gate_2_12", 0.74703);
-        set_parameter("m1_gate_2_13", 0.560747);
-        set_parameter("m1_gate_3_0", 1.37191);
-        set_parameter("m1_gate_3_1", 1.34581);
-        set_parameter("m1_gate_3_2", 1.30967);
-        set_parameter("m1_gate_3_3", 1.28057);
-        set_parameter("m1_gate_3_4", 1.24935);
-        set_parameter("m1_gate_3_5", 1.20386);
-        set_parameter("m1_gate_3_6", 1.16565);
-        set_parameter("m1_gate_3_7", 1.124);
-        set_parameter("m1_gate_3_8", 1.06365);
-        set_parameter("m1_gate_3_9", 1.01318);
-        set_parameter("m1_gate_3_10", 0.955646);
-        set_parameter("m1_gate_3_11", 0.855978);
-        set_parameter("m1_gate_3_12", 0.741274);
-        set_parameter("m1_gate_3_13", 0.554672);
-        set_parameter("m1_gate_4_0", 1.36657);
-        set_parameter("m1_gate_4_1", 1.34039);
-        set_parameter("m1_gate_4_2", 1.30405);
-        set_parameter("m1_gate_4_3", 1.27472);
-        set_parameter("m1_gate_4_4", 1.2432);
-        set_parameter("m1_gate_4_5", 1.19723);
-        set_parameter("m1_gate_4_6", 1.15867);
-        set_parameter("m1_gate_4_7", 1.11676);
-        set_parameter("m1_gate_4_8", 1.05636);
-        set_parameter("m1_gate_4_9", 1.00608);
-        set_parameter("m1_gate_4_10", 0.948863);
-        set_parameter("m1_gate_4_11", 0.849571);
-        set_parameter("m1_gate_4_12", 0.734849);
-        set_parameter("m1_gate_4_13", 0.547388);
-        set_parameter("ota_vlow", 0.0174986);
-        set_parameter("ota_vhigh", 1.79998);
-        set_parameter("levels", 5);
-        set_parameter("level_0", 0.3);
-        set_parameter("ota_a0_0", 11865.2758);
-        set_parameter("write_vos_0", -0.000513749749);
-        set_parameter("level_1", 0.55);
-        set_parameter("ota_a0_1", 19643.7175);
-        set_parameter("write_vos_1", -0.00025980324);
-        set_parameter("level_2", 0.8);
-        set_parameter("ota_a0_2", 42921.4376);
-        set_parameter("write_vos_2", -5.01609439e-05);
-        set_parameter("level_3", 1.05);
-        set_parameter("ota_a0_3", 48061.9171);
-        set_parameter("write_vos_3", -1.51658402e-05);
-        set_parameter("level_4", 1.3);
-        set_parameter("ota_a0_4", 45143.8336);
-        set_parameter("write_vos_4", 3.33281783e-05);
-        set_parameter("ota_points", 4);
-        set_parameter("ota_out_0_0", 0.757477);
-        set_parameter("ota_ft_0_0", 211792960);
-        set_parameter("ota_fz_0_0", 33352331);
-        set_parameter("ota_fp_0_0", 245569658);
-        set_parameter("ota_q_0_0", 0.991725231);
-        set_parameter("ota_out_0_1", 1.0317);
-        set_parameter("ota_ft_0_1", 211501601);
-        set_parameter("ota_fz_0_1", 21431170.8);
-        set_parameter("ota_fp_0_1", 206527277);
-        set_parameter("ota_q_0_1", 1.02554922);
-        set_parameter("ota_out_0_2", 1.18349);
-        set_parameter("ota_ft_0_2", 211048859);
-        set_parameter("ota_fz_0_2", 20137213.8);
-        set_parameter("ota_fp_0_2", 201890975);
-        set_parameter("ota_q_0_2", 1.01413594);
-        set_parameter("ota_out_0_3", 1.29567);
-        set_parameter("ota_ft_0_3", 210306962);
-        set_parameter("ota_fz_0_3", 20134261.5);
-        set_parameter("ota_fp_0_3", 201693180);
-        set_parameter("ota_q_0_3", 0.971041978);
-        set_parameter("ota_out_1_0", 0.752387);
-        set_parameter("ota_ft_1_0", 298839818);
-        set_parameter("ota_fz_1_0", 33755477.8);
-        set_parameter("ota_fp_1_0", 250709666);
-        set_parameter("ota_q_1_0", 0.915063692);
-        set_parameter("ota_out_1_1", 1.02587);
-        set_parameter("ota_ft_1_1", 298298541);
-        set_parameter("ota_fz_1_1", 21680669.9);
-        set_parameter("ota_fp_1_1", 213084283);
-        set_parameter("ota_q_1_1", 0.915979742);
-        set_parameter("ota_out_1_2", 1.17793);
-        set_parameter("ota_ft_1_2", 297640964);
-        set_parameter("ota_fz_1_2", 20219766.2);
-        set_parameter("ota_fp_1_2", 207963426);
-        set_parameter("ota_q_1_2", 0.902925348);
-        set_parameter("ota_out_1_3", 1.29093);
-        set_parameter("ota_ft_1_3", 296674146);
-        set_parameter("ota_fz_1_3", 20222665.5);
-        set_parameter("ota_fp_1_3", 208043174);
-        set_parameter("ota_q_1_3", 0.867481445);
-        set_parameter("ota_out_2_0", 0.74703);
-        set_parameter("ota_ft_2_0", 476735021);
-        set_parameter("ota_fz_2_0", 34539721.9);
-        set_parameter("ota_fp_2_0", 244846031);
-        set_parameter("ota_q_2_0", 0.821610712);
-        set_parameter("ota_out_2_1", 1.01972);
-        set_parameter("ota_ft_2_1", 475631371);
-        set_parameter("ota_fz_2_1", 22195829.3);
-        set_parameter("ota_fp_2_1", 214793816);
-        set_parameter("ota_q_2_1", 0.783123538);
-        set_parameter("ota_out_2_2", 1.17202);
-        set_parameter("ota_ft_2_2", 474503379);
-        set_parameter("ota_fz_2_2", 20528934.9);
-        set_parameter("ota_fp_2_2", 210008266);
-        set_parameter("ota_q_2_2", 0.766898443);
-        set_parameter("ota_out_2_3", 1.28593);
-        set_parameter("ota_ft_2_3", 473069227);
-        set_parameter("ota_fz_2_3", 20540990.7);
-        set_parameter("ota_fp_2_3", 210124662);
-        set_parameter("ota_q_2_3", 0.742074783);
-        set_parameter("ota_out_3_0", 0.741274);
-        set_parameter("ota_ft_3_0", 489528394);
-        set_parameter("ota_fz_3_0", 35088760.7);
-        set_parameter("ota_fp_3_0", 238960700);
-        set_parameter("ota_q_3_0", 0.832081132);
-        set_parameter("ota_out_3_1", 1.01318);
-        set_parameter("ota_ft_3_1", 488447886);
-        set_parameter("ota_fz_3_1", 22616559);
-        set_parameter("ota_fp_3_1", 212410862);
-        set_parameter("ota_q_3_1", 0.791092418);
-        set_parameter("ota_out_3_2", 1.16565);
-        set_parameter("ota_ft_3_2", 487367955);
-        set_parameter("ota_fz_3_2", 20737489.7);
-        set_parameter("ota_fp_3_2", 207503411);
-        set_parameter("ota_q_3_2", 0.773643828);
-        set_parameter("ota_out_3_3", 1.28057);
-        set_parameter("ota_ft_3_3", 486004594);
-        set_parameter("ota_fz_3_3", 20770613.5);
-        set_parameter("ota_fp_3_3", 207994544);
-        set_parameter("ota_q_3_3", 0.747482189);
-        set_parameter("ota_out_4_0", 0.734849);
-        set_parameter("ota_ft_4_0", 423906692);
-        set_parameter("ota_fz_4_0", 35316415.9);
-        set_parameter("ota_fp_4_0", 230039030);
-        set_parameter("ota_q_4_0", 0.887021082);
-        set_parameter("ota_out_4_1", 1.00608);
-        set_parameter("ota_ft_4_1", 423186363);
-        set_parameter("ota_fz_4_1", 22870052);
-        set_parameter("ota_fp_4_1", 203464599);
-        set_parameter("ota_q_4_1", 0.878150155);
-        set_parameter("ota_out_4_2", 1.15867);
-        set_parameter("ota_ft_4_2", 422441741);
-        set_parameter("ota_fz_4_2", 20775362.9);
-        set_parameter("ota_fp_4_2", 197747113);
-        set_parameter("ota_q_4_2", 0.866253054);
-        set_parameter("ota_out_4_3", 1.27472);
-        set_parameter("ota_ft_4_3", 421398292);
-        set_parameter("ota_fz_4_3", 20870949.1);
-        set_parameter("ota_fp_4_3", 198537319);
-        set_parameter("ota_q_4_3", 0.836884228);
-        set_parameter("c_p", 8.24394789e-13);
-        set_parameter("c_h", 2.15285613e-12);
-        set_parameter("r_h", 2328.69951);
-        set_parameter("read_vos_0", -0.00050160654);
-        set_parameter("read_vos_1", -0.000259748874);
-        set_parameter("read_vos_2", -5.02941013e-05);
-        set_parameter("read_vos_3", -1.50473487e-05);
-        set_parameter("read_vos_4", 3.34549287e-05);
-        set_parameter("leak_v_per_s", 1.21506722);
-        set_parameter("c_gd", 1.33699952e-15);
-        set_parameter("step_0", -0.00286437655);
-        set_parameter("step_1", -0.00187215171);
-        set_parameter("step_2", -0.00153284742);
-        set_parameter("step_3", -0.00155419434);
-        set_parameter("step_4", -0.00185517483);
-        set_parameter("read_tau", 1.17883855e-08);
-        set_parameter("read_slew", 77879753.6);
-        set_parameter("reset_ohm", 5169.75318);
-        set_parameter("ota_slew", 608622641);
-        set_parameter("cmp_vth", 1.25354311);
-        set_parameter("cmp_delay", 1.02710628e-08);
+    localparam int BUILTIN_LINES = 226;
+    string builtin_fit [BUILTIN_LINES] = '{
+        "vdd 1.8",
+        "m1_points 14",
+        "m1_current_0 1e-09",
+        "m1_current_1 2e-09",
+        "m1_current_2 5e-09",
+        "m1_current_3 1e-08",
+        "m1_current_4 2e-08",
+        "m1_current_5 5e-08",
+        "m1_current_6 1e-07",
+        "m1_current_7 2e-07",
+        "m1_current_8 5e-07",
+        "m1_current_9 1e-06",
+        "m1_current_10 2e-06",
+        "m1_current_11 5e-06",
+        "m1_current_12 1e-05",
+        "m1_current_13 2e-05",
+        "m1_gate_0_0 1.38593",
+        "m1_gate_0_1 1.35996",
+        "m1_gate_0_2 1.32425",
+        "m1_gate_0_3 1.29567",
+        "m1_gate_0_4 1.26515",
+        "m1_gate_0_5 1.2208",
+        "m1_gate_0_6 1.18349",
+        "m1_gate_0_7 1.14254",
+        "m1_gate_0_8 1.0825",
+        "m1_gate_0_9 1.0317",
+        "m1_gate_0_10 0.973439",
+        "m1_gate_0_11 0.872643",
+        "m1_gate_0_12 0.757477",
+        "m1_gate_0_13 0.571375",
+        "m1_gate_1_0 1.38151",
+        "m1_gate_1_1 1.3555",
+        "m1_gate_1_2 1.31967",
+        "m1_gate_1_3 1.29093",
+        "m1_gate_1_4 1.26021",
+        "m1_gate_1_5 1.21551",
+        "m1_gate_1_6 1.17793",
+        "m1_gate_1_7 1.13675",
+        "m1_gate_1_8 1.07659",
+        "m1_gate_1_9 1.02587",
+        "m1_gate_1_10 0.967811",
+        "m1_gate_1_11 0.86737",
+        "m1_gate_1_12 0.752387",
+        "m1_gate_1_13 0.566241",
+        "m1_gate_2_0 1.37686",
+        "m1_gate_2_1 1.35081",
+        "m1_gate_2_2 1.31484",
+        "m1_gate_2_3 1.28593",
+        "m1_gate_2_4 1.25497",
+        "m1_gate_2_5 1.2099",
+        "m1_gate_2_6 1.17202",
+        "m1_gate_2_7 1.13061",
+        "m1_gate_2_8 1.07034",
+        "m1_gate_2_9 1.01972",
+        "m1_gate_2_10 0.96191",
+        "m1_gate_2_11 0.861848",
+        "m1_gate_2_12 0.74703",
+        "m1_gate_2_13 0.560747",
+        "m1_gate_3_0 1.37191",
+        "m1_gate_3_1 1.34581",
+        "m1_gate_3_2 1.30967",
+        "m1_gate_3_3 1.28057",
+        "m1_gate_3_4 1.24935",
+        "m1_gate_3_5 1.20386",
+        "m1_gate_3_6 1.16565",
+        "m1_gate_3_7 1.124",
+        "m1_gate_3_8 1.06365",
+        "m1_gate_3_9 1.01318",
+        "m1_gate_3_10 0.955646",
+        "m1_gate_3_11 0.855978",
+        "m1_gate_3_12 0.741274",
+        "m1_gate_3_13 0.554672",
+        "m1_gate_4_0 1.36657",
+        "m1_gate_4_1 1.34039",
+        "m1_gate_4_2 1.30405",
+        "m1_gate_4_3 1.27472",
+        "m1_gate_4_4 1.2432",
+        "m1_gate_4_5 1.19723",
+        "m1_gate_4_6 1.15867",
+        "m1_gate_4_7 1.11676",
+        "m1_gate_4_8 1.05636",
+        "m1_gate_4_9 1.00608",
+        "m1_gate_4_10 0.948863",
+        "m1_gate_4_11 0.849571",
+        "m1_gate_4_12 0.734849",
+        "m1_gate_4_13 0.547388",
+        "ota_vlow 0.0174986",
+        "ota_vhigh 1.79998",
+        "levels 5",
+        "level_0 0.3",
+        "ota_a0_0 11865.2758",
+        "write_vos_0 -0.000513749749",
+        "level_1 0.55",
+        "ota_a0_1 19643.7175",
+        "write_vos_1 -0.00025980324",
+        "level_2 0.8",
+        "ota_a0_2 42921.4376",
+        "write_vos_2 -5.01609439e-05",
+        "level_3 1.05",
+        "ota_a0_3 48061.9171",
+        "write_vos_3 -1.51658402e-05",
+        "level_4 1.3",
+        "ota_a0_4 45143.8336",
+        "write_vos_4 3.33281783e-05",
+        "ota_points 4",
+        "ota_out_0_0 0.757477",
+        "ota_ft_0_0 211792960",
+        "ota_fz_0_0 33352331",
+        "ota_fp_0_0 245569658",
+        "ota_q_0_0 0.991725231",
+        "ota_out_0_1 1.0317",
+        "ota_ft_0_1 211501601",
+        "ota_fz_0_1 21431170.8",
+        "ota_fp_0_1 206527277",
+        "ota_q_0_1 1.02554922",
+        "ota_out_0_2 1.18349",
+        "ota_ft_0_2 211048859",
+        "ota_fz_0_2 20137213.8",
+        "ota_fp_0_2 201890975",
+        "ota_q_0_2 1.01413594",
+        "ota_out_0_3 1.29567",
+        "ota_ft_0_3 210306962",
+        "ota_fz_0_3 20134261.5",
+        "ota_fp_0_3 201693180",
+        "ota_q_0_3 0.971041978",
+        "ota_out_1_0 0.752387",
+        "ota_ft_1_0 298839818",
+        "ota_fz_1_0 33755477.8",
+        "ota_fp_1_0 250709666",
+        "ota_q_1_0 0.915063692",
+        "ota_out_1_1 1.02587",
+        "ota_ft_1_1 298298541",
+        "ota_fz_1_1 21680669.9",
+        "ota_fp_1_1 213084283",
+        "ota_q_1_1 0.915979742",
+        "ota_out_1_2 1.17793",
+        "ota_ft_1_2 297640964",
+        "ota_fz_1_2 20219766.2",
+        "ota_fp_1_2 207963426",
+        "ota_q_1_2 0.902925348",
+        "ota_out_1_3 1.29093",
+        "ota_ft_1_3 296674146",
+        "ota_fz_1_3 20222665.5",
+        "ota_fp_1_3 208043174",
+        "ota_q_1_3 0.867481445",
+        "ota_out_2_0 0.74703",
+        "ota_ft_2_0 476735021",
+        "ota_fz_2_0 34539721.9",
+        "ota_fp_2_0 244846031",
+        "ota_q_2_0 0.821610712",
+        "ota_out_2_1 1.01972",
+        "ota_ft_2_1 475631371",
+        "ota_fz_2_1 22195829.3",
+        "ota_fp_2_1 214793816",
+        "ota_q_2_1 0.783123538",
+        "ota_out_2_2 1.17202",
+        "ota_ft_2_2 474503379",
+        "ota_fz_2_2 20528934.9",
+        "ota_fp_2_2 210008266",
+        "ota_q_2_2 0.766898443",
+        "ota_out_2_3 1.28593",
+        "ota_ft_2_3 473069227",
+        "ota_fz_2_3 20540990.7",
+        "ota_fp_2_3 210124662",
+        "ota_q_2_3 0.742074783",
+        "ota_out_3_0 0.741274",
+        "ota_ft_3_0 489528394",
+        "ota_fz_3_0 35088760.7",
+        "ota_fp_3_0 238960700",
+        "ota_q_3_0 0.832081132",
+        "ota_out_3_1 1.01318",
+        "ota_ft_3_1 488447886",
+        "ota_fz_3_1 22616559",
+        "ota_fp_3_1 212410862",
+        "ota_q_3_1 0.791092418",
+        "ota_out_3_2 1.16565",
+        "ota_ft_3_2 487367955",
+        "ota_fz_3_2 20737489.7",
+        "ota_fp_3_2 207503411",
+        "ota_q_3_2 0.773643828",
+        "ota_out_3_3 1.28057",
+        "ota_ft_3_3 486004594",
+        "ota_fz_3_3 20770613.5",
+        "ota_fp_3_3 207994544",
+        "ota_q_3_3 0.747482189",
+        "ota_out_4_0 0.734849",
+        "ota_ft_4_0 423906692",
+        "ota_fz_4_0 35316415.9",
+        "ota_fp_4_0 230039030",
+        "ota_q_4_0 0.887021082",
+        "ota_out_4_1 1.00608",
+        "ota_ft_4_1 423186363",
+        "ota_fz_4_1 22870052",
+        "ota_fp_4_1 203464599",
+        "ota_q_4_1 0.878150155",
+        "ota_out_4_2 1.15867",
+        "ota_ft_4_2 422441741",
+        "ota_fz_4_2 20775362.9",
+        "ota_fp_4_2 197747113",
+        "ota_q_4_2 0.866253054",
+        "ota_out_4_3 1.27472",
+        "ota_ft_4_3 421398292",
+        "ota_fz_4_3 20870949.1",
+        "ota_fp_4_3 198537319",
+        "ota_q_4_3 0.836884228",
+        "c_p 8.24394789e-13",
+        "c_h 2.15285613e-12",
+        "r_h 2328.69951",
+        "read_vos_0 -0.00050160654",
+        "read_vos_1 -0.000259748874",
+        "read_vos_2 -5.02941013e-05",
+        "read_vos_3 -1.50473487e-05",
+        "read_vos_4 3.34549287e-05",
+        "leak_v_per_s 1.21506722",
+        "c_gd 1.33699952e-15",
+        "step_0 -0.00286437655",
+        "step_1 -0.00187215171",
+        "step_2 -0.00153284742",
+        "step_3 -0.00155419434",
+        "step_4 -0.00185517483",
+        "read_tau 1.17883855e-08",
+        "read_slew 77879753.6",
+        "reset_ohm 5169.75318",
+        "ota_slew 608622641",
+        "cmp_vth 1.25354311",
+        "cmp_delay 1.02710628e-08"
+    };
+
+    task automatic split_index(input string name, output bit found, output string field,
+                               output int index);
+        int cut;
+        found = 0;
+        cut = -1;
+        for (int i = name.len() - 1; i >= 0; i--)
+            if (name[i] == "_") begin
+                cut = i;
+                break;
+            end
+        if (cut < 1 || $sscanf(name.substr(cut + 1, name.len() - 1), "%d", index) != 1)
+            return;
+        field = name.substr(0, cut - 1);
+        found = 1;
     endtask
 
+    task automatic set_parameter(input string name, input real value);
+        string field, inner;
+        int i, j;
+        bit found;
+        if      (name == "vdd")          vdd = value;
+        else if (name == "levels")       levels = int'(value);
+        else if (name == "ota_points")   ota_points = int'(value);
+        else if (name == "ota_vlow")     ota_vlow = value;
+        else if (name == "ota_vhigh")    ota_vhigh = value;
+        else if (name == "ota_slew")     ota_slew = value;
+        else if (name == "read_tau")     read_tau = value;
+        else if (name == "read_slew")    read_slew = value;
+        else if (name == "m1_points")    m1_points = int'(value);
+        else if (name == "c_p")          c_p = value;
+        else if (name == "c_h")          c_h = value;
+        else if (name == "r_h")          r_h = value;
+        else if (name == "c_gd")         c_gd = value;
+        else if (name == "reset_ohm")    reset_ohm = value;
+        else if (name == "cmp_vth")      cmp_vth = value;
+        else if (name == "cmp_delay")    cmp_delay = value;
+        else if (name == "leak_v_per_s") leak_v_per_s = value;
+        else begin
+            // tables: <what>_<index> and <what>_<level>_<index>
+            split_index(name, found, field, j);
+            if (!found || j < 0 || j >= M1_POINTS_MAX)
+                $fatal(1, "pdh_model: unknown fit parameter or index %s", name);
+            if (field == "m1_current")
+                m1_current_at[j] = value;
+            else if (field == "level" || field == "ota_a0" || field == "write_vos"
+                     || field == "read_vos" || field == "step") begin
+                if (j >= LEVELS_MAX)
+                    $fatal(1, "pdh_model: index out of range in %s", name);
+                if      (field == "level")     level_v[j] = value;
+                else if (field == "ota_a0")    ota_a0[j] = value;
+                else if (field == "write_vos") write_vos[j] = value;
+                else if (field == "read_vos")  read_vos[j] = value;
+                else                           step_v[j] = value;
+            end else begin
+                split_index(field, found, inner, i);
+                if (!found || i < 0 || i >= LEVELS_MAX)
+                    $fatal(1, "pdh_model: unknown fit parameter %s", name);
+                if (inner == "m1_gate")
+                    m1_gate[i][j] = value;
+                else if (j >= POINTS_MAX)
+                    $fatal(1, "pdh_model: index out of range in %s", name);
+                else if (inner == "ota_out") ota_out[i][j] = value;
+                else if (inner == "ota_ft")  ota_ft[i][j] = value;
+                else if (inner == "ota_fz")  ota_fz[i][j] = value;
+                else if (inner == "ota_fp")  ota_fp[i][j] = value;
+                else if (inner == "ota_q")   ota_q[i][j] = value;
+                else $fatal(1, "pdh_model: unknown fit parameter %s", name);
+            end
+        end
+    endtask
+
+    // The file and the built-in lines share one call of set_parameter, because Verilator
+    // writes a task out again at every call.
+    task automatic load_fit(input string path);
+        int fd, count, lines;
+        string line, name, source;
+        real value;
+        fd = 0;
+        source = "built-in fit";
+        if (path != "") begin
+            fd = $fopen(path, "r");
+            if (fd == 0)
+                $fatal(1, "pdh_model: cannot open fit file %s", path);
+            source = path;
+        end
+        clear_fit();
+        lines = 0;
+        for (int n = 0; fd != 0 || n < BUILTIN_LINES; n++) begin
+            if (fd == 0)
+                line = builtin_fit[n];
+            else if ($fgets(line, fd) == 0)
+                break;
+            if (line.len() < 2)
+                continue;
+            count = $sscanf(line, "%s %f", name, value);
+            if (count != 2)
+                $fatal(1, "pdh_model: %s: line not of the form 'name value': %s", source, line);
+            set_parameter(name, value);
+            lines++;
+        end
+        if (fd != 0)
+            $fclose(fd);
+        if (lines == 0)
+            $fatal(1, "pdh_model: fit file %s is empty", source);
+        check_fit();
+    endtask
+
+    // a value that the fit file must set
+    localparam real UNSET = -1.0e300;
+
+    task clear_fit();
+        vdd = UNSET; ota_vlow = UNSET; ota_vhigh = UNSET; ota_slew = UNSET;
+        read_tau = UNSET; read_slew = UNSET; c_p = UNSET; c_h = UNSET; r_h = UNSET;
+        c_gd = UNSET; reset_ohm = UNSET; cmp_vth = UNSET; cmp_delay = UNSET;
+        leak_v_per_s = UNSET;
+        levels = 0; ota_points = 0; m1_points = 0;
+        for (int i = 0; i < LEVELS_MAX; i++) begin
+            level_v[i] = UNSET; ota_a0[i] = UNSET; write_vos[i] = UNSET;
+            read_vos[i] = UNSET; step_v[i] = UNSET;
+            for (int j = 0; j < POINTS_MAX; j++) begin
+                ota_out[i][j] = UNSET; ota_ft[i][j] = UNSET; ota_fz[i][j] = UNSET;
+                ota_fp[i][j] = UNSET; ota_q[i][j] = UNSET;
+            end
+            for (int k = 0; k < M1_POINTS_MAX; k++)
+                m1_gate[i][k] = UNSET;
+        end
+        for (int k = 0; k < M1_POINTS_MAX; k++)
+            m1_current_at[k] = UNSET;
+    endtask
+
+    task check_fit();
+        if (vdd == UNSET || ota_vlow == UNSET || ota_vhigh == UNSET || ota_slew == UNSET
+            || read_tau == UNSET || read_slew == UNSET || c_p == UNSET || c_h == UNSET
+            || r_h == UNSET || c_gd == UNSET || reset_ohm == UNSET || cmp_vth == UNSET
+            || cmp_delay == UNSET || leak_v_per_s == UNSET)
+            $fatal(1, "pdh_model: the fit file leaves a scalar parameter unset");
+        if (levels < 1 || levels > LEVELS_MAX || ota_points < 1 || ota_points > POINTS_MAX)
+            $fatal(1, "pdh_model: levels %0d or ota_points %0d out of range", levels, ota_points);
+        for (int i = 0; i < levels; i++)
+            if (level_v[i] == UNSET || write_vos[i] == UNSET || read_vos[i] == UNSET
+                || step_v[i] == UNSET || ota_a0[i] == UNSET)
+                $fatal(1, "pdh_model: the fit file leaves level %0d unset", i);
+        for (int i = 0; i < levels; i++) begin
+            if (i > 0 && level_v[i] <= level_v[i - 1])
+                $fatal(1, "pdh_model: level_%0d does not rise", i);
+            if (ota_a0[i] <= 1.0)
+                $fatal(1, "pdh_model: ota_a0_%0d missing or below one", i);
+            for (int j = 0; j < ota_points; j++) begin
+                if (j > 0 && ota_out[i][j] <= ota_out[i][j - 1])
+                    $fatal(1, "pdh_model: ota_out_%0d_%0d does not rise", i, j);
+                if (ota_ft[i][j] <= 0 || ota_fz[i][j] <= 0 || ota_fp[i][j] <= 0 || ota_q[i][j] <= 0)
+                    $fatal(1, "pdh_model: OTA point %0d_%0d missing or not positive", i, j);
+            end
+        end
+        if (m1_points < 2 || m1_points > M1_POINTS_MAX)
+            $fatal(1, "pdh_model: m1_points %0d out of range", m1_points);
+        for (int k = 0; k < m1_points; k++) begin
+            if (m1_current_at[k] <= 0.0 || (k > 0 && m1_current_at[k] <= m1_current_at[k - 1]))
+                $fatal(1, "pdh_model: m1_current_%0d missing or not rising", k);
+            m1_log[k] = $ln(m1_current_at[k]);
+            for (int i = 0; i < levels; i++)
+                if (m1_gate[i][k] == UNSET || (k > 0 && m1_gate[i][k] >= m1_gate[i][k - 1]))
+                    $fatal(1, "pdh_model: m1_gate_%0d_%0d unset or not falling", i, k);
+        end
+        if (c_p <= 0 || c_h <= 0 || r_h <= 0
+            || read_tau <= 0 || read_slew <= 0 || ota_slew <= 0 || reset_ohm <= 0
+            || ota_vhigh <= ota_vlow)
+            $fatal(1, "pdh_model: a fitted value that must be positive is not");
+    endtask
 endmodule

@@ -13,6 +13,10 @@ MEMORY_LIMIT = 4 << 30
 # (INITIALDLY), and every wait is computed at run time (ZERODLY).
 WAIVED = ["-Wno-LATCH", "-Wno-INITIALDLY", "-Wno-ZERODLY"]
 
+# One translation unit for the whole testbench: it needs no precompiled headers and builds in
+# about two thirds of the CPU time of Verilator's file-by-file build.
+SERIAL_BUILD = ["-MAKEFLAGS", "VM_PARALLEL_BUILDS=0"]
+
 
 def _limit_memory():
     resource.setrlimit(resource.RLIMIT_AS, (MEMORY_LIMIT, MEMORY_LIMIT))
@@ -34,7 +38,7 @@ def run_verilator(name, top, sources, folder, plusargs=(), timeout=1800, jobs=2)
     binary.unlink(missing_ok=True)
     try:
         build = subprocess.run(
-            ["verilator", "--binary", "--timing", "-j", str(jobs), *WAIVED,
+            ["verilator", "--binary", "--timing", "-j", str(jobs), *SERIAL_BUILD, *WAIVED,
              "--top-module", top, "-Mdir", str(objects)]
             + [str(ROOT / source) for source in sources],
             capture_output=True, text=True, timeout=timeout,

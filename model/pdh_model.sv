@@ -279,8 +279,7 @@ module pdh_model (
 
     // one Runge-Kutta step of h ns, vin starting at u0 and moving by slope per ns
     task rk_step(input real h, input real u0, input real slope);
-        real a1, b1, c1, d1, e1, a2, b2, c2, d2, e2, a3, b3, c3, d3, e3, a4, b4, c4, d4, e4;
-        real half, sixth;
+        real d_v1, d_vo, d_vr, d_vh, d_vc, s_v1, s_vo, s_vr, s_vh, s_vc, share, weight, sixth;
         ota_at(u0, vo);
         if (u0 - vos_level > 1e-3 || vos_level - u0 > 1e-3) begin
             vos_now = level_value(u0, 1);
@@ -289,20 +288,29 @@ module pdh_model (
         m1_level = level_index(vh);
         m1_share = level_share(vh, m1_level);
         step_constants();
-        half = 0.5 * h;
-        slopes(v1, vo, vr, vh, vc, u0, a1, b1, c1, d1, e1);
-        slopes(v1 + half * a1, vo + half * b1, vr + half * c1, vh + half * d1, vc + half * e1,
-               u0 + half * slope, a2, b2, c2, d2, e2);
-        slopes(v1 + half * a2, vo + half * b2, vr + half * c2, vh + half * d2, vc + half * e2,
-               u0 + half * slope, a3, b3, c3, d3, e3);
-        slopes(v1 + h * a3, vo + h * b3, vr + h * c3, vh + h * d3, vc + h * e3,
-               u0 + h * slope, a4, b4, c4, d4, e4);
+
+        // The four stages share one call of slopes, because Verilator writes a task out
+        // again at every call. The first stage's share of zero leaves the state exact.
+        d_v1 = 0.0; d_vo = 0.0; d_vr = 0.0; d_vh = 0.0; d_vc = 0.0;
+        s_v1 = 0.0; s_vo = 0.0; s_vr = 0.0; s_vh = 0.0; s_vc = 0.0;
+        /*verilator unroll_disable*/
+        for (int stage = 0; stage < 4; stage++) begin
+            share = (stage == 0) ? 0.0 : ((stage == 3) ? h : 0.5 * h);
+            weight = (stage == 0 || stage == 3) ? 1.0 : 2.0;
+            slopes(v1 + share * d_v1, vo + share * d_vo, vr + share * d_vr, vh + share * d_vh,
+                   vc + share * d_vc, u0 + share * slope, d_v1, d_vo, d_vr, d_vh, d_vc);
+            s_v1 = s_v1 + weight * d_v1;
+            s_vo = s_vo + weight * d_vo;
+            s_vr = s_vr + weight * d_vr;
+            s_vh = s_vh + weight * d_vh;
+            s_vc = s_vc + weight * d_vc;
+        end
         sixth = h / 6.0;
-        v1 = clip(v1 + sixth * (a1 + 2.0 * a2 + 2.0 * a3 + a4), ota_vlow, ota_vhigh);
-        vo = vo + sixth * (b1 + 2.0 * b2 + 2.0 * b3 + b4);
-        vr = vr + sixth * (c1 + 2.0 * c2 + 2.0 * c3 + c4);
-        vh = vh + sixth * (d1 + 2.0 * d2 + 2.0 * d3 + d4);
-        vc = vc + sixth * (e1 + 2.0 * e2 + 2.0 * e3 + e4);
+        v1 = clip(v1 + sixth * s_v1, ota_vlow, ota_vhigh);
+        vo = vo + sixth * s_vo;
+        vr = vr + sixth * s_vr;
+        vh = vh + sixth * s_vh;
+        vc = vc + sixth * s_vc;
         // the output stage stops at its rails
         if (vo >= ota_vhigh) begin
             vo = ota_vhigh;
@@ -428,6 +436,7 @@ module pdh_model (
                 if ((vo > cmp_vth) != above) begin
                     low = 0.0;
                     high = span;
+                    /*verilator unroll_disable*/
                     for (int n = 0; n < 30; n++) begin
                         middle = 0.5 * (low + high);
                         if ((read_relax(start, target, middle) > cmp_vth) != above)
@@ -920,6 +929,7 @@ module pdh_model (
         c_gd = UNSET; reset_ohm = UNSET; cmp_vth = UNSET; cmp_delay = UNSET;
         leak_v_per_s = UNSET;
         levels = 0; ota_points = 0; m1_points = 0;
+        /*verilator unroll_disable*/
         for (int i = 0; i < LEVELS_MAX; i++) begin
             level_v[i] = UNSET; ota_a0[i] = UNSET; write_vos[i] = UNSET;
             read_vos[i] = UNSET; step_v[i] = UNSET;

@@ -85,6 +85,7 @@ module shaper_source (
         d = a + GOLD * (b - a);
         fc = level_at(c);
         fd = level_at(d);
+        /*verilator unroll_disable*/
         for (int n = 0; n < 40; n++) begin
             if (fc > fd) begin
                 b = d; d = c; fd = fc;

@@ -121,6 +121,7 @@ vac ac 0 dc 0 ac 1
 iload hold 0 1n
 iinj 0 hold dc 0 ac 0
 
+.save v(xdut.out) v(hold) v(vin) v(lgbrk)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -264,6 +265,7 @@ rdrive drive cmp 2k
 {loopgain.instance_line(broken, {"out": "out", loopgain.NEW_NET: "cmp"})}
 cadc pdd_out 0 3p
 
+.save v(cmp) v(pk)
 .control
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,7 @@
-"""Summary parsing of benches/logic.py and the record runner's refusals."""
+"""Summary parsing of benches/logic.py, and refusals of the record and Verilator runners."""
 
 import importlib.util
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 _spec = importlib.util.spec_from_file_location("logic", ROOT / "benches" / "logic.py")
 logic = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(logic)
+
+import verilator  # noqa: E402
 
 
 def test_summary_of_a_testbench():
@@ -46,3 +49,12 @@ def test_record_refuses_a_missing_fit(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "no such file" in result.stderr
+
+
+@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
+def test_verilator_refuses_a_source_that_does_not_build(tmp_path):
+    source = tmp_path / "broken.sv"
+    source.write_text("module broken;\n  initial begin\n    x = ;\n  end\nendmodule\n")
+    with pytest.raises(verilator.VerilatorError):
+        verilator.run_verilator("broken", "broken", [source], tmp_path / "run")
+    assert (tmp_path / "run" / "broken.build.log").is_file()

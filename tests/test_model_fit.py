@@ -4,6 +4,7 @@ refusal of missing or garbled inputs."""
 import importlib.util
 import math
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,14 @@ _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" /
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 FitError = bench.FitError
+
+_spec = importlib.util.spec_from_file_location("verilator", ROOT / "benches" / "verilator.py")
+verilator = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(verilator)
+
+_spec = importlib.util.spec_from_file_location("builtin_fit", ROOT / "model" / "builtin_fit.py")
+builtin_fit = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(builtin_fit)
 
 
 def close(value, expected, tolerance):
@@ -289,3 +298,134 @@ def test_model_refuses_a_garbled_fit_file(tmp_path):
     fit.write_text("vdd 1.8\n")
     with pytest.raises(FitError):
         bench.run_model(tmp_path, fit)
+
+
+# the model's fit reader
+
+MODEL = ROOT / "model" / "pdh_model.sv"
+PROBE = """`timescale 1ns/1ps
+module fit_probe;
+    real vin = 0.2, vth = 0.25, vout, hold;
+    logic wi = 1, wg = 0, rs = 1, os = 0, pk;
+    pdh_model dut(.vin(vin), .vth(vth), .wi(wi), .wg(wg), .rs(rs), .os(os), .pk(pk),
+                  .vout(vout), .hold(hold));
+    initial begin
+        #1;
+        $display("loaded %0d %0d %0d %.9g %.9g %.9g", dut.levels, dut.ota_points, dut.m1_points,
+                 dut.c_p, dut.m1_gate[4][13], dut.cmp_delay);
+        $finish;
+    end
+endmodule
+"""
+
+
+def builtin_lines():
+    """The model's built-in fit as (name, value text) pairs, read from its source."""
+    block = builtin_fit.BLOCK.search(MODEL.read_text())
+    assert block, "no built-in fit in the model"
+    return [tuple(line.strip().strip(",").strip('"').split())
+            for line in block.group(0).splitlines() if line.strip().startswith('"')]
+
+
+def edited(pairs, drop=(), change=None, extra=()):
+    change = change or {}
+    lines = [f"{name} {change.get(name, value)}" for name, value in pairs if name not in drop]
+    return "\n".join(lines + list(extra)) + "\n"
+
+
+def expected_line(pairs):
+    values = dict(pairs)
+    return (f"loaded {values['levels']} {values['ota_points']} {values['m1_points']} "
+            f"{float(values['c_p']):.9g} {float(values['m1_gate_4_13']):.9g} "
+            f"{float(values['cmp_delay']):.9g}")
+
+
+def bad_fits(pairs):
+    """Fit files that the model must refuse, with a part of its message."""
+    return {
+        "garbled": (edited(pairs, change={"levels": "five"}), "not of the form"),
+        "unknown": (edited(pairs, extra=["ota_gain_0 3"]), "unknown fit parameter"),
+        "index": (edited(pairs, extra=["ota_ft_1_9 3e8"]), "index out of range"),
+        "scalar": (edited(pairs, drop=["c_h"]), "scalar parameter unset"),
+        "level": (edited(pairs, drop=["step_3"]), "level 3 unset"),
+        "levels": (edited(pairs, change={"levels": "9"}), "out of range"),
+        "rising": (edited(pairs, change={"level_1": "0.25"}), "level_1 does not rise"),
+        "current": (edited(pairs, change={"m1_current_3": "1e-09"}), "not rising"),
+        "gate": (edited(pairs, change={"m1_gate_2_5": "1.4"}), "not falling"),
+        "out": (edited(pairs, change={"ota_out_1_2": "0.5"}), "does not rise"),
+        "q": (edited(pairs, change={"ota_q_2_1": "-1"}), "not positive"),
+        "empty": ("", "is empty"),
+    }
+
+
+def test_builtin_fit_is_the_generators_own_output():
+    pairs = builtin_lines()
+    assert len(pairs) > 200 and all(len(pair) == 2 for pair in pairs)
+    run = MODEL.read_text().split("from the fit file of ", 1)[1].split(";\n", 1)[0]
+    assert builtin_fit.builtin_block(pairs, run) in MODEL.read_text()
+
+
+def test_builtin_fit_generator_refuses_garbled_files(tmp_path):
+    fit = tmp_path / "pdh_fit.txt"
+    fit.write_text("vdd 1.8\nlevels\n")
+    with pytest.raises(ValueError):
+        builtin_fit.read_fit(fit)
+    fit.write_text("vdd nan\n")
+    with pytest.raises(ValueError):
+        builtin_fit.read_fit(fit)
+    fit.write_text("\n")
+    with pytest.raises(ValueError):
+        builtin_fit.read_fit(fit)
+
+
+@pytest.fixture(scope="module")
+def icarus_probe(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.skip("needs Icarus")
+    folder = tmp_path_factory.mktemp("icarus_probe")
+    (folder / "fit_probe.sv").write_text(PROBE)
+    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "probe.vvp"),
+                    str(folder / "fit_probe.sv"), str(MODEL)], check=True)
+    return folder, ["vvp", "-n", str(folder / "probe.vvp")]
+
+
+@pytest.fixture(scope="module")
+def verilator_probe(tmp_path_factory):
+    if shutil.which("verilator") is None:
+        pytest.skip("needs Verilator")
+    folder = tmp_path_factory.mktemp("verilator_probe")
+    (folder / "fit_probe.sv").write_text(PROBE)
+    # built as the record is built
+    status, output = verilator.run_verilator("probe", "fit_probe", [folder / "fit_probe.sv", MODEL],
+                                             folder)
+    assert status == 0, output
+    return folder, [str(folder / "probe.obj" / "Vfit_probe")]
+
+
+def probe(command, folder, text=None, name="pdh_fit.txt"):
+    args = list(command)
+    if text is not None:
+        (folder / name).write_text(text)
+    if name:
+        args.append(f"+pdh_fit={folder / name}")
+    result = subprocess.run(args, cwd=folder, capture_output=True, text=True, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("simulator", ["icarus_probe", "verilator_probe"])
+def test_model_loads_the_builtin_and_the_same_file_alike(simulator, request):
+    folder, command = request.getfixturevalue(simulator)
+    pairs = builtin_lines()
+    for text, name in ((None, None), (edited(pairs), "pdh_fit.txt")):
+        status, output = probe(command, folder, text, name)
+        assert status == 0 and expected_line(pairs) in output, output
+
+
+@pytest.mark.parametrize("simulator", ["icarus_probe", "verilator_probe"])
+def test_model_refuses_missing_and_bad_fit_files(simulator, request):
+    folder, command = request.getfixturevalue(simulator)
+    status, output = probe(command, folder, name="absent.txt")
+    assert status != 0 and "cannot open fit file" in output and "loaded" not in output
+    for case, (text, message) in bad_fits(builtin_lines()).items():
+        status, output = probe(command, folder, text, f"{case}.txt")
+        assert status != 0 and message in output and "loaded" not in output, (case, output)

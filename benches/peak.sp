@@ -5,11 +5,17 @@ peak capture of one cell at five amplitudes
 
 .param tpeak=500n
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
-.param s0=1u
-.param s1=6u
-.param s2=11u
-.param s3=16u
-.param s4=21u
+* case timing
+* A case takes 300 ns of arming, the pulse, 2.7 us to the end of its read and 1.5 us more of
+* reset. Keep that reset: the OTA recovers slowly from READ, and at ff_hot a 300 ns reset reads
+* the next pulse up to 0.28 mV high. The operating point is the settled reset, so the first
+* case arms at 100 ns.
+.param spacing={tpeak+4.5u}
+.param s0=400n
+.param s1={s0+spacing}
+.param s2={s1+spacing}
+.param s3={s2+spacing}
+.param s4={s3+spacing}
 
 vdd vdd 0 {vdd}
 vsup bsup 0 {vdd}
@@ -53,13 +59,27 @@ vos os 0 pwl(0 0
 + {s3+tpeak+2u} 0 {s3+tpeak+2u+1n} {vdd} {s3+tpeak+2.6u} {vdd} {s3+tpeak+2.6u+1n} 0
 + {s4+tpeak+2u} 0 {s4+tpeak+2u+1n} {vdd} {s4+tpeak+2.6u} {vdd} {s4+tpeak+2.6u+1n} 0)
 
+* step grid for the capture
+* ngspice keeps one tmax for a whole run. The capture needs steps of about 2 ns from half a
+* peaking time before each peak to the end of WRITE, or the error moves by tens of uV, so a 0 V
+* pulse train puts a breakpoint every 6 ns there. The hold, the read and the reset take steps
+* of up to 50 ns.
+.param grid=6n
+.param gridcount={ceil((0.5*tpeak+100n)/(4*grid))}
+vgrid0 grid0 0 pulse(0 0 {s0+tpeak+100n-4*grid*gridcount} {grid} {grid} {grid} {4*grid} {gridcount})
+vgrid1 grid1 0 pulse(0 0 {s1+tpeak+100n-4*grid*gridcount} {grid} {grid} {grid} {4*grid} {gridcount})
+vgrid2 grid2 0 pulse(0 0 {s2+tpeak+100n-4*grid*gridcount} {grid} {grid} {grid} {4*grid} {gridcount})
+vgrid3 grid3 0 pulse(0 0 {s3+tpeak+100n-4*grid*gridcount} {grid} {grid} {grid} {4*grid} {gridcount})
+vgrid4 grid4 0 pulse(0 0 {s4+tpeak+100n-4*grid*gridcount} {grid} {grid} {grid} {4*grid} {gridcount})
+
 xdut vdd 0 vin vth out pk wi wg rs os ota0 tail0 ref0 pdh
 * the adc
 cadc out 0 3p
 cwvin vin 0 30f
 
+* the run ends 10 ns after the last read's sample
 .save v(src) v(pk) v(out) v(os)
-.tran 0.5n 26u 0 2n
+.tran 1n {s4+tpeak+2.45u} 0 50n
 .control
 run
 set wr_singlescale

@@ -1,11 +1,14 @@
 import csv
 
+import numpy as np
 import pytest
 
 from measure.peak import measure_peak
 from measure.waveform import MeasureError
 from test_measure_signals import (
     NS,
+    SAMPLE,
+    TP,
     Record,
     check_refused,
     figures,
@@ -107,6 +110,46 @@ def test_pulses_sharing_one_pk_edge_are_refused():
     record.pk(first - 350 * NS, second + 40 * NS)
     with pytest.raises(MeasureError, match="share the pk edge"):
         measure_peak(record.columns())
+
+
+def test_a_record_that_ends_just_after_the_last_sample_is_measured():
+    record, truths = peak_record([1.0, -0.5, 2.0, 0.5, -1.5], [40] * 5)
+    # the bench stops 10 ns after the last sample, with os still high
+    end = truths[4][0] + 2000 * NS + SAMPLE + 10 * NS
+    result, rows = measure_peak(record.columns(end=end))
+    assert [row["error_mv"] for row in rows] == pytest.approx([1.0, -0.5, 2.0, 0.5, -1.5], abs=1e-3)
+    assert result["error_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_a_record_that_ends_before_the_last_sample_is_refused():
+    record, truths = peak_record([1.0] * 5, [40] * 5)
+    end = truths[4][0] + 2000 * NS + SAMPLE - 10 * NS
+    with pytest.raises(MeasureError, match="before the sample point"):
+        measure_peak(record.columns(end=end))
+
+
+def test_long_steps_between_the_captures_change_nothing():
+    errors, delays, worst = CASES["worst last and positive"]
+    record, truths = peak_record(errors, delays)
+    fine = record.columns()
+    time = fine["time"]
+
+    # The bench takes steps of about 2 ns from half a peaking time before each peak to the end
+    # of WRITE and up to 50 ns elsewhere, landing on every edge of its sources.
+    near = np.zeros(time.size, dtype=bool)
+    for peak, _ in truths:
+        near |= (time > peak - TP / 2) & (time < peak + 100 * NS)
+    corners = [t for points in (record.select, record.comparator, record.output) for t, _ in points]
+    coarse = (np.arange(time.size) % 25 == 0) | np.isin(time, corners)
+    keep = near | coarse
+    keep[[0, -1]] = True
+    assert keep.sum() < time.size / 4
+
+    result, rows = measure_peak({name: column[keep] for name, column in fine.items()})
+    assert result["error_mv"] == pytest.approx(worst, abs=1e-3)
+    assert result["walk_ns"] == pytest.approx(29.0, abs=0.01)
+    assert [row["error_mv"] for row in rows] == pytest.approx(errors, abs=1e-3)
+    assert [row["delay_ns"] for row in rows] == pytest.approx(delays, abs=0.01)
 
 
 # command line

@@ -34,8 +34,18 @@ xpcp presrc pcb out vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.4 as=2.4 pd=
 xpin pcb pc 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 xpip pcb pc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
+* step grid
+* ngspice keeps one tmax for a whole run. A 0 V pulse train puts a breakpoint every 6 ns over
+* the first 300 ns after each reset closes and after each os edge, and the rest takes steps of
+* up to 20 ns. Without the grid on the reset, the held 0.9 V at ss_cold moves by 0.2 mV.
+vgrid0 grid0 0 pulse(0 0 1.2u 6n 6n 6n 24n 13)
+vgrid1 grid1 0 pulse(0 0 3.1u 6n 6n 6n 24n 13)
+vgrid2 grid2 0 pulse(0 0 4.2u 6n 6n 6n 24n 13)
+vgrid3 grid3 0 pulse(0 0 6.1u 6n 6n 6n 24n 13)
+vgrid4 grid4 0 pulse(0 0 7.2u 6n 6n 6n 24n 13)
+
 .save v(out) v(os)
-.tran 0.5n 8.9u 0 2n
+.tran 1n 8.9u 0 20n
 .control
 run
 set wr_singlescale

@@ -26,7 +26,7 @@ xhigh vdd 0 vin vhigh out pkhigh wi wg rs os ota1 tail1 ref1 pdh
 cadc out 0 3p
 
 .save v(xlow.hold) v(xhigh.hold)
-.tran 1n 25u 0 20n
+.tran 1n 25u 0 100n
 .control
 run
 meas tran low_start find v(xlow.hold) at=5u

@@ -35,9 +35,9 @@ the window scales with the peaking time.
 
 The cases were first packed with 300 ns of reset between the end of a read and the next arm.
 At ff_hot that read every pulse after the first about 0.2 to 0.28 mV high, at every sample.
-An 800 ns reset still read sample 1 33 to 70 uV high. The OTA's parked READ compensation branch
-(xota_zr, xota_ro) is pulled down during the read and drifts back toward vdd while the cell
-is reset. At ff_hot it sat at 0.80 V after 400 ns of reset and at 1.85 V after 1.6 us,
+With an 800 ns reset, sample 1 still read 33 to 70 uV high. The OTA's parked READ
+compensation branch (xota_zr, xota_ro) is far below vdd after the read and drifts back
+toward vdd while the cell is reset. At ff_hot it sat at 0.80 V after 400 ns of reset and at 1.85 V after 1.6 us,
 against 1.98 V at the operating point, and the next capture depends on where it is.
 
 The deck keeps a 1.5 us reset between cases (tpeak + 4.5 us from pulse to pulse), as the old
@@ -62,6 +62,8 @@ and ngspice's own count of transient iterations, which does not vary.
 | ss_cold, sample 1 | 21.7 s | 9.0 s | 38,361 | 13,178 |
 | tt, tpeak = 250 ns | 23.6 s | 8.0 s | 34,338 | 12,278 |
 
+The 55 peak runs, the five settle runs and the droop run of this deck took 468 CPU-seconds in
+all under `signoff sim signoff/ullpeak.toml peak settle droop -j 2`, measurement included.
 
 ## Figures before and after
 
@@ -79,3 +81,37 @@ ten samples at that corner.
 | ff_hot | 1.7329 mV | 1.7272 mV | 14.85 ns | 14.96 ns | 1.1734 mV | 1.1679 mV | 9.12 ns | 9.18 ns | 23.2 uV | 0.19 ns |
 | ss_hot | 1.7534 mV | 1.7508 mV | 29.43 ns | 29.38 ns | 3.5429 mV | 3.5381 mV | 6.46 ns | 6.54 ns | 8.9 uV | 0.13 ns |
 | ff_cold | 1.9412 mV | 1.9379 mV | 13.47 ns | 13.35 ns | 2.0783 mV | 2.0662 mV | 17.32 ns | 17.30 ns | 18.0 uV | 0.21 ns |
+
+## Settle and droop decks
+
+Bench settle ran 8.9 us at tmax = 2 ns. It now runs at tmax = 20 ns with a breakpoint every
+6 ns over the first 300 ns after each reset closes and after each os edge. Both grids are
+needed. With the os grid alone, the held 0.9 V of the third window at ss_cold, which the
+weak reset switch leaves at 0.852 V, moved by 96 uV at tmax = 20 ns and 188 uV at 50 ns. With
+both grids at tmax = 50 ns it still moved 46 uV at ss_hot. The phases are as they were.
+
+Bench droop holds two cells for 20 us and took steps of 20 ns. At tmax = 100 ns the held
+voltages at 5 and 25 us are the same to the 0.1 uV that meas prints, and so is the rate.
+
+Both were run before and after with signoff sim at their corners, on the extracted pdh, and
+timed as above (median of three runs, same machine load).
+
+| settle corner | time before | time after | largest held value move |
+|---|---|---|---|
+| tt | 131.62 ns | 131.65 ns | 13 uV |
+| ss_cold | 156.86 ns | 156.84 ns | 15 uV |
+| ff_hot | 116.03 ns | 116.00 ns | 14 uV |
+| ss_hot | 143.89 ns | 143.90 ns | 8 uV |
+| ff_cold | 121.72 ns | 121.72 ns | 8 uV |
+
+The largest move of a window's settling time is 0.18 ns (ff_cold, second window).
+
+| run | CPU before | CPU after | iterations before | iterations after |
+|---|---|---|---|---|
+| settle, tt | 7.8 s | 4.5 s | 11,835 | 5,933 |
+| settle, ss_cold | 8.0 s | 5.0 s | 13,143 | 6,519 |
+| droop, ff_hot | 5.2 s | 3.0 s | 3,863 | 1,944 |
+
+Droop at ff_hot is 8.235 mV/ms before and after (0.3 V cell; the 1.3 V cell is 3.9 mV/ms).
+About 1.5 s of each of these runs is reading the netlist and the models, which a shorter
+transient does not change.

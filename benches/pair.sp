@@ -22,10 +22,10 @@ rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k
 
-vclk clk 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+xclk clk pdd_clock
 vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
-vread read 0 pulse(0 {vdd} 1u 1n 1n 200n 1u)
-vreset reset 0 pulse(0 {vdd} 1.6u 1n 1n 100n 1u)
+bread read 0 v = {vdd} * pdd_train(1u, 200n, 1u)
+breset reset 0 v = {vdd} * pdd_train(1.6u, 100n, 1u)
 vtsel tsel 0 0
 vfw force_write 0 0
 vfr force_read 0 0
@@ -36,8 +36,11 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 cadc out 0 3p
 
 .save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1)
-.tran 0.5n 20.6u 0 2n
+* ends with the last read's sample, 440 ns after its os edge at 19.05 us
+.tran 0.5n 19.5u 0 4n
 .control
+* XSPICE cuts trtol to 1 in any deck with A devices; 7 is the default of the analog benches
+set xtrtol=7
 run
 let os = v(os0) + v(os1)
 let wg = v(wg0) + v(wg1)

@@ -13,6 +13,10 @@
 * Every output is 0 until the first clock edge with rst_n low, so a deck holds
 * rst_n low for at least two clocks. Use one instance per deck, because the
 * d_cosim shim keeps its output history in static storage.
+*
+* clk is taken at the top of its rise, where pdd_clock sets a breakpoint, so the
+* controller's edge comes at the same point of every clock, 0.7 ns later (6.7 ns
+* into the period).
 
 .model pdd_ctrl_sim d_cosim simulation="$ROOT/build/cosim/pdd_ctrl_cosim.so"
 
@@ -22,8 +26,12 @@
 * input threshold at half the supply
 ehalf half 0 vdd 0 0.5
 ain [%vd(pk1 half) %vd(pk0 half) %vd(force_read half) %vd(force_write half) %vd(tsel half)
-+ %vd(reset half) %vd(read half) %vd(rst_n half) %vd(clk half)]
-+ [d_pk1 d_pk0 d_force_read d_force_write d_tsel d_reset d_read d_rst_n d_clk] pdd_ctrl_adc
++ %vd(reset half) %vd(read half) %vd(rst_n half)]
++ [d_pk1 d_pk0 d_force_read d_force_write d_tsel d_reset d_read d_rst_n] pdd_ctrl_adc
+
+* clock threshold at the top of the rise
+etop top 0 vdd 0 0.999
+aclk [%vd(clk top)] [d_clk] pdd_ctrl_clock_adc
 
 * controller
 actrl [d_pk1 d_pk0 d_force_read d_force_write d_tsel d_reset d_read d_rst_n d_clk]
@@ -47,5 +55,22 @@ bwi1    wi1    0 v = v(vdd) * v(u_wi1)
 bwi0    wi0    0 v = v(vdd) * v(u_wi0)
 
 .model pdd_ctrl_adc adc_bridge in_low=0 in_high=0 rise_delay=1n fall_delay=1n
+.model pdd_ctrl_clock_adc adc_bridge in_low=0 in_high=0 rise_delay=0.7n fall_delay=0.7n
 .model pdd_ctrl_dac dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 .ends pdd_ctrl_bridge
+
+* pulse train from 0 to 1 with 1 ns edges, as pulse(0 1 delay 1n 1n width period)
+* Behavioural sources set no breakpoints, so the benches draw their clock and DAQ pins
+* with it. Each such edge must come at least one maximum time step before the rising
+* clock edge that is to sample it.
+.func pdd_train(delay, width, period) {(time >= delay) * max(0, min(1,
++ min((time - delay - period*floor((time - delay)/period))/1n,
++ (width + 2n - (time - delay - period*floor((time - delay)/period)))/1n)))}
+
+* 50 MHz clock, 0 to vdd, rising from 5 ns
+* vtick puts one breakpoint per period at the top of the rise, where the clock bridge
+* switches. The controller uses the rising edge only, so the fall needs no time point.
+.subckt pdd_clock clk
+bclk clk 0 v = {vdd} * pdd_train(5n, 9n, 20n)
+vtick tick 0 pwl(0 0 6n 1 26n 0) r=6n
+.ends pdd_clock

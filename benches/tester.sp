@@ -26,7 +26,7 @@ vth thsrc 0 0.25
 rth thsrc vth 1k
 
 * 50 MHz clock and reset
-vclk clk 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+xclk clk pdd_clock
 vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
 
 * tester pins
@@ -50,11 +50,15 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 cadc out 0 3p
 
 .save v(vdd) v(out) v(os0) v(os1) v(addr)
-.tran 0.5n 34.4u 0 2n
+* ends with the last droop sample, 6 us after the last capture's os edge at b3 + 1.39 us
+.tran 0.5n 33.3u 0 4n
 .control
+* XSPICE cuts trtol to 1 in any deck with A devices; 7 is the default of the analog benches
+set xtrtol=7
 run
 let worst_error = 0
 let worst_droop = 0
+let failed = 0
 let truth = vector(4)
 let truth[0] = 1.3
 let truth[1] = 0.3
@@ -69,6 +73,12 @@ let starts[3] = 25.9u
 let os = (v(os0) + v(os1))/v(vdd)
 let index = 0
 while index < 4
+  * A failed meas keeps the value it had, so each starts from an impossible one.
+  let os_rise = -1
+  let value = -1
+  let first = -1
+  let last = -1
+  let cell = -1
   let from = starts[index]
   meas tran os_rise when os=0.5 rise=1 from=$&from
   let t_read = os_rise + 440n
@@ -78,6 +88,14 @@ while index < 4
   meas tran first find v(out) at=$&t_first
   meas tran last find v(out) at=$&t_last
   meas tran cell find v(addr) at=$&t_read
+  if os_rise < from
+    echo "capture $&index: no os edge after $&from s"
+    let failed = 1
+  end
+  if value < 0 | first < 0 | last < 0 | cell < 0
+    echo "capture $&index: a sample of pdd_out or addr is missing"
+    let failed = 1
+  end
   let expected = truth[index]
   let error = (value - expected)*1e3
   let droop = (last - first)/5e-6
@@ -90,7 +108,9 @@ while index < 4
   end
   let index = index + 1
 end
-echo "peak_error_mv = $&worst_error"
-echo "droop_mv_per_ms = $&worst_droop"
+if failed = 0
+  echo "peak_error_mv = $&worst_error"
+  echo "droop_mv_per_ms = $&worst_droop"
+end
 .endc
 .end

@@ -23,13 +23,11 @@ vth thsrc 0 0.25
 rth thsrc vth 1k
 
 * 50 MHz clock and reset
-vclk clk 0 pulse(0 {vdd} 5n 1n 1n 9n 20n)
+xclk clk pdd_clock
 vrst rst_n 0 pwl(0 0 100n 0 101n {vdd})
 * DAQ on a 1 MHz grid, stalled from 10 to 13.9 us
-vgrid grid 0 pulse(0 {vdd} 1u 1n 1n 200n 1u)
-vclr clear 0 pulse(0 {vdd} 1.6u 1n 1n 100n 1u)
-bread read 0 v = (time > 9.9u && time < 13.9u) ? 0 : v(grid)
-breset reset 0 v = (time > 9.9u && time < 13.9u) ? 0 : v(clear)
+bread read 0 v = (time > 9.9u && time < 13.9u) ? 0 : {vdd} * pdd_train(1u, 200n, 1u)
+breset reset 0 v = (time > 9.9u && time < 13.9u) ? 0 : {vdd} * pdd_train(1.6u, 100n, 1u)
 vtsel tsel 0 0
 vfw force_write 0 0
 vfr force_read 0 0
@@ -40,10 +38,13 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 cadc out 0 3p
 
 .save v(src) v(out) v(os0) v(os1) i(vdd)
-.tran 0.5n 17u 0 2n
+* ends with the last read's sample, 440 ns after its os edge at 16.05 us
+.tran 0.5n 16.5u 0 4n
 .control
+* XSPICE cuts trtol to 1 in any deck with A devices; 7 is the default of the analog benches
+set xtrtol=7
 run
-meas tran supply avg i(vdd) from=1u to=17u
+meas tran supply avg i(vdd) from=1u to=16.5u
 let supply_ua = -supply*1e6
 echo "supply_ua = $&supply_ua"
 let os = v(os0) + v(os1)

@@ -1,7 +1,6 @@
 """Summary parsing of benches/logic.py, and refusals of the record and Verilator runners."""
 
 import importlib.util
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -51,7 +50,6 @@ def test_record_refuses_a_missing_fit(tmp_path):
     assert "no such file" in result.stderr
 
 
-@pytest.mark.skipif(shutil.which("verilator") is None, reason="needs Verilator")
 def test_verilator_refuses_a_source_that_does_not_build(tmp_path):
     source = tmp_path / "broken.sv"
     source.write_text("module broken;\n  initial begin\n    x = ;\n  end\nendmodule\n")

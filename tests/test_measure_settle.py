@@ -1,6 +1,5 @@
 import csv
 import math
-import shutil
 import subprocess
 
 import numpy as np
@@ -171,7 +170,6 @@ def test_command_fails_on_broken_inputs(tmp_path):
     check_refused(run_on_broken_inputs("settle", tmp_path, NAMES))
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_an_ngspice_rc_step(tmp_path):
     subprocess.run(
         ["ngspice", "-b", str(CASE_FOLDER / "settle_rc.sp")],

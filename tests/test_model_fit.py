@@ -289,7 +289,6 @@ def test_peak_deck_takes_the_corner_cells():
     assert "cells/" not in deck
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_model_refuses_a_garbled_fit_file(tmp_path):
     fit = tmp_path / "pdh_fit.txt"
     fit.write_text("vdd 1.8\nlevels five\n")
@@ -381,7 +380,7 @@ def test_builtin_fit_generator_refuses_garbled_files(tmp_path):
 @pytest.fixture(scope="module")
 def icarus_probe(tmp_path_factory):
     if shutil.which("iverilog") is None:
-        pytest.skip("needs Icarus")
+        pytest.fail("needs Icarus")
     folder = tmp_path_factory.mktemp("icarus_probe")
     (folder / "fit_probe.sv").write_text(PROBE)
     subprocess.run(["iverilog", "-g2012", "-o", str(folder / "probe.vvp"),
@@ -392,7 +391,7 @@ def icarus_probe(tmp_path_factory):
 @pytest.fixture(scope="module")
 def verilator_probe(tmp_path_factory):
     if shutil.which("verilator") is None:
-        pytest.skip("needs Verilator")
+        pytest.fail("needs Verilator")
     folder = tmp_path_factory.mktemp("verilator_probe")
     (folder / "fit_probe.sv").write_text(PROBE)
     # built as the record is built

@@ -38,10 +38,12 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit fec21a7 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
-signoff` on both configurations in 42 minutes on 8 cores; the commits after it change only
-the documents, their plots, the script that writes them, a note and the wording of the
-pending row). Each column is the worst figure at that corner: peak error and walk are the
+CI run of commit 81b1b0a (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+signoff` on both configurations; the commits after it change only the documents and their
+plots). That run took 10.3 minutes of wall time on 8 cores and 54.0 CPU-minutes (52.4 user,
+1.6 system), against 141.4 CPU-minutes for commit 07494a3 run the same way on the same
+machine. `.ci/run` prints both figures last and fails a run over 150 CPU-minutes, so that
+CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
 no corner and stand under tt. The last column says what was simulated: the extracted pdh
@@ -51,21 +53,21 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit fec21a7; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 81b1b0a; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
-| peak_error | at most 4 mV | 0.7772 mV | 1.601 mV | 1.733 mV | 1.753 mV | 1.941 mV | extracted pdh, schematic bias |
-| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.789 mV | 1.173 mV | 3.543 mV | 2.078 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8072 mV | 1.569 mV | 1.035 mV | 1.747 mV | 1.669 mV | extracted pdh, schematic bias |
-| walk | at most 30 ns | 25.71 ns | 29.66 ns | 14.85 ns | 29.43 ns | 13.47 ns | extracted pdh, schematic bias |
-| settle | at most 250 ns | 131.6 ns | 156.9 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
+| peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.727 mV | 1.751 mV | 1.938 mV | extracted pdh, schematic bias |
+| peak_error_250ns | at most 4 mV (stretch) | 1.921 mV | 2.773 mV | 1.168 mV | 3.538 mV | 2.066 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8129 mV | 1.574 mV | 1.031 mV | 1.754 mV | 1.682 mV | extracted pdh, schematic bias |
+| walk | at most 30 ns | 25.7 ns | 29.67 ns | 14.96 ns | 29.38 ns | 13.35 ns | extracted pdh, schematic bias |
+| settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 370.9 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 372.1 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| model_agreement | at most 1 mV | 0.2782 mV | 0.2712 mV | 0.3298 mV | 0.0514 mV | 0.1779 mV | model |
+| model_agreement | at most 1 mV | 0.2746 mV | 0.2672 mV | 0.3296 mV | 0.0542 mV | 0.1815 mV | model |
 | record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
 | record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | 1.68 mV | 2.152 mV | model |
 | record_rms_error | at most 2 mV | 0.581 mV |  |  |  |  | model |
@@ -76,19 +78,19 @@ peak_error, ended SIGNOFF PASS in the same run.
 | flow_slow_hold | at least 0 ns | 0.2561 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
 | flow_fast_hold | at least 0 ns | 0.0942 ns |  |  |  |  | routed controller |
-| tester_peak_error | at most 4 mV | 0.38 mV | 1.224 mV | 1.042 mV | 1.315 mV | 1.151 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
+| tester_peak_error | at most 4 mV | 0.387 mV | 1.23 mV | 1.035 mV | 1.322 mV | 1.148 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 Beside the rows, from the same run:
 
 - **Controller power.** The stock flow's power report gives pdd_ctrl 526 uW at 50 MHz, or
   292 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`). Row
-  supply_current counts the transistors only, 371 uA, since pdd_ctrl runs in d_cosim and
-  draws nothing in ngspice; with the controller the block draws about 663 uA against the
+  supply_current counts the transistors only, 372 uA, since pdd_ctrl runs in d_cosim and
+  draws nothing in ngspice; with the controller the block draws about 664 uA against the
   specification's 720 uA (controller-power note).
-- **Record (model).** The model's 10,000-pulse record ran in 351 to 391 s a corner in Verilator, with the
-  other benches running beside it. Reads are matched to pulses by arrival order and cell
+- **Record (model).** The model's 10,000-pulse record was built and ran in 37 to 46 s a
+  corner in Verilator, with the other benches running beside it (record build note). Reads are matched to pulses by arrival order and cell
   address, and every one of the 5558 unpiled pulses of each record is read within 4 mV.
   Piled pulses (another peak within 1.5 us) are not judged, and 1541 to 1594 of them find no
   armed cell and are lost; an unpiled pulse that found none would be a miss.
@@ -100,13 +102,15 @@ Beside the rows, from the same run:
   of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at 0.03 uA, where the peak is captured
   (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges these). The READ follower with its
   output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch
-  sample is 25.7, 29.7, 14.8, 29.4 and 13.5 ns against 30 ns.
+  sample is 25.7, 29.7, 15.0, 29.4 and 13.4 ns against 30 ns.
 - **Planted faults.** Five are in, each a patch that the faults check applies to a copy:
-  five OTA bias units of cell 0 wired to cell 1 (caught by row settle, up to 281 ns), the MIM
-  top-plate vias left out of the drawing (caught by LVS), the hold dummies' gates on wgb
-  (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping the newest address
-  (caught by row logic_bench, 87 failures), and one hold capacitor unit left out, which no
-  row catches since the hold dummies and which stays listed as a miss.
+  five OTA bias units of cell 0 wired to cell 1 (caught by row follower_phase_margin, 49.3
+  deg at ff_hot), the MIM top-plate vias left out of the drawing (caught by LVS), the hold
+  dummies' gates on wgb (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping
+  the newest address (caught by row logic_bench, 87 failures), and one hold capacitor unit
+  left out, which no row catches since the hold dummies and which stays listed as a miss.
+  Each runs on the cheapest row that catches it; the last on the row that it moves most for
+  the least CPU, write_loop_phase_margin (53.7 deg at ff_hot, 63.4 without it).
 
 The main curves, made by `doc/datasheet.py` from the same run, are in the datasheet
 (`doc/datasheet.md`).
@@ -139,7 +143,7 @@ The sweep of the DAQ's read grid across an arm, which CI does not run, is
 
 | item | reason |
 |---|---|
-| planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it: pair error 1.50, 1.18, 2.96, 1.08 and 3.32 mV at tt, ss_cold, ff_hot, ss_hot and ff_cold against 4 mV. It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
+| planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
 Every row of the specification is met at all five corners in the run above, and every row,
 cell and fault of the specification is built. Not run in CI: the phase sweep (`make

@@ -19,3 +19,9 @@ aimed at another row. The circuit fault that moves a figure of the model is now
 `hold_dummies_on_wgb`: the dummies' gates on wgb, the complement of their control, which
 fits a hold step of +1.8 to +3.2 mV at tt and takes the record's rms error to 3.20 mV,
 caught by row record_rms_error in the same CI run.
+
+Later the fault was aimed at row write_loop_phase_margin, where it moves a figure most for
+the least CPU. On a patched copy the WRITE loop keeps 53.7 deg at ff_hot against at least 45
+deg (63.4 deg without it), because the loop's zero on the hold capacitor units moves to
+about twice its frequency. The writeloop bench costs about 20 CPU-s at five corners, where
+pair cost some 13 CPU-minutes. It is still a listed miss (CI CPU budget note).

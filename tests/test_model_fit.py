@@ -3,7 +3,6 @@ refusal of missing or garbled inputs."""
 
 import importlib.util
 import math
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -377,23 +376,15 @@ def test_builtin_fit_generator_refuses_garbled_files(tmp_path):
         builtin_fit.read_fit(fit)
 
 
-@pytest.fixture(scope="module")
-def icarus_probe(tmp_path_factory):
-    if shutil.which("iverilog") is None:
-        pytest.fail("needs Icarus")
-    folder = tmp_path_factory.mktemp("icarus_probe")
+@pytest.fixture(scope="module", params=["icarus", "verilator"])
+def simulator(request, tmp_path_factory):
+    """The probe built in one simulator: its folder and the command that runs it."""
+    folder = tmp_path_factory.mktemp(f"{request.param}_probe")
     (folder / "fit_probe.sv").write_text(PROBE)
-    subprocess.run(["iverilog", "-g2012", "-o", str(folder / "probe.vvp"),
-                    str(folder / "fit_probe.sv"), str(MODEL)], check=True)
-    return folder, ["vvp", "-n", str(folder / "probe.vvp")]
-
-
-@pytest.fixture(scope="module")
-def verilator_probe(tmp_path_factory):
-    if shutil.which("verilator") is None:
-        pytest.fail("needs Verilator")
-    folder = tmp_path_factory.mktemp("verilator_probe")
-    (folder / "fit_probe.sv").write_text(PROBE)
+    if request.param == "icarus":
+        subprocess.run(["iverilog", "-g2012", "-o", str(folder / "probe.vvp"),
+                        str(folder / "fit_probe.sv"), str(MODEL)], check=True)
+        return folder, ["vvp", "-n", str(folder / "probe.vvp")]
     # built as the record is built
     status, output = verilator.run_verilator("probe", "fit_probe", [folder / "fit_probe.sv", MODEL],
                                              folder)
@@ -411,18 +402,16 @@ def probe(command, folder, text=None, name="pdh_fit.txt"):
     return result.returncode, result.stdout + result.stderr
 
 
-@pytest.mark.parametrize("simulator", ["icarus_probe", "verilator_probe"])
-def test_model_loads_the_builtin_and_the_same_file_alike(simulator, request):
-    folder, command = request.getfixturevalue(simulator)
+def test_model_loads_the_builtin_and_the_same_file_alike(simulator):
+    folder, command = simulator
     pairs = builtin_lines()
     for text, name in ((None, None), (edited(pairs), "pdh_fit.txt")):
         status, output = probe(command, folder, text, name)
         assert status == 0 and expected_line(pairs) in output, output
 
 
-@pytest.mark.parametrize("simulator", ["icarus_probe", "verilator_probe"])
-def test_model_refuses_missing_and_bad_fit_files(simulator, request):
-    folder, command = request.getfixturevalue(simulator)
+def test_model_refuses_missing_and_bad_fit_files(simulator):
+    folder, command = simulator
     status, output = probe(command, folder, name="absent.txt")
     assert status != 0 and "cannot open fit file" in output and "loaded" not in output
     for case, (text, message) in bad_fits(builtin_lines()).items():

@@ -38,10 +38,10 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 81b1b0a (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 086445e (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents and their
-plots). That run took 10.3 minutes of wall time on 8 cores and 54.0 CPU-minutes (52.4 user,
-1.6 system), against 141.4 CPU-minutes for commit 07494a3 run the same way on the same
+plots). That run took 9.2 minutes of wall time on 8 cores and 47.5 CPU-minutes (46.0 user,
+1.5 system), against 141.4 CPU-minutes for commit 07494a3 run the same way on the same
 machine. `.ci/run` prints both figures last and fails a run over 150 CPU-minutes, so that
 CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
@@ -53,7 +53,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 81b1b0a; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 086445e; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.727 mV | 1.751 mV | 1.938 mV | extracted pdh, schematic bias |
@@ -89,7 +89,7 @@ Beside the rows, from the same run:
   supply_current counts the transistors only, 372 uA, since pdd_ctrl runs in d_cosim and
   draws nothing in ngspice; with the controller the block draws about 664 uA against the
   specification's 720 uA (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 37 to 46 s a
+- **Record (model).** The model's 10,000-pulse record was built and ran in 32 to 36 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads are matched to pulses by arrival order and cell
   address, and every one of the 5558 unpiled pulses of each record is read within 4 mV.
   Piled pulses (another peak within 1.5 us) are not judged, and 1541 to 1594 of them find no

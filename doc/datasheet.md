@@ -84,9 +84,9 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit 81b1b0a (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 086445e (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
-signoff/ullpeak.toml` in 10.3 minutes on 8 cores and 54.0 CPU-minutes), and the table and curves are written from that run's values by
+signoff/ullpeak.toml` in 9.2 minutes on 8 cores and 47.5 CPU-minutes), and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
 error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
 are the run without mismatch. The rows of the logic and the flow have no corner and stand under tt.
@@ -102,7 +102,7 @@ netlist of each of those runs holds Magic's extracted pdh.
 
 Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 81b1b0a; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 086445e; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.727 mV | 1.751 mV | 1.938 mV | extracted pdh, schematic bias |

@@ -63,7 +63,8 @@ CPU time because each run holds one core.
 | faults check (wall) | 402 s | 109 s |
 | drawn pdh alone, its peak row (wall) | 156 s | 46 s |
 
-The after column is the CI run of commit 81b1b0a. The flow did not change, and its minutes
+The after column is the CI run of commit 81b1b0a. The CI run of commit 086445e, whose
+benches are the same, gave the same values in 9.2 minutes and 47.5 CPU-minutes. The flow did not change, and its minutes
 follow the load beside it, as do the others. Top came to 0.62 of its old time in that run
 and to 0.49 in the CI run of commit ea7fc26, which had the same decks. Timed with
 `/usr/bin/time`, four runs side by side on an otherwise idle machine, its run folders of these two

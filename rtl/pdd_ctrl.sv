@@ -1,11 +1,17 @@
-// Controller of the two-cell peak detector and derandomizer. It arms one empty
-// cell at a time once the input sits below that cell's hold capacitor, and takes
-// a rising comparator output after at least three synchronised clocks low as the
-// peak, counting only samples taken after the gate switch closed. The addresses of
-// full cells wait in a two-deep FIFO for the DAQ's read and reset handshakes, and
-// the test pins take over the cell chosen by tsel. A reset dumps the held charge
-// into vth, so a read-out cell waits for its reset while the other cell is still to
-// arm, and no cell leaves vth within vth's settling time after any reset.
+// Controller of the two-cell peak detector and derandomizer. It arms the next empty
+// cell as soon as no cell is writing, whatever the input: the gate switch closes while
+// the reset switch still holds C_H at vth (TRACK), so the WRITE loop takes C_H over from
+// the reset switch at the input or at vth, whichever is higher, and then the reset switch
+// opens. A peak is a rising comparator output after at least three synchronised clocks
+// low, counting only samples taken after the reset switch opened. A cell armed on a tail
+// (pk low at the handoff) counts its pump, the time for C_H to catch up with the input, as
+// no event: its low run must outlast PUMP_CLOCKS to count. Such a cell parks above the
+// falling tail and walks C_H down in place (TRACK again) until an arm finds the input
+// below vth. The addresses of full cells wait in a two-deep FIFO for the DAQ's read and
+// reset handshakes, and the test pins take over the cell chosen by tsel. A reset dumps
+// the held charge into vth, so a read-out cell waits for its reset while the other cell
+// is still to arm, and no rs falls within vth's settling time after any rs edge that
+// moves charge into vth.
 
 module pdd_ctrl (
     input  logic       clk,
@@ -29,21 +35,27 @@ module pdd_ctrl (
   localparam int QUALIFY_CLOCKS = 3;
   localparam int RELEASE_CLOCKS = 4;
   localparam int REFRESH_CLOCKS = 4096;
+  localparam int TRACK_CLOCKS   = 2;
   localparam int EARLY_CLOCKS   = 2;
-  localparam int STUCK_CLOCKS   = 16;
+  localparam int PUMP_CLOCKS    = 8;
+  localparam int WALK_CLOCKS    = 8;
+  localparam int WALK_DOUBLINGS = 3;
   localparam int VTH_CLOCKS     = 5;
 
   localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
-  localparam logic [1:0]  QUALIFIED    = 2'(QUALIFY_CLOCKS);
+  localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
+  localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + 1);
   localparam logic [1:0]  RELEASE_LAST = 2'(RELEASE_CLOCKS - 1);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
+  localparam logic [1:0]  TRACK_LAST   = 2'(TRACK_CLOCKS - 1);
   localparam logic [1:0]  EARLY_DONE   = 2'(EARLY_CLOCKS);
-  localparam logic [11:0] STUCK_LAST   = 12'(STUCK_CLOCKS - 1);
+  localparam logic [6:0]  WALK_FIRST   = 7'(WALK_CLOCKS - 1);
+  localparam logic [1:0]  WALK_LONGEST = 2'(WALK_DOUBLINGS);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
 
   typedef enum logic [2:0] {
     EMPTY,
-    ARMING,
+    TRACK,
     ARMED,
     CLOSING,
     HELD,
@@ -106,31 +118,32 @@ module pdd_ctrl (
 
   // shared cell status
   logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
-  logic [1:0] cap_held, reset_rose, unarmed, release_start;
+  logic [1:0] cap_held, reset_rose, track_fell, unarmed, release_start;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
   logic [1:0] fifo_count;
   logic       fifo_head, fifo_tail;
 
   // vth recovery
-  // A reset dumps the held charge into vth through its source impedance, and an empty
-  // cell's C_H follows vth. A cell that lowered rs then would keep the raised level,
-  // so rs falls only VTH_CLOCKS after the last rising rs, counting the reset that a
-  // read-out cell is about to take on this clock.
+  // A reset dumps the held charge into vth through its source impedance, and M1's current
+  // flows into vth while a cell tracks. A cell that lowered rs while vth still moves
+  // would keep the moved level, so rs falls only VTH_CLOCKS after the last rising rs or
+  // end of a track, counting the reset that a read-out cell is about to take on this clock.
   logic [3:0] vth_count;
   logic       vth_quiet, reset_coming;
 
   always_ff @(posedge clk or negedge arst_n)
-    if (!arst_n)              vth_count <= '0;
-    else if (reset_rose != 0) vth_count <= '0;
-    else if (vth_count != VTH_LAST) vth_count <= vth_count + 4'd1;
+    if (!arst_n)                                   vth_count <= '0;
+    else if (reset_rose != 0 || track_fell != 0)   vth_count <= '0;
+    else if (vth_count != VTH_LAST)                vth_count <= vth_count + 4'd1;
 
   assign reset_coming = release_start != '0;
-  assign vth_quiet    = vth_count == VTH_LAST && reset_rose == '0 && !reset_coming;
+  assign vth_quiet    = vth_count == VTH_LAST && reset_rose == '0 && track_fell == '0 && !reset_coming;
 
   // arming order
-  assign arm_turn  = normal && vth_quiet && writing == '0 && ready[turn];
-  assign arm_other = normal && vth_quiet && writing == '0 && !ready[turn] && ready[!turn];
+  // An empty cell arms whatever the input, as soon as it has settled and no cell writes.
+  assign arm_turn  = normal && writing == '0 && ready[turn];
+  assign arm_other = normal && writing == '0 && !ready[turn] && ready[!turn];
   assign arm       = turn ? {arm_turn, arm_other} : {arm_other, arm_turn};
 
   always_ff @(posedge clk or negedge arst_n)
@@ -144,14 +157,18 @@ module pdd_ctrl (
 
     cell_state_t state, state_next;
     logic [2:0]  settle_count, settle_next;
-    logic [1:0]  low_count, low_next;
+    logic [3:0]  low_count, low_next;
     logic [1:0]  release_count, release_next;
     logic [11:0] refresh_count, refresh_next;
     logic [1:0]  early_count, early_next;
-    logic        early, late_arm, late_reg, stuck;
-    logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay, refresh;
-    logic        qualified_reg, input_switch, gate_switch, cap_reset, output_select, rose_reg;
-    logic        cap_reset_next, release_held, release_now;
+    logic [1:0]  track_count, track_next;
+    logic [6:0]  walk_count, walk_next, walk_last;
+    logic [1:0]  walk_level, level_next;
+    logic        early, track_done, walk, refresh, late_next, parked_next, arming_next;
+    logic        late_reg, parked_reg, arming_reg;
+    logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
+    logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
+    logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
 
     assign pk_now       = pk_sync[c];
     assign selected     = tsel_sync == ID;
@@ -163,37 +180,57 @@ module pdd_ctrl (
     assign stay         = state_next == state;
     assign release_held = unarmed[1 - c];
 
-    // Late arm
-    // The synchronised pk of ARMING and of the first two ARMED clocks was sampled
-    // before wg closed. If it is low there, the input had risen above vth and wg
-    // closed on an OTA output at its low rail, so M1 pumped C_H above the input.
-    // Those samples do not count towards the qualification, so the short pk low of
-    // the pump is not taken as a peak. A late arm that sees no qualified event and
-    // then stays quiet for STUCK_CLOCKS returns to empty, since its C_H may sit
-    // above a small pulse until the next refresh.
-    assign early    = state == ARMED && early_count != EARLY_DONE;
-    assign late_arm = (state == ARMING || early) && !pk_now;
-    assign stuck    = state == ARMED && late_reg && !early && quiet && refresh_count >= STUCK_LAST;
+    // Handoff
+    // In TRACK rs and wg are both closed: with vin below vth the OTA rests high and C_H
+    // stays at vth; with vin above, the loop drives M1 so that C_H follows vin, the
+    // current flowing through the reset switch into vth, up to M1's largest current.
+    // When rs then opens the loop is not at its rail unless vin was that far above vth.
+    // TRACK ends after TRACK_CLOCKS, and not within vth's recovery.
+    assign track_done = track_count == TRACK_LAST && vth_quiet;
 
-    assign writing[c]  = state == ARMING || state == ARMED || state == CLOSING;
+    // Late arm and pump
+    // The synchronised pk of the last TRACK clock and of the first EARLY_CLOCKS ARMED
+    // clocks was sampled before rs opened. Low there means the input stood above vth at
+    // the handoff: the arm is late, on a tail or on a rising pulse. C_H then catches up
+    // with the input, at M1's largest current if the loop sat at its rail, and pk stays
+    // low meanwhile. A late arm's low run counts as an event only once it outlasts
+    // PUMP_CLOCKS samples, which is longer than the slowest corner's pump; if pk rises
+    // sooner, it was the pump and the cell is parked above a falling tail.
+    assign early = state == ARMED && early_count != EARLY_DONE;
+
+    // Walk
+    // A parked cell that stays quiet after its handoff tracks again, which brings C_H down
+    // to the input, until an arm finds the input below vth. The tail decays about
+    // exponentially, so the first walk comes WALK_CLOCKS after the handoff and each
+    // further wait is twice the last, up to WALK_DOUBLINGS doublings: C_H follows the
+    // steep part of the tail closely, and the flat end, where the next pulse may rise,
+    // is walked rarely. An armed cell that is not parked tracks every REFRESH_CLOCKS
+    // against upward leakage. Neither starts during an event or a pump.
+    assign walk_last = WALK_FIRST << walk_level | 7'((1 << walk_level) - 1);
+    assign walk    = state == ARMED && normal && parked_reg && !late_reg && quiet
+                     && walk_count == walk_last;
+    assign refresh = state == ARMED && normal && !late_reg && quiet && refresh_count == REFRESH_LAST;
+
+    assign writing[c]  = state == TRACK || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
-    assign unarmed[c]  = state == EMPTY || state == ARMING;
+    assign unarmed[c]  = state == EMPTY || (state == TRACK && arming_reg);
     assign release_now = normal && !release_held
                          && ((state == READOUT && reset_edge) || state == WAITING);
     assign release_start[c] = release_now;
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
-    assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST && pk_now && pk_last;
+    assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST;
 
-    assign qualified[c] = qualified_reg;
-    assign cap_held[c]  = !cap_reset;
+    assign qualified[c]  = qualified_reg;
+    assign cap_held[c]   = !cap_reset;
     assign reset_rose[c] = rose_reg;
-    assign wi[c]        = input_switch;
-    assign wg[c]        = gate_switch;
-    assign rs[c]        = cap_reset;
-    assign os[c]        = output_select;
+    assign track_fell[c] = fell_reg;
+    assign wi[c]         = input_switch;
+    assign wg[c]         = gate_switch;
+    assign rs[c]         = cap_reset;
+    assign os[c]         = output_select;
 
-    assign cap_reset_next = state_next == EMPTY || state_next == RELEASING || refresh;
+    assign cap_reset_next = state_next == EMPTY || state_next == TRACK || state_next == RELEASING;
 
     // sequence
     always_comb begin
@@ -203,11 +240,11 @@ module pdd_ctrl (
           EMPTY:
             if (vth_quiet && cap_held == '0) begin
               if (force_sync) state_next = CLOSING;
-              else if (write_sync && settle_count == SETTLE_LAST) state_next = ARMING;
+              else if (write_sync && settle_count == SETTLE_LAST) state_next = TRACK;
             end
-          ARMING:
+          TRACK:
             if (force_sync) state_next = CLOSING;
-            else state_next = ARMED;
+            else if (track_done) state_next = ARMED;
           ARMED:
             if (force_sync) state_next = CLOSING;
           CLOSING:
@@ -226,17 +263,17 @@ module pdd_ctrl (
         endcase
       end else if (test_mode || test_exit) begin
         case (state)
-          ARMING, ARMED, CLOSING: state_next = EMPTY;
+          TRACK, ARMED, CLOSING:  state_next = EMPTY;
           HELD, READOUT, WAITING: state_next = RELEASING;
           RELEASING:              if (release_done) state_next = EMPTY;
           default:                state_next = EMPTY;
         endcase
       end else begin
         case (state)
-          EMPTY:     if (arm_this) state_next = ARMING;
-          ARMING:    state_next = ARMED;
+          EMPTY:     if (arm_this) state_next = TRACK;
+          TRACK:     if (track_done) state_next = ARMED;
           ARMED:     if (peak) state_next = CLOSING;
-                     else if (stuck) state_next = EMPTY;
+                     else if (walk || refresh) state_next = TRACK;
           CLOSING:   state_next = HELD;
           HELD:      if (popped) state_next = READOUT;
           // The reset of a full cell kicks vth while the other cell's C_H still follows
@@ -250,14 +287,15 @@ module pdd_ctrl (
       end
     end
 
-    // counters
+    // counters and flags
     always_comb begin
       settle_next  = '0;
       release_next = '0;
       low_next     = '0;
       refresh_next = '0;
       early_next   = '0;
-      refresh      = 1'b0;
+      track_next   = '0;
+      walk_next    = '0;
 
       if (stay && state == EMPTY)
         settle_next = settle_count == SETTLE_LAST ? settle_count : settle_count + 3'd1;
@@ -265,19 +303,42 @@ module pdd_ctrl (
       if (stay && state == RELEASING)
         release_next = release_count == RELEASE_LAST ? release_count : release_count + 2'd1;
 
-      if (stay && state == ARMED)
-        early_next = early_count == EARLY_DONE ? early_count : early_count + 2'd1;
+      if (stay && state == TRACK)
+        track_next = track_count == TRACK_LAST ? track_count : track_count + 2'd1;
+
+      if (stay && state == ARMED) begin
+        early_next   = early_count == EARLY_DONE ? early_count : early_count + 2'd1;
+        walk_next    = walk_count == walk_last ? walk_count : walk_count + 7'd1;
+        refresh_next = refresh_count == REFRESH_LAST ? refresh_count : refresh_count + 12'd1;
+      end
 
       if (stay && state == ARMED && !early && !pk_now)
-        low_next = low_count == QUALIFIED ? low_count : low_count + 2'd1;
+        low_next = low_count == PUMPED ? low_count : low_count + 4'd1;
 
-      // A refresh due during an event or within vth recovery waits at the last count.
-      if (stay && state == ARMED && normal) begin
-        refresh = refresh_count == REFRESH_LAST && quiet && vth_quiet;
-        if (refresh)                            refresh_next = '0;
-        else if (refresh_count == REFRESH_LAST) refresh_next = refresh_count;
-        else                                    refresh_next = refresh_count + 12'd1;
-      end
+      qualified_next = stay && state == ARMED && !early && !pk_now
+                       && low_next >= (late_reg ? PUMPED : QUALIFIED);
+
+      // late: from the handoff's samples until pk rises or the low run outlasts a pump
+      if (state_next != ARMED)                late_next = 1'b0;
+      else if (state != ARMED)                late_next = !pk_now;
+      else if (early)                         late_next = late_reg || !pk_now;
+      else if (pk_now || qualified_next)      late_next = 1'b0;
+      else                                    late_next = late_reg;
+
+      // parked: set when a late arm's pump ends, cleared by an arm that finds the input
+      // below vth
+      if (state_next != ARMED && state_next != TRACK)          parked_next = 1'b0;
+      else if (state == ARMED && !early && late_reg && pk_now) parked_next = 1'b1;
+      else if (state == ARMED && early && early_next == EARLY_DONE && !late_next)
+                                                               parked_next = 1'b0;
+      else                                                     parked_next = parked_reg;
+
+      arming_next = state_next == TRACK && (state == EMPTY || arming_reg);
+
+      // each walk doubles the next wait; an arm from empty or an unparked cell starts over
+      if (!parked_next)                       level_next = '0;
+      else if (walk && walk_level != WALK_LONGEST) level_next = walk_level + 2'd1;
+      else                                    level_next = walk_level;
     end
 
     always_ff @(posedge clk or negedge arst_n)
@@ -289,9 +350,15 @@ module pdd_ctrl (
         release_count <= '0;
         refresh_count <= '0;
         early_count   <= '0;
+        track_count   <= '0;
+        walk_count    <= '0;
+        walk_level    <= '0;
         late_reg      <= 1'b0;
+        parked_reg    <= 1'b0;
+        arming_reg    <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
+        fell_reg      <= 1'b0;
         input_switch  <= 1'b1;
         gate_switch   <= 1'b0;
         cap_reset     <= 1'b1;
@@ -304,15 +371,19 @@ module pdd_ctrl (
         release_count <= release_next;
         refresh_count <= refresh_next;
         early_count   <= early_next;
-        if (state_next != ARMED)        late_reg <= 1'b0;
-        else if (late_arm)              late_reg <= 1'b1;
-        else if (low_next == QUALIFIED) late_reg <= 1'b0;
-        qualified_reg <= low_next == QUALIFIED;
-        input_switch  <= state_next == EMPTY || state_next == ARMING || state_next == ARMED
+        track_count   <= track_next;
+        walk_count    <= walk_next;
+        walk_level    <= level_next;
+        late_reg      <= late_next;
+        parked_reg    <= parked_next;
+        arming_reg    <= arming_next;
+        qualified_reg <= qualified_next;
+        input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
                          || state_next == CLOSING;
-        gate_switch   <= state_next == ARMED;
+        gate_switch   <= state_next == TRACK || state_next == ARMED;
         cap_reset     <= cap_reset_next;
         rose_reg      <= cap_reset_next && !cap_reset;
+        fell_reg      <= state == TRACK && state_next == ARMED;
         output_select <= state_next == READOUT;
       end
   end

@@ -44,6 +44,7 @@ module pdd_ctrl (
 
   localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
   localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
+  localparam logic [3:0]  PUMP_LAST    = 4'(PUMP_CLOCKS);
   localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + 1);
   localparam logic [1:0]  RELEASE_LAST = 2'(RELEASE_CLOCKS - 1);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
@@ -157,7 +158,7 @@ module pdd_ctrl (
 
     cell_state_t state, state_next;
     logic [2:0]  settle_count, settle_next;
-    logic [3:0]  low_count, low_next;
+    logic [3:0]  low_count, low_next, limit_reg, limit_next, run_reg, run_next;
     logic [1:0]  release_count, release_next;
     logic [11:0] refresh_count, refresh_next;
     logic [1:0]  early_count, early_next;
@@ -195,7 +196,9 @@ module pdd_ctrl (
     // with the input, at M1's largest current if the loop sat at its rail, and pk stays
     // low meanwhile. A late arm's low run counts as an event only once it outlasts
     // PUMP_CLOCKS samples, which is longer than the slowest corner's pump; if pk rises
-    // sooner, it was the pump and the cell is parked above a falling tail.
+    // sooner, it was the pump and the cell is parked above a falling tail. The input only
+    // falls while a cell is parked, so a walk's pump is no longer than the last one: a
+    // walk's handoff counts a low run once it outlasts the last pump by two samples.
     assign early = state == ARMED && early_count != EARLY_DONE;
 
     // Walk
@@ -316,7 +319,7 @@ module pdd_ctrl (
         low_next = low_count == PUMPED ? low_count : low_count + 4'd1;
 
       qualified_next = stay && state == ARMED && !early && !pk_now
-                       && low_next >= (late_reg ? PUMPED : QUALIFIED);
+                       && low_next > (late_reg ? limit_reg : QUALIFIED - 4'd1);
 
       // late: from the handoff's samples until pk rises or the low run outlasts a pump
       if (state_next != ARMED)                late_next = 1'b0;
@@ -334,6 +337,16 @@ module pdd_ctrl (
       else                                                     parked_next = parked_reg;
 
       arming_next = state_next == TRACK && (state == EMPTY || arming_reg);
+
+      // pump limit of the next handoff, and the length of the last pump
+      if (state == ARMED && walk)
+        limit_next = run_reg + 4'd2 < PUMP_LAST ? run_reg + 4'd2 : PUMP_LAST;
+      else if (state_next == TRACK && state != TRACK)
+        limit_next = PUMP_LAST;
+      else
+        limit_next = limit_reg;
+
+      run_next = (state == ARMED && !early && late_reg && pk_now) ? low_count : run_reg;
 
       // each walk doubles the next wait; an arm from empty or an unparked cell starts over
       if (!parked_next)                       level_next = '0;
@@ -353,6 +366,8 @@ module pdd_ctrl (
         track_count   <= '0;
         walk_count    <= '0;
         walk_level    <= '0;
+        limit_reg     <= PUMP_LAST;
+        run_reg       <= '0;
         late_reg      <= 1'b0;
         parked_reg    <= 1'b0;
         arming_reg    <= 1'b0;
@@ -374,6 +389,8 @@ module pdd_ctrl (
         track_count   <= track_next;
         walk_count    <= walk_next;
         walk_level    <= level_next;
+        limit_reg     <= limit_next;
+        run_reg       <= run_next;
         late_reg      <= late_next;
         parked_reg    <= parked_next;
         arming_reg    <= arming_next;

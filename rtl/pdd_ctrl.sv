@@ -39,19 +39,19 @@ module pdd_ctrl (
   localparam int EARLY_CLOCKS   = 2;
   localparam int PUMP_CLOCKS    = 8;
   localparam int WALK_CLOCKS    = 8;
-  localparam int WALK_DOUBLINGS = 3;
+  localparam int TIMED_WALKS    = 2;
   localparam int VTH_CLOCKS     = 5;
 
   localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
   localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
   localparam logic [3:0]  PUMP_LAST    = 4'(PUMP_CLOCKS);
-  localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + 1);
+  localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + QUALIFY_CLOCKS);
   localparam logic [1:0]  RELEASE_LAST = 2'(RELEASE_CLOCKS - 1);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [1:0]  TRACK_LAST   = 2'(TRACK_CLOCKS - 1);
   localparam logic [1:0]  EARLY_DONE   = 2'(EARLY_CLOCKS);
   localparam logic [6:0]  WALK_FIRST   = 7'(WALK_CLOCKS - 1);
-  localparam logic [1:0]  WALK_LONGEST = 2'(WALK_DOUBLINGS);
+  localparam logic [1:0]  WALKS_DONE   = 2'(TIMED_WALKS);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
 
   typedef enum logic [2:0] {
@@ -118,7 +118,7 @@ module pdd_ctrl (
   assign normal     = ~test_mode & ~test_mode_last;
 
   // shared cell status
-  logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
+  logic [1:0] writing, reading, closing, in_event, ready, below, arm, qualified;
   logic [1:0] cap_held, reset_rose, track_fell, unarmed, release_start;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
@@ -165,8 +165,10 @@ module pdd_ctrl (
     logic [1:0]  track_count, track_next;
     logic [6:0]  walk_count, walk_next, walk_last;
     logic [1:0]  walk_level, level_next;
-    logic        early, track_done, walk, refresh, late_next, parked_next, arming_next;
-    logic        late_reg, parked_reg, arming_reg;
+    logic        early, in_window, track_done, walk, refresh, late_next, parked_next;
+    logic        pumped_reg, pumped_next;
+    logic [3:0]  window_count, window_next;
+    logic        late_reg, parked_reg;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
     logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
@@ -189,40 +191,47 @@ module pdd_ctrl (
     // TRACK ends after TRACK_CLOCKS, and not within vth's recovery.
     assign track_done = track_count == TRACK_LAST && vth_quiet;
 
-    // Late arm and pump
+    // Pump window
     // The synchronised pk of the last TRACK clock and of the first EARLY_CLOCKS ARMED
     // clocks was sampled before rs opened. Low there means the input stood above vth at
-    // the handoff: the arm is late, on a tail or on a rising pulse. C_H then catches up
-    // with the input, at M1's largest current if the loop sat at its rail, and pk stays
-    // low meanwhile. A late arm's low run counts as an event only once it outlasts
-    // PUMP_CLOCKS samples, which is longer than the slowest corner's pump; if pk rises
-    // sooner, it was the pump and the cell is parked above a falling tail. The input only
-    // falls while a cell is parked, so a walk's pump is no longer than the last one: a
-    // walk's handoff counts a low run once it outlasts the last pump by two samples.
-    assign early = state == ARMED && early_count != EARLY_DONE;
+    // the handoff (a late arm, on a tail or on a rising pulse), and C_H then catches up
+    // with it, at M1's largest current if the loop sat at its rail. An OTA that rested on
+    // its high rail can also reach the input only after rs has opened, with pk high until
+    // then. So after every handoff a low run that starts within the window, the next
+    // limit samples, counts as an event only once it outlasts the window by the qualifying
+    // three samples, so that the loop has left its rail before the peak that it takes; if
+    // pk rises sooner it was the pump, and the cell is parked above a falling input. The window
+    // is PUMP_CLOCKS, longer than the slowest corner's pump, except after a walk: the
+    // input only falls while a cell is parked, so a walk's pump is no longer than the
+    // last one, and its window is that pump plus two samples.
+    assign early     = state == ARMED && early_count != EARLY_DONE;
+    assign in_window = state == ARMED && !early && window_count != limit_reg;
 
     // Walk
     // A parked cell that stays quiet after its handoff tracks again, which brings C_H down
-    // to the input, until an arm finds the input below vth. The tail decays about
-    // exponentially, so the first walk comes WALK_CLOCKS after the handoff and each
-    // further wait is twice the last, up to WALK_DOUBLINGS doublings: C_H follows the
-    // steep part of the tail closely, and the flat end, where the next pulse may rise,
-    // is walked rarely. An armed cell that is not parked tracks every REFRESH_CLOCKS
-    // against upward leakage. Neither starts during an event or a pump.
+    // to the input. The steep part of a tail is walked on time: WALK_CLOCKS after the
+    // handoff, then twice that after the next, TIMED_WALKS in all, which leaves C_H within
+    // a few tens of mV of a 500 ns tail's foot. Later walks would race the next pulse's
+    // rise, so the cell then walks only once an empty, settled cell sees the input below
+    // vth, and its handoff then finds the input there. An armed cell that is not parked
+    // tracks every REFRESH_CLOCKS against upward leakage. Neither starts during an event
+    // or a pump.
     assign walk_last = WALK_FIRST << walk_level | 7'((1 << walk_level) - 1);
-    assign walk    = state == ARMED && normal && parked_reg && !late_reg && quiet
-                     && walk_count == walk_last;
-    assign refresh = state == ARMED && normal && !late_reg && quiet && refresh_count == REFRESH_LAST;
+    assign walk    = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
+                     && quiet && ((walk_level != WALKS_DONE && walk_count == walk_last) || below[1 - c]);
+    assign refresh = state == ARMED && normal && !early && !in_window && !late_reg && quiet
+                     && refresh_count == REFRESH_LAST;
 
     assign writing[c]  = state == TRACK || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
-    assign unarmed[c]  = state == EMPTY || (state == TRACK && arming_reg);
+    assign unarmed[c]  = state == EMPTY || state == TRACK;
     assign release_now = normal && !release_held
                          && ((state == READOUT && reset_edge) || state == WAITING);
     assign release_start[c] = release_now;
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
     assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST;
+    assign below[c]    = ready[c] && pk_now && pk_last;
 
     assign qualified[c]  = qualified_reg;
     assign cap_held[c]   = !cap_reset;
@@ -280,7 +289,7 @@ module pdd_ctrl (
           CLOSING:   state_next = HELD;
           HELD:      if (popped) state_next = READOUT;
           // The reset of a full cell kicks vth while the other cell's C_H still follows
-          // it, so the reset waits until that cell has left vth.
+          // it, so the reset waits until that cell is armed, which also keeps a walk short.
           READOUT:   if (release_now) state_next = RELEASING;
                      else if (reset_edge) state_next = WAITING;
           WAITING:   if (release_now) state_next = RELEASING;
@@ -299,6 +308,7 @@ module pdd_ctrl (
       early_next   = '0;
       track_next   = '0;
       walk_next    = '0;
+      window_next  = '0;
 
       if (stay && state == EMPTY)
         settle_next = settle_count == SETTLE_LAST ? settle_count : settle_count + 3'd1;
@@ -313,30 +323,33 @@ module pdd_ctrl (
         early_next   = early_count == EARLY_DONE ? early_count : early_count + 2'd1;
         walk_next    = walk_count == walk_last ? walk_count : walk_count + 7'd1;
         refresh_next = refresh_count == REFRESH_LAST ? refresh_count : refresh_count + 12'd1;
+        window_next  = early || !in_window ? window_count : window_count + 4'd1;
       end
 
       if (stay && state == ARMED && !early && !pk_now)
         low_next = low_count == PUMPED ? low_count : low_count + 4'd1;
 
       qualified_next = stay && state == ARMED && !early && !pk_now
-                       && low_next > (late_reg ? limit_reg : QUALIFIED - 4'd1);
+                       && low_next > (late_reg ? limit_reg + QUALIFIED - 4'd1 : QUALIFIED - 4'd1);
 
-      // late: from the handoff's samples until pk rises or the low run outlasts a pump
+      // late: a low run that may be the pump, until pk rises or the run outlasts the window
       if (state_next != ARMED)                late_next = 1'b0;
       else if (state != ARMED)                late_next = !pk_now;
       else if (early)                         late_next = late_reg || !pk_now;
       else if (pk_now || qualified_next)      late_next = 1'b0;
-      else                                    late_next = late_reg;
+      else                                    late_next = late_reg || in_window;
 
-      // parked: set when a late arm's pump ends, cleared by an arm that finds the input
-      // below vth
+      // any low sample from the handoff to the end of its window
+      if (state_next != ARMED)                pumped_next = 1'b0;
+      else if (state != ARMED)                pumped_next = !pk_now;
+      else                                    pumped_next = pumped_reg || (!pk_now && (early || in_window));
+
+      // parked: set when a pump ends, cleared when a window ends with no low sample
       if (state_next != ARMED && state_next != TRACK)          parked_next = 1'b0;
       else if (state == ARMED && !early && late_reg && pk_now) parked_next = 1'b1;
-      else if (state == ARMED && early && early_next == EARLY_DONE && !late_next)
+      else if (in_window && window_next == limit_reg && !pumped_next)
                                                                parked_next = 1'b0;
       else                                                     parked_next = parked_reg;
-
-      arming_next = state_next == TRACK && (state == EMPTY || arming_reg);
 
       // pump limit of the next handoff, and the length of the last pump
       if (state == ARMED && walk)
@@ -350,7 +363,7 @@ module pdd_ctrl (
 
       // each walk doubles the next wait; an arm from empty or an unparked cell starts over
       if (!parked_next)                       level_next = '0;
-      else if (walk && walk_level != WALK_LONGEST) level_next = walk_level + 2'd1;
+      else if (walk && walk_level != WALKS_DONE) level_next = walk_level + 2'd1;
       else                                    level_next = walk_level;
     end
 
@@ -366,11 +379,12 @@ module pdd_ctrl (
         track_count   <= '0;
         walk_count    <= '0;
         walk_level    <= '0;
+        window_count  <= '0;
+        pumped_reg    <= 1'b0;
         limit_reg     <= PUMP_LAST;
         run_reg       <= '0;
         late_reg      <= 1'b0;
         parked_reg    <= 1'b0;
-        arming_reg    <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
         fell_reg      <= 1'b0;
@@ -389,11 +403,12 @@ module pdd_ctrl (
         track_count   <= track_next;
         walk_count    <= walk_next;
         walk_level    <= level_next;
+        window_count  <= window_next;
+        pumped_reg    <= pumped_next;
         limit_reg     <= limit_next;
         run_reg       <= run_next;
         late_reg      <= late_next;
         parked_reg    <= parked_next;
-        arming_reg    <= arming_next;
         qualified_reg <= qualified_next;
         input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
                          || state_next == CLOSING;

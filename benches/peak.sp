@@ -35,17 +35,17 @@ rvth vthsrc vth 1k
 
 * controller phases
 vrs rs 0 pwl(0 {vdd}
-+ {s0-300n} {vdd} {s0-300n+1n} 0 {s0+tpeak+2.6u} 0 {s0+tpeak+2.6u+1n} {vdd}
-+ {s1-300n} {vdd} {s1-300n+1n} 0 {s1+tpeak+2.6u} 0 {s1+tpeak+2.6u+1n} {vdd}
-+ {s2-300n} {vdd} {s2-300n+1n} 0 {s2+tpeak+2.6u} 0 {s2+tpeak+2.6u+1n} {vdd}
-+ {s3-300n} {vdd} {s3-300n+1n} 0 {s3+tpeak+2.6u} 0 {s3+tpeak+2.6u+1n} {vdd}
-+ {s4-300n} {vdd} {s4-300n+1n} 0 {s4+tpeak+2.6u} 0 {s4+tpeak+2.6u+1n} {vdd})
++ {s0-260n} {vdd} {s0-260n+1n} 0 {s0+tpeak+2.6u} 0 {s0+tpeak+2.6u+1n} {vdd}
++ {s1-260n} {vdd} {s1-260n+1n} 0 {s1+tpeak+2.6u} 0 {s1+tpeak+2.6u+1n} {vdd}
++ {s2-260n} {vdd} {s2-260n+1n} 0 {s2+tpeak+2.6u} 0 {s2+tpeak+2.6u+1n} {vdd}
++ {s3-260n} {vdd} {s3-260n+1n} 0 {s3+tpeak+2.6u} 0 {s3+tpeak+2.6u+1n} {vdd}
++ {s4-260n} {vdd} {s4-260n+1n} 0 {s4+tpeak+2.6u} 0 {s4+tpeak+2.6u+1n} {vdd})
 vwg wg 0 pwl(0 0
-+ {s0-280n} 0 {s0-280n+1n} {vdd} {s0+tpeak+100n} {vdd} {s0+tpeak+100n+1n} 0
-+ {s1-280n} 0 {s1-280n+1n} {vdd} {s1+tpeak+100n} {vdd} {s1+tpeak+100n+1n} 0
-+ {s2-280n} 0 {s2-280n+1n} {vdd} {s2+tpeak+100n} {vdd} {s2+tpeak+100n+1n} 0
-+ {s3-280n} 0 {s3-280n+1n} {vdd} {s3+tpeak+100n} {vdd} {s3+tpeak+100n+1n} 0
-+ {s4-280n} 0 {s4-280n+1n} {vdd} {s4+tpeak+100n} {vdd} {s4+tpeak+100n+1n} 0)
++ {s0-300n} 0 {s0-300n+1n} {vdd} {s0+tpeak+100n} {vdd} {s0+tpeak+100n+1n} 0
++ {s1-300n} 0 {s1-300n+1n} {vdd} {s1+tpeak+100n} {vdd} {s1+tpeak+100n+1n} 0
++ {s2-300n} 0 {s2-300n+1n} {vdd} {s2+tpeak+100n} {vdd} {s2+tpeak+100n+1n} 0
++ {s3-300n} 0 {s3-300n+1n} {vdd} {s3+tpeak+100n} {vdd} {s3+tpeak+100n+1n} 0
++ {s4-300n} 0 {s4-300n+1n} {vdd} {s4+tpeak+100n} {vdd} {s4+tpeak+100n+1n} 0)
 vwi wi 0 pwl(0 {vdd}
 + {s0+tpeak+120n} {vdd} {s0+tpeak+120n+1n} 0 {s0+tpeak+2.7u} 0 {s0+tpeak+2.7u+1n} {vdd}
 + {s1+tpeak+120n} {vdd} {s1+tpeak+120n+1n} 0 {s1+tpeak+2.7u} 0 {s1+tpeak+2.7u+1n} {vdd}

@@ -4,14 +4,13 @@
 
 module pdd_ctrl_tb;
 
-  localparam int PERIOD  = 20;
-  localparam int REFRESH = 4096;
+  localparam int PERIOD = 20;
 
   // switch codes {wi, wg, rs, os}
   localparam logic [3:0] EMPTY     = 4'b1010;
-  localparam logic [3:0] SWITCHING = 4'b1000;
+  localparam logic [3:0] TRACK     = 4'b1110;
   localparam logic [3:0] ARMED     = 4'b1100;
-  localparam logic [3:0] REFRESHED = 4'b1110;
+  localparam logic [3:0] CLOSING   = 4'b1000;
   localparam logic [3:0] HELD      = 4'b0000;
   localparam logic [3:0] READOUT   = 4'b0001;
   localparam logic [3:0] RELEASING = 4'b0010;
@@ -36,10 +35,17 @@ module pdd_ctrl_tb;
   int         failed = 0;
   bit         monitor_on = 1'b0;
   bit         test_window = 1'b0;
-  int         bad_unknown = 0, bad_double = 0, bad_gate = 0, bad_select = 0, bad_order = 0, bad_settle = 0, bad_reset = 0;
+  int         bad_unknown = 0, bad_double = 0, bad_gate = 0, bad_select = 0, bad_order = 0;
+  int         bad_settle = 0, bad_reset = 0, bad_track = 0, bad_rs = 0, bad_fnd = 0;
   logic [3:0] last_code [2] = '{EMPTY, EMPTY};
   int         empty_run [2] = '{0, 0};
+  int         track_run [2] = '{0, 0};
+  bit         arming [2] = '{1'b0, 1'b0};
   int         pk_fnd_rises = 0;
+  int         closings = 0;
+  int         normal_rises = 0;
+  int         fnd_at = -100;
+  int         cycle = 0;
 
   task automatic check(input bit ok, input string what);
     if (ok) begin
@@ -99,7 +105,7 @@ module pdd_ctrl_tb;
     clocks(4);
   endtask
 
-  // event of n clocks of pk low, leaving the helper just after pk rises
+  // event of n samples of pk low, leaving the helper just after pk rises
   task automatic pk_event(input int c, input int n);
     set_pk(c, 1'b0);
     repeat (n) @(posedge clk);
@@ -107,11 +113,44 @@ module pdd_ctrl_tb;
     pk[c] = 1'b1;
   endtask
 
+  // Arm on a tail: pk falls as cell c's next TRACK starts, or with before_handoff only for
+  // the last sample before rs opens, and stays low for samples clocks after the handoff.
+  // Gives the cycles of the track's start and of the handoff, -1 for what did not come.
+  task automatic tail_arm(input int c, input int samples, input bit before_handoff, input int limit,
+                          output int track_at, output int handoff);
+    int taken;
+    track_at = -1;
+    handoff = -1;
+    wait_code(c, TRACK, limit, taken);
+    if (code(c) != TRACK) return;
+    track_at = cycle;
+    if (before_handoff) begin
+      repeat (dut.TRACK_CLOCKS - 1) @(posedge clk);
+      #7;
+    end else begin
+      #6;
+    end
+    pk[c] = 1'b0;
+    wait_code(c, ARMED, 4 * dut.VTH_CLOCKS + 8, taken);
+    if (code(c) != ARMED) return;
+    handoff = cycle;
+    repeat (samples) @(posedge clk);
+    #6;
+    pk[c] = 1'b1;
+  endtask
+
+  // cycle of cell c's next TRACK, -1 if none within limit clocks
+  task automatic next_track(input int c, input int limit, output int at);
+    int taken;
+    wait_code(c, TRACK, limit, taken);
+    at = code(c) == TRACK ? cycle : -1;
+  endtask
+
   task automatic power_on();
     monitor_on = 1'b0;
     rst_n = 1'b0;
     {read, reset, tsel, force_write, force_read} = '0;
-    pk = 2'b00;
+    pk = 2'b11;
     clocks(3);
     #4;
     rst_n = 1'b1;
@@ -119,11 +158,25 @@ module pdd_ctrl_tb;
     monitor_on = 1'b1;
   endtask
 
+  // cell c captured: closing then held, with one more pk_fnd pulse
+  task automatic expect_capture(input int c, input int rises, input string what);
+    expect_code(c, HELD, 2 * dut.PUMP_CLOCKS + 8, {what, ": held"});
+    check(valid && pk_fnd_rises == rises + 1, $sformatf("%s: one pk_fnd pulse (%0d)", what, pk_fnd_rises - rises));
+  endtask
+
   vth_recovery_check recovery (.vth_clocks(dut.VTH_CLOCKS), .clk, .rs, .wg);
 
   // invariants, sampled after every rising edge
 
-  always @(posedge pk_fnd) pk_fnd_rises++;
+  always @(posedge clk) cycle++;
+
+  always @(posedge pk_fnd) begin
+    pk_fnd_rises++;
+    if (monitor_on && !test_window) begin
+      normal_rises++;
+      fnd_at = cycle;
+    end
+  end
 
   always @(posedge clk) begin
     #1;
@@ -136,24 +189,36 @@ module pdd_ctrl_tb;
         now = code(c);
         if (wg[c] && !wi[c]) bad_gate++;
         if (os[c] && (wi[c] || wg[c] || rs[c])) bad_select++;
-        if (now[2] && !last_code[c][2] && last_code[c] != SWITCHING) bad_order++;
+        // wg closes only under rs, and opens before wi
+        if (now[2] && !last_code[c][2] && !(last_code[c] == EMPTY && now == TRACK)) bad_order++;
         if (!now[3] && last_code[c][3] && last_code[c][2]) bad_order++;
-        if (last_code[c] == EMPTY && now == SWITCHING && !test_window && empty_run[c] < 8) bad_settle++;
-        // a reset waits while the other cell's C_H follows vth
+        if (!test_window && !now[1] && last_code[c][1] && !(last_code[c] == TRACK && now == ARMED)) bad_rs++;
+        if (last_code[c] == EMPTY && now == TRACK && !test_window && empty_run[c] < dut.SETTLE_CLOCKS)
+          bad_settle++;
+        if (last_code[c] == TRACK && now != TRACK && now != EMPTY && track_run[c] < dut.TRACK_CLOCKS)
+          bad_track++;
+        // a reset waits while the other cell is empty or arming
         if (now == RELEASING && !last_code[c][1] && !last_code[c][3] && !test_window
-            && (last_code[1 - c] == EMPTY || last_code[1 - c] == SWITCHING)) bad_reset++;
+            && (last_code[1 - c] == EMPTY || (last_code[1 - c] == TRACK && arming[1 - c]))) bad_reset++;
+        // one pk_fnd pulse for each capture, shortly before it
+        if (now == CLOSING && last_code[c][2] && !test_window) begin
+          closings++;
+          if (cycle - fnd_at > 4) bad_fnd++;
+        end
       end
     end
     for (int c = 0; c < 2; c++) begin
+      if (code(c) == TRACK && last_code[c] == EMPTY) arming[c] = 1'b1;
+      else if (code(c) != TRACK) arming[c] = 1'b0;
       empty_run[c] = rst_n && code(c) == EMPTY ? empty_run[c] + 1 : 0;
+      track_run[c] = rst_n && code(c) == TRACK ? track_run[c] + 1 : 0;
       last_code[c] = rst_n ? code(c) : EMPTY;
     end
-
   end
 
   // A hung wait must still end the run with a failure.
   initial begin
-    #10ms;
+    #20ms;
     failed++;
     $display("FAIL at %0t: testbench timed out", $realtime);
     $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
@@ -162,8 +227,9 @@ module pdd_ctrl_tb;
 
   // tests
   initial begin
-    int         taken, rises, count, first, second;
+    int         taken, rises, count, first, second, handoff, walk_at, wait_clocks, due, pump;
     int         refresh_at [$];
+    int         handoff_at [$];
     logic [3:0] seen [$];
     time        t_rise, t_fall;
     bit         ok;
@@ -180,20 +246,23 @@ module pdd_ctrl_tb;
     power_on();
     check(^{wi, wg, rs, os, pk_fnd, addr, valid} !== 1'bx, "every output known after reset");
 
-    // idle with the input above vth, and handshakes with nothing to read
+    // arming on the baseline: cell 0 tracks, then rs opens under wg
+    wait_code(0, TRACK, 20, taken);
+    check(code(0) == TRACK && code(1) == EMPTY, "cell 0 tracks once settled");
+    count = 0;
+    while (code(0) == TRACK && count < 20) begin
+      clocks(1);
+      count++;
+    end
+    check(code(0) == ARMED && count == dut.TRACK_CLOCKS,
+          $sformatf("track lasts %0d clocks on a quiet vth (%0d)", dut.TRACK_CLOCKS, count));
+    check(code(1) == EMPTY, "cell 1 stays empty");
+
+    // handshakes with nothing to read
     clocks(30);
-    check(code(0) == EMPTY && code(1) == EMPTY, "no arm while pk is low");
     pulse_read();
     pulse_reset();
-    check(os == 2'b00 && !addr && !valid, "read and reset with an empty FIFO do nothing");
-
-    // arming
-    set_pk(0, 1'b1);
-    wait_code(0, SWITCHING, 10, taken);
-    check(code(0) == SWITCHING && taken <= 5, "cell 0 arms a few clocks after pk rises");
-    clocks(1);
-    check(code(0) == ARMED, "arming lasts one clock");
-    check(code(1) == EMPTY, "cell 1 stays empty");
+    check(os == 2'b00 && !addr && !valid && code(0) == ARMED, "read and reset with an empty FIFO do nothing");
 
     // glitch of two samples
     rises = pk_fnd_rises;
@@ -203,11 +272,19 @@ module pdd_ctrl_tb;
     clocks(10);
     check(code(0) == ARMED && pk_fnd_rises == rises, "short pk low is a glitch");
 
-    // second cell waits while the first is armed
-    set_pk(1, 1'b1);
-    clocks(20);
-    check(code(1) == EMPTY, "cell 1 not armed while cell 0 is armed");
+    // second cell waits while the first is armed, whatever its input
+    ok = 1'b1;
     set_pk(1, 1'b0);
+    repeat (20) begin
+      clocks(1);
+      ok &= code(1) == EMPTY;
+    end
+    set_pk(1, 1'b1);
+    repeat (20) begin
+      clocks(1);
+      ok &= code(1) == EMPTY;
+    end
+    check(ok, "cell 1 not armed while cell 0 is armed");
 
     // peak on cell 0
     rises = pk_fnd_rises;
@@ -228,26 +305,23 @@ module pdd_ctrl_tb;
     t_fall = $time;
     check(t_fall - t_rise > 2 * PERIOD && t_fall - t_rise <= 3 * PERIOD, "pk_fnd falls two to three clocks later");
     #1;
-    check(code(0) == SWITCHING, "gate switch opens when the event is taken");
+    check(code(0) == CLOSING, "gate switch opens when the event is taken");
     clocks(1);
     check(code(0) == HELD && valid, "held one clock later and valid");
     check(pk_fnd_rises == rises + 1, "one pk_fnd pulse");
 
-    // arm needs two high samples
-    @(posedge clk);
-    #5;
-    pk[1] = 1'b1;
-    #(PERIOD);
-    pk[1] = 1'b0;
-    clocks(15);
-    check(code(1) == EMPTY, "one high sample does not arm");
-    set_pk(1, 1'b1);
-    expect_code(1, ARMED, 10, "cell 1 arms after cell 0 is held");
+    // the other cell arms as soon as no cell writes
+    wait_code(1, TRACK, 5, taken);
+    check(code(1) == TRACK && taken <= 1, $sformatf("cell 1 tracks once cell 0 is held (%0d)", taken));
+    expect_code(1, ARMED, dut.TRACK_CLOCKS + 1, "cell 1 armed");
 
-    // peak on cell 1, both full
-    pk_event(1, 10);
-    expect_code(1, HELD, 5, "cell 1 held");
+    // three low samples are a peak on a clean arm
+    rises = pk_fnd_rises;
+    pk_event(1, dut.QUALIFY_CLOCKS);
+    expect_capture(1, rises, "three low samples");
     check(code(0) == HELD && valid, "both cells held");
+
+    // pulse with both cells full
     rises = pk_fnd_rises;
     set_pk(0, 1'b0);
     set_pk(1, 1'b0);
@@ -299,35 +373,45 @@ module pdd_ctrl_tb;
     end
     check(ok, "released cell keeps wi low during the event");
     pk[0] = 1'b1;
-    wait_code(0, SWITCHING, 5, taken);
+    wait_code(0, CLOSING, 5, taken);
     check(code(1) == RELEASING, "released cell waits until the event is taken");
     clocks(2);
     check(code(1) == EMPTY, "released cell empty once the event is taken");
     reset = 1'b0;
     expect_code(0, HELD, 3, "cell 0 held");
 
-    // refresh on a quiet armed cell
+    // refresh of a quiet armed cell: rs closes under wg and opens after vth's recovery
     expect_code(1, ARMED, 20, "cell 1 armed for the refresh test");
     refresh_at.delete();
+    handoff_at.delete();
+    handoff_at.push_back(cycle);
     ok = 1'b1;
-    for (int i = 1; i <= 2 * REFRESH + 50; i++) begin
+    count = 0;
+    for (int i = 1; i <= 2 * dut.REFRESH_CLOCKS + 50; i++) begin
       clocks(1);
-      if (code(1) == REFRESHED) refresh_at.push_back(i);
-      else ok &= code(1) == ARMED;
+      if (code(1) == TRACK && count == 0) refresh_at.push_back(cycle);
+      if (code(1) == ARMED && refresh_at.size() > handoff_at.size() - 1) handoff_at.push_back(cycle);
+      count = code(1) == TRACK;
+      ok &= code(1) == ARMED || code(1) == TRACK;
     end
-    check(refresh_at.size() == 2, $sformatf("two refresh pulses in 8242 clocks (%0d)", refresh_at.size()));
-    if (refresh_at.size() == 2) begin
-      first  = refresh_at[0];
-      second = refresh_at[1];
-      check(second - first == REFRESH, $sformatf("refresh every 4096 clocks (%0d)", second - first));
-      check(first >= REFRESH - 8 && first <= REFRESH, $sformatf("first refresh 4096 clocks after arming (%0d)", first));
+    check(refresh_at.size() == 2, $sformatf("two refreshes in %0d clocks (%0d)", 2 * dut.REFRESH_CLOCKS + 50,
+                                            refresh_at.size()));
+    if (refresh_at.size() == 2 && handoff_at.size() == 3) begin
+      first  = refresh_at[0] - handoff_at[0];
+      second = refresh_at[1] - handoff_at[1];
+      check(first >= dut.REFRESH_CLOCKS - 8 && first <= dut.REFRESH_CLOCKS,
+            $sformatf("first refresh %0d clocks after arming (%0d)", dut.REFRESH_CLOCKS, first));
+      check(second == dut.REFRESH_CLOCKS,
+            $sformatf("refresh %0d clocks after the last handoff (%0d)", dut.REFRESH_CLOCKS, second));
+      check(handoff_at[1] - refresh_at[0] > dut.VTH_CLOCKS,
+            $sformatf("refresh tracks past vth's recovery (%0d clocks)", handoff_at[1] - refresh_at[0]));
     end
-    check(ok, "cell 1 armed between refresh pulses");
+    check(ok, "cell 1 keeps wg closed through its refreshes");
 
     // no refresh during an event
     set_pk(1, 1'b0);
     ok = 1'b1;
-    repeat (REFRESH + 100) begin
+    repeat (dut.REFRESH_CLOCKS + 100) begin
       clocks(1);
       ok &= code(1) == ARMED;
     end
@@ -346,7 +430,6 @@ module pdd_ctrl_tb;
     expect_code(1, EMPTY, 10, "cell 1 released");
 
     // alternation
-    pk = 2'b11;
     wait_code(0, ARMED, 20, taken);
     check(code(0) == ARMED && code(1) == EMPTY, "cell 0 takes its turn");
     pk_event(0, 6);
@@ -367,7 +450,7 @@ module pdd_ctrl_tb;
     expect_code(1, ARMED, 30, "force_write arms cell 1");
     check(code(0) == EMPTY && !valid, "other cell empty and FIFO clear in test mode");
     ok = 1'b1;
-    repeat (REFRESH + 100) begin
+    repeat (dut.REFRESH_CLOCKS + 100) begin
       clocks(1);
       ok &= code(1) == ARMED && code(0) == EMPTY;
     end
@@ -389,25 +472,49 @@ module pdd_ctrl_tb;
       clocks(1);
       if (code(1) != seen[$]) seen.push_back(code(1));
     end
-    check(seen.size() == 4 && seen[0] == ARMED && seen[1] == SWITCHING && seen[2] == HELD && seen[3] == READOUT,
+    check(seen.size() == 4 && seen[0] == ARMED && seen[1] == CLOSING && seen[2] == HELD && seen[3] == READOUT,
           "closing, held, then read out");
     check(addr, "addr follows tsel in force_read");
     force_write = 1'b0;
     clocks(10);
     check(code(1) == READOUT && code(0) == EMPTY, "force_read alone holds the read out");
 
-    // leaving test mode, then the turn left by the last normal arm
-    pk = 2'b00;
+    // leaving test mode: cell 0 has settled and arms while cell 1 still releases
     force_read = 1'b0;
     clocks(4);
     test_window = 1'b0;
+    wait_code(0, TRACK, 12, taken);
+    check(code(0) == TRACK && code(1) == RELEASING && !valid,
+          "cell 0 arms after test mode while cell 1 releases, FIFO clear");
     expect_code(1, EMPTY, 12, "cell 1 empty after test mode");
-    check(code(0) == EMPTY && !valid, "cell 0 empty and FIFO clear after test mode");
-    clocks(12);
-    check(code(0) == EMPTY && code(1) == EMPTY, "no arm with pk low after test mode");
-    pk = 2'b11;
-    wait_code(1, ARMED, 10, taken);
-    check(code(1) == ARMED && code(0) == EMPTY, "cell 1 takes its turn after test mode");
+
+    // Both cells fill, cell 1 first. A short force_write releases both on one clock, so
+    // both settle together and the turn picks cell 1.
+    expect_code(0, ARMED, 10, "turn: cell 0 armed");
+    clocks(4);
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, "turn: cell 0 held");
+    expect_code(1, ARMED, 20, "turn: cell 1 armed");
+    pk_event(1, 6);
+    expect_code(1, HELD, 5, "turn: cell 1 held");
+    pulse_read();
+    pulse_reset();
+    expect_code(0, ARMED, 30, "turn: cell 0 armed again");
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, "turn: both cells held, cell 1 first");
+    test_window = 1'b1;
+    @(posedge clk);
+    #3;
+    force_write = 1'b1;
+    @(posedge clk);
+    #3;
+    force_write = 1'b0;
+    clocks(4);
+    test_window = 1'b0;
+    check(code(0) == RELEASING && code(1) == RELEASING && !valid, "turn: both cells released together");
+    wait_code(1, TRACK, 20, taken);
+    check(code(1) == TRACK && code(0) == EMPTY, "turn: cell 1 takes its turn after both settle");
+    expect_code(1, ARMED, 10, "turn: cell 1 armed");
 
     // one clock of both pins low between force_write and force_read
     test_window = 1'b1;
@@ -459,7 +566,6 @@ module pdd_ctrl_tb;
     // read edge against the push of the second cell
     for (int delay = 0; delay <= 140; delay += 10) begin
       power_on();
-      pk = 2'b11;
       expect_code(0, ARMED, 20, "cell 0 armed");
       pk_event(0, 6);
       expect_code(1, ARMED, 20, "cell 1 armed");
@@ -485,147 +591,254 @@ module pdd_ctrl_tb;
       pulse_reset();
     end
 
-    // Late arm: pk falls just after the arm decision, as when the input rises above vth
-    // before wg closes. The pump's short pk low is no peak, and a quiet late arm empties.
+    // A cell armed on a falling tail sees pk low at its handoff while C_H catches up with
+    // the input. A low run up to the pump limit is no event and parks the cell, one sample
+    // more is a peak. pk falls at the track's start or only for the last sample before it.
+    for (int late_sample = 0; late_sample <= 1; late_sample++)
+      for (int samples = 0; samples <= dut.PUMP_CLOCKS + 1; samples++) begin
+        string name;
+        name = $sformatf("tail arm, pk low %0s and %0d samples after", late_sample ? "before the handoff"
+                                                                                  : "from the track", samples);
+        power_on();
+        expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+        pk_event(0, 6);
+        expect_code(0, HELD, 5, {name, ": cell 0 held"});
+        rises = pk_fnd_rises;
+        count = closings;
+        tail_arm(1, samples, late_sample, 5, walk_at, handoff);
+        check(handoff >= 0, {name, ": cell 1 arms at once"});
+        if (samples <= dut.PUMP_CLOCKS) begin
+          next_track(1, dut.WALK_CLOCKS + samples + 8, walk_at);
+          // A walk starts only on two high samples, which reach the state machine through
+          // the two-flop synchroniser, so a long pump delays it.
+          due = samples + 4 > dut.WALK_CLOCKS ? samples + 4 : dut.WALK_CLOCKS;
+          check(pk_fnd_rises == rises && closings == count, {name, ": no pk_fnd, no capture"});
+          check(walk_at - handoff == due, $sformatf("%s: parked, walks %0d clocks after the handoff (%0d)",
+                                                    name, due, walk_at - handoff));
+          expect_code(1, ARMED, 4 * dut.VTH_CLOCKS, {name, ": walk handoff below vth"});
+          next_track(1, 8 * dut.WALK_CLOCKS, walk_at);
+          check(walk_at < 0 && code(1) == ARMED, {name, ": unparked, no further walk"});
+          rises = pk_fnd_rises;
+          pk_event(1, dut.QUALIFY_CLOCKS);
+          expect_capture(1, rises, {name, ", next pulse"});
+        end else begin
+          expect_capture(1, rises, name);
+        end
+        check(code(0) == HELD, {name, ": cell 0 still held"});
+      end
+
+    // A parked cell walks C_H down while the tail stays above vth, each wait twice the last.
+    // A walk's handoff allows the last pump plus two samples, never more than the pump limit.
     power_on();
-    pk = 2'b11;
-    wait_code(0, SWITCHING, 20, taken);
+    expect_code(0, ARMED, 20, "walk: cell 0 armed");
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, "walk: cell 0 held");
     rises = pk_fnd_rises;
-    pk[0] = 1'b0;
-    clocks(3);
-    #6;
-    pk[0] = 1'b1;
-    clocks(8);
-    check(code(0) == ARMED && pk_fnd_rises == rises, "late arm: the pump's pk low is no peak");
-    count = 0;
-    while (code(0) == ARMED && count < 30) begin
-      clocks(1);
-      count++;
+    count = closings;
+    pump = 2;
+    tail_arm(1, pump, 1'b0, 5, walk_at, handoff);
+    for (int walk = 0; walk <= dut.WALK_DOUBLINGS + 1; walk++) begin
+      wait_clocks = dut.WALK_CLOCKS << (walk < dut.WALK_DOUBLINGS ? walk : dut.WALK_DOUBLINGS);
+      pump = pump + 2 < dut.PUMP_CLOCKS ? pump + 2 : dut.PUMP_CLOCKS;
+      tail_arm(1, pump, 1'b0, wait_clocks + 4, walk_at, second);
+      check(walk_at >= 0 && walk_at - handoff == wait_clocks,
+            $sformatf("walk %0d: %0d clocks after the handoff (%0d)", walk + 1, wait_clocks, walk_at - handoff));
+      clocks(pump + 4);
+      check(pk_fnd_rises == rises && closings == count && code(1) == ARMED,
+            $sformatf("walk %0d: pump of %0d samples is no event", walk + 1, pump));
+      handoff = second;
     end
-    check(code(0) == EMPTY && count >= 5 && count <= 10,
-          $sformatf("late arm: quiet cell empties 16 clocks after the arm (%0d more)", count));
-    expect_code(1, ARMED, 20, "late arm: cell 1 armed next on the baseline");
-    check(code(0) == EMPTY && pk_fnd_rises == rises, "late arm: cell 0 empty, no pk_fnd");
+    next_track(1, (dut.WALK_CLOCKS << dut.WALK_DOUBLINGS) + 4, walk_at);
+    check(walk_at >= 0, "walk: parked cell keeps walking at the longest wait");
+    expect_code(1, ARMED, 4 * dut.VTH_CLOCKS, "walk: handoff below vth");
+    next_track(1, 2 * (dut.WALK_CLOCKS << dut.WALK_DOUBLINGS), walk_at);
+    check(walk_at < 0 && code(1) == ARMED && pk_fnd_rises == rises, "walk: a handoff below vth unparks the cell");
 
-    // late arm that the input then overtakes: one peak
-    pk_event(1, 10);
-    expect_code(1, HELD, 5, "clean arm: peak taken");
-    expect_code(0, SWITCHING, 20, "late arm: cell 0 arming");
-    rises = pk_fnd_rises;
-    pk[0] = 1'b0;
-    clocks(3);
-    #6;
-    pk[0] = 1'b1;
-    clocks(2);
-    pk_event(0, 10);
-    expect_code(0, HELD, 5, "late arm: the following event is taken");
-    check(pk_fnd_rises == rises + 1, $sformatf("late arm: one pk_fnd pulse (%0d)", pk_fnd_rises - rises));
-    pulse_read();
-    pulse_reset();
-    pulse_read();
-    pulse_reset();
-
-    // Reset of cell 1 while cell 0 is ready to arm. Cell 0's pk rises from one clock before
-    // the reset pin to past vth's recovery. Its arm waits for vth, then happens.
-    for (int offset = -1; offset <= dut.VTH_CLOCKS + 2; offset++) begin
+    // a walk's pump one sample past its limit is an event, also at the pump limit's cap
+    for (int last = 2; last <= dut.PUMP_CLOCKS; last += dut.PUMP_CLOCKS - 2) begin
+      string name;
+      name = $sformatf("walk after a pump of %0d", last);
       power_on();
-      pk = 2'b11;
-      expect_code(0, ARMED, 20, "arm after a reset: cell 0 armed");
+      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
       pk_event(0, 6);
-      expect_code(1, ARMED, 20, "arm after a reset: cell 1 armed");
+      expect_code(0, HELD, 5, {name, ": cell 0 held"});
+      rises = pk_fnd_rises;
+      tail_arm(1, last, 1'b0, 5, walk_at, handoff);
+      pump = last + 3 < dut.PUMP_CLOCKS + 1 ? last + 3 : dut.PUMP_CLOCKS + 1;
+      tail_arm(1, pump, 1'b0, dut.WALK_CLOCKS + last + 8, walk_at, second);
+      check(walk_at >= 0, {name, ": walk"});
+      expect_capture(1, rises, $sformatf("%s: low run of %0d samples", name, pump));
+    end
+
+    // pk falls a few clocks before a parked cell's walk is due, or just after it, and stays
+    // low: one capture whether or not the walk started. The decision at the walk's due edge
+    // reads the samples of two and three edges before.
+    for (int lead = 6; lead >= -1; lead--) begin
+      string name;
+      name = $sformatf("pk falls %0d clocks before a walk", lead);
+      power_on();
+      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      pk_event(0, 6);
+      expect_code(0, HELD, 5, {name, ": cell 0 held"});
+      rises = pk_fnd_rises;
+      tail_arm(1, 2, 1'b0, 5, walk_at, handoff);
+      due = handoff + dut.WALK_CLOCKS;
+      while (cycle < due - lead - 2) clocks(1);
+      set_pk(1, 1'b0);
+      repeat (dut.VTH_CLOCKS + dut.TRACK_CLOCKS + dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 6) @(posedge clk);
+      #7;
+      pk[1] = 1'b1;
+      expect_capture(1, rises, name);
+      clocks(20);
+      check(pk_fnd_rises == rises + 1 && code(0) == HELD && code(1) == HELD, {name, ": captured once"});
+    end
+
+    // Reset of a read-out cell while the other cell is empty or arming: the reset waits for
+    // the other cell's handoff. The read of cell 1 follows cell 0's release by a sweep of
+    // clocks, so the reset edge crosses cell 0's settling, its track and its handoff.
+    for (int gap = 0; gap <= dut.SETTLE_CLOCKS + dut.TRACK_CLOCKS + 4; gap += 2) begin
+      string name;
+      name = $sformatf("reset %0d clocks into the other cell's release", gap);
+      power_on();
+      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      pk_event(0, 6);
+      expect_code(1, ARMED, 20, {name, ": cell 1 armed"});
       pk_event(1, 6);
-      expect_code(1, HELD, 5, "arm after a reset: cell 1 held");
-      pk = 2'b00;
+      expect_code(1, HELD, 5, {name, ": cell 1 held"});
       pulse_read();
-      pulse_reset();
-      clocks(dut.VTH_CLOCKS + 8);
-      pulse_read();
-      check(code(0) == EMPTY && code(1) == READOUT,
-            $sformatf("reset %0d clocks before pk: cell 0 empty, cell 1 read out", offset));
       @(posedge clk);
       #5;
-      fork
-        begin
-          if (offset < 0) #(-offset * PERIOD);
-          reset = 1'b1;
-        end
-        begin
-          if (offset > 0) #(offset * PERIOD);
-          pk[0] = 1'b1;
-        end
-      join
-      wait_code(0, SWITCHING, dut.VTH_CLOCKS + 8, taken);
-      check(code(0) == SWITCHING && code(1) != READOUT,
-            $sformatf("reset %0d clocks before pk: cell 1 released, cell 0 arms", offset));
-      clocks(8);
+      reset = 1'b1;
+      wait_code(0, RELEASING, 6, taken);
       reset = 1'b0;
+      read = 1'b1;
+      wait_code(1, READOUT, 6, taken);
+      check(code(1) == READOUT, {name, ": cell 1 read out"});
+      read = 1'b0;
+      clocks(gap);
+      @(posedge clk);
+      #5;
+      reset = 1'b1;
+      ok = 1'b1;
+      count = 0;
+      while (code(1) != RELEASING && count < 40) begin
+        clocks(1);
+        count++;
+        ok &= code(0) != EMPTY && !(code(0) == TRACK && arming[0]) || code(1) != RELEASING;
+      end
+      check(code(1) == RELEASING && last_code[0] != EMPTY && !arming[0],
+            $sformatf("%s: released once cell 0 has armed (%0d clocks)", name, count));
+      check(code(0) == ARMED && count <= dut.SETTLE_CLOCKS + dut.TRACK_CLOCKS + dut.RELEASE_CLOCKS + 8,
+            $sformatf("%s: cell 0 armed", name));
+      reset = 1'b0;
+      expect_code(1, EMPTY, 10, {name, ": cell 1 empty"});
     end
 
-    // force_write with the other cell held: test mode resets that cell first, and the
-    // chosen cell arms once vth has recovered
+    // A walk next to the other cell's reset: the walk's rs falls only after vth's recovery.
+    for (int offset = 0; offset <= 10; offset++) begin
+      string name;
+      name = $sformatf("reset %0d clocks after a tail arm", offset);
+      power_on();
+      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      pk_event(0, 6);
+      expect_code(1, ARMED, 20, {name, ": cell 1 armed"});
+      pk_event(1, 6);
+      expect_code(1, HELD, 5, {name, ": cell 1 held"});
+      pulse_read();
+      @(posedge clk);
+      #5;
+      reset = 1'b1;
+      wait_code(0, RELEASING, 6, taken);
+      reset = 1'b0;
+      read = 1'b1;
+      wait_code(1, READOUT, 6, taken);
+      read = 1'b0;
+      tail_arm(0, 2, 1'b0, 30, walk_at, handoff);
+      check(handoff >= 0, {name, ": cell 0 arms on the tail"});
+      while (cycle < handoff + offset) clocks(1);
+      @(posedge clk);
+      #5;
+      reset = 1'b1;
+      expect_code(1, RELEASING, 6, {name, ": cell 1 released"});
+      reset = 1'b0;
+      next_track(0, 2 * dut.WALK_CLOCKS, walk_at);
+      check(walk_at >= 0, {name, ": cell 0 walks"});
+      expect_code(0, ARMED, 4 * dut.VTH_CLOCKS, {name, ": cell 0 armed after its walk"});
+      expect_code(1, EMPTY, 10, {name, ": cell 1 empty"});
+    end
+
+    // force_write with both cells held: test mode resets both, and the chosen cell arms
+    // once vth has recovered
     power_on();
-    pk = 2'b01;
-    expect_code(0, ARMED, 20, "force_write over a held cell: cell 0 armed");
+    expect_code(0, ARMED, 20, "force_write over held cells: cell 0 armed");
     pk_event(0, 6);
-    expect_code(0, HELD, 5, "force_write over a held cell: cell 0 held");
-    clocks(dut.VTH_CLOCKS + 8);
-    check(code(1) == EMPTY, "force_write over a held cell: cell 1 empty");
+    expect_code(1, ARMED, 20, "force_write over held cells: cell 1 armed");
+    pk_event(1, 6);
+    expect_code(1, HELD, 5, "force_write over held cells: cell 1 held");
     test_window = 1'b1;
     @(posedge clk);
     #3;
     tsel = 1'b1;
     force_write = 1'b1;
-    expect_code(1, SWITCHING, dut.VTH_CLOCKS + 12, "force_write over a held cell: cell 1 arms");
-    check(code(0) == RELEASING || code(0) == EMPTY, "force_write over a held cell: cell 0 released");
+    expect_code(1, TRACK, dut.VTH_CLOCKS + dut.SETTLE_CLOCKS + 12, "force_write over held cells: cell 1 arms");
+    check(code(0) == RELEASING || code(0) == EMPTY, "force_write over held cells: cell 0 released");
+    expect_code(1, ARMED, dut.VTH_CLOCKS + 4, "force_write over held cells: cell 1 armed");
     force_write = 1'b0;
     clocks(4);
     test_window = 1'b0;
 
-    // force_read on an empty cell with the other cell held, which test mode resets
+    // force_read of the armed cell with the other cell held, which test mode resets
     power_on();
-    pk = 2'b01;
     expect_code(0, ARMED, 20, "force_read over a held cell: cell 0 armed");
     pk_event(0, 6);
     expect_code(0, HELD, 5, "force_read over a held cell: cell 0 held");
-    clocks(dut.VTH_CLOCKS + 8);
+    expect_code(1, ARMED, 20, "force_read over a held cell: cell 1 armed");
     test_window = 1'b1;
     @(posedge clk);
     #3;
     tsel = 1'b1;
     force_read = 1'b1;
     expect_code(1, READOUT, dut.VTH_CLOCKS + 12, "force_read over a held cell: cell 1 read out");
+    check(code(0) == RELEASING || code(0) == EMPTY, "force_read over a held cell: cell 0 released");
     force_read = 1'b0;
     clocks(4);
     test_window = 1'b0;
 
-    // refresh of the armed cell due 4 clocks after the other cell's reset
-    power_on();
-    pk = 2'b11;
-    expect_code(0, ARMED, 20, "refresh after a reset: cell 0 armed");
-    pk_event(0, 6);
-    expect_code(1, ARMED, 20, "refresh after a reset: cell 1 armed");
-    pulse_read();
-    check(code(0) == READOUT, "refresh after a reset: cell 0 read out");
-    wait_code(1, REFRESHED, REFRESH + 20, taken);
-    check(code(1) == REFRESHED, "refresh after a reset: first refresh of cell 1");
-    clocks(REFRESH - 8);
-    @(posedge clk);
-    #5;
-    reset = 1'b1;
-    count = 0;
-    for (int i = 0; i < 2 * dut.VTH_CLOCKS + 8; i++) begin
-      clocks(1);
-      if (i == 8) reset = 1'b0;
-      if (code(1) == REFRESHED) count++;
+    // refresh of the armed cell due a few clocks before or after the other cell's reset
+    for (int offset = -8; offset <= 4; offset += 2) begin
+      string name;
+      name = $sformatf("refresh %0d clocks from a reset", offset);
+      power_on();
+      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      pk_event(0, 6);
+      expect_code(1, ARMED, 20, {name, ": cell 1 armed"});
+      handoff = cycle;
+      pulse_read();
+      check(code(0) == READOUT, {name, ": cell 0 read out"});
+      // cell 0's rs rises three clocks after the reset pin
+      due = handoff + dut.REFRESH_CLOCKS - 3 + offset;
+      while (cycle < due - 8) clocks(1);
+      count = 0;
+      seen.delete();
+      seen.push_back(code(1));
+      while (cycle < due + 3 * dut.VTH_CLOCKS + 16) begin
+        if (cycle == due) begin
+          #4;
+          reset = 1'b1;
+        end
+        clocks(1);
+        if (cycle == due + 8) reset = 1'b0;
+        if (code(1) == TRACK && seen[$] != TRACK) count++;
+        seen.push_back(code(1));
+      end
+      check(code(0) == EMPTY, {name, ": cell 0 released"});
+      check(count == 1 && code(1) == ARMED, $sformatf("%s: one refresh of cell 1 (%0d)", name, count));
     end
-    check(code(0) == EMPTY, "refresh after a reset: cell 0 released");
-    check(count == 1 && code(1) == ARMED, $sformatf("refresh after a reset: one refresh of cell 1 (%0d)", count));
 
     // force_write holds a capture past the refresh interval, since the refresh counts only
     // outside test mode
     power_on();
     test_window = 1'b1;
-    pk = 2'b11;
     tsel = 1'b0;
     force_write = 1'b1;
     expect_code(0, ARMED, 30, "forced capture: force_write arms cell 0");
@@ -634,11 +847,12 @@ module pdd_ctrl_tb;
     clocks(3);
     check(code(0) == ARMED && pk_fnd_rises == rises + 1, "forced capture: peak on cell 0");
     count = 0;
-    repeat (REFRESH + 100) begin
+    repeat (dut.REFRESH_CLOCKS + 100) begin
       clocks(1);
       if (rs !== 2'b10 || code(0) != ARMED) count++;
     end
-    check(count == 0, $sformatf("forced capture: no rs pulse in 4196 clocks after the peak (%0d)", count));
+    check(count == 0, $sformatf("forced capture: no rs pulse in %0d clocks after the peak (%0d)",
+                                dut.REFRESH_CLOCKS + 100, count));
     force_read = 1'b1;
     expect_code(0, READOUT, 10, "forced capture: cell 0 read out");
     force_write = 1'b0;
@@ -646,38 +860,19 @@ module pdd_ctrl_tb;
     clocks(4);
     test_window = 1'b0;
 
-    // reset of a read-out cell while the other cell is still to arm
-    power_on();
-    pk = 2'b01;
-    expect_code(0, ARMED, 20, "reset before an arm: cell 0 armed");
-    pk_event(0, 6);
-    expect_code(0, HELD, 5, "reset before an arm: cell 0 held");
-    pulse_read();
-    check(code(0) == READOUT && code(1) == EMPTY, "reset before an arm: cell 0 read out, cell 1 empty");
-    pulse_reset();
-    ok = 1'b1;
-    repeat (30) begin
-      clocks(1);
-      ok &= code(0) == HELD && code(1) == EMPTY;
-    end
-    check(ok, "reset before an arm: cell 0 keeps its cap while cell 1 waits for the input");
-    set_pk(1, 1'b1);
-    wait_code(1, SWITCHING, 5, taken);
-    check(code(1) == SWITCHING && code(0) == HELD, "reset before an arm: cell 1 arms first");
-    wait_code(0, RELEASING, 5, taken);
-    check(code(0) == RELEASING && code(1) == ARMED, "reset before an arm: cell 0 released once cell 1 is armed");
-    expect_code(0, EMPTY, 10, "reset before an arm: cell 0 empty");
-    pulse_read();
-    check(code(0) == EMPTY && code(1) == ARMED, "reset before an arm: nothing left to read");
-
     // invariants
     check(bad_unknown == 0, $sformatf("no unknown output (%0d)", bad_unknown));
     check(bad_double == 0, $sformatf("never two cells armed (%0d)", bad_double));
     check(bad_gate == 0, $sformatf("wg only with wi (%0d)", bad_gate));
     check(bad_select == 0, $sformatf("os only in READ, one cell at a time (%0d)", bad_select));
-    check(bad_order == 0, $sformatf("wg closes after rs, opens before wi (%0d)", bad_order));
+    check(bad_order == 0, $sformatf("wg closes under rs, opens before wi (%0d)", bad_order));
+    check(bad_rs == 0, $sformatf("rs opens only into ARMED outside test mode (%0d)", bad_rs));
     check(bad_settle == 0, $sformatf("eight empty clocks before an arm (%0d)", bad_settle));
+    check(bad_track == 0, $sformatf("every track lasts its clocks (%0d)", bad_track));
     check(bad_reset == 0, $sformatf("no reset while the other cell is still to arm (%0d)", bad_reset));
+    check(bad_fnd == 0 && normal_rises == closings,
+          $sformatf("one pk_fnd pulse before each capture (%0d pulses, %0d captures, %0d late)",
+                    normal_rises, closings, bad_fnd));
 
     $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
     $finish_and_return(failed + recovery.failed != 0);

@@ -78,20 +78,32 @@ module pdd_logic_tb;
 
   // arming reference
   // The reference keeps its own view of the cells: free after the DAQ resets a read-out
-  // cell, taken at an arm, full at a capture. Arms alternate, and a cell that is not free
-  // leaves its turn to the other. rst_n and the test pins clear it like the controller.
+  // cell, taken at an arm, full at a capture. A free cell arms, whatever the input, once
+  // it has rested empty for the settling time and no cell is armed. Arms alternate, and a
+  // cell that is not ready leaves its turn to the other. rst_n and the test pins clear it
+  // like the controller.
   bit ref_free [2] = '{1'b1, 1'b1};
   bit ref_turn = 1'b0;
   int ref_armed = -1;
   int ref_reading = -1;
   int test_quiet = 0;
+  int empty_clocks [2] = '{0, 0};
+
+  function automatic bit ref_ready(input int c);
+    return ref_free[c] && empty_clocks[c] >= ctrl.SETTLE_CLOCKS;
+  endfunction
 
   function automatic int next_arm();
     if (ref_armed >= 0) return -1;
-    if (ref_free[ref_turn]) return ref_turn;
-    if (ref_free[!ref_turn]) return !ref_turn;
+    if (ref_ready(ref_turn)) return ref_turn;
+    if (ref_ready(!ref_turn)) return !ref_turn;
     return -1;
   endfunction
+
+  // clocks each cell has rested empty, sampled between edges
+  always @(negedge clk)
+    for (int c = 0; c < 2; c++)
+      empty_clocks[c] = wi[c] && !wg[c] && rs[c] && !os[c] ? empty_clocks[c] + 1 : 0;
 
   function automatic void ref_clear();
     ref_free    = '{1'b1, 1'b1};
@@ -104,7 +116,8 @@ module pdd_logic_tb;
     ref_turn = 1'b0;
   end
 
-  // Test mode lasts a few clocks beyond the pins behind the synchronisers.
+  // Test mode lasts three clocks beyond the pins behind the synchronisers, so the first
+  // normal arm shows on the fourth edge after they fall.
   always @(posedge clk)
     if (force_write || force_read) begin
       ref_clear();
@@ -115,12 +128,12 @@ module pdd_logic_tb;
 
   task automatic note_arm(input int c);
     int expected;
-    if (test_quiet < 8) begin
+    if (test_quiet < 4) begin
       check(c == tsel, $sformatf("test mode arms cell %0d with tsel %b", c, tsel));
     end else begin
       expected = next_arm();
-      check(c == expected, $sformatf("cell %0d armed where the reference arms %0d (free %b%b, turn %0d)",
-                                     c, expected, ref_free[1], ref_free[0], ref_turn));
+      check(c == expected, $sformatf("cell %0d armed where the reference arms %0d (ready %b%b, turn %0d)",
+                                     c, expected, ref_ready(1), ref_ready(0), ref_turn));
       ref_armed   = c;
       ref_free[c] = 1'b0;
       ref_turn    = !c;
@@ -246,11 +259,49 @@ module pdd_logic_tb;
 
   vth_recovery_check recovery (.vth_clocks(ctrl.VTH_CLOCKS), .clk, .rs, .wg);
 
-  // rs pulses of an armed cell
+  // pk_fnd pulses against captures outside test mode: each capture follows one pulse
+  int         fnd_rises = 0;
+  int         captures = 0;
+  int         unannounced = 0;
+  int         clock_count = 0;
+  int         fnd_clock = -100;
+  logic [2:0] last_switches [2] = '{3'b101, 3'b101};
+
+  always @(posedge pk_fnd)
+    if (rst_n && test_quiet >= 8 && !force_write && !force_read) begin
+      fnd_rises++;
+      fnd_clock = clock_count;
+    end
+
+  always @(posedge clk) begin
+    #1;
+    clock_count++;
+    for (int c = 0; c < 2; c++) begin
+      if (last_switches[c] == 3'b110 && {wi[c], wg[c], rs[c]} == 3'b100 && test_quiet >= 8) begin
+        captures++;
+        if (clock_count - fnd_clock > 4) unannounced++;
+      end
+      last_switches[c] = {wi[c], wg[c], rs[c]};
+    end
+  end
+
+  // tracks of an armed cell: walks and refreshes
   int refreshes = 0;
 
-  always @(posedge rs[0]) if (wg[0]) refreshes++;
-  always @(posedge rs[1]) if (wg[1]) refreshes++;
+  real walk_times [$];
+  real valid_rise = -1.0;
+
+  always @(posedge valid) valid_rise = $realtime;
+
+  always @(posedge rs[0]) if (wg[0]) begin
+    refreshes++;
+    walk_times.push_back($realtime);
+  end
+
+  always @(posedge rs[1]) if (wg[1]) begin
+    refreshes++;
+    walk_times.push_back($realtime);
+  end
 
   // A hung wait must still end the run with a failure.
   initial begin
@@ -262,8 +313,8 @@ module pdd_logic_tb;
   end
 
   initial begin
-    real t, peak, first, second, arm_after;
-    int  slot;
+    real t, peak, first, second, queued_after;
+    int  slot, rises, crossings;
 
     #100;
     rst_n = 1'b1;
@@ -319,7 +370,8 @@ module pdd_logic_tb;
     daq(1'b0, 1'b1, "late reset");
     drain("handshake");
 
-    // release on the falling tail of a large pulse: no tail is recorded
+    // A cell released on the falling tail of a large pulse arms on it at once, records
+    // nothing from the tail, and takes the next pulse.
     armed_within(3000.0, "tail");
     t = $realtime;
     first = t + 2000.0;
@@ -336,9 +388,12 @@ module pdd_logic_tb;
       end
     join
     wait_until(second + 400.0);
-    check(wg == 2'b00, "tail: no cell armed while the tail is above vth");
+    check_armed("tail: the released cell on the tail");
+    check(vin > VTH + 0.2, $sformatf("tail: the tail is still well above vth (%.3f V)", vin));
+    rises = fnd_rises;
     wait_until(second + 2500.0);
     check_armed("tail: the released cell below vth");
+    check(fnd_rises == rises, $sformatf("tail: no pk_fnd on the tail (%0d)", fnd_rises - rises));
     daq(1'b1, 1'b1, "tail read of the large pulse");
     check(valid === 1'b0, "tail: nothing queued from the tail");
     note_capture(second + 4000.0, "tail 0.7 V after");
@@ -369,46 +424,76 @@ module pdd_logic_tb;
     first = t + 2000.0;
     source.add_pulse(first, 1.1);
     source.add_pulse(first + 1500.0, 0.1);
+    walk_times.delete();
     note_capture(first, "pair 1.3 V");
-    fork
-      wait (wg != 2'b00);
-      #1300;
-    join_any
-    disable fork;
-    check(wg != 2'b00, "pair: the other cell arms on the tail");
-    arm_after = $realtime - first;
+    check(ref_armed >= 0 && vin > VTH + 0.2, "pair: the other cell arms on the tail");
     note_capture(first + 1500.0, "pair 0.3 V on the tail");
+    queued_after = valid_rise - first;
+    check(walk_times.size() > 0 && queued_after > 0.0 && queued_after < 300.0,
+          $sformatf("pair: capture queued %0.0f ns after the peak, the other cell walks down the tail", queued_after));
     wait_until(first + 2500.0);
     drain("pair");
 
-    // The same pair with the DAQ's reset of the first cell stepped by one clock across the
-    // other cell's arm on the tail. The arm waits for vth to recover and still takes the
-    // second pulse.
-    for (int step = -14; step <= 2; step++) begin
+    // The same pair with the DAQ's read and reset of the first cell stepped by one clock
+    // from the first clock where its capture is valid. Before the tail arm these steps
+    // crossed the other cell's arm; now that cell arms right after the capture, before any
+    // reset can come, and the steps cross its walks down the tail instead. A walk waits for
+    // vth to recover, and the cell still takes the second pulse.
+    crossings = 0;
+    for (int step = 0; step <= 16; step++) begin
       string name;
-      name = $sformatf("reset %0d ns from the arm", step * int'(PERIOD_NS));
+      real   reset_at;
+      name = $sformatf("read %0d ns after the capture", int'(queued_after) + (step + 1) * int'(PERIOD_NS));
       armed_within(3000.0, name);
       t = PERIOD_NS * $ceil($realtime / PERIOD_NS);
       first = t + 2000.0;
       source.add_pulse(first, 1.1);
       source.add_pulse(first + 1500.0, 0.1);
+      walk_times.delete();
+      reset_at = first + queued_after + (step + 1) * PERIOD_NS + 600.0;
       fork
         begin
           note_capture(first, {name, ", 1.3 V"});
           note_capture(first + 1500.0, {name, ", 0.3 V on the tail"});
         end
         begin
-          wait_until(first + arm_after + step * PERIOD_NS - 600.0);
+          wait_until(reset_at - 600.0);
           daq(1'b1, 1'b1, name);
         end
       join
+      foreach (walk_times[i])
+        if (walk_times[i] > reset_at - ctrl.VTH_CLOCKS * PERIOD_NS && walk_times[i] < reset_at + ctrl.VTH_CLOCKS * PERIOD_NS)
+          crossings++;
       wait_until(first + 2500.0);
       drain(name);
     end
+    check(crossings > 0, $sformatf("pair: %0d resets next to a walk", crossings));
 
-    // Both cells are read and reset during a long pile, so both become ready on the clock
-    // where it ends and the turn picks one. The cell that fills first holds the turn, and
-    // each cell takes that place once.
+    // Two 1.3 V pulses 1.3 us apart, and 1.5 us apart on a 0.22 V baseline, which the arm
+    // below vth lost: the other cell arms on the first pulse's tail and takes the second.
+    for (int variant = 0; variant < 2; variant++) begin
+      string name;
+      real   spacing;
+      spacing = variant == 0 ? 1300.0 : 1500.0;
+      name = $sformatf("pair of 1.3 V %0.0f ns apart on %0.2f V", spacing, variant == 0 ? 0.2 : 0.22);
+      armed_within(3000.0, name);
+      source.baseline = variant == 0 ? 0.2 : 0.22;
+      t = PERIOD_NS * $ceil($realtime / PERIOD_NS);
+      first = t + 2000.0;
+      source.add_pulse(first, 1.1);
+      source.add_pulse(first + spacing, 1.1);
+      note_capture(first, {name, ", first"});
+      note_capture(first + spacing, {name, ", second"});
+      wait_until(first + spacing + 1000.0);
+      drain(name);
+      source.baseline = 0.2;
+    end
+
+    // Both cells are read and reset during a long pile. The old rule kept both empty until
+    // the pile ended and let the turn pick one. Now the cell read first arms on the tail of
+    // the pile's 1.3 V pulse and takes the 1.0 V pulse piled on it, and the other cell arms
+    // on the remaining tail and takes the pulse after the pile. The cell that fills first
+    // holds the turn, and each cell takes that place once.
     for (int first_cell = 1; first_cell >= 0; first_cell--) begin
       string name;
       name = $sformatf("turn of cell %0d", first_cell);
@@ -433,12 +518,21 @@ module pdd_logic_tb;
       check(ref_turn == first_cell && expected_cell.size() == 2 && expected_cell[0] == first_cell,
             $sformatf("%s: cell %0d full first", name, first_cell));
       wait_until(peak - 700.0);
-      daq(1'b1, 1'b1, "first read in the pile");
-      daq(1'b1, 1'b1, "second read in the pile");
-      check(wg == 2'b00 && ref_free[0] && ref_free[1], $sformatf("%s: both cells free and unarmed in the pile", name));
+      fork
+        begin
+          daq(1'b1, 1'b1, "first read in the pile");
+          daq(1'b1, 1'b1, "second read in the pile");
+        end
+        begin
+          wait_until(peak + 400.0);
+          check(ref_armed == first_cell && vin > VTH + 0.2,
+                $sformatf("%s: cell %0d arms on the tail (%.3f V)", name, first_cell, vin));
+          note_capture(peak + 1000.0, {name, ", 1.0 V on the tail"});
+        end
+      join
       wait_until(peak + 2500.0);
       check_armed({name, " after the pile"});
-      check(ref_armed == first_cell, $sformatf("%s: cell %0d armed after the pile", name, first_cell));
+      check(ref_armed == !first_cell, $sformatf("%s: cell %0d armed after the pile", name, !first_cell));
       note_capture(peak + 4000.0, {name, ", 0.5 V after the pile"});
       wait_until(peak + 5000.0);
       drain(name);
@@ -540,6 +634,10 @@ module pdd_logic_tb;
     note_capture(peak, "after test mode 1.1 V");
     wait_until(peak + 1000.0);
     drain("after test mode");
+
+    check(fnd_rises == captures && unannounced == 0,
+          $sformatf("one pk_fnd pulse before each capture (%0d pulses, %0d captures, %0d without)",
+                    fnd_rises, captures, unannounced));
 
     $display("%0d passed, %0d failed", passed + recovery.passed, failed + recovery.failed);
     $finish_and_return(failed + recovery.failed != 0);

@@ -2,10 +2,10 @@
 
 `timescale 1ns / 100ps
 
-// A cell lowers rs only vth_clocks clocks after the last rising rs of any cell, since a
-// reset dumps its held charge into vth. An armed cell holds about vth, so the end of its
-// refresh (wg high) is measured from the other cell's rs only. Each rs fall counts as one
-// pass or one failure.
+// A cell lowers rs only vth_clocks clocks after the last rising rs of any cell, its own
+// included, and after the last end of a track (rs falling under wg), since a reset dumps
+// its held charge into vth and a tracking cell passes M1's current into it. Each rs fall
+// counts as one pass or one failure.
 module vth_recovery_check (
     input int         vth_clocks,
     input logic       clk,
@@ -16,20 +16,20 @@ module vth_recovery_check (
   int         passed = 0;
   int         failed = 0;
   int         edge_count = 0;
-  int         rose_at [2] = '{0, 0};
+  int         rose_at = -1000;
+  int         track_end_at = -1000;
   logic [1:0] rs_last = 2'b00;
 
   task automatic check_fall(input int c);
-    int latest, since;
-    latest = 1 - c;
-    if (!wg[c] && rose_at[c] > rose_at[latest]) latest = c;
-    since = edge_count - rose_at[latest];
+    int since;
+    string cause;
+    since = edge_count - (rose_at > track_end_at ? rose_at : track_end_at);
+    cause = rose_at > track_end_at ? "an rs rise" : "a track's end";
     if (since >= vth_clocks) begin
       passed++;
     end else begin
       failed++;
-      $display("FAIL at %0t: rs[%0d] falls %0d clocks after rs[%0d] rose (wg %b)",
-               $realtime, c, since, latest, wg);
+      $display("FAIL at %0t: rs[%0d] falls %0d clocks after %s (wg %b)", $realtime, c, since, cause, wg);
     end
   endtask
 
@@ -37,9 +37,12 @@ module vth_recovery_check (
     #1;
     edge_count++;
     for (int c = 0; c < 2; c++)
-      if (rs[c] === 1'b1 && rs_last[c] !== 1'b1) rose_at[c] = edge_count;
+      if (rs[c] === 1'b1 && rs_last[c] !== 1'b1) rose_at = edge_count;
     for (int c = 0; c < 2; c++)
-      if (rs[c] === 1'b0 && rs_last[c] !== 1'b0) check_fall(c);
+      if (rs[c] === 1'b0 && rs_last[c] !== 1'b0) begin
+        check_fall(c);
+        if (wg[c] === 1'b1) track_end_at = edge_count;
+      end
     rs_last = rs;
   end
 

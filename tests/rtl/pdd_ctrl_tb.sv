@@ -724,10 +724,9 @@ module pdd_ctrl_tb;
       while (code(1) != RELEASING && count < 40) begin
         clocks(1);
         count++;
-        ok &= code(0) != EMPTY && !(code(0) == TRACK && arming[0]) || code(1) != RELEASING;
+        ok &= code(1) != RELEASING || code(0) == ARMED;
       end
-      check(code(1) == RELEASING && last_code[0] != EMPTY && !arming[0],
-            $sformatf("%s: released once cell 0 has armed (%0d clocks)", name, count));
+      check(ok && code(1) == RELEASING, $sformatf("%s: released once cell 0 has armed (%0d clocks)", name, count));
       check(code(0) == ARMED && count <= dut.SETTLE_CLOCKS + dut.TRACK_CLOCKS + dut.RELEASE_CLOCKS + 8,
             $sformatf("%s: cell 0 armed", name));
       reset = 1'b0;

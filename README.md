@@ -192,17 +192,20 @@ item the listed fault.
 | bias | repeated nfet_01v8 mirror units from the 10 uA bench current: 10 uA to each OTA, 3 uA to each comparator tail, 0.31 uA to each replica |
 | pdd_ctrl | two-flop synchronisers, per-cell state machines, two-deep FIFO, read and reset handshake, test pins |
 
-The comparator senses the OTA output ahead of the gate switch, so an empty cell's pk tells
-whether the input sits below vth. The controller arms a cell only after pk has been high on
-two synchronised samples while the cell is empty, which keeps a cell off the falling tail of
-a large pulse without timed retries. A peak needs three low samples of pk taken after the
-gate switch closed. A cell armed just as the input rose above vth, whose C_H the closing
-switch has pumped, returns to empty if it then stays quiet for 16 clocks (note on the false
-capture between piled pulses). While a cell is armed and quiet, its rs is pulsed for
-one clock every 4096 clocks to undo leakage. A released cell keeps its input switch open
-while the other cell has an event in progress. The reset of a full cell kicks vth, so a
-read-out cell waits for its reset while the other cell is still to arm, and no cell lowers rs
-within 5 clocks after any rs rose (vth-kick note).
+The controller arms the next empty cell as soon as it has settled and no cell is writing,
+whatever the input, so a cell is armed on the tail of the pulse just captured. Arming closes
+the gate switch while rs still holds C_H at vth (TRACK), so the WRITE loop takes C_H over at
+the input or at vth, whichever is higher, and opens rs two clocks later (arm-pump note). A
+peak needs three low samples of pk taken after rs opened. After every handoff, a low run that
+starts within the pump window (8 samples, or the last pump plus two after a walk) counts only
+once it outlasts the window by those three samples, so C_H catching up with a tail is never
+taken for a peak; such a cell is parked above the falling tail. A parked cell walks C_H down
+by tracking again, 8 and then 16 clocks after its handoffs, and after that once the other
+cell, empty and settled, sees the input below vth (arm-window note). An armed cell that is
+not parked tracks for the refresh every 4096 clocks. A released cell keeps its input switch
+open while the other cell has an event in progress. The reset of a full cell kicks vth, so a
+read-out cell waits for its reset while the other cell is empty or tracking, and no cell
+lowers rs within 5 clocks after any rs rose or any track ended (vth-kick note).
 
 ## Ports of ullpeak
 

@@ -16,12 +16,13 @@ turns the cell to READ, where the same OTA becomes a unity-gain follower of C_H.
 and common-mode error were inside the WRITE loop too, so they cancel, and only the residue
 (Vg,peak - Vin,peak)/A0 of the finite gain is left.
 
-The controller (pdd_ctrl) arms one empty cell at a time, once the input sits below that
-cell's C_H. A captured cell's address goes into a two-deep FIFO and valid rises. The DAQ
-answers with read, which puts the oldest cell on pdd_out and its address on addr, and with
-reset once it has converted, which releases the cell. A pulse that arrives while both
-cells are full is not captured. While a cell is armed and quiet, its C_H is refreshed to
-vth for one clock every 4096 clocks.
+The controller (pdd_ctrl) arms one empty cell at a time, as soon as no cell is writing, so
+the next cell is armed on the tail of the pulse just captured and takes a second pulse
+that rises out of that tail. A captured cell's address goes into a two-deep FIFO and valid
+rises. The DAQ answers with read, which puts the oldest cell on pdd_out and its address on
+addr, and with reset once it has converted, which releases the cell. A pulse that arrives
+while both cells are full is not captured. While a cell is armed and quiet, its C_H is
+refreshed to vth every 4096 clocks.
 
 ```
                 vin (2 kOhm source) ---------+--------------------+
@@ -144,15 +145,19 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | read rises with valid high | os of the oldest full cell rises, addr shows its address, valid falls if the FIFO is then empty | 2 to 3 clocks |
 | pdd_out settles to 1 mV | | within 250 ns of os |
 | reset rises | os falls, rs rises (C_H back to vth) | 2 to 3 clocks |
-| reset rises while the other cell is empty or arming | os falls; rs rises once the other cell has armed | 2 to 3 clocks, then until that arm |
-| the same | cell armed again, once no other cell is armed and its pk shows the input below its C_H | about 16 clocks |
-| a cell armed while the input was already rising, with no qualified pk low since | cell back to empty, C_H reset to vth (late arm) | 16 clocks after arming |
-| a cell armed and quiet | rs high for one clock (C_H refreshed to vth) | every 4096 clocks (82 us) |
+| reset rises while the other cell is empty or tracking | os falls; rs rises once the other cell is armed | 2 to 3 clocks, then until that cell is armed |
+| the same, once no other cell is writing | wg rises with rs still high (track), whatever the input | about 14 clocks |
+| the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
+| pk low for at most the pump window after rs falls (8 samples, or the last pump plus two after a walk) | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
+| a parked cell, quiet | tracks again (walk) | 8 clocks after its handoff, 16 after the next, then once the other cell is empty, settled and sees the input below vth |
+| a cell armed, not parked, and quiet | tracks again (C_H refreshed to vth) | every 4096 clocks (82 us) |
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none
-of the first two armed clocks, whose samples were taken before the gate switch closed.
-A read with valid low and a reset while no cell is being read are ignored. No cell lowers
-rs within 5 clocks after any cell's rs rose, since vth is then still disturbed by the reset. The DAQ must
+of the first two clocks after rs falls, whose samples were taken before. A low run that
+begins within the pump window must last three samples beyond it. A read with valid low and
+a reset while no cell is being read are ignored. No cell lowers rs within 5 clocks after any
+cell's rs rose or a track ended, since vth is then still disturbed by the reset or by M1's
+current. The DAQ must
 leave at least 250 ns between os rising and its sample; the benches sample 440 ns after
 os. A reset before the conversion ends loses that peak, and a read while a cell is still
 being read is ignored.

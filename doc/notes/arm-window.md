@@ -1,0 +1,102 @@
+# Arming on the tail
+
+Until this change an empty cell armed only after its synchronised pk had been high on two
+samples, that is once the input had fallen below vth. After a large pulse the tail stays
+above vth until about 100 ns before a second pulse 1.5 us later starts, so the second cell
+armed as that pulse rose through vth (bench pair printed an arm margin of -37 to -77 ns).
+Runs of the pair deck on the extracted cell lost the second of two 1.3 V pulses at 1.4 us
+spacing (tt, ss_hot), and at 1.5 us with the baseline at 0.21 V (tt, ss_hot, ff_cold) and
+0.22 V (tt), vth being 0.25 V (design review, DR38). Above about 0.22 V the summed waveform
+never falls below vth between the pulses, so no shorter arm latency could have served a
+baseline that moves by 20 mV. The model's record lost 1563 of its 10,000 pulses at tt, all
+of them piled, because no cell was armed while a tail stood above vth.
+
+## Design
+
+The next empty cell now arms as soon as it has settled and no cell is writing, whatever the
+input, as the derandomizer of Analog Peak Detector and Derandomizer for High-Rate
+Spectroscopy does (section III). Three rules keep a tail from being recorded.
+
+- Handoff. Arming closes wg while rs still holds C_H (TRACK), and opens rs two or more
+  clocks later, never within vth's recovery. With the input below vth the OTA rests high
+  and C_H stays at vth. With the input above vth the loop drives M1 so that C_H follows
+  the input, the current flowing through the reset switch into vth, and when rs opens the
+  loop is off its rail unless the input was more than about 0.2 V above vth. The arm-pump
+  note gives the figures.
+- Pump window. Wherever C_H was left below the input at the handoff, the loop catches up
+  at M1's largest current, and pk stays low meanwhile (85 to 95 ns for a 1 V step at
+  ss_cold). An OTA that rested on its high rail can also reach a slowly moving input only
+  after rs has opened. So after every handoff a low run that starts within the next
+  PUMP_CLOCKS samples counts as an event only once it outlasts that window by the three
+  qualifying samples. A shorter run was the pump, and the cell is parked above a falling
+  input.
+- Walk. A parked cell brings C_H down in place by tracking again, 8 clocks after its
+  handoff and 16 clocks after the next. The input only falls while a cell is parked, so a
+  walk's window is the last pump plus two samples. After those two walks the cell walks
+  only once the other cell, empty and settled, sees the input below vth, and that handoff
+  finds C_H at vth and unparks it. An armed cell that is not parked tracks every 4096
+  clocks against upward leakage.
+
+The reset of a full cell now waits while the other cell is empty or tracking, so a walk is
+never stretched by vth's recovery, and every rs fall waits 5 clocks after any rs rise or
+end of a track.
+
+| constant | value | use |
+|---|---|---|
+| TRACK_CLOCKS | 2 | clocks with wg and rs both closed, at least |
+| EARLY_CLOCKS | 2 | ARMED clocks whose pk sample was taken before rs opened |
+| PUMP_CLOCKS | 8 | window after an arm from empty or a refresh, in samples |
+| WALK_CLOCKS | 8 | wait of the first timed walk; the second waits twice as long |
+| TIMED_WALKS | 2 | timed walks after a tail arm |
+| VTH_CLOCKS | 5 | vth recovery after any rs rise or end of a track |
+
+## Designs tried
+
+Each design was run on bench pair_margin (two 1.3 V pulses 1.3 us apart, a 0.3 V pulse 1.3
+us after a 1.3 V one, two 1.3 V pulses 1.5 us apart on a 0.22 V baseline) with `signoff
+sim` on the extracted pdh, and on the model's 10,000-pulse record (`benches/record.py`)
+with the fits of the extracted cell at each corner from the CI run of 07494a3.
+
+1. Handoff and a pump window after a late arm only, with walks every 12 clocks. At tt the
+   0.3 V pulse was lost: a walk started while it rose slowly above the parked C_H, before
+   the OTA had left its high rail (pk stays high for 50 to 70 ns after so small an
+   overdrive), and the handoff left C_H 20 mV above the input, above the pulse's top.
+2. Walk waits doubling from 8 clocks (8, 16, 32, 64). pair_margin read every pulse at the
+   five corners (largest errors 0.71, 1.40, 1.03, 1.63 and 0.62 mV at tt, ss_cold,
+   ff_hot, ss_hot and ff_cold), and pair stayed within 1.75 mV. The record at tt missed
+   one pulse, a 0.108 V pulse 1.87 us after a 1.06 V one: the 32-clock walk began at its
+   foot and was stretched by the other cell's reset, so the handoff again left C_H above
+   the top. A walk's window of the last pump plus two samples did not change that.
+3. Resets wait for any track, not only an arm's. Record misses: 0, 2, 1, 0 and 2 at tt,
+   ss_cold, ff_hot, ss_hot and ff_cold. The misses at ff_cold and ff_hot were walks at
+   32 clocks racing a small pulse 1.7 to 1.8 us after a large one.
+4. Walk also when the other cell sees the input below vth. At first a walk could start in
+   the two early samples, before the handoff's samples had cleared the parked flag, so a
+   cell walked every few clocks as long as the other cell saw the input low: 36 to 62
+   misses. With walks held off until the early samples are in: 0, 2, 0, 0 and 1.
+5. Only two timed walks. Misses 1, 2, 1, 0 and 1. At tt, ff_hot and ff_cold a 0.19 V
+   pulse 1.97 us after a 1.04 V one was lost. At ss_cold a walk's handoff found the OTA
+   still on its high rail with the input a few mV above vth, so no sample in its track
+   was low and the cell unparked; the loop then caught up after rs opened, and that pump
+   was recorded as a 0.254 V peak. The other ss_cold miss was a pile summing to 1.88 V (above
+   that corner's supply in the model) whose top was read 10 mV high: a late arm's pump
+   reached the input just at the top, with the OTA still on its rail.
+6. Pump window after every handoff, and a run must outlast it by three samples. Misses 0
+   at all five corners. This is the design kept.
+
+## Results
+
+Model record with the design kept (`benches/record.py`, fits as above):
+
+| corner | misses | lost | max error | rms error |
+|---|---|---|---|---|
+| tt | 0 | 108 | 0.760 mV | 0.581 mV |
+| ss_cold | 0 | 107 | 1.519 mV | 1.278 mV |
+| ff_hot | 0 | 107 | 1.759 mV | 1.001 mV |
+| ss_hot | 0 | 106 | 1.680 mV | 1.387 mV |
+| ff_cold | 0 | 108 | 2.153 mV | 0.635 mV |
+
+The model bench of the CI run of 07494a3, with the old controller and the same fits, lost
+1563, 1541, 1585, 1594 and 1554 pulses at tt, ss_cold, ff_hot, ss_hot and ff_cold, and its
+largest and rms errors were within 0.005 mV of these, since unpiled pulses are captured as
+before.

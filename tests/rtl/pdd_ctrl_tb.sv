@@ -40,7 +40,7 @@ module pdd_ctrl_tb;
   logic [3:0] last_code [2] = '{EMPTY, EMPTY};
   int         empty_run [2] = '{0, 0};
   int         track_run [2] = '{0, 0};
-  bit         arming [2] = '{1'b0, 1'b0};
+  int         walks [2] = '{0, 0};
   int         pk_fnd_rises = 0;
   int         closings = 0;
   int         normal_rises = 0;
@@ -105,6 +105,12 @@ module pdd_ctrl_tb;
     clocks(4);
   endtask
 
+  // armed, and past the handoff's early samples and pump window
+  task automatic expect_armed(input int c, input int limit, input string what);
+    expect_code(c, ARMED, limit, what);
+    clocks(dut.EARLY_CLOCKS + dut.PUMP_CLOCKS);
+  endtask
+
   // event of n samples of pk low, leaving the helper just after pk rises
   task automatic pk_event(input int c, input int n);
     set_pk(c, 1'b0);
@@ -146,6 +152,22 @@ module pdd_ctrl_tb;
     at = code(c) == TRACK ? cycle : -1;
   endtask
 
+  // clocks from a parked cell's handoff to its timed walk: the walk's wait, the end of the
+  // handoff's window, or the second high sample after a pump that tail_arm ends, whichever
+  // comes last
+  function automatic int walk_due(input int wait_clocks, input int limit, input int pump);
+    int due;
+    due = wait_clocks;
+    if (dut.EARLY_CLOCKS + limit + 1 > due) due = dut.EARLY_CLOCKS + limit + 1;
+    if (pump + 4 > due) due = pump + 4;
+    return due;
+  endfunction
+
+  // window of a walk's handoff after a pump of pump samples
+  function automatic int walk_limit(input int pump);
+    return pump + 2 < dut.PUMP_CLOCKS ? pump + 2 : dut.PUMP_CLOCKS;
+  endfunction
+
   task automatic power_on();
     monitor_on = 1'b0;
     rst_n = 1'b0;
@@ -162,6 +184,34 @@ module pdd_ctrl_tb;
   task automatic expect_capture(input int c, input int rises, input string what);
     expect_code(c, HELD, 2 * dut.PUMP_CLOCKS + 8, {what, ": held"});
     check(valid && pk_fnd_rises == rises + 1, $sformatf("%s: one pk_fnd pulse (%0d)", what, pk_fnd_rises - rises));
+  endtask
+
+  task automatic hold_cell_0(input string name);
+    power_on();
+    expect_armed(0, 20, {name, ": cell 0 armed"});
+    pk_event(0, 6);
+    expect_code(0, HELD, 5, {name, ": cell 0 held"});
+  endtask
+
+  // Cell 1 arms on a tail and makes its timed walks, each with the longest pump that is no
+  // event. Gives the cycle of the last handoff.
+  task automatic park_past_walks(input string name, output int handoff);
+    int walk_at, second, pump, limit, due;
+    pump = 2;
+    limit = dut.PUMP_CLOCKS;
+    tail_arm(1, pump, 1'b0, 5, walk_at, handoff);
+    for (int walk = 0; walk < dut.TIMED_WALKS; walk++) begin
+      due = walk_due(dut.WALK_CLOCKS << walk, limit, pump);
+      limit = walk_limit(pump);
+      pump = limit + dut.QUALIFY_CLOCKS - 1;
+      tail_arm(1, pump, 1'b0, due + 4, walk_at, second);
+      check(walk_at >= 0 && walk_at - handoff == due,
+            $sformatf("%s: walk %0d, %0d clocks after the handoff (%0d)", name, walk + 1, due, walk_at - handoff));
+      check(second >= 0, $sformatf("%s: walk %0d hands off", name, walk + 1));
+      handoff = second;
+    end
+    clocks(dut.QUALIFY_CLOCKS + 4);
+    check(code(1) == ARMED, {name, ": parked after the timed walks"});
   endtask
 
   vth_recovery_check recovery (.vth_clocks(dut.VTH_CLOCKS), .clk, .rs, .wg);
@@ -197,9 +247,9 @@ module pdd_ctrl_tb;
           bad_settle++;
         if (last_code[c] == TRACK && now != TRACK && now != EMPTY && track_run[c] < dut.TRACK_CLOCKS)
           bad_track++;
-        // a reset waits while the other cell is empty or arming
+        // a reset waits while the other cell is empty or tracking
         if (now == RELEASING && !last_code[c][1] && !last_code[c][3] && !test_window
-            && (last_code[1 - c] == EMPTY || (last_code[1 - c] == TRACK && arming[1 - c]))) bad_reset++;
+            && (last_code[1 - c] == EMPTY || last_code[1 - c] == TRACK)) bad_reset++;
         // one pk_fnd pulse for each capture, shortly before it
         if (now == CLOSING && last_code[c][2] && !test_window) begin
           closings++;
@@ -208,8 +258,7 @@ module pdd_ctrl_tb;
       end
     end
     for (int c = 0; c < 2; c++) begin
-      if (code(c) == TRACK && last_code[c] == EMPTY) arming[c] = 1'b1;
-      else if (code(c) != TRACK) arming[c] = 1'b0;
+      if (code(c) == TRACK && last_code[c] == ARMED) walks[c]++;
       empty_run[c] = rst_n && code(c) == EMPTY ? empty_run[c] + 1 : 0;
       track_run[c] = rst_n && code(c) == TRACK ? track_run[c] + 1 : 0;
       last_code[c] = rst_n ? code(c) : EMPTY;
@@ -227,7 +276,7 @@ module pdd_ctrl_tb;
 
   // tests
   initial begin
-    int         taken, rises, count, first, second, handoff, walk_at, wait_clocks, due, pump;
+    int         taken, rises, count, first, second, handoff, walk_at, due, pump, crossings, walked;
     int         refresh_at [$];
     int         handoff_at [$];
     logic [3:0] seen [$];
@@ -315,7 +364,9 @@ module pdd_ctrl_tb;
     check(code(1) == TRACK && taken <= 1, $sformatf("cell 1 tracks once cell 0 is held (%0d)", taken));
     expect_code(1, ARMED, dut.TRACK_CLOCKS + 1, "cell 1 armed");
 
-    // three low samples are a peak on a clean arm
+    // three low samples after the pump window are a peak on a clean arm
+    clocks(dut.EARLY_CLOCKS + dut.PUMP_CLOCKS);
+    check(code(1) == ARMED, "a clean arm stays armed through its window");
     rises = pk_fnd_rises;
     pk_event(1, dut.QUALIFY_CLOCKS);
     expect_capture(1, rises, "three low samples");
@@ -432,8 +483,9 @@ module pdd_ctrl_tb;
     // alternation
     wait_code(0, ARMED, 20, taken);
     check(code(0) == ARMED && code(1) == EMPTY, "cell 0 takes its turn");
+    clocks(dut.EARLY_CLOCKS + dut.PUMP_CLOCKS);
     pk_event(0, 6);
-    expect_code(1, ARMED, 20, "cell 1 takes its turn");
+    expect_armed(1, 20, "cell 1 takes its turn");
     pk_event(1, 6);
     expect_code(1, HELD, 5, "cell 1 held");
     pulse_read();
@@ -490,16 +542,15 @@ module pdd_ctrl_tb;
 
     // Both cells fill, cell 1 first. A short force_write releases both on one clock, so
     // both settle together and the turn picks cell 1.
-    expect_code(0, ARMED, 10, "turn: cell 0 armed");
-    clocks(4);
+    expect_armed(0, 10, "turn: cell 0 armed");
     pk_event(0, 6);
     expect_code(0, HELD, 5, "turn: cell 0 held");
-    expect_code(1, ARMED, 20, "turn: cell 1 armed");
+    expect_armed(1, 20, "turn: cell 1 armed");
     pk_event(1, 6);
     expect_code(1, HELD, 5, "turn: cell 1 held");
     pulse_read();
     pulse_reset();
-    expect_code(0, ARMED, 30, "turn: cell 0 armed again");
+    expect_armed(0, 30, "turn: cell 0 armed again");
     pk_event(0, 6);
     expect_code(0, HELD, 5, "turn: both cells held, cell 1 first");
     test_window = 1'b1;
@@ -566,9 +617,9 @@ module pdd_ctrl_tb;
     // read edge against the push of the second cell
     for (int delay = 0; delay <= 140; delay += 10) begin
       power_on();
-      expect_code(0, ARMED, 20, "cell 0 armed");
+      expect_armed(0, 20, "cell 0 armed");
       pk_event(0, 6);
-      expect_code(1, ARMED, 20, "cell 1 armed");
+      expect_armed(1, 20, "cell 1 armed");
       set_pk(1, 1'b0);
       repeat (8) @(posedge clk);
       #5;
@@ -592,26 +643,22 @@ module pdd_ctrl_tb;
     end
 
     // A cell armed on a falling tail sees pk low at its handoff while C_H catches up with
-    // the input. A low run up to the pump limit is no event and parks the cell, one sample
-    // more is a peak. pk falls at the track's start or only for the last sample before it.
+    // the input. A low run that outlasts the window by the qualifying samples is a peak, a
+    // shorter one is the pump and parks the cell. pk falls at the track's start or only for
+    // the last sample before it.
     for (int late_sample = 0; late_sample <= 1; late_sample++)
-      for (int samples = 0; samples <= dut.PUMP_CLOCKS + 1; samples++) begin
+      for (int samples = 0; samples <= dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS; samples++) begin
         string name;
         name = $sformatf("tail arm, pk low %0s and %0d samples after", late_sample ? "before the handoff"
                                                                                   : "from the track", samples);
-        power_on();
-        expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
-        pk_event(0, 6);
-        expect_code(0, HELD, 5, {name, ": cell 0 held"});
+        hold_cell_0(name);
         rises = pk_fnd_rises;
         count = closings;
         tail_arm(1, samples, late_sample, 5, walk_at, handoff);
         check(handoff >= 0, {name, ": cell 1 arms at once"});
-        if (samples <= dut.PUMP_CLOCKS) begin
-          next_track(1, dut.WALK_CLOCKS + samples + 8, walk_at);
-          // A walk starts only on two high samples, which reach the state machine through
-          // the two-flop synchroniser, so a long pump delays it.
-          due = samples + 4 > dut.WALK_CLOCKS ? samples + 4 : dut.WALK_CLOCKS;
+        if (samples < dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS) begin
+          due = walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, samples);
+          next_track(1, due + 8, walk_at);
           check(pk_fnd_rises == rises && closings == count, {name, ": no pk_fnd, no capture"});
           check(walk_at - handoff == due, $sformatf("%s: parked, walks %0d clocks after the handoff (%0d)",
                                                     name, due, walk_at - handoff));
@@ -627,82 +674,149 @@ module pdd_ctrl_tb;
         check(code(0) == HELD, {name, ": cell 0 still held"});
       end
 
-    // A parked cell walks C_H down while the tail stays above vth, each wait twice the last.
-    // A walk's handoff allows the last pump plus two samples, never more than the pump limit.
-    power_on();
-    expect_code(0, ARMED, 20, "walk: cell 0 armed");
-    pk_event(0, 6);
-    expect_code(0, HELD, 5, "walk: cell 0 held");
+    // On a clean arm a low run that starts within the window must also outlast it by the
+    // qualifying samples, and a shorter one parks the cell. One that starts after the window
+    // is a peak after the qualifying samples.
+    for (int start = 0; start <= dut.PUMP_CLOCKS; start++)
+      for (int extra = 0; extra <= 1; extra++) begin
+        string name;
+        int    length;
+        bit    event_expected;
+        length = (start < dut.PUMP_CLOCKS ? dut.PUMP_CLOCKS : 0) + dut.QUALIFY_CLOCKS - 1 + extra;
+        event_expected = extra;
+        name = $sformatf("clean arm, %0d low samples from window sample %0d", length, start);
+        power_on();
+        next_track(0, 20, walk_at);
+        handoff = walk_at + dut.TRACK_CLOCKS;
+        // pk reaches the state machine three clocks after set_pk is called
+        while (cycle < handoff + dut.EARLY_CLOCKS + start - 3) clocks(1);
+        rises = pk_fnd_rises;
+        count = closings;
+        pk_event(0, length);
+        check(cycle > handoff, {name, ": pk falls after the handoff"});
+        if (event_expected) begin
+          expect_capture(0, rises, name);
+        end else begin
+          next_track(0, 4 * dut.WALK_CLOCKS, walk_at);
+          check(pk_fnd_rises == rises && closings == count, {name, ": no pk_fnd, no capture"});
+          check((walk_at >= 0) == (start < dut.PUMP_CLOCKS),
+                $sformatf("%s: %0s", name, start < dut.PUMP_CLOCKS ? "a pump, the cell walks" : "a glitch, no walk"));
+        end
+      end
+
+    // A parked cell walks C_H down on time, WALK_CLOCKS after its handoff and then twice that,
+    // never before its window ends. A walk's window is the last pump plus two samples, at
+    // most the pump limit, and the longest pump that is no event follows each walk. After
+    // the timed walks only the refresh comes, and its handoff below vth unparks the cell.
+    hold_cell_0("timed walks");
     rises = pk_fnd_rises;
     count = closings;
-    pump = 2;
-    tail_arm(1, pump, 1'b0, 5, walk_at, handoff);
-    for (int walk = 0; walk <= dut.WALK_DOUBLINGS + 1; walk++) begin
-      wait_clocks = dut.WALK_CLOCKS << (walk < dut.WALK_DOUBLINGS ? walk : dut.WALK_DOUBLINGS);
-      pump = pump + 2 < dut.PUMP_CLOCKS ? pump + 2 : dut.PUMP_CLOCKS;
-      tail_arm(1, pump, 1'b0, wait_clocks + 4, walk_at, second);
-      check(walk_at >= 0 && walk_at - handoff == wait_clocks,
-            $sformatf("walk %0d: %0d clocks after the handoff (%0d)", walk + 1, wait_clocks, walk_at - handoff));
-      clocks(pump + 4);
-      check(pk_fnd_rises == rises && closings == count && code(1) == ARMED,
-            $sformatf("walk %0d: pump of %0d samples is no event", walk + 1, pump));
-      handoff = second;
-    end
-    next_track(1, (dut.WALK_CLOCKS << dut.WALK_DOUBLINGS) + 4, walk_at);
-    check(walk_at >= 0, "walk: parked cell keeps walking at the longest wait");
-    expect_code(1, ARMED, 4 * dut.VTH_CLOCKS, "walk: handoff below vth");
-    next_track(1, 2 * (dut.WALK_CLOCKS << dut.WALK_DOUBLINGS), walk_at);
-    check(walk_at < 0 && code(1) == ARMED && pk_fnd_rises == rises, "walk: a handoff below vth unparks the cell");
+    park_past_walks("timed walks", handoff);
+    next_track(1, dut.REFRESH_CLOCKS + 8, walk_at);
+    check(walk_at - handoff == dut.REFRESH_CLOCKS,
+          $sformatf("timed walks: then only the refresh, %0d clocks after the handoff (%0d)",
+                    dut.REFRESH_CLOCKS, walk_at - handoff));
+    expect_code(1, ARMED, 4 * dut.VTH_CLOCKS, "timed walks: refresh handoff below vth");
+    check(pk_fnd_rises == rises && closings == count, "timed walks: no pk_fnd, no capture");
+    pulse_read();
+    pulse_reset();
+    expect_code(0, EMPTY, 10, "timed walks: cell 0 released");
+    next_track(1, dut.SETTLE_CLOCKS + 4 * dut.WALK_CLOCKS, walk_at);
+    check(walk_at < 0 && code(0) == EMPTY, "timed walks: the refresh unparked cell 1, no walk on cell 0's sight");
 
-    // a walk's pump one sample past its limit is an event, also at the pump limit's cap
+    // Past its timed walks a parked cell walks once the other cell, empty and settled, sees
+    // the input below vth, and that handoff unparks it. While that cell's pk stays low (the
+    // input above vth) the parked cell waits.
+    for (int sight_late = 0; sight_late <= 1; sight_late++) begin
+      string name;
+      name = sight_late ? "walk on sight, input above vth first" : "walk on sight";
+      hold_cell_0(name);
+      rises = pk_fnd_rises;
+      count = closings;
+      park_past_walks(name, handoff);
+      pk[0] = !sight_late;
+      pulse_read();
+      @(posedge clk);
+      #5;
+      reset = 1'b1;
+      wait_code(0, EMPTY, 4 * dut.RELEASE_CLOCKS, taken);
+      reset = 1'b0;
+      check(code(0) == EMPTY && code(1) == ARMED, {name, ": cell 0 released"});
+      first = cycle;
+      if (sight_late) begin
+        next_track(1, dut.SETTLE_CLOCKS + 4 * dut.WALK_CLOCKS, walk_at);
+        check(walk_at < 0 && code(0) == EMPTY, {name, ": no walk while cell 0's pk is low"});
+        set_pk(0, 1'b1);
+        first = cycle;
+        due = 4;  // two synchroniser flops, then two high samples
+      end else begin
+        due = dut.SETTLE_CLOCKS;
+      end
+      next_track(1, due + 4, walk_at);
+      check(walk_at - first == due, $sformatf("%s: walks %0d clocks after %0s (%0d)", name, due,
+                                             sight_late ? "pk rises" : "cell 0 empties", walk_at - first));
+      expect_code(1, ARMED, 4 * dut.VTH_CLOCKS, {name, ": handoff below vth"});
+      next_track(1, 8 * dut.WALK_CLOCKS, walk_at);
+      check(walk_at < 0 && code(1) == ARMED && code(0) == EMPTY, {name, ": unparked, no further walk"});
+      pk_event(1, dut.QUALIFY_CLOCKS);
+      expect_capture(1, rises, {name, ", next pulse"});
+      expect_code(0, ARMED, dut.TRACK_CLOCKS + 2 * dut.VTH_CLOCKS, {name, ": cell 0 arms"});
+    end
+
+    // a walk's pump that outlasts its window by the qualifying samples is an event, also at
+    // the pump limit's cap
     for (int last = 2; last <= dut.PUMP_CLOCKS; last += dut.PUMP_CLOCKS - 2) begin
       string name;
+      int    limit;
       name = $sformatf("walk after a pump of %0d", last);
-      power_on();
-      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
-      pk_event(0, 6);
-      expect_code(0, HELD, 5, {name, ": cell 0 held"});
+      hold_cell_0(name);
       rises = pk_fnd_rises;
       tail_arm(1, last, 1'b0, 5, walk_at, handoff);
-      pump = last + 3 < dut.PUMP_CLOCKS + 1 ? last + 3 : dut.PUMP_CLOCKS + 1;
-      tail_arm(1, pump, 1'b0, dut.WALK_CLOCKS + last + 8, walk_at, second);
+      limit = walk_limit(last);
+      pump = limit + dut.QUALIFY_CLOCKS;
+      tail_arm(1, pump, 1'b0, walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, last) + 4, walk_at, second);
       check(walk_at >= 0, {name, ": walk"});
       expect_capture(1, rises, $sformatf("%s: low run of %0d samples", name, pump));
     end
 
-    // pk falls a few clocks before a parked cell's walk is due, or just after it, and stays
-    // low: one capture whether or not the walk started. The decision at the walk's due edge
-    // reads the samples of two and three edges before.
-    for (int lead = 6; lead >= -1; lead--) begin
-      string name;
-      name = $sformatf("pk falls %0d clocks before a walk", lead);
-      power_on();
-      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
-      pk_event(0, 6);
-      expect_code(0, HELD, 5, {name, ": cell 0 held"});
-      rises = pk_fnd_rises;
-      tail_arm(1, 2, 1'b0, 5, walk_at, handoff);
-      due = handoff + dut.WALK_CLOCKS;
-      while (cycle < due - lead - 2) clocks(1);
-      set_pk(1, 1'b0);
-      repeat (dut.VTH_CLOCKS + dut.TRACK_CLOCKS + dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 6) @(posedge clk);
-      #7;
-      pk[1] = 1'b1;
-      expect_capture(1, rises, name);
-      clocks(20);
-      check(pk_fnd_rises == rises + 1 && code(0) == HELD && code(1) == HELD, {name, ": captured once"});
-    end
+    // pk falls a few clocks before a parked cell's first or second timed walk is due, or
+    // just after it, and stays low: one capture whether or not the walk started. The
+    // decision at the walk's due edge reads the samples of two and three edges before.
+    for (int walk = 0; walk < dut.TIMED_WALKS; walk++)
+      for (int lead = 6; lead >= -1; lead--) begin
+        string name;
+        int    limit;
+        name = $sformatf("pk falls %0d clocks before timed walk %0d", lead, walk + 1);
+        hold_cell_0(name);
+        rises = pk_fnd_rises;
+        tail_arm(1, 2, 1'b0, 5, walk_at, handoff);
+        limit = dut.PUMP_CLOCKS;
+        if (walk == 1) begin
+          tail_arm(1, 2, 1'b0, walk_due(dut.WALK_CLOCKS, limit, 2) + 4, walk_at, handoff);
+          limit = walk_limit(2);
+        end
+        due = handoff + walk_due(dut.WALK_CLOCKS << walk, limit, 2);
+        while (cycle < due - lead - 2) clocks(1);
+        set_pk(1, 1'b0);
+        repeat (dut.VTH_CLOCKS + dut.TRACK_CLOCKS + dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS + 6)
+          @(posedge clk);
+        #7;
+        pk[1] = 1'b1;
+        expect_capture(1, rises, name);
+        clocks(20);
+        check(pk_fnd_rises == rises + 1 && code(0) == HELD && code(1) == HELD, {name, ": captured once"});
+      end
 
-    // Reset of a read-out cell while the other cell is empty or arming: the reset waits for
+    // Reset of a read-out cell while the other cell is empty or tracking: the reset waits for
     // the other cell's handoff. The read of cell 1 follows cell 0's release by a sweep of
     // clocks, so the reset edge crosses cell 0's settling, its track and its handoff.
     for (int gap = 0; gap <= dut.SETTLE_CLOCKS + dut.TRACK_CLOCKS + 4; gap += 2) begin
       string name;
       name = $sformatf("reset %0d clocks into the other cell's release", gap);
       power_on();
-      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      expect_armed(0, 20, {name, ": cell 0 armed"});
       pk_event(0, 6);
-      expect_code(1, ARMED, 20, {name, ": cell 1 armed"});
+      expect_armed(1, 20, {name, ": cell 1 armed"});
       pk_event(1, 6);
       expect_code(1, HELD, 5, {name, ": cell 1 held"});
       pulse_read();
@@ -733,14 +847,16 @@ module pdd_ctrl_tb;
       expect_code(1, EMPTY, 10, {name, ": cell 1 empty"});
     end
 
-    // A walk next to the other cell's reset: the walk's rs falls only after vth's recovery.
-    for (int offset = 0; offset <= 10; offset++) begin
+    // The reset of a read-out cell stepped across the other cell's tail arm and first walk:
+    // it waits while that cell tracks, and the walk's rs falls only after vth's recovery.
+    crossings = 0;
+    for (int offset = 0; offset <= walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, 2) + dut.VTH_CLOCKS + 2; offset++) begin
       string name;
       name = $sformatf("reset %0d clocks after a tail arm", offset);
       power_on();
-      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      expect_armed(0, 20, {name, ": cell 0 armed"});
       pk_event(0, 6);
-      expect_code(1, ARMED, 20, {name, ": cell 1 armed"});
+      expect_armed(1, 20, {name, ": cell 1 armed"});
       pk_event(1, 6);
       expect_code(1, HELD, 5, {name, ": cell 1 held"});
       pulse_read();
@@ -752,26 +868,36 @@ module pdd_ctrl_tb;
       read = 1'b1;
       wait_code(1, READOUT, 6, taken);
       read = 1'b0;
+      walked = walks[0];
       tail_arm(0, 2, 1'b0, 30, walk_at, handoff);
       check(handoff >= 0, {name, ": cell 0 arms on the tail"});
       while (cycle < handoff + offset) clocks(1);
       @(posedge clk);
       #5;
       reset = 1'b1;
-      expect_code(1, RELEASING, 6, {name, ": cell 1 released"});
+      ok = 1'b0;
+      count = 0;
+      while (code(1) != RELEASING && count < 4 * dut.VTH_CLOCKS + 6) begin
+        clocks(1);
+        count++;
+        ok |= code(1) == HELD;
+      end
+      check(code(1) == RELEASING, {name, ": cell 1 released"});
+      if (ok) crossings++;
       reset = 1'b0;
-      next_track(0, 2 * dut.WALK_CLOCKS, walk_at);
-      check(walk_at >= 0, {name, ": cell 0 walks"});
+      while (cycle <= handoff + walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, 2)) clocks(1);
+      check(walks[0] == walked + 1, $sformatf("%s: cell 0 walks once (%0d)", name, walks[0] - walked));
       expect_code(0, ARMED, 4 * dut.VTH_CLOCKS, {name, ": cell 0 armed after its walk"});
       expect_code(1, EMPTY, 10, {name, ": cell 1 empty"});
     end
+    check(crossings > 0, $sformatf("%0d resets held back by a walk", crossings));
 
     // force_write with both cells held: test mode resets both, and the chosen cell arms
     // once vth has recovered
     power_on();
-    expect_code(0, ARMED, 20, "force_write over held cells: cell 0 armed");
+    expect_armed(0, 20, "force_write over held cells: cell 0 armed");
     pk_event(0, 6);
-    expect_code(1, ARMED, 20, "force_write over held cells: cell 1 armed");
+    expect_armed(1, 20, "force_write over held cells: cell 1 armed");
     pk_event(1, 6);
     expect_code(1, HELD, 5, "force_write over held cells: cell 1 held");
     test_window = 1'b1;
@@ -788,7 +914,7 @@ module pdd_ctrl_tb;
 
     // force_read of the armed cell with the other cell held, which test mode resets
     power_on();
-    expect_code(0, ARMED, 20, "force_read over a held cell: cell 0 armed");
+    expect_armed(0, 20, "force_read over a held cell: cell 0 armed");
     pk_event(0, 6);
     expect_code(0, HELD, 5, "force_read over a held cell: cell 0 held");
     expect_code(1, ARMED, 20, "force_read over a held cell: cell 1 armed");
@@ -808,7 +934,7 @@ module pdd_ctrl_tb;
       string name;
       name = $sformatf("refresh %0d clocks from a reset", offset);
       power_on();
-      expect_code(0, ARMED, 20, {name, ": cell 0 armed"});
+      expect_armed(0, 20, {name, ": cell 0 armed"});
       pk_event(0, 6);
       expect_code(1, ARMED, 20, {name, ": cell 1 armed"});
       handoff = cycle;
@@ -840,7 +966,7 @@ module pdd_ctrl_tb;
     test_window = 1'b1;
     tsel = 1'b0;
     force_write = 1'b1;
-    expect_code(0, ARMED, 30, "forced capture: force_write arms cell 0");
+    expect_armed(0, 30, "forced capture: force_write arms cell 0");
     rises = pk_fnd_rises;
     pk_event(0, 6);
     clocks(3);

@@ -213,9 +213,9 @@ module pdd_ctrl (
     // handoff, then twice that after the next, TIMED_WALKS in all, which leaves C_H within
     // a few tens of mV of a 500 ns tail's foot. Later walks would race the next pulse's
     // rise, so the cell then walks only once an empty, settled cell sees the input below
-    // vth, and its handoff then finds the input there. An armed cell that is not parked
-    // tracks every REFRESH_CLOCKS against upward leakage. Neither starts during an event
-    // or a pump.
+    // vth, and its handoff then finds the input there. Every armed cell tracks every
+    // REFRESH_CLOCKS against upward leakage. Neither starts during an event or before the
+    // pump window has closed.
     assign walk_last = WALK_FIRST << walk_level | 7'((1 << walk_level) - 1);
     assign walk    = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
                      && quiet && ((walk_level != WALKS_DONE && walk_count == walk_last) || below[1 - c]);

@@ -200,9 +200,10 @@ peak needs three low samples of pk taken after rs opened. After every handoff, a
 starts within the pump window (8 samples, or the last pump plus two after a walk) counts only
 once it outlasts the window by those three samples, so C_H catching up with a tail is never
 taken for a peak; such a cell is parked above the falling tail. A parked cell walks C_H down
-by tracking again, 8 and then 16 clocks after its handoffs, and after that once the other
-cell, empty and settled, sees the input below vth (arm-window note). An armed cell that is
-not parked tracks for the refresh every 4096 clocks. A released cell keeps its input switch
+by tracking again, once its pump window has closed and then 16 clocks after the next
+handoff, and after that once the other cell, empty and settled, sees the input below vth
+(arm-window note). Every armed, quiet cell also tracks every 4096 clocks, which refreshes
+C_H against leakage. A released cell keeps its input switch
 open while the other cell has an event in progress. The reset of a full cell kicks vth, so a
 read-out cell waits for its reset while the other cell is empty or tracking, and no cell
 lowers rs within 5 clocks after any rs rose or any track ended (vth-kick note).

@@ -149,8 +149,8 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | the same, once no other cell is writing | wg rises with rs still high (track), whatever the input | about 14 clocks |
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
 | pk low for at most the pump window after rs falls (8 samples, or the last pump plus two after a walk) | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
-| a parked cell, quiet | tracks again (walk) | 8 clocks after its handoff, 16 after the next, then once the other cell is empty, settled and sees the input below vth |
-| a cell armed, not parked, and quiet | tracks again (C_H refreshed to vth) | every 4096 clocks (82 us) |
+| a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), 16 clocks after the next handoff, then once the other cell is empty, settled and sees the input below vth |
+| a cell armed and quiet | tracks again (C_H refreshed) | every 4096 clocks (82 us) |
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none
 of the first two clocks after rs falls, whose samples were taken before. A low run that

@@ -30,12 +30,13 @@ Spectroscopy does (section III). Three rules keep a tail from being recorded.
   PUMP_CLOCKS samples counts as an event only once it outlasts that window by the three
   qualifying samples. A shorter run was the pump, and the cell is parked above a falling
   input.
-- Walk. A parked cell brings C_H down in place by tracking again, 8 clocks after its
-  handoff and 16 clocks after the next. The input only falls while a cell is parked, so a
+- Walk. A parked cell brings C_H down in place by tracking again, once its handoff's pump
+  window has closed (WALK_CLOCKS, but never inside the window) and 16 clocks after the
+  next handoff. The input only falls while a cell is parked, so a
   walk's window is the last pump plus two samples. After those two walks the cell walks
   only once the other cell, empty and settled, sees the input below vth, and that handoff
-  finds C_H at vth and unparks it. An armed cell that is not parked tracks every 4096
-  clocks against upward leakage.
+  finds C_H at vth and unparks it. Every armed, quiet cell also tracks every 4096 clocks
+  against upward leakage.
 
 The reset of a full cell now waits while the other cell is empty or tracking, so a walk is
 never stretched by vth's recovery, and every rs fall waits 5 clocks after any rs rise or

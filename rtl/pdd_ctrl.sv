@@ -210,7 +210,8 @@ module pdd_ctrl (
     // Walk
     // A parked cell that stays quiet after its handoff tracks again, which brings C_H down
     // to the input. The steep part of a tail is walked on time: WALK_CLOCKS after the
-    // handoff, then twice that after the next, TIMED_WALKS in all, which leaves C_H within
+    // handoff or once its pump window has closed, whichever is later, then twice
+    // WALK_CLOCKS after the next handoff, TIMED_WALKS in all, which leaves C_H within
     // a few tens of mV of a 500 ns tail's foot. Later walks would race the next pulse's
     // rise, so the cell then walks only once an empty, settled cell sees the input below
     // vth, and its handoff then finds the input there. Every armed cell tracks every

@@ -33,7 +33,7 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 + os0 os1 pk_fnd addr valid pdd_ctrl_bridge
 cadc out 0 3p
 
-.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(rs0) v(rs1) v(vth)
+.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(rs0) v(rs1) v(vth) v(pk_fnd)
 * ends with the last possible read's sample, at phase 600n
 .tran 0.5n 10.5u 0 4n
 .control
@@ -44,10 +44,9 @@ meas tran vth_peak max v(vth) from=1u to=10.5u
 let vth_kick_mv = (vth_peak - 0.25)*1e3
 echo "vth_kick_mv = $&vth_kick_mv"
 let os = v(os0) + v(os1)
-let wg = v(wg0) + v(wg1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata phase.dat v(src) v(out) os wg v(vth) v(rs0) v(rs1)
+wrdata phase.dat v(src) v(out) os v(wg0) v(wg1) v(pk_fnd) v(vth) v(rs0) v(rs1)
 .endc
 .end

@@ -6,21 +6,23 @@ import numpy as np
 
 from measure import MeasureError, add_sample_option, add_tolerance_option, command_parser, run_command
 from measure.peak import match_reads, pulse_row
-from measure.waveform import crossings, logic_edges, sample_reads, true_peaks
+from measure.waveform import crossings, flag_captures, logic_edges, sample_reads, true_peaks
 
-COLUMNS = ["src", "out", "os", "wg"]
-FIELDS = ["pulse", "peak_ns", "truth_v", "read_ns", "read_v", "error_mv", "miss", "arm_margin_ns"]
+COLUMNS = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
+FIELDS = [
+    "pulse", "peak_ns", "truth_v", "read_ns", "read_v", "error_mv", "miss", "arm_margin_ns",
+    "event", "event_ns",
+]
 
 
-def arm_margins(time, source, gate, peak_times, threshold, validation, vdd=None):
+def arm_margins(time, source, arms, peak_times, threshold, validation):
     """Time from the validated arm of the cell that takes each pulse to the pulse crossing vth.
 
-    The arm is the last wg rise before the pulse's own rising crossing of vth, validated
-    once the controller's first counted comparator sample after it has been taken. A cell
-    that arms only after the crossing gives a negative margin, and a pulse with no wg rise
-    since the previous peak gives None.
+    The arm is the last wg rise of either cell before the pulse's own rising crossing of
+    vth, validated once the controller's first counted comparator sample after it has been
+    taken. A cell that arms only after the crossing gives a negative margin, and a pulse
+    with no wg rise since the previous peak gives None.
     """
-    arms, _ = logic_edges(time, gate, vdd)
     rises = crossings(time, source, threshold, True)
     margins = []
     for index, peak in enumerate(peak_times):
@@ -41,7 +43,8 @@ def measure_pair(wave, sample_delay=440e-9, tolerance=4e-3, vdd=None, threshold=
     peak_times, peak_values = true_peaks(time, wave["src"])
     if not peak_times.size:
         raise MeasureError("src has no pulse")
-    margins = arm_margins(time, wave["src"], wave["wg"], peak_times, threshold, validation, vdd)
+    arms = np.sort(np.concatenate([logic_edges(time, wave[gate], vdd)[0] for gate in ("wg0", "wg1")]))
+    margins = arm_margins(time, wave["src"], arms, peak_times, threshold, validation)
     if all(margin is None for margin in margins):
         raise MeasureError("no pulse has a wg rise before it")
 
@@ -58,9 +61,19 @@ def measure_pair(wave, sample_delay=440e-9, tolerance=4e-3, vdd=None, threshold=
     for edge, value in extra:
         rows.append({"read_ns": edge * 1e9, "read_v": value, "miss": 1})
 
+    flags, captures, unclaimed, unflagged = flag_captures(
+        time, wave["pk_fnd"], (wave["wg0"], wave["wg1"]), vdd=vdd
+    )
+    for edge in unclaimed:
+        rows.append({"event": "pk_fnd rise without capture", "event_ns": edge * 1e9, "miss": 1})
+    for edge in unflagged:
+        rows.append({"event": "capture without pk_fnd rise", "event_ns": edge * 1e9, "miss": 1})
+
     figures = {
         "error_mv": float(np.abs(errors).max() * 1e3),
         "misses": sum(row["miss"] for row in rows),
+        "pk_fnd_rises": int(flags.size),
+        "captures": int(captures.size),
         "arm_margin_ns": min(margin for margin in margins if margin is not None) * 1e9,
     }
     return figures, rows

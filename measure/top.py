@@ -4,10 +4,10 @@ import argparse
 import sys
 
 from measure import MeasureError, add_sample_option, add_tolerance_option, command_parser, run_command
-from measure.waveform import sample_reads, true_peaks
+from measure.waveform import flag_captures, sample_reads, true_peaks
 
-COLUMNS = ["src", "out", "os"]
-FIELDS = ["pulse", "peak_ns", "truth_v", "read_ns", "read_v", "error_mv", "status"]
+COLUMNS = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
+FIELDS = ["pulse", "peak_ns", "truth_v", "read_ns", "read_v", "error_mv", "status", "event_ns"]
 
 
 def match_in_order(peak_times, peak_values, reads, lost=(), tolerance=4e-3):
@@ -66,10 +66,20 @@ def measure_top(wave, lost=(), sample_delay=440e-9, tolerance=4e-3, vdd=None):
     for edge, value in spurious:
         rows.append({"read_ns": edge * 1e9, "read_v": value, "status": "spurious"})
 
+    flags, captures, unclaimed, unflagged = flag_captures(
+        time, wave["pk_fnd"], (wave["wg0"], wave["wg1"]), vdd=vdd
+    )
+    for edge in unclaimed:
+        rows.append({"event_ns": edge * 1e9, "status": "pk_fnd rise without capture"})
+    for edge in unflagged:
+        rows.append({"event_ns": edge * 1e9, "status": "capture without pk_fnd rise"})
+
     errors = [abs(row["error_mv"]) for row in rows if row["status"] == "read"]
     figures = {
-        "misses": sum(row["status"] in ("missed", "spurious") for row in rows),
+        "misses": sum(row["status"] not in ("read", "lost") for row in rows),
         "pulses": len(peak_times),
+        "pk_fnd_rises": int(flags.size),
+        "captures": int(captures.size),
         "max_error_mv": float(max(errors, default=0.0)),
     }
     return figures, rows

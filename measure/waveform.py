@@ -144,6 +144,40 @@ def true_peaks(time, source, min_rise=0.050, spacing=200e-9):
     return np.array([t for t, _ in refined]), np.array([v for _, v in refined])
 
 
+def pair_flags(rises, captures, window=100e-9):
+    """Pair each rise of the peak flag with the first capture that follows it within the
+    window and is not yet paired. Returns the rises and the captures left without a partner.
+    """
+    events = sorted([(edge, 0) for edge in rises] + [(edge, 1) for edge in captures])
+    waiting, unclaimed, unflagged = [], [], []
+    for edge, kind in events:
+        if kind == 0:
+            waiting.append(edge)
+            continue
+        while waiting and edge - waiting[0] > window:
+            unclaimed.append(waiting.pop(0))
+        if waiting:
+            waiting.pop(0)
+        else:
+            unflagged.append(edge)
+    unclaimed += waiting
+    return np.array(sorted(unclaimed)), np.array(unflagged)
+
+
+def flag_captures(time, flag, gates, window=100e-9, vdd=None):
+    """Rises of the peak flag and captures (falling edges of any gate), paired as by
+    pair_flags. Returns the rises, the captures, and those left without a partner."""
+    rises, _ = logic_edges(time, flag, vdd)
+    captures = np.sort(np.concatenate([logic_edges(time, gate, vdd)[1] for gate in gates]))
+    late = rises[rises + window > time[-1]]
+    if late.size:
+        raise MeasureError(
+            f"the record ends at {time[-1] * 1e9:.1f} ns, within {window * 1e9:.0f} ns of "
+            f"the pk_fnd rise at {late[0] * 1e9:.1f} ns"
+        )
+    return (rises, captures, *pair_flags(rises, captures, window))
+
+
 def sample_reads(time, out, select, sample_delay, vdd=None):
     """Edge times and read values of every rising edge of the output select."""
     rising, falling = logic_edges(time, select, vdd)

@@ -15,7 +15,7 @@ from test_measure_signals import (
     write_wrdata,
 )
 
-NAMES = ["src", "out", "os", "wg"]
+NAMES = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
 BASELINE = 0.1
 PAIRS = [(1500, 1.3), (2500, 0.3), (8000, 0.3), (9000, 1.3)]
 
@@ -24,9 +24,9 @@ def pair_record(errors_mv, extra=()):
     """Two pairs 1 us apart, 1.3 then 0.3 V and 0.3 then 1.3 V, read with known errors."""
     record = Record(baseline=BASELINE)
     previous = 0
-    for peak, amplitude in PAIRS:
+    for index, (peak, amplitude) in enumerate(PAIRS):
         record.pulse(peak * NS, amplitude)
-        record.arm((previous + 200) * NS, (peak + 60) * NS)
+        record.arm((previous + 200) * NS, (peak + 60) * NS, cell=index % 2)
         previous = peak
     truths = record.peaks()
     for (time, truth), error, delay in zip(truths, errors_mv, [2500, 3000, 2500, 3000]):
@@ -95,7 +95,7 @@ def two_large_pulses(second_arm):
     record.pulse(1500 * NS, 1.3)
     record.pulse(3000 * NS, 1.3)
     record.arm(200 * NS, 1560 * NS)
-    record.arm(second_arm * NS, 3060 * NS)
+    record.arm(second_arm * NS, 3060 * NS, cell=1)
     record.read(4000 * NS, 1.3 + BASELINE)
     record.read(5000 * NS, 1.3 + BASELINE)
     return record
@@ -133,6 +133,61 @@ def test_a_record_without_an_arm_is_refused():
         measure_pair(record.columns())
 
 
+# pk_fnd against captures
+
+def test_every_capture_flagged_counts_no_miss():
+    record, _ = pair_record([1.0] * 4)
+    result, rows = measure_pair(record.columns())
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (4, 4, 0)
+    assert not any(row.get("event") for row in rows)
+
+
+def test_a_pk_fnd_rise_without_a_capture_is_a_miss():
+    record, _ = pair_record([1.0] * 4)
+    record.flag(5000 * NS)
+    result, rows = measure_pair(record.columns())
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (5, 4, 1)
+    assert result["error_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert rows[-1]["event"] == "pk_fnd rise without capture"
+    assert rows[-1]["event_ns"] == pytest.approx(5000, abs=0.1)
+
+
+def test_a_capture_without_a_pk_fnd_rise_is_a_miss():
+    record, _ = pair_record([1.0] * 4)
+    record.arm(4000 * NS, 4500 * NS, cell=1, flagged=False)
+    result, rows = measure_pair(record.columns())
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (4, 5, 1)
+    assert rows[-1]["event"] == "capture without pk_fnd rise"
+    assert rows[-1]["event_ns"] == pytest.approx(4500, abs=0.1)
+
+
+def test_a_capture_more_than_100_ns_after_its_rise_is_two_misses():
+    record, _ = pair_record([1.0] * 4)
+    record.flag(4300 * NS)
+    record.arm(4000 * NS, 4420 * NS, cell=1, flagged=False)
+    result, rows = measure_pair(record.columns())
+    assert result["misses"] == 2
+    assert [row["event"] for row in rows[-2:]] == [
+        "pk_fnd rise without capture", "capture without pk_fnd rise",
+    ]
+
+
+def test_two_captures_after_one_rise_are_a_miss():
+    record, _ = pair_record([1.0] * 4)
+    record.arm(10000 * NS, 10500 * NS, cell=0)
+    record.arm(10100 * NS, 10530 * NS, cell=1, flagged=False)
+    result, _ = measure_pair(record.columns())
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (5, 6, 1)
+
+
+def test_a_record_ending_within_100_ns_of_a_rise_is_refused():
+    record, _ = pair_record([1.0] * 4)
+    end = record.end()
+    record.flag(end - 80 * NS, width=20 * NS)
+    with pytest.raises(MeasureError, match="within 100 ns of the pk_fnd rise"):
+        measure_pair(record.columns(end=end))
+
+
 # command line
 
 def write_case(folder, errors, extra=()):
@@ -146,7 +201,9 @@ def test_command_prints_figures_and_writes_the_table(tmp_path):
     assert result.returncode == 0, result.stderr
     printed = figures(result)
     assert printed.pop("arm_margin_ns") > 0
-    assert printed == pytest.approx({"error_mv": 5.0, "misses": 3}, abs=0.01)
+    assert printed == pytest.approx(
+        {"error_mv": 5.0, "misses": 3, "pk_fnd_rises": 4, "captures": 4}, abs=0.01
+    )
 
     with open(tmp_path / "pair.csv") as stream:
         rows = list(csv.DictReader(stream))

@@ -10,6 +10,7 @@ import pytest
 
 from measure.waveform import (
     MeasureError,
+    flag_captures,
     logic_edges,
     read_waveform,
     sample_reads,
@@ -34,7 +35,8 @@ def crrc4(time, start, amplitude, tp=TP):
 
 
 class Record:
-    """A bench record drawn by hand: CR-RC^4 pulses on src, logic on os and pk, reads on out.
+    """A bench record drawn by hand: CR-RC^4 pulses on src, logic on os, pk, wg0, wg1 and
+    pk_fnd, reads on out.
 
     Logic edges are 1 ns ramps centred on the given time, and every corner of the drawn
     signals is a sample, so edges and reads are exact.
@@ -49,7 +51,8 @@ class Record:
         self.select = [(0.0, 0.0)]
         self.comparator = [(0.0, VDD)]
         self.output = [(0.0, rest)]
-        self.gate = [(0.0, 0.0)]
+        self.arms = ([], [])
+        self.flags = []
 
     def pulse(self, peak_time, amplitude):
         self.pulses.append((peak_time - TP, amplitude))
@@ -78,10 +81,14 @@ class Record:
         self.toggle(self.comparator, fall, 0.0)
         self.toggle(self.comparator, rise, VDD)
 
-    def arm(self, rise, fall):
-        """wg high from rise to fall."""
-        self.toggle(self.gate, rise, VDD)
-        self.toggle(self.gate, fall, 0.0)
+    def arm(self, rise, fall, cell=0, flagged=True):
+        """wg of a cell high from rise to fall, a capture, flagged on pk_fnd 40 ns before it."""
+        self.arms[cell].append((rise, fall))
+        if flagged:
+            self.flag(fall - 40 * NS)
+
+    def flag(self, rise, width=60 * NS):
+        self.flags.append((rise, rise + width))
 
     def read(self, edge, value, width=560 * NS, sample=SAMPLE, slope=SLOPE):
         """os high from edge for width; out passes through value at edge + sample."""
@@ -96,8 +103,19 @@ class Record:
             (fall + EDGE / 2, self.rest),
         ]
 
+    def pulses_of(self, intervals):
+        points = [(0.0, 0.0)]
+        for rise, fall in sorted(intervals):
+            self.toggle(points, rise, VDD)
+            self.toggle(points, fall, 0.0)
+        return points
+
+    def logic(self):
+        gates = [self.pulses_of(arms) for arms in self.arms]
+        return [self.select, self.comparator, self.output, *gates, self.pulses_of(self.flags)]
+
     def end(self):
-        corners = [t for points in (self.select, self.comparator, self.output, self.gate) for t, _ in points]
+        corners = [t for points in self.logic() for t, _ in points]
         last_peak = max((start + TP for start, _ in self.pulses), default=0.0)
         return max(corners + [last_peak]) + 300 * NS
 
@@ -106,7 +124,7 @@ class Record:
         rng = np.random.default_rng(self.seed)
         grid = np.arange(self.step, end, self.step)
         grid = grid + rng.uniform(-0.3, 0.3, grid.size) * self.step
-        corners = [t for points in (self.select, self.comparator, self.output, self.gate) for t, _ in points]
+        corners = [t for points in self.logic() for t, _ in points]
         time = np.unique(np.r_[0.0, grid, corners, end])
         time = time[(time >= 0) & (time <= end)]
 
@@ -120,7 +138,9 @@ class Record:
             "pk": drawn(self.comparator),
             "out": drawn(self.output),
             "os": drawn(self.select),
-            "wg": drawn(self.gate),
+            "wg0": drawn(self.pulses_of(self.arms[0])),
+            "wg1": drawn(self.pulses_of(self.arms[1])),
+            "pk_fnd": drawn(self.pulses_of(self.flags)),
         }
 
 
@@ -389,3 +409,55 @@ def test_a_record_ending_before_the_sample_point_is_refused():
     columns = record.columns(end=1300 * NS)
     with pytest.raises(MeasureError, match="record ends"):
         sample_reads(columns["time"], columns["out"], columns["os"], SAMPLE)
+
+
+# pk_fnd against captures
+
+def flag_case(flags, captures, end=3000):
+    """pk_fnd rising at each time of flags (10 ns wide), wg0 and wg1 in turn falling at
+    each time of captures (ns)."""
+    record = Record()
+    for rise in flags:
+        record.flag(rise * NS, width=10 * NS)
+    for index, fall in enumerate(captures):
+        record.arm((fall - 300) * NS, fall * NS, cell=index % 2, flagged=False)
+    columns = record.columns(end=end * NS)
+    return flag_captures(columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]))
+
+
+@pytest.mark.parametrize(
+    "flags, captures, unclaimed, unflagged",
+    [
+        ([500, 1500], [540, 1599], [], []),
+        ([500, 1500], [540], [1500], []),
+        ([500], [540, 1540], [], [1540]),
+        ([500], [601], [500], [601]),
+        ([500], [540, 580], [], [580]),
+        ([500, 520], [540], [520], []),
+        ([], [], [], []),
+    ],
+    ids=["paired", "rise alone", "capture alone", "late capture", "two captures", "two rises", "none"],
+)
+def test_each_pk_fnd_rise_pairs_with_one_capture_within_100_ns(flags, captures, unclaimed, unflagged):
+    rises, falls, left, orphans = flag_case(flags, captures)
+    assert rises / NS == pytest.approx(flags, abs=0.01)
+    assert falls / NS == pytest.approx(captures, abs=0.01)
+    assert list(left / NS) == pytest.approx(unclaimed, abs=0.01)
+    assert list(orphans / NS) == pytest.approx(unflagged, abs=0.01)
+
+
+def test_captures_of_both_cells_count():
+    record = Record()
+    record.arm(100 * NS, 600 * NS, cell=0)
+    record.arm(700 * NS, 1200 * NS, cell=1)
+    columns = record.columns()
+    rises, falls, left, orphans = flag_captures(
+        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"])
+    )
+    assert falls / NS == pytest.approx([600, 1200], abs=0.01)
+    assert rises.size == 2 and not left.size and not orphans.size
+
+
+def test_a_record_ending_within_the_window_of_a_rise_is_refused():
+    with pytest.raises(MeasureError, match="within 100 ns of the pk_fnd rise at 2950.0 ns"):
+        flag_case([2950], [], end=3000)

@@ -14,19 +14,23 @@ from test_measure_signals import (
     write_wrdata,
 )
 
-NAMES = ["src", "out", "os"]
+NAMES = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
 AMPLITUDES = [0.8, 0.3, 1.3, 0.55, 1.05, 0.9]
 LOST = [3]
 
 
-def top_record(reads, extra=()):
-    """Six pulses 2 us apart.
+def top_record(reads, extra=(), captured=None):
+    """Six pulses 2 us apart, each captured by the cells in turn except those lost.
 
     reads lists (pulse, error in mV, edge after its peak in ns), extra lists (edge in ns, value).
     """
     record = Record(baseline=0.1)
+    captured = [i for i in range(len(AMPLITUDES)) if i not in LOST] if captured is None else captured
     for index, amplitude in enumerate(AMPLITUDES):
-        record.pulse((1500 + 2000 * index) * NS, amplitude)
+        peak = 1500 + 2000 * index
+        record.pulse(peak * NS, amplitude)
+        if index in captured:
+            record.arm((peak - 1000) * NS, (peak + 60) * NS, cell=captured.index(index) % 2)
     truths = record.peaks()
     events = [(edge * NS, value) for edge, value in extra]
     for pulse, error, after in reads:
@@ -51,7 +55,9 @@ CASES = {
 def test_every_free_pulse_read_in_order(errors, worst):
     record, _ = top_record(in_order(errors))
     result, rows = measure_top(record.columns(), lost=LOST)
-    assert result == pytest.approx({"misses": 0, "pulses": 6, "max_error_mv": worst}, abs=1e-3)
+    assert result == pytest.approx(
+        {"misses": 0, "pulses": 6, "pk_fnd_rises": 5, "captures": 5, "max_error_mv": worst}, abs=1e-3
+    )
     assert [row["status"] for row in rows] == ["read"] * 3 + ["lost"] + ["read"] * 2
     read_errors = [row["error_mv"] for row in rows if row["status"] == "read"]
     assert read_errors == pytest.approx([e for e in errors if e is not None], abs=1e-3)
@@ -108,13 +114,42 @@ def test_a_read_outside_tolerance_is_spurious_and_its_pulse_missed(error, misses
 def test_no_reads_at_all():
     record, _ = top_record([])
     result, _ = measure_top(record.columns(), lost=LOST)
-    assert result == {"misses": 5, "pulses": 6, "max_error_mv": 0.0}
+    assert result == {"misses": 5, "pulses": 6, "pk_fnd_rises": 5, "captures": 5, "max_error_mv": 0.0}
 
 
 def test_a_lost_index_beyond_the_record_is_refused():
     record, _ = top_record(in_order([0.5] * 6))
     with pytest.raises(MeasureError, match="--lost"):
         measure_top(record.columns(), lost=[6])
+
+
+# pk_fnd against captures
+
+def test_a_pk_fnd_rise_without_a_capture_is_a_miss():
+    record, _ = top_record(in_order([0.5, 1.0, -1.5, None, 2.0, 1.0]))
+    record.flag(7700 * NS)
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (6, 5, 1)
+    assert rows[-1]["status"] == "pk_fnd rise without capture"
+    assert rows[-1]["event_ns"] == pytest.approx(7700, abs=0.1)
+    assert [row["status"] for row in rows[:6]] == ["read"] * 3 + ["lost"] + ["read"] * 2
+
+
+def test_a_capture_without_a_pk_fnd_rise_is_a_miss():
+    record, _ = top_record(in_order([0.5, 1.0, -1.5, None, 2.0, 1.0]), captured=[0, 1, 2, 4])
+    record.arm(10500 * NS, 11560 * NS, cell=0, flagged=False)
+    result, rows = measure_top(record.columns(), lost=LOST)
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (4, 5, 1)
+    assert rows[-1]["status"] == "capture without pk_fnd rise"
+    assert rows[-1]["event_ns"] == pytest.approx(11560, abs=0.1)
+
+
+def test_a_rise_and_a_capture_further_apart_than_100_ns_are_two_misses():
+    record, _ = top_record(in_order([0.5, 1.0, -1.5, None, 2.0, 1.0]), captured=[0, 1, 2, 4])
+    record.arm(10500 * NS, 11600 * NS, cell=0, flagged=False)
+    record.flag(11450 * NS)
+    result, _ = measure_top(record.columns(), lost=LOST)
+    assert (result["pk_fnd_rises"], result["captures"], result["misses"]) == (5, 5, 2)
 
 
 # command line
@@ -128,7 +163,9 @@ def test_command_prints_figures_and_writes_the_table(tmp_path):
     write_case(tmp_path, in_order([-3.5, 1.0, 0.5, None, 1.5, 2.0]))
     result = run_command("top", tmp_path, "--lost", "3")
     assert result.returncode == 0, result.stderr
-    assert result.stdout.splitlines() == ["misses = 0", "pulses = 6", "max_error_mv = 3.5000"]
+    assert result.stdout.splitlines() == [
+        "misses = 0", "pulses = 6", "pk_fnd_rises = 5", "captures = 5", "max_error_mv = 3.5000",
+    ]
 
     with open(tmp_path / "top.csv") as stream:
         rows = list(csv.DictReader(stream))

@@ -7,7 +7,6 @@ arm-window edge cases through the whole circuit
 * maximum of the summed source waveform.
 
 .param tpeak=500n
-.param phase=0
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
 .func ramp(t0, a) {a*max(0, min(1, (time-t0)/1u))}
 
@@ -15,9 +14,10 @@ vdd vdd 0 {vdd}
 vsup bsup 0 {vdd}
 ibias bsup ibias 10u
 
-bsrc src 0 v = 0.2 + shaper({1.5u+phase}, 1.1) + shaper({2.8u+phase}, 1.1)
-+ + shaper({6.5u+phase}, 1.1) + shaper({7.8u+phase}, 0.1)
-+ + ramp(9.5u, 0.02) + shaper({12u+phase}, 1.1) + shaper({13.5u+phase}, 1.1)
+* cases whole read periods apart, each after the last one's tail has decayed
+bsrc src 0 v = 0.2 + shaper(1.5u, 1.1) + shaper(2.8u, 1.1)
++ + shaper(5.5u, 1.1) + shaper(6.8u, 0.1)
++ + ramp(8.5u, 0.02) + shaper(11u, 1.1) + shaper(12.5u, 1.1)
 rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k
@@ -35,17 +35,17 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 + os0 os1 pk_fnd addr valid pdd_ctrl_bridge
 cadc out 0 3p
 
-.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(rs0) v(rs1) v(pk0) v(pk1) v(pk_fnd) v(xdut.xcell0.hold) v(xdut.xcell1.hold) v(vth)
-.tran 0.5n 16.5u 0 4n
+.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(pk_fnd)
+* ends with the last read's sample, 440 ns after its os edge at 14.05 us
+.tran 0.5n 14.5u 0 4n
 .control
+* XSPICE cuts trtol to 1 in any deck with A devices; 7 is the default of the analog benches
 set xtrtol=7
 run
 let os = v(os0) + v(os1)
-let wg = v(wg0) + v(wg1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pair.dat v(src) v(out) os wg
-wrdata dbg.dat v(src) v(vth) v(xdut.xcell0.hold) v(xdut.xcell1.hold) v(wg0) v(rs0) v(pk0) v(wg1) v(rs1) v(pk1) v(pk_fnd) v(os0) v(os1) v(out)
+wrdata pair_margin.dat v(src) v(out) os v(wg0) v(wg1) v(pk_fnd)
 .endc
 .end

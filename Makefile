@@ -26,7 +26,7 @@ LAYOUT_DIR := $(BUILD)/layout
 
 SHELL := /bin/bash
 
-.PHONY: all test signoff phase-sweep cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
+.PHONY: all test signoff phase-sweep arm-sweep cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
 
 all: cosim
 
@@ -122,6 +122,28 @@ phase-sweep: cosim layout
 	mkdir -p $(BUILD)
 	set -o pipefail; signoff sim signoff/sweep.toml phase --corner $(CORNERS) --at phase=$(PHASES) \
 	  -j $(JOBS) --out $(BUILD)/phase-sweep | tee $(BUILD)/phase-sweep.log
+
+# two 1.3 V pulses through the whole circuit at every corner (bench arm of signoff/sweep.toml,
+# 70 runs of 4.5 us): spacing in 50 ns steps on a 0.2 V baseline, then the baseline in 10 mV
+# steps at 1.5 us; then the model at tt in Icarus, spacing in 10 ns steps. Writes the table
+# and plot under doc/ (ARM_RUN="words" names the run in them); needs matplotlib
+SPACINGS  ?= 1200n,1250n,1300n,1350n,1400n,1450n,1500n
+BASELINES ?= 0.17,0.18,0.19,0.2,0.21,0.22,0.23
+MODEL_SPACINGS ?= 1250:1500:10
+ARM_RUN   ?= a local run of make arm-sweep
+ARM_DIR   ?= $(BUILD)/arm-sweep
+arm-sweep: cosim layout
+	mkdir -p $(ARM_DIR)
+	set -o pipefail; status=0; \
+	signoff sim signoff/sweep.toml arm --corner $(CORNERS) --at spacing=$(SPACINGS) \
+	  -j $(JOBS) --out $(ARM_DIR)/spacing | tee $(ARM_DIR)/spacing.log || status=1; \
+	signoff sim signoff/sweep.toml arm --corner $(CORNERS) --at baseline=$(BASELINES) \
+	  -j $(JOBS) --out $(ARM_DIR)/baseline | tee $(ARM_DIR)/baseline.log || status=1; \
+	python3 benches/arm_sweep.py --runs $(ARM_DIR) --corners $(CORNERS) \
+	  --spacings $(SPACINGS) --baselines $(BASELINES) --model-spacings $(MODEL_SPACINGS) \
+	  --jobs $(JOBS) --run-name "$(ARM_RUN)" \
+	  --csv doc/arm_sweep.csv --table doc/arm_sweep.md --plot doc/plots/arm_sweep.png || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(COSIM_DIR) $(RTL_DIR) $(LAYOUT_DIR) $(BUILD)/flow

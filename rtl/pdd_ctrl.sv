@@ -42,16 +42,18 @@ module pdd_ctrl (
   localparam int TIMED_WALKS    = 2;
   localparam int VTH_CLOCKS     = 5;
 
-  localparam logic [2:0]  SETTLE_LAST  = 3'(SETTLE_CLOCKS - 1);
+  // one count per cell times every phase, so each phase fits in its 4 bits
+  localparam logic [3:0]  COUNT_LAST   = 4'd15;
+  localparam logic [3:0]  SETTLE_LAST  = 4'(SETTLE_CLOCKS - 1);
+  localparam logic [3:0]  RELEASE_LAST = 4'(RELEASE_CLOCKS - 1);
+  localparam logic [3:0]  TRACK_LAST   = 4'(TRACK_CLOCKS - 1);
+  localparam logic [3:0]  EARLY_DONE   = 4'(EARLY_CLOCKS);
+  localparam logic [3:0]  WINDOW_END   = 4'(EARLY_CLOCKS + PUMP_CLOCKS);
+  localparam logic [3:0]  WALK_FIRST   = 4'(WALK_CLOCKS - 1);
+  localparam logic [3:0]  WALK_SECOND  = 4'(2 * WALK_CLOCKS - 1);
   localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
-  localparam logic [3:0]  PUMP_LAST    = 4'(PUMP_CLOCKS);
   localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + QUALIFY_CLOCKS);
-  localparam logic [1:0]  RELEASE_LAST = 2'(RELEASE_CLOCKS - 1);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
-  localparam logic [1:0]  TRACK_LAST   = 2'(TRACK_CLOCKS - 1);
-  localparam logic [1:0]  EARLY_DONE   = 2'(EARLY_CLOCKS);
-  localparam logic [6:0]  WALK_FIRST   = 7'(WALK_CLOCKS - 1);
-  localparam logic [1:0]  WALKS_DONE   = 2'(TIMED_WALKS);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
 
   typedef enum logic [2:0] {
@@ -157,18 +159,11 @@ module pdd_ctrl (
     localparam logic ID = 1'(c);
 
     cell_state_t state, state_next;
-    logic [2:0]  settle_count, settle_next;
-    logic [3:0]  low_count, low_next, limit_reg, limit_next, run_reg, run_next;
-    logic [1:0]  release_count, release_next;
+    logic [3:0]  count, count_next, low_count, low_next;
     logic [11:0] refresh_count, refresh_next;
-    logic [1:0]  early_count, early_next;
-    logic [1:0]  track_count, track_next;
-    logic [6:0]  walk_count, walk_next, walk_last;
     logic [1:0]  walk_level, level_next;
-    logic        early, in_window, track_done, walk, refresh, late_next, parked_next;
-    logic        pumped_reg, pumped_next;
-    logic [3:0]  window_count, window_next;
-    logic        late_reg, parked_reg;
+    logic        early, in_window, track_done, walk_due, walk, refresh;
+    logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
     logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
@@ -177,7 +172,7 @@ module pdd_ctrl (
     assign selected     = tsel_sync == ID;
     assign arm_this     = arm[c];
     assign popped       = pop && fifo_head == ID;
-    assign release_done = release_count == RELEASE_LAST && !in_event[1 - c];
+    assign release_done = count >= RELEASE_LAST && !in_event[1 - c];
     assign peak         = state == ARMED && pk_now && qualified[c];
     assign quiet        = pk_now && pk_last && low_count == 0;
     assign stay         = state_next == state;
@@ -189,7 +184,7 @@ module pdd_ctrl (
     // current flowing through the reset switch into vth, up to M1's largest current.
     // When rs then opens the loop is not at its rail unless vin was that far above vth.
     // TRACK ends after TRACK_CLOCKS, and not within vth's recovery.
-    assign track_done = track_count == TRACK_LAST && vth_quiet;
+    assign track_done = count >= TRACK_LAST && vth_quiet;
 
     // Pump window
     // The synchronised pk of the last TRACK clock and of the first EARLY_CLOCKS ARMED
@@ -198,14 +193,13 @@ module pdd_ctrl (
     // with it, at M1's largest current if the loop sat at its rail. An OTA that rested on
     // its high rail can also reach the input only after rs has opened, with pk high until
     // then. So after every handoff a low run that starts within the window, the next
-    // limit samples, counts as an event only once it outlasts the window by the qualifying
-    // three samples, so that the loop has left its rail before the peak that it takes; if
-    // pk rises sooner it was the pump, and the cell is parked above a falling input. The window
-    // is PUMP_CLOCKS, longer than the slowest corner's pump, except after a walk: the
-    // input only falls while a cell is parked, so a walk's pump is no longer than the
-    // last one, and its window is that pump plus two samples.
-    assign early     = state == ARMED && early_count != EARLY_DONE;
-    assign in_window = state == ARMED && !early && window_count != limit_reg;
+    // PUMP_CLOCKS samples, counts as an event only once it outlasts the window by the
+    // qualifying three samples, so that the loop has left its rail before the peak that it
+    // takes; if pk rises sooner it was the pump, and the cell is parked above a falling
+    // input. The window is longer than the slowest corner's pump, walks included, since a
+    // walk's pump is set by the OTA leaving its high rail as much as by the tail.
+    assign early     = state == ARMED && count < EARLY_DONE;
+    assign in_window = state == ARMED && !early && count < WINDOW_END;
 
     // Walk
     // A parked cell that stays quiet after its handoff tracks again, which brings C_H down
@@ -217,9 +211,10 @@ module pdd_ctrl (
     // vth, and its handoff then finds the input there. Every armed cell tracks every
     // REFRESH_CLOCKS against upward leakage. Neither starts during an event or before the
     // pump window has closed.
-    assign walk_last = WALK_FIRST << walk_level | 7'((1 << walk_level) - 1);
+    assign walk_due = (walk_level == 2'd0 && count >= WALK_FIRST)
+                      || (walk_level == 2'd1 && count >= WALK_SECOND);
     assign walk    = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
-                     && quiet && ((walk_level != WALKS_DONE && walk_count == walk_last) || below[1 - c]);
+                     && quiet && (walk_due || below[1 - c]);
     assign refresh = state == ARMED && normal && !early && !in_window && !late_reg && quiet
                      && refresh_count == REFRESH_LAST;
 
@@ -231,7 +226,7 @@ module pdd_ctrl (
     assign release_start[c] = release_now;
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
-    assign ready[c]    = state == EMPTY && settle_count == SETTLE_LAST;
+    assign ready[c]    = state == EMPTY && count >= SETTLE_LAST;
     assign below[c]    = ready[c] && pk_now && pk_last;
 
     assign qualified[c]  = qualified_reg;
@@ -253,7 +248,7 @@ module pdd_ctrl (
           EMPTY:
             if (vth_quiet && cap_held == '0) begin
               if (force_sync) state_next = CLOSING;
-              else if (write_sync && settle_count == SETTLE_LAST) state_next = TRACK;
+              else if (write_sync && count >= SETTLE_LAST) state_next = TRACK;
             end
           TRACK:
             if (force_sync) state_next = CLOSING;
@@ -302,36 +297,21 @@ module pdd_ctrl (
 
     // counters and flags
     always_comb begin
-      settle_next  = '0;
-      release_next = '0;
+      count_next   = '0;
       low_next     = '0;
       refresh_next = '0;
-      early_next   = '0;
-      track_next   = '0;
-      walk_next    = '0;
-      window_next  = '0;
 
-      if (stay && state == EMPTY)
-        settle_next = settle_count == SETTLE_LAST ? settle_count : settle_count + 3'd1;
+      if (stay)
+        count_next = count == COUNT_LAST ? count : count + 4'd1;
 
-      if (stay && state == RELEASING)
-        release_next = release_count == RELEASE_LAST ? release_count : release_count + 2'd1;
-
-      if (stay && state == TRACK)
-        track_next = track_count == TRACK_LAST ? track_count : track_count + 2'd1;
-
-      if (stay && state == ARMED) begin
-        early_next   = early_count == EARLY_DONE ? early_count : early_count + 2'd1;
-        walk_next    = walk_count == walk_last ? walk_count : walk_count + 7'd1;
+      if (stay && state == ARMED)
         refresh_next = refresh_count == REFRESH_LAST ? refresh_count : refresh_count + 12'd1;
-        window_next  = early || !in_window ? window_count : window_count + 4'd1;
-      end
 
       if (stay && state == ARMED && !early && !pk_now)
         low_next = low_count == PUMPED ? low_count : low_count + 4'd1;
 
       qualified_next = stay && state == ARMED && !early && !pk_now
-                       && low_next > (late_reg ? limit_reg + QUALIFIED - 4'd1 : QUALIFIED - 4'd1);
+                       && low_next >= (late_reg ? PUMPED : QUALIFIED);
 
       // late: a low run that may be the pump, until pk rises or the run outlasts the window
       if (state_next != ARMED)                late_next = 1'b0;
@@ -348,42 +328,25 @@ module pdd_ctrl (
       // parked: set when a pump ends, cleared when a window ends with no low sample
       if (state_next != ARMED && state_next != TRACK)          parked_next = 1'b0;
       else if (state == ARMED && !early && late_reg && pk_now) parked_next = 1'b1;
-      else if (in_window && window_next == limit_reg && !pumped_next)
+      else if (in_window && count_next == WINDOW_END && !pumped_next)
                                                                parked_next = 1'b0;
       else                                                     parked_next = parked_reg;
 
-      // pump limit of the next handoff, and the length of the last pump
-      if (state == ARMED && walk)
-        limit_next = run_reg + 4'd2 < PUMP_LAST ? run_reg + 4'd2 : PUMP_LAST;
-      else if (state_next == TRACK && state != TRACK)
-        limit_next = PUMP_LAST;
-      else
-        limit_next = limit_reg;
-
-      run_next = (state == ARMED && !early && late_reg && pk_now) ? low_count : run_reg;
-
-      // each walk doubles the next wait; an arm from empty or an unparked cell starts over
-      if (!parked_next)                       level_next = '0;
-      else if (walk && walk_level != WALKS_DONE) level_next = walk_level + 2'd1;
-      else                                    level_next = walk_level;
+      // timed walks so far; an arm from empty or an unparked cell starts over
+      if (!parked_next)                          level_next = '0;
+      else if (walk && walk_level != 2'(TIMED_WALKS)) level_next = walk_level + 2'd1;
+      else                                       level_next = walk_level;
     end
 
     always_ff @(posedge clk or negedge arst_n)
       if (!arst_n) begin
         state         <= EMPTY;
         pk_last       <= 1'b0;
-        settle_count  <= '0;
+        count         <= '0;
         low_count     <= '0;
-        release_count <= '0;
         refresh_count <= '0;
-        early_count   <= '0;
-        track_count   <= '0;
-        walk_count    <= '0;
         walk_level    <= '0;
-        window_count  <= '0;
         pumped_reg    <= 1'b0;
-        limit_reg     <= PUMP_LAST;
-        run_reg       <= '0;
         late_reg      <= 1'b0;
         parked_reg    <= 1'b0;
         qualified_reg <= 1'b0;
@@ -396,18 +359,11 @@ module pdd_ctrl (
       end else begin
         state         <= state_next;
         pk_last       <= pk_now;
-        settle_count  <= settle_next;
+        count         <= count_next;
         low_count     <= low_next;
-        release_count <= release_next;
         refresh_count <= refresh_next;
-        early_count   <= early_next;
-        track_count   <= track_next;
-        walk_count    <= walk_next;
         walk_level    <= level_next;
-        window_count  <= window_next;
         pumped_reg    <= pumped_next;
-        limit_reg     <= limit_next;
-        run_reg       <= run_next;
         late_reg      <= late_next;
         parked_reg    <= parked_next;
         qualified_reg <= qualified_next;

@@ -163,9 +163,9 @@ module pdd_ctrl_tb;
     return due;
   endfunction
 
-  // window of a walk's handoff after a pump of pump samples
+  // window of a walk's handoff after a pump of pump samples: as long as any other
   function automatic int walk_limit(input int pump);
-    return pump + 2 < dut.PUMP_CLOCKS ? pump + 2 : dut.PUMP_CLOCKS;
+    return dut.PUMP_CLOCKS;
   endfunction
 
   task automatic power_on();
@@ -705,8 +705,8 @@ module pdd_ctrl_tb;
       end
 
     // A parked cell walks C_H down on time, WALK_CLOCKS after its handoff and then twice that,
-    // never before its window ends. A walk's window is the last pump plus two samples, at
-    // most the pump limit, and the longest pump that is no event follows each walk. After
+    // never before its window ends. A walk's window is PUMP_CLOCKS like any other, and the
+    // longest pump that is no event follows each walk. After
     // the timed walks only the refresh comes, and its handoff below vth unparks the cell.
     hold_cell_0("timed walks");
     rises = pk_fnd_rises;
@@ -763,8 +763,8 @@ module pdd_ctrl_tb;
       expect_code(0, ARMED, dut.TRACK_CLOCKS + 2 * dut.VTH_CLOCKS, {name, ": cell 0 arms"});
     end
 
-    // a walk's pump that outlasts its window by the qualifying samples is an event, also at
-    // the pump limit's cap
+    // a walk's pump that outlasts its window by the qualifying samples is an event, after a
+    // short and a long pump
     for (int last = 2; last <= dut.PUMP_CLOCKS; last += dut.PUMP_CLOCKS - 2) begin
       string name;
       int    limit;

@@ -3,8 +3,9 @@ arm-window edge cases through the whole circuit
 .include cells/ullpeak.spice
 .include benches/pdd_ctrl.inc
 * two 1.3 V pulses 1.3 us apart; a 0.3 V pulse 1.3 us after a 1.3 V one; two 1.3 V
-* pulses 1.5 us apart on a baseline raised from 0.2 to 0.22 V. The truth is each local
-* maximum of the summed source waveform.
+* pulses 1.5 us apart on a baseline raised from 0.2 to 0.22 V, then a 20 mV wiggle that
+* stays 10 mV below vth and must not be read. The truth is each local maximum of the summed
+* source waveform.
 
 .param tpeak=500n
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
@@ -17,7 +18,7 @@ ibias bsup ibias 10u
 * cases whole read periods apart, each after the last one's tail has decayed
 bsrc src 0 v = 0.2 + shaper(1.5u, 1.1) + shaper(2.8u, 1.1)
 + + shaper(5.5u, 1.1) + shaper(6.8u, 0.1)
-+ + ramp(8.5u, 0.02) + shaper(11u, 1.1) + shaper(12.5u, 1.1)
++ + ramp(8.5u, 0.02) + shaper(11u, 1.1) + shaper(12.5u, 1.1) + shaper(15.5u, 0.02)
 rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k
@@ -36,8 +37,8 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 cadc out 0 3p
 
 .save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(pk_fnd)
-* ends with the last read's sample, 440 ns after its os edge at 14.05 us
-.tran 0.5n 14.5u 0 4n
+* ends where a read of the wiggle would be sampled, 440 ns after the os edge at 16.05 us
+.tran 0.5n 16.5u 0 4n
 .control
 * XSPICE cuts trtol to 1 in any deck with A devices; 7 is the default of the analog benches
 set xtrtol=7

@@ -139,6 +139,7 @@ def score_pair(truths, reads, flags, captures):
 
 def model_run(folder, spacing_ns, baseline):
     name = f"spacing_{spacing_ns:g}"
+    folder = Path(folder).resolve()
     plusargs = ["+log=pair.log", f"+spacing_ns={spacing_ns}", f"+baseline={baseline}"]
     status, output = run_icarus("pair", "pair_tb", SOURCES, folder / name, plusargs, timeout=600)
     log = folder / name / "pair.log"

@@ -32,8 +32,7 @@ Spectroscopy does (section III). Three rules keep a tail from being recorded.
   input.
 - Walk. A parked cell brings C_H down in place by tracking again, once its handoff's pump
   window has closed (WALK_CLOCKS, but never inside the window) and 16 clocks after the
-  next handoff. The input only falls while a cell is parked, so a
-  walk's window is the last pump plus two samples. After those two walks the cell walks
+  next handoff. After those two walks the cell walks
   only once the other cell, empty and settled, sees the input below vth, and that handoff
   finds C_H at vth and unparks it. Every armed, quiet cell also tracks every 4096 clocks
   against upward leakage.
@@ -56,7 +55,8 @@ end of a track.
 Each design was run on bench pair_margin (two 1.3 V pulses 1.3 us apart, a 0.3 V pulse 1.3
 us after a 1.3 V one, two 1.3 V pulses 1.5 us apart on a 0.22 V baseline) with `signoff
 sim` on the extracted pdh, and on the model's 10,000-pulse record (`benches/record.py`)
-with the fits of the extracted cell at each corner from the CI run of 07494a3.
+with the fits of the extracted cell at each corner that `signoff sim` of the model bench
+made on commit 07494a3.
 
 1. Handoff and a pump window after a late arm only, with walks every 12 clocks. At tt the
    0.3 V pulse was lost: a walk started while it rose slowly above the parked C_H, before
@@ -83,7 +83,15 @@ with the fits of the extracted cell at each corner from the CI run of 07494a3.
    that corner's supply in the model) whose top was read 10 mV high: a late arm's pump
    reached the input just at the top, with the OTA still on its rail.
 6. Pump window after every handoff, and a run must outlast it by three samples. Misses 0
-   at all five corners. This is the design kept.
+   at all five corners.
+7. The arm-window sweep of that stage's predecessor (commit 611a943, a walk's window the last
+   pump plus two samples) lost the second pulse at ss_hot with a 0.21 V baseline. The
+   second walk's reset had kicked vth, the OTA left its high rail late, and the handoff
+   pumped for 60 ns after a pump of 15 ns before it, so the pump was taken for a peak at
+   0.258 V. A walk's pump is set by the OTA's recovery as much as by the tail, so every
+   window is now PUMP_CLOCKS long. The cell's settle, release, track, early, window and
+   walk timing share one 4-bit count, which took the controller from 874 to 606 cells.
+   This is the design kept.
 
 ## Results
 
@@ -91,13 +99,13 @@ Model record with the design kept (`benches/record.py`, fits as above):
 
 | corner | misses | lost | max error | rms error |
 |---|---|---|---|---|
-| tt | 0 | 108 | 0.760 mV | 0.581 mV |
-| ss_cold | 0 | 107 | 1.519 mV | 1.278 mV |
-| ff_hot | 0 | 107 | 1.759 mV | 1.001 mV |
-| ss_hot | 0 | 106 | 1.680 mV | 1.387 mV |
-| ff_cold | 0 | 108 | 2.153 mV | 0.635 mV |
+| tt | 0 | 96 | 0.760 mV | 0.581 mV |
+| ss_cold | 0 | 95 | 1.519 mV | 1.278 mV |
+| ff_hot | 0 | 93 | 1.759 mV | 1.001 mV |
+| ss_hot | 0 | 95 | 1.680 mV | 1.387 mV |
+| ff_cold | 0 | 94 | 2.153 mV | 0.635 mV |
 
-The model bench of the CI run of 07494a3, with the old controller and the same fits, lost
+That model bench run of 07494a3, with the old controller and the same fits, lost
 1563, 1541, 1585, 1594 and 1554 pulses at tt, ss_cold, ff_hot, ss_hot and ff_cold, and its
 largest and rms errors were within 0.005 mV of these, since unpiled pulses are captured as
 before.

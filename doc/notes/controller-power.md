@@ -26,3 +26,14 @@ Against the specification the sum still holds: the transistors' 371 uA at tt wit
 controller's 253 uA is 624 uA against 720 uA, where the architecture expected about 510 uA.
 The specification's row counts the transistors only (row supply_current); the controller's
 share is listed beside it in the README and the datasheet.
+
+## Arming on the tail
+
+The arm on the tail (arm-window note) added a track phase, the pump window and the walks.
+Its first cut, with a counter for each phase, reported 792 uW (440 uA) and 874 cells,
+which with the transistors' 366 uA would have put the block above 720 uA. The cell's
+settle, release, track, early, window and walk timing now share one 4-bit count, and
+`signoff sim signoff/ullpeak.toml flow` on commit 4c3f706 reports 622 uW (346 uA) for
+606 cells, 103 of them registers, with setup slack 8.58 ns and hold slack 0.29 ns at the
+slow corner. With bench top's 366 uA at tt the block draws about 712 uA against 720 uA, so
+the margin that the clock gating of the controller is to win back is now small.

@@ -109,3 +109,26 @@ That model bench run of 07494a3, with the old controller and the same fits, lost
 1563, 1541, 1585, 1594 and 1554 pulses at tt, ss_cold, ff_hot, ss_hot and ff_cold, and its
 largest and rms errors were within 0.005 mV of these, since unpiled pulses are captured as
 before.
+
+Whole circuit, extracted pdh, `signoff sim` on commit 4c3f706 (largest error of any read, in
+mV; no run had a miss, and every pk_fnd rise had its capture):
+
+| bench | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| pair_margin | 0.68 | 1.44 | 1.02 | 1.63 | 1.03 |
+| pair | 0.81 | 1.55 | 1.31 | 1.75 | 1.55 |
+| top | 0.62 | 1.49 | 1.23 | 1.54 | 1.28 |
+
+Bench pair_margin also holds a wiggle that stays 10 mV below vth after the last case, and no
+corner read it. Bench pair's 0.3 V pulse 1.5 us after a 1.3 V one now reads 1.3 to 1.6 mV
+low (0.1 mV before), because its cell is parked at about 0.275 V and the pulse rises above
+that only near its top, where the loop has less time to leave the OTA's high rail.
+
+`make arm-sweep` ran the pair on transistors at the five corners with the spacing from 1.2
+to 1.5 us in 50 ns steps on a 0.2 V baseline, and at 1.5 us with the baseline from 0.17 to
+0.23 V in 10 mV steps, and on the model at tt with the spacing from 1.25 to 1.5 us in 10 ns
+steps. Every pulse of every run was read, within 1.45 mV on transistors and 0.76 mV on the
+model (`doc/arm_sweep.md`, plot `doc/plots/arm_sweep.png`; the model's runs were made again
+by the table script after a fix of its run folder, with the same controller). The 70
+transistor runs took 19.4 CPU-minutes. The pair row now holds over the whole swept window,
+1.2 to 1.5 us and 0.17 to 0.23 V.

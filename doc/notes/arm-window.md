@@ -120,9 +120,9 @@ mV; no run had a miss, and every pk_fnd rise had its capture):
 | top | 0.62 | 1.49 | 1.23 | 1.54 | 1.28 |
 
 Bench pair_margin also holds a wiggle that stays 10 mV below vth after the last case, and no
-corner read it. Bench pair's 0.3 V pulse 1.5 us after a 1.3 V one now reads 1.3 to 1.6 mV
-low (0.1 mV before), because its cell is parked at about 0.275 V and the pulse rises above
-that only near its top, where the loop has less time to leave the OTA's high rail.
+corner read it. Against `signoff sim` of bench pair on commit 07494a3 (old controller), no
+read of pair moved by more than 0.46 mV (the 1.3 V pulse 1.5 us after a 0.3 V one at
+ff_hot, -0.43 mV against -0.89 mV).
 
 `make arm-sweep` ran the pair on transistors at the five corners with the spacing from 1.2
 to 1.5 us in 50 ns steps on a 0.2 V baseline, and at 1.5 us with the baseline from 0.17 to

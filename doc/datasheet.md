@@ -79,6 +79,12 @@ over the five corners, extracted pdh, `make phase-sweep` on commit 79fb651), so 
 controller never lets a cell leave vth then (see the handshake below). A stiffer vth source
 only shrinks the kick; one above 1 kOhm is not covered.
 
+Two pulses are each read within 4 mV of the true peak of their sum from 1.2 us apart, and
+at 1.5 us apart with the baseline anywhere from 0.17 to 0.23 V against vth at 0.25 V, at
+every corner (`make arm-sweep` on commit 4c3f706, extracted pdh; the curve is below). The
+next cell arms on the first pulse's tail, so the window does not depend on the tail
+falling below vth. Bench pair_margin holds the edge cases in CI.
+
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
 (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -20 C, low).
@@ -201,6 +207,13 @@ The record's errors at tt: the unpiled pulses of the 10,000-pulse Poisson record
 the model cells and pdd_ctrl (bench `model`; rms 0.58 mV, largest 0.76 mV).
 
 ![record errors](plots/record_errors.png)
+
+Two 1.3 V pulses swept in spacing on a 0.2 V baseline and in baseline at 1.5 us spacing,
+each read's error against the true peak of the sum (`make arm-sweep` on commit 4c3f706:
+extracted pdh at the five corners, and the model at tt in 10 ns steps of spacing; table in
+`doc/arm_sweep.md`). The shaded band is the 4 mV limit.
+
+![arm window](plots/arm_sweep.png)
 
 The drawn pdh cell (`layout/pdh.tcl`, `make layout-png`): 80.5 x 241.9 um. The two hold capacitor units lie
 along the bottom, the OTA's compensation capacitors and the 0.65 pF on hold above them, then

@@ -16,7 +16,10 @@ from icarus import IcarusError, run_icarus  # noqa: E402
 from measure.waveform import pair_flags  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = ["model/pair_tb.sv", "model/pdh_model.sv", "model/shaper.sv", "rtl/pdd_ctrl.sv"]
+SOURCES = [
+    "model/pair_tb.sv", "model/pdd_model_pair.sv", "model/daq_grid.sv", "model/pdh_model.sv",
+    "model/shaper.sv", "rtl/pdd_ctrl.sv",
+]
 TOLERANCE_MV = 4.0
 WINDOW_NS = 100.0
 FIELDS = [

@@ -9,7 +9,7 @@ from pathlib import Path
 from icarus import IcarusError, run_icarus
 
 CTRL = "rtl/pdd_ctrl.sv"
-MODEL = ["model/pdh_model.sv", "model/shaper.sv"]
+MODEL = ["model/pdd_model_pair.sv", "model/pdh_model.sv", "model/shaper.sv"]
 CHECK = "tests/rtl/vth_recovery_check.sv"
 
 # name, top, sources

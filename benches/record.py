@@ -17,7 +17,10 @@ from verilator import VerilatorError, run_verilator  # noqa: E402
 from measure import MeasureError, write_table  # noqa: E402
 from measure.record import FIELDS, parse_record, score_record  # noqa: E402
 
-SOURCES = ["model/record_tb.sv", "model/pdh_model.sv", "model/shaper.sv", "rtl/pdd_ctrl.sv"]
+SOURCES = [
+    "model/record_tb.sv", "model/pdd_model_pair.sv", "model/daq_grid.sv", "model/pdh_model.sv",
+    "model/shaper.sv", "rtl/pdd_ctrl.sv",
+]
 SIMULATORS = {"verilator": run_verilator, "icarus": run_icarus}
 
 

@@ -4,10 +4,7 @@
 
 module record_tb;
 
-  localparam real PERIOD_NS   = 20.0;
   localparam real RATE_HZ     = 200.0e3;
-  localparam real GRID_NS     = 1000.0;
-  localparam real SAMPLE_NS   = 440.0;
   localparam real VTH         = 0.25;
   localparam real SPELL_LEAK  = 100.0;  // V/s, the droop row's 100 mV/ms
 
@@ -19,51 +16,18 @@ module record_tb;
   string log_name = "record.log";
 
   // controller and cells
-  logic       clk = 1'b0;
-  logic       rst_n;
-  logic       read = 1'b0;
-  logic       reset = 1'b0;
+  logic       clk, rst_n, read, reset;
   logic [1:0] pk, wi, wg, rs, os;
   logic       pk_fnd, addr, valid;
-  real        vin, vth, vout0, vout1, hold0, hold1, pdd_out;
-
-  assign vth = VTH;
+  real        vin, pdd_out;
+  int         reads;
 
   shaper_source source (.vin(vin));
 
-  pdh_model cell0 (
-      .vin(vin), .vth(vth), .wi(wi[0]), .wg(wg[0]), .rs(rs[0]), .os(os[0]),
-      .pk(pk[0]), .vout(vout0), .hold(hold0)
+  pdd_model_pair #(.VTH(VTH)) pair (
+      .vin, .rst_n, .read, .reset, .tsel(1'b0), .force_write(1'b0), .force_read(1'b0),
+      .clk, .pk, .wi, .wg, .rs, .os, .pk_fnd, .addr, .valid, .pdd_out
   );
-
-  pdh_model cell1 (
-      .vin(vin), .vth(vth), .wi(wi[1]), .wg(wg[1]), .rs(rs[1]), .os(os[1]),
-      .pk(pk[1]), .vout(vout1), .hold(hold1)
-  );
-
-  pdd_ctrl ctrl (
-      .clk(clk), .rst_n(rst_n), .read(read), .reset(reset),
-      .tsel(1'b0), .force_write(1'b0), .force_read(1'b0),
-      .pk(pk), .wi(wi), .wg(wg), .rs(rs), .os(os),
-      .pk_fnd(pk_fnd), .addr(addr), .valid(valid)
-  );
-
-  // The 3 pF ADC input keeps the last selected output while no cell drives it.
-  initial pdd_out = VTH;
-  always @(os or vout0 or vout1)
-    if (os[0]) pdd_out = vout0;
-    else if (os[1]) pdd_out = vout1;
-
-  // clock rising at 5 ns as in the whole-circuit bench
-  initial begin
-    #5;
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2);
-      clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
 
   initial begin
     rst_n = 1'b0;
@@ -167,53 +131,17 @@ module record_tb;
   initial begin
     wait (ready);
     wait_until(spell_from_ns);
-    leak_saved[0]       = cell0.leak_v_per_s;
-    leak_saved[1]       = cell1.leak_v_per_s;
-    cell0.leak_v_per_s  = SPELL_LEAK;
-    cell1.leak_v_per_s  = SPELL_LEAK;
+    leak_saved[0]       = pair.cell0.leak_v_per_s;
+    leak_saved[1]       = pair.cell1.leak_v_per_s;
+    pair.cell0.leak_v_per_s  = SPELL_LEAK;
+    pair.cell1.leak_v_per_s  = SPELL_LEAK;
     $fdisplay(log_file, "spell %.3f %.3f", spell_from_ns, spell_to_ns);
     wait_until(spell_to_ns + 5.0e3);
-    cell0.leak_v_per_s = leak_saved[0];
-    cell1.leak_v_per_s = leak_saved[1];
+    pair.cell0.leak_v_per_s = leak_saved[0];
+    pair.cell1.leak_v_per_s = leak_saved[1];
   end
 
-  // DAQ: read on a 1 MHz grid while valid is high, sample 440 ns after the output select
-  // rises, reset at 600 ns
-  int reads = 0;
-
-  initial begin
-    real tick, selected;
-    forever begin
-      tick = ($floor($realtime / GRID_NS) + 1.0) * GRID_NS;
-      wait_until(tick);
-      if (valid === 1'b1) begin
-        read = 1'b1;
-        selected = -1.0;
-
-        // os changes only on a rising clock edge; polling there avoids a fork per read,
-        // which Icarus does not free
-        for (int edges = 0; edges < 15 && selected < 0.0; edges++) begin
-          @(posedge clk);
-          #1;
-          if (os != 2'b00) selected = $realtime - 1.0;
-        end
-
-        wait_until(tick + 200.0);
-        read = 1'b0;
-        if (selected < 0.0) begin
-          $fdisplay(log_file, "none %.3f", tick);
-        end else begin
-          wait_until(selected + SAMPLE_NS);
-          $fdisplay(log_file, "read %.3f %0d %.6f %b", $realtime, addr, pdd_out, os);
-        end
-        reads++;
-        wait_until(tick + 600.0);
-        reset = 1'b1;
-        wait_until(tick + 700.0);
-        reset = 1'b0;
-      end
-    end
-  end
+  daq_grid daq (.clk, .valid, .os, .addr, .pdd_out, .log_file, .read, .reset, .reads);
 
   // run
   initial begin

@@ -13,7 +13,7 @@ module pdd_logic_tb;
   // within each sequence lie at least 100 mV apart.
   localparam real MATCH_V = 0.020;
 
-  logic       clk = 1'b0;
+  logic       clk;
   logic       rst_n = 1'b0;
   logic       read = 1'b0;
   logic       reset = 1'b0;
@@ -22,38 +22,11 @@ module pdd_logic_tb;
   logic       force_read = 1'b0;
   logic [1:0] pk, wi, wg, rs, os;
   logic       pk_fnd, addr, valid;
-  real        vin, vth, vout0, vout1, hold0, hold1, pdd_out;
-
-  assign vth = VTH;
+  real        vin, pdd_out;
 
   shaper_source source (.vin(vin));
 
-  pdh_model cell0 (
-      .vin(vin), .vth(vth), .wi(wi[0]), .wg(wg[0]), .rs(rs[0]), .os(os[0]),
-      .pk(pk[0]), .vout(vout0), .hold(hold0)
-  );
-
-  pdh_model cell1 (
-      .vin(vin), .vth(vth), .wi(wi[1]), .wg(wg[1]), .rs(rs[1]), .os(os[1]),
-      .pk(pk[1]), .vout(vout1), .hold(hold1)
-  );
-
-  pdd_ctrl ctrl (.*);
-
-  initial pdd_out = VTH;
-  always @(os or vout0 or vout1)
-    if (os[0]) pdd_out = vout0;
-    else if (os[1]) pdd_out = vout1;
-
-  initial begin
-    #5;
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2);
-      clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
+  pdd_model_pair #(.VTH(VTH)) cells (.*);
 
   // bookkeeping
   int passed = 0;
@@ -90,7 +63,7 @@ module pdd_logic_tb;
   int empty_clocks [2] = '{0, 0};
 
   function automatic bit ref_ready(input int c);
-    return ref_free[c] && empty_clocks[c] >= ctrl.SETTLE_CLOCKS;
+    return ref_free[c] && empty_clocks[c] >= cells.ctrl.SETTLE_CLOCKS;
   endfunction
 
   function automatic int next_arm();
@@ -257,7 +230,7 @@ module pdd_logic_tb;
     check_armed($sformatf("%s on the baseline", name));
   endtask
 
-  vth_recovery_check recovery (.vth_clocks(ctrl.VTH_CLOCKS), .clk, .rs, .wg);
+  vth_recovery_check recovery (.vth_clocks(cells.ctrl.VTH_CLOCKS), .clk, .rs, .wg);
 
   // pk_fnd pulses against captures outside test mode: each capture follows one pulse
   int         fnd_rises = 0;
@@ -462,7 +435,7 @@ module pdd_logic_tb;
         end
       join
       foreach (walk_times[i])
-        if (walk_times[i] > reset_at - ctrl.VTH_CLOCKS * PERIOD_NS && walk_times[i] < reset_at + ctrl.VTH_CLOCKS * PERIOD_NS)
+        if (walk_times[i] > reset_at - cells.ctrl.VTH_CLOCKS * PERIOD_NS && walk_times[i] < reset_at + cells.ctrl.VTH_CLOCKS * PERIOD_NS)
           crossings++;
       wait_until(first + 2500.0);
       drain(name);
@@ -554,8 +527,8 @@ module pdd_logic_tb;
     // refresh of an armed cell against upward leakage at the droop row's limit
     armed_within(3000.0, "refresh");
     slot = ref_armed;
-    cell0.leak_v_per_s = SPELL_LEAK;
-    cell1.leak_v_per_s = SPELL_LEAK;
+    cells.cell0.leak_v_per_s = SPELL_LEAK;
+    cells.cell1.leak_v_per_s = SPELL_LEAK;
     refreshes = 0;
     #1ms;
     check(refreshes >= 12, $sformatf("refresh: %0d refresh pulses in 1 ms", refreshes));
@@ -563,8 +536,8 @@ module pdd_logic_tb;
     peak = $realtime + 2000.0;
     source.add_pulse(peak, 0.1);
     note_capture(peak, "refresh 0.3 V after 1 ms");
-    cell0.leak_v_per_s = 0.0;
-    cell1.leak_v_per_s = 0.0;
+    cells.cell0.leak_v_per_s = 0.0;
+    cells.cell1.leak_v_per_s = 0.0;
     wait_until(peak + 1000.0);
     drain("refresh");
 
@@ -599,8 +572,8 @@ module pdd_logic_tb;
     vin_top = vin;
     wait_until(peak + 1000.0);
     check(wg == 2'b10 && !valid, "force_write: cell 1 still armed after its peak, nothing queued");
-    check(hold1 - vin_top <= MATCH_V && vin_top - hold1 <= MATCH_V,
-          $sformatf("force_write: cell 1 holds %.4f V, truth %.4f V", hold1, vin_top));
+    check(cells.hold1 - vin_top <= MATCH_V && vin_top - cells.hold1 <= MATCH_V,
+          $sformatf("force_write: cell 1 holds %.4f V, truth %.4f V", cells.hold1, vin_top));
     first = vin_top;
     force_read = 1'b1;
     wait (os != 2'b00);

@@ -135,7 +135,10 @@ make test
 
 One bench at one corner while designing: `signoff sim signoff/ullpeak.toml peak --corner ss_cold`.
 The sweep of the DAQ's read grid across an arm, which CI does not run, is
-`make phase-sweep` (bench phase of `signoff/sweep.toml`, 16 phases at five corners).
+`make phase-sweep` (bench phase of `signoff/sweep.toml`, 16 phases at five corners). The
+sweep of two pulses' spacing and baseline, also outside CI, is `make arm-sweep` (bench arm
+of `signoff/sweep.toml` at five corners and the model at tt; it writes `doc/arm_sweep.md`
+and its plot).
 
 ## What stays open
 
@@ -147,7 +150,9 @@ The sweep of the DAQ's read grid across an arm, which CI does not run, is
 
 Every row of the specification is met at all five corners in the run above, and every row,
 cell and fault of the specification is built. Not run in CI: the phase sweep (`make
-phase-sweep`, run once at five corners, vth-kick note).
+phase-sweep`, run once at five corners, vth-kick note) and the arm sweep (`make arm-sweep`,
+run once on commit 4c3f706, arm-window note). The arm pump's aim of 10 mV is missed at
+ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 
 ## Sign-off
 
@@ -172,8 +177,8 @@ item the listed fault.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `ota`, `rectifier`, `comparator`, `outsel`, `bias`, and the levels above, `pdh` and `ullpeak` |
 | `rtl/` | `pdd_ctrl.sv` and its d_cosim wrapper |
-| `model/` | `pdh_model.sv`, the real-number model of one cell, `shaper.sv`, the record's pulse source, `record_tb.sv`, the 10,000-pulse record, and `builtin_fit.py`, which writes the model's built-in typical fit from a fit file |
-| `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and the command benches: `loopgain.py` (both loops broken at the OTA input gates), `model.py` (block runs, fit, agreement and record), `logic.py` (the controller's testbenches and reset test in Icarus); `tester.sp` uses the test pins through the real pdd_ctrl |
+| `model/` | `pdh_model.sv`, the real-number model of one cell, `shaper.sv`, the record's pulse source, `pdd_model_pair.sv` (two model cells with pdd_ctrl) and `daq_grid.sv` (the 1 MHz DAQ), `record_tb.sv`, the 10,000-pulse record, `pair_tb.sv`, one pulse pair for `make arm-sweep`, and `builtin_fit.py`, which writes the model's built-in typical fit from a fit file |
+| `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and the command benches: `loopgain.py` (both loops broken at the OTA input gates), `model.py` (block runs, fit, agreement and record), `logic.py` (the controller's testbenches and reset test in Icarus), `arm_sweep.py` (the spacing and baseline sweep of `make arm-sweep`); `tester.sp` uses the test pins through the real pdd_ctrl |
 | `measure/` | peak error, walk, misses, settling time and the record's score, read from the benches' output files |
 | `flow/` | pdd_ctrl's stock OpenROAD-flow-scripts run on sky130hd (`make flow`, bench `flow`) |
 | `tests/` | pytest tests of `measure`, of the loop break, the model fit and the bench runners, the controller's Icarus testbenches in `tests/rtl/`, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |

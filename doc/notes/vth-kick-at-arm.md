@@ -56,3 +56,14 @@ misread in any run. The largest errors of the four pulses were:
 
 CI runs the phase that lost the 0.3 V pulse before the fix as the fourth pair of bench pair
 (1.3 V at 16.6 us, 0.3 V 1.5 us later, the read grid 400 ns after the first peak).
+
+## Phase sweep with the arm on the tail
+
+With the arm on the tail (arm-window note) the second cell arms right after the first
+capture, long before the read grid's reset of the first cell, and a reset now waits while
+the other cell tracks. `make phase-sweep` on commit e705a54 (80 runs, extracted pdh, no
+mismatch) read every pulse at every phase and corner, and every pk_fnd rise had its
+capture. The largest errors over the phases were 0.72 to 0.83 mV at tt, 1.43 to 1.58 mV at
+ss_cold, 0.97 to 1.12 mV at ff_hot, 1.63 to 1.70 mV at ss_hot and 1.51 to 1.57 mV at
+ff_cold, and bench phase printed an arm margin of about +940 ns. The sweep took 47.6
+CPU-minutes.

@@ -150,7 +150,7 @@ and its plot).
 
 Every row of the specification is met at all five corners in the run above, and every row,
 cell and fault of the specification is built. Not run in CI: the phase sweep (`make
-phase-sweep`, run once at five corners, vth-kick note) and the arm sweep (`make arm-sweep`,
+phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 

@@ -1,17 +1,9 @@
-// Controller of the two-cell peak detector and derandomizer. It arms the next empty
-// cell as soon as no cell is writing, whatever the input: the gate switch closes while
-// the reset switch still holds C_H at vth (TRACK), so the WRITE loop takes C_H over from
-// the reset switch at the input or at vth, whichever is higher, and then the reset switch
-// opens. A peak is a rising comparator output after at least three synchronised clocks
-// low, counting only samples taken after the reset switch opened. A cell armed on a tail
-// (pk low at the handoff) counts its pump, the time for C_H to catch up with the input, as
-// no event: its low run must outlast PUMP_CLOCKS to count. Such a cell parks above the
-// falling tail and walks C_H down in place (TRACK again) until an arm finds the input
-// below vth. The addresses of full cells wait in a two-deep FIFO for the DAQ's read and
-// reset handshakes, and the test pins take over the cell chosen by tsel. A reset dumps
-// the held charge into vth, so a read-out cell waits for its reset while the other cell
-// is still to arm, and no rs falls within vth's settling time after any rs edge that
-// moves charge into vth.
+// Controller of the two-cell peak detector and derandomizer. It arms the next empty cell as
+// soon as no cell is writing, handing C_H from the reset switch to the WRITE loop, and takes
+// a rising comparator output after three low samples as the peak, unless the low run was
+// only C_H catching up with the input after that handoff. A cell left above a falling tail
+// walks C_H down in place. Full cells' addresses wait in a two-deep FIFO for the DAQ's read
+// and reset handshakes, and the test pins take over the cell chosen by tsel.
 
 module pdd_ctrl (
     input  logic       clk,

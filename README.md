@@ -38,12 +38,11 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 086445e (`.ci/run` on a fresh clone with an empty HOME, which ran `make
-signoff` on both configurations; the commits after it change only the documents and their
-plots). That run took 9.2 minutes of wall time on 8 cores and 47.5 CPU-minutes (46.0 user,
-1.5 system), against 141.4 CPU-minutes for commit 07494a3 run the same way on the same
-machine. `.ci/run` prints both figures last and fails a run over 150 CPU-minutes, so that
-CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
+CI run of commit 872dc61 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+signoff` on both configurations; the commits after it change only the documents, their
+plots and a comment). That run took 9.8 minutes of wall time on 8 cores and 54.5
+CPU-minutes (52.9 user, 1.6 system). `.ci/run` prints both figures last and fails a run over
+150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
 no corner and stand under tt. The last column says what was simulated: the extracted pdh
@@ -53,61 +52,69 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 086445e; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 872dc61; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
-| peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.727 mV | 1.751 mV | 1.938 mV | extracted pdh, schematic bias |
-| peak_error_250ns | at most 4 mV (stretch) | 1.921 mV | 2.773 mV | 1.168 mV | 3.538 mV | 2.066 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8129 mV | 1.574 mV | 1.031 mV | 1.754 mV | 1.682 mV | extracted pdh, schematic bias |
-| walk | at most 30 ns | 25.7 ns | 29.67 ns | 14.96 ns | 29.38 ns | 13.35 ns | extracted pdh, schematic bias |
+| peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
+| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8102 mV | 1.55 mV | 1.313 mV | 1.749 mV | 1.555 mV | extracted pdh, schematic bias |
+| walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 372.1 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.8 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| model_agreement | at most 1 mV | 0.2746 mV | 0.2672 mV | 0.3296 mV | 0.0542 mV | 0.1815 mV | model |
+| model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
 | record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | 1.68 mV | 2.152 mV | model |
-| record_rms_error | at most 2 mV | 0.581 mV |  |  |  |  | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.759 mV | 1.68 mV | 2.153 mV | model |
+| record_rms_error | at most 2 mV | 0.5809 mV |  |  |  |  | model |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.961 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.2561 ns |  |  |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.0942 ns |  |  |  |  | routed controller |
-| tester_peak_error | at most 4 mV | 0.387 mV | 1.23 mV | 1.035 mV | 1.322 mV | 1.148 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
+| flow_slow_setup | at least 0 ns | 8.582 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.2938 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.1358 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.6826 mV | 1.436 mV | 1.023 mV | 1.631 mV | 1.029 mV | extracted pdh, schematic bias |
+| pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
+| tester_peak_error | at most 4 mV | 0.387 mV | 1.23 mV | 1.035 mV | 1.322 mV | 1.228 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.4 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 526 uW at 50 MHz, or
-  292 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`). Row
-  supply_current counts the transistors only, 372 uA, since pdd_ctrl runs in d_cosim and
-  draws nothing in ngspice; with the controller the block draws about 664 uA against the
+- **Controller power.** The stock flow's power report gives pdd_ctrl 622 uW at 50 MHz, or
+  346 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 606 cells).
+  Row supply_current counts the transistors only, 366 uA, since pdd_ctrl runs in d_cosim and
+  draws nothing in ngspice; with the controller the block draws about 712 uA against the
   specification's 720 uA (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 32 to 36 s a
-  corner in Verilator, with the other benches running beside it (record build note). Reads are matched to pulses by arrival order and cell
-  address, and every one of the 5558 unpiled pulses of each record is read within 4 mV.
-  Piled pulses (another peak within 1.5 us) are not judged, and 1541 to 1594 of them find no
-  armed cell and are lost; an unpiled pulse that found none would be a miss.
-- **Arm margin (extracted pdh).** Bench `pair` prints the time from the second cell's validated arm to the
-  second of two 1.3 V pulses crossing vth: -57, -37, -77, -77 and -57 ns at tt, ss_cold,
-  ff_hot, ss_hot and ff_cold. The cell arms as that pulse rises through vth and still
-  captures it (vth-kick note).
+- **Record (model).** The model's 10,000-pulse record was built and ran in 36 to 47 s a
+  corner in Verilator, with the other benches running beside it (record build note). Reads
+  are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
+  pulses of each record is read within 4 mV. Piled pulses (another peak within 1.5 us) are
+  not judged, and 93 to 96 of them find no armed cell and are lost (1541 to 1594 before the
+  arm on the tail); an unpiled pulse that found none would be a miss.
+- **Arm window (extracted pdh).** The next cell arms on the tail of the pulse just captured,
+  so bench `pair` prints an arm margin, from the second cell's validated arm to the second
+  of two 1.3 V pulses crossing vth, of 935, 923, 935, 915 and 935 ns at tt, ss_cold, ff_hot,
+  ss_hot and ff_cold (-37 to -77 ns before). Every pk_fnd rise of benches pair, pair_margin
+  and top had its capture. Two pulses are read within 4 mV from 1.2 us apart and with the
+  baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
 - **Outside the rows (extracted pdh).** The WRITE loop keeps 33.2, 33.7, 26.9, 35.4 and 29.7 deg at 0.25 uA
   of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at 0.03 uA, where the peak is captured
   (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges these). The READ follower with its
   output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch
-  sample is 25.7, 29.7, 15.0, 29.4 and 13.4 ns against 30 ns.
-- **Planted faults.** Five are in, each a patch that the faults check applies to a copy:
+  sample is 20.6, 26.8, 13.0, 29.4 and 14.9 ns against 30 ns.
+- **Planted faults.** Six are in, each a patch that the faults check applies to a copy:
   five OTA bias units of cell 0 wired to cell 1 (caught by row follower_phase_margin, 49.3
   deg at ff_hot), the MIM top-plate vias left out of the drawing (caught by LVS), the hold
   dummies' gates on wgb (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping
-  the newest address (caught by row logic_bench, 87 failures), and one hold capacitor unit
+  the newest address (caught by row logic_bench, 216 failures), the late flag of the pump
+  window never set, so that a tail arm's pump counts as a peak (caught by row logic_bench,
+  270 failures), and one hold capacitor unit
   left out, which no row catches since the hold dummies and which stays listed as a miss.
   Each runs on the cheapest row that catches it; the last on the row that it moves most for
   the least CPU, write_loop_phase_margin (53.7 deg at ff_hot, 63.4 without it).

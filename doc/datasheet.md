@@ -91,9 +91,10 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit 086445e (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 872dc61 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
-signoff/ullpeak.toml` in 9.2 minutes on 8 cores and 47.5 CPU-minutes), and the table and curves are written from that run's values by
+signoff/ullpeak.toml` in 9.8 minutes on 8 cores and 54.5 CPU-minutes), except where a sweep
+outside CI is named, and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
 error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
 are the run without mismatch. The rows of the logic and the flow have no corner and stand under tt.
@@ -109,33 +110,36 @@ netlist of each of those runs holds Magic's extracted pdh.
 
 Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 086445e; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 872dc61; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
-| peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.727 mV | 1.751 mV | 1.938 mV | extracted pdh, schematic bias |
-| peak_error_250ns | at most 4 mV (stretch) | 1.921 mV | 2.773 mV | 1.168 mV | 3.538 mV | 2.066 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8129 mV | 1.574 mV | 1.031 mV | 1.754 mV | 1.682 mV | extracted pdh, schematic bias |
-| walk | at most 30 ns | 25.7 ns | 29.67 ns | 14.96 ns | 29.38 ns | 13.35 ns | extracted pdh, schematic bias |
+| peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
+| peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8102 mV | 1.55 mV | 1.313 mV | 1.749 mV | 1.555 mV | extracted pdh, schematic bias |
+| walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 372.1 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.8 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| model_agreement | at most 1 mV | 0.2746 mV | 0.2672 mV | 0.3296 mV | 0.0542 mV | 0.1815 mV | model |
+| model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
 | record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.763 mV | 1.68 mV | 2.152 mV | model |
-| record_rms_error | at most 2 mV | 0.581 mV |  |  |  |  | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.759 mV | 1.68 mV | 2.153 mV | model |
+| record_rms_error | at most 2 mV | 0.5809 mV |  |  |  |  | model |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.961 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.2561 ns |  |  |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.2 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.0942 ns |  |  |  |  | routed controller |
-| tester_peak_error | at most 4 mV | 0.387 mV | 1.23 mV | 1.035 mV | 1.322 mV | 1.148 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
+| flow_slow_setup | at least 0 ns | 8.582 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.2938 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.1358 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.6826 mV | 1.436 mV | 1.023 mV | 1.631 mV | 1.029 mV | extracted pdh, schematic bias |
+| pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
+| tester_peak_error | at most 4 mV | 0.387 mV | 1.23 mV | 1.035 mV | 1.322 mV | 1.228 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.4 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 ## Readout handshake
@@ -154,7 +158,7 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | reset rises while the other cell is empty or tracking | os falls; rs rises once the other cell is armed | 2 to 3 clocks, then until that cell is armed |
 | the same, once no other cell is writing | wg rises with rs still high (track), whatever the input | about 14 clocks |
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
-| pk low for at most the pump window after rs falls (8 samples, or the last pump plus two after a walk) | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
+| pk low for at most the pump window of 8 samples after rs falls | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
 | a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), 16 clocks after the next handoff, then once the other cell is empty, settled and sees the input below vth |
 | a cell armed and quiet | tracks again (C_H refreshed) | every 4096 clocks (82 us) |
 
@@ -188,7 +192,7 @@ their mean; the dashed lines are the 4 mV limit.
 
 Delay from the true peak to pk over the ten mismatch samples (faint) and their mean
 (marked), bench `peak`. The walk is the spread of one sample's curve. Its worst sample is
-25.7, 29.7, 15.0, 29.4 and 13.4 ns at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+20.6, 26.8, 13.0, 29.4 and 14.9 ns at tt, ss_cold, ff_hot, ss_hot and ff_cold.
 
 ![walk](plots/walk.png)
 
@@ -226,9 +230,9 @@ switches.
 
 | part | current at tt, 1.8 V | from |
 |---|---|---|
-| transistors of both cells and the bias tree (row supply_current) | 372 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 292 uA (526 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
-| together | about 664 uA | against the specification's 720 uA, which counts the transistors only |
+| transistors of both cells and the bias tree (row supply_current) | 366 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
+| pdd_ctrl at 50 MHz | 346 uA (622 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
+| together | about 712 uA | against the specification's 720 uA, which counts the transistors only |
 
 The bench bias current (10 uA) is not counted. pdd_ctrl runs in d_cosim and draws nothing
 in ngspice, so its share comes from the flow alone; most of it is its registers' clock pins
@@ -239,7 +243,7 @@ and the clock tree (controller-power note).
 - Planted fault hold_capacitor_unit_left_out (one of the two hold capacitor units left out):
   since the hold dummies no row catches it. It runs on row write_loop_phase_margin, which it
   moves most for the least CPU, to 53.7 deg at ff_hot against at least 45 deg (63.4 deg
-  without it). It stays in `signoff/pending` as a listed miss. The other four planted faults
+  without it). It stays in `signoff/pending` as a listed miss. The other five planted faults
   are caught.
 - At ff_hot a capture reads up to 0.28 mV high when the cell sat in reset for only 300 ns
   after its last read, against the peak bench's 1.5 us (CI CPU budget note). No row judges
@@ -247,6 +251,9 @@ and the clock tree (controller-power note).
 - No row judges the WRITE loop in its capture region: 3.7 deg at 0.03 uA of M1 current at
   ff_hot (7.6 to 11.2 deg at the other corners). The READ follower with its output switch
   open keeps 48.5 deg at ss_cold.
-- The walk's worst mismatch sample reaches 29.7 ns at ss_cold and 29.4 ns at ss_hot, against
-  30 ns.
+- The walk's worst mismatch sample reaches 29.4 ns at ss_hot, against 30 ns.
+- The arm pump's aim of 10 mV is missed at ss_hot (15.8 mV; row arm_pump, at most 30 mV, is
+  met; arm-pump note).
+- The controller and the transistors together draw about 712 uA at tt, close to the
+  specification's 720 uA, which counts the transistors only (controller-power note).
 - The bias tree is not drawn and is simulated as a schematic.

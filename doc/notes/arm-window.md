@@ -32,9 +32,8 @@ Spectroscopy does (section III). Three rules keep a tail from being recorded.
   input.
 - Walk. A parked cell brings C_H down in place by tracking again, once its handoff's pump
   window has closed (WALK_CLOCKS, but never inside the window) and 16 clocks after the
-  next handoff. After those two walks the cell walks
-  only once the other cell, empty and settled, sees the input below vth, and that handoff
-  finds C_H at vth and unparks it. Every armed, quiet cell also tracks every 4096 clocks
+  next handoff. After those two walks the cell walks only once the other cell, empty and
+  settled, sees the input below vth, and that handoff finds C_H at vth and unparks it. Every armed, quiet cell also tracks every 4096 clocks
   against upward leakage.
 
 The reset of a full cell now waits while the other cell is empty or tracking, so a walk is
@@ -45,7 +44,7 @@ end of a track.
 |---|---|---|
 | TRACK_CLOCKS | 2 | clocks with wg and rs both closed, at least |
 | EARLY_CLOCKS | 2 | ARMED clocks whose pk sample was taken before rs opened |
-| PUMP_CLOCKS | 8 | window after an arm from empty or a refresh, in samples |
+| PUMP_CLOCKS | 8 | window after every handoff, in samples |
 | WALK_CLOCKS | 8 | wait of the first timed walk; the second waits twice as long |
 | TIMED_WALKS | 2 | timed walks after a tail arm |
 | VTH_CLOCKS | 5 | vth recovery after any rs rise or end of a track |
@@ -54,11 +53,12 @@ end of a track.
 
 Each design was run on bench pair_margin (two 1.3 V pulses 1.3 us apart, a 0.3 V pulse 1.3
 us after a 1.3 V one, two 1.3 V pulses 1.5 us apart on a 0.22 V baseline) with `signoff
-sim` on the extracted pdh, and on the model's 10,000-pulse record (`benches/record.py`)
-with the fits of the extracted cell at each corner that `signoff sim` of the model bench
-made on commit 07494a3.
+sim` on the extracted pdh, on the model's 10,000-pulse record (`benches/record.py`), or on
+both, as each item says. The record ran with the fits of the extracted cell at each corner
+that `signoff sim` of the model bench made on commit 07494a3.
 
-1. Handoff and a pump window after a late arm only, with walks every 12 clocks. At tt the
+1. Handoff and a pump window after a late arm only, with walks every 12 clocks. In bench
+   pair_margin at tt the
    0.3 V pulse was lost: a walk started while it rose slowly above the parked C_H, before
    the OTA had left its high rail (pk stays high for 50 to 70 ns after so small an
    overdrive), and the handoff left C_H 20 mV above the input, above the pulse's top.

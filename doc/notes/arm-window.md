@@ -58,9 +58,8 @@ both, as each item says. The record ran with the fits of the extracted cell at e
 that `signoff sim` of the model bench made on commit 07494a3.
 
 1. Handoff and a pump window after a late arm only, with walks every 12 clocks. In bench
-   pair_margin at tt the
-   0.3 V pulse was lost: a walk started while it rose slowly above the parked C_H, before
-   the OTA had left its high rail (pk stays high for 50 to 70 ns after so small an
+   pair_margin at tt the 0.3 V pulse was lost: a walk started while it rose slowly above
+   the parked C_H, before the OTA had left its high rail (pk stays high for 50 to 70 ns after so small an
    overdrive), and the handoff left C_H 20 mV above the input, above the pulse's top.
 2. Walk waits doubling from 8 clocks (8, 16, 32, 64). pair_margin read every pulse at the
    five corners (largest errors 0.71, 1.40, 1.03, 1.63 and 0.62 mV at tt, ss_cold,

@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from icarus import IcarusError, run_icarus  # noqa: E402
+from measure import write_table  # noqa: E402
 from measure.waveform import pair_flags  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -174,23 +175,6 @@ def model_rows(folder, spacings, baseline, jobs):
 
 # table and plot
 
-def cell(value):
-    if value is None or value == "":
-        return ""
-    if isinstance(value, float):
-        return f"{value:.6g}"
-    return str(value)
-
-
-def write_csv(path, rows, generator):
-    with open(path, "w", newline="") as stream:
-        stream.write(f"# written by {generator}; edit the script, not the table\n")
-        writer = csv.writer(stream)
-        writer.writerow(FIELDS)
-        for row in rows:
-            writer.writerow([cell(row.get(field)) for field in FIELDS])
-
-
 def runs_of(rows):
     """Rows grouped by run, in the order first seen."""
     runs = {}
@@ -216,6 +200,27 @@ def run_text(rows):
     return text
 
 
+def transistor_table(runs, corners, sweep, title):
+    """Lines of one transistor sweep's table, a row a point and a column a corner."""
+    index = 2 if sweep == "spacing" else 3
+    lines = [
+        f"{title} (transistors, extracted pdh, schematic bias):",
+        "",
+        f"| {sweep} | " + " | ".join(corners) + " |",
+        "|---|" + "---|" * len(corners),
+    ]
+    points = sorted({key[index] for key in runs if key[0] == "transistors" and key[4] == sweep})
+    for point in points:
+        texts = []
+        for corner in corners:
+            key = next((key for key in runs if key[:2] == ("transistors", corner) and key[4] == sweep
+                        and key[index] == point), None)
+            texts.append(run_text(runs[key]) if key else "")
+        label = f"{point / 1e3:.2f} us" if sweep == "spacing" else f"{point:.2f} V"
+        lines.append(f"| {label} | " + " | ".join(texts) + " |")
+    return lines + [""]
+
+
 def markdown(rows, corners, generator, run_name):
     runs = runs_of(rows)
     lines = [
@@ -225,32 +230,10 @@ def markdown(rows, corners, generator, run_name):
         "waveform. A run marked miss read a pulse outside 4 mV or not at all, made an extra "
         "read, or had a pk_fnd rise or a capture without its partner within 100 ns.",
         "",
-        "Spacing swept at a 0.2 V baseline (transistors, extracted pdh, schematic bias):",
-        "",
-        "| spacing | " + " | ".join(corners) + " |",
-        "|---|" + "---|" * len(corners),
     ]
-    spacings = sorted({key[2] for key in runs if key[0] == "transistors" and key[4] == "spacing"})
-    for spacing in spacings:
-        keys = [("transistors", corner, spacing, 0.2, "spacing") for corner in corners]
-        texts = [run_text(runs[key]) if key in runs else "" for key in keys]
-        lines.append(f"| {spacing / 1e3:.2f} us | " + " | ".join(texts) + " |")
-
+    lines += transistor_table(runs, corners, "spacing", "Spacing swept at a 0.2 V baseline")
+    lines += transistor_table(runs, corners, "baseline", "Baseline swept at 1.5 us spacing")
     lines += [
-        "",
-        "Baseline swept at 1.5 us spacing (transistors, extracted pdh, schematic bias):",
-        "",
-        "| baseline | " + " | ".join(corners) + " |",
-        "|---|" + "---|" * len(corners),
-    ]
-    baselines = sorted({key[3] for key in runs if key[0] == "transistors" and key[4] == "baseline"})
-    for baseline in baselines:
-        keys = [("transistors", corner, 1500.0, baseline, "baseline") for corner in corners]
-        texts = [run_text(runs[key]) if key in runs else "" for key in keys]
-        lines.append(f"| {baseline:.2f} V | " + " | ".join(texts) + " |")
-
-    lines += [
-        "",
         "Spacing swept at a 0.2 V baseline (model with its built-in tt fit, Icarus):",
         "",
         "| spacing | tt |",
@@ -354,7 +337,7 @@ def main(argv=None):
     failed += lost
 
     generator = "benches/arm_sweep.py (make arm-sweep)"
-    write_csv(args.csv, rows, generator)
+    write_table(args.csv, rows, FIELDS, f"written by {generator}; edit the script, not the table")
     Path(args.table).write_text(markdown(rows, args.corners, generator, args.run_name))
     plot(args.plot, rows, args.corners, args.run_name)
 

@@ -52,8 +52,10 @@ def _cell(value):
     return str(value)
 
 
-def write_table(path, rows, fields):
+def write_table(path, rows, fields, comment=None):
     with open(path, "w", newline="") as stream:
+        if comment:
+            stream.write(f"# {comment}\n")
         writer = csv.writer(stream)
         writer.writerow(fields)
         for row in rows:

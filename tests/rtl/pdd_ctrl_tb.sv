@@ -163,6 +163,27 @@ module pdd_ctrl_tb;
     return due;
   endfunction
 
+  // both cells full, cell 0 read out and released, cell 1 read out and waiting for its reset
+  task automatic release_0_read_1(input string name);
+    int taken;
+    power_on();
+    expect_armed(0, 20, {name, ": cell 0 armed"});
+    pk_event(0, 6);
+    expect_armed(1, 20, {name, ": cell 1 armed"});
+    pk_event(1, 6);
+    expect_code(1, HELD, 5, {name, ": cell 1 held"});
+    pulse_read();
+    @(posedge clk);
+    #5;
+    reset = 1'b1;
+    wait_code(0, RELEASING, 6, taken);
+    reset = 1'b0;
+    read = 1'b1;
+    wait_code(1, READOUT, 6, taken);
+    check(code(1) == READOUT, {name, ": cell 1 read out"});
+    read = 1'b0;
+  endtask
+
   // window of a walk's handoff after a pump of pump samples: as long as any other
   function automatic int walk_limit(input int pump);
     return dut.PUMP_CLOCKS;
@@ -813,22 +834,7 @@ module pdd_ctrl_tb;
     for (int gap = 0; gap <= dut.SETTLE_CLOCKS + dut.TRACK_CLOCKS + 4; gap += 2) begin
       string name;
       name = $sformatf("reset %0d clocks into the other cell's release", gap);
-      power_on();
-      expect_armed(0, 20, {name, ": cell 0 armed"});
-      pk_event(0, 6);
-      expect_armed(1, 20, {name, ": cell 1 armed"});
-      pk_event(1, 6);
-      expect_code(1, HELD, 5, {name, ": cell 1 held"});
-      pulse_read();
-      @(posedge clk);
-      #5;
-      reset = 1'b1;
-      wait_code(0, RELEASING, 6, taken);
-      reset = 1'b0;
-      read = 1'b1;
-      wait_code(1, READOUT, 6, taken);
-      check(code(1) == READOUT, {name, ": cell 1 read out"});
-      read = 1'b0;
+      release_0_read_1(name);
       clocks(gap);
       @(posedge clk);
       #5;
@@ -853,21 +859,7 @@ module pdd_ctrl_tb;
     for (int offset = 0; offset <= walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, 2) + dut.VTH_CLOCKS + 2; offset++) begin
       string name;
       name = $sformatf("reset %0d clocks after a tail arm", offset);
-      power_on();
-      expect_armed(0, 20, {name, ": cell 0 armed"});
-      pk_event(0, 6);
-      expect_armed(1, 20, {name, ": cell 1 armed"});
-      pk_event(1, 6);
-      expect_code(1, HELD, 5, {name, ": cell 1 held"});
-      pulse_read();
-      @(posedge clk);
-      #5;
-      reset = 1'b1;
-      wait_code(0, RELEASING, 6, taken);
-      reset = 1'b0;
-      read = 1'b1;
-      wait_code(1, READOUT, 6, taken);
-      read = 1'b0;
+      release_0_read_1(name);
       walked = walks[0];
       tail_arm(0, 2, 1'b0, 30, walk_at, handoff);
       check(handoff >= 0, {name, ": cell 0 arms on the tail"});

@@ -41,6 +41,8 @@ module pdd_ctrl (
   localparam logic [3:0]  TRACK_LAST   = 4'(TRACK_CLOCKS - 1);
   localparam logic [3:0]  EARLY_DONE   = 4'(EARLY_CLOCKS);
   localparam logic [3:0]  WINDOW_END   = 4'(EARLY_CLOCKS + PUMP_CLOCKS);
+  localparam logic [3:0]  WALK_FIRST   = 4'(WALK_CLOCKS - 1);
+  localparam logic [3:0]  WALK_SECOND  = 4'(2 * WALK_CLOCKS - 1);
   localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
   localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + QUALIFY_CLOCKS);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
@@ -152,7 +154,7 @@ module pdd_ctrl (
     logic [3:0]  count, count_next, low_count, low_next;
     logic [11:0] refresh_count, refresh_next;
     logic [1:0]  walk_level, level_next;
-    logic        early, in_window, window_done, track_done, walk_due, walk, refresh;
+    logic        early, in_window, track_done, walk_due, walk, refresh;
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
@@ -188,9 +190,8 @@ module pdd_ctrl (
     // takes; if pk rises sooner it was the pump, and the cell is parked above a falling
     // input. The window is longer than the slowest corner's pump, walks included, since a
     // walk's pump is set by the OTA leaving its high rail as much as by the tail.
-    assign early       = state == ARMED && count < EARLY_DONE;
-    assign in_window   = state == ARMED && !early && count < WINDOW_END;
-    assign window_done = state == ARMED && count >= WINDOW_END;
+    assign early     = state == ARMED && count < EARLY_DONE;
+    assign in_window = state == ARMED && !early && count < WINDOW_END;
 
     // Walk
     // A parked cell that stays quiet after its handoff tracks again, which brings C_H down
@@ -201,11 +202,14 @@ module pdd_ctrl (
     // rise, so the cell then walks only once an empty, settled cell sees the input below
     // vth, and its handoff then finds the input there. Every armed cell tracks every
     // REFRESH_CLOCKS against upward leakage. Neither starts during an event or before the
-    // pump window has closed. The timed waits must fit the 4-bit count.
-    assign walk_due = walk_level != 2'(TIMED_WALKS) && 32'(count) >= (WALK_CLOCKS << walk_level) - 1;
-    assign walk    = window_done && normal && parked_reg && !late_reg && quiet
-                     && (walk_due || below[1 - c]);
-    assign refresh = window_done && normal && !late_reg && quiet && refresh_count == REFRESH_LAST;
+    // pump window has closed. TIMED_WALKS is 2, and its two waits are compared on their
+    // own, since one shifted comparison made the flow's block 20 to 50 uW larger.
+    assign walk_due = (walk_level == 2'd0 && count >= WALK_FIRST)
+                      || (walk_level == 2'd1 && count >= WALK_SECOND);
+    assign walk    = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
+                     && quiet && (walk_due || below[1 - c]);
+    assign refresh = state == ARMED && normal && !early && !in_window && !late_reg && quiet
+                     && refresh_count == REFRESH_LAST;
 
     assign writing[c]  = state == TRACK || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;

@@ -37,3 +37,8 @@ settle, release, track, early, window and walk timing now share one 4-bit count,
 606 cells, 103 of them registers, with setup slack 8.58 ns and hold slack 0.29 ns at the
 slow corner. With bench top's 366 uA at tt the block draws about 712 uA against 720 uA, so
 the margin that the clock gating of the controller is to win back is now small.
+
+Writing the two timed walks' waits as one comparison against a shifted constant, a tidier
+form of the same logic, made the flow's block 672 uW (633 cells) in the CI run of commit
+62d63d6 and 641 uW with the constant cut to 4 bits, against 622 uW. The two waits are
+compared on their own again.

@@ -38,10 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 872dc61 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
-signoff` on both configurations; the commits after it change only the documents, their
-plots and a comment). That run took 9.8 minutes of wall time on 8 cores and 54.5
-CPU-minutes (52.9 user, 1.6 system). `.ci/run` prints both figures last and fails a run over
+CI run of commit 46c443a (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+signoff` on both configurations; the commits after it change only the documents). That run
+took 9.5 minutes of wall time on 8 cores and 50.7 CPU-minutes (49.3 user, 1.4 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -52,7 +51,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 872dc61; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 46c443a; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |

@@ -133,7 +133,7 @@ transistor runs took 19.4 CPU-minutes. The pair row now holds over the whole swe
 1.2 to 1.5 us and 0.17 to 0.23 V.
 
 Bench peak now arms in the controller's new order, wg closing 40 ns before rs opens. In the
-CI run of 872dc61 against that of 086445e, row peak_error's worst figure moved by at most
+CI run of 46c443a against that of 086445e, row peak_error's worst figure moved by at most
 0.04 mV, the worst walk sample went from 25.7, 29.7, 15.0, 29.4 and 13.4 ns to 20.6, 26.8,
 13.0, 29.4 and 14.9 ns at tt, ss_cold, ff_hot, ss_hot and ff_cold, and row model_agreement,
 which compares the model with that bench, from 0.33 to 0.24 mV at worst. We have not traced

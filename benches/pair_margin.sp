@@ -36,7 +36,7 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 + os0 os1 pk_fnd addr valid pdd_ctrl_bridge
 cadc out 0 3p
 
-.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(pk_fnd)
+.save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(rs0) v(rs1) v(pk_fnd)
 * ends where a read of the wiggle would be sampled, 440 ns after the os edge at 16.05 us
 .tran 0.5n 16.5u 0 4n
 .control
@@ -47,6 +47,6 @@ let os = v(os0) + v(os1)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pair_margin.dat v(src) v(out) os v(wg0) v(wg1) v(pk_fnd)
+wrdata pair_margin.dat v(src) v(out) os v(wg0) v(wg1) v(rs0) v(rs1) v(pk_fnd)
 .endc
 .end

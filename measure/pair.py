@@ -8,7 +8,7 @@ from measure import MeasureError, add_sample_option, add_tolerance_option, comma
 from measure.peak import match_reads, pulse_row
 from measure.waveform import crossings, flag_captures, logic_edges, sample_reads, true_peaks
 
-COLUMNS = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
+COLUMNS = ["src", "out", "os", "wg0", "wg1", "rs0", "rs1", "pk_fnd"]
 FIELDS = [
     "pulse", "peak_ns", "truth_v", "read_ns", "read_v", "error_mv", "miss", "arm_margin_ns",
     "event", "event_ns",
@@ -62,7 +62,7 @@ def measure_pair(wave, sample_delay=440e-9, tolerance=4e-3, vdd=None, threshold=
         rows.append({"read_ns": edge * 1e9, "read_v": value, "miss": 1})
 
     flags, captures, unclaimed, unflagged = flag_captures(
-        time, wave["pk_fnd"], (wave["wg0"], wave["wg1"]), vdd=vdd
+        time, wave["pk_fnd"], (wave["wg0"], wave["wg1"]), (wave["rs0"], wave["rs1"]), vdd=vdd
     )
     for edge in unclaimed:
         rows.append({"event": "pk_fnd rise without capture", "event_ns": edge * 1e9, "miss": 1})

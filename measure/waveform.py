@@ -164,11 +164,24 @@ def pair_flags(rises, captures, window=100e-9):
     return np.array(sorted(unclaimed)), np.array(unflagged)
 
 
-def flag_captures(time, flag, gates, window=100e-9, vdd=None):
-    """Rises of the peak flag and captures (falling edges of any gate), paired as by
-    pair_flags. Returns the rises, the captures, and those left without a partner."""
+def captures_of(time, gate, reset, vdd=None, delay=5e-9):
+    """Falling edges of a cell's gate switch with its reset switch still open just after:
+    the turn to READ. A gate that opens as the reset closes is an arm given up, no capture."""
+    falls = logic_edges(time, gate, vdd)[1]
+    level = (vdd if vdd is not None else max(float(gate.max()), float(reset.max()))) / 2
+    return falls[np.interp(falls + delay, time, reset) < level]
+
+
+def flag_captures(time, flag, gates, resets, window=100e-9, vdd=None):
+    """Rises of the peak flag and captures (as by captures_of, of each gate with its reset),
+    paired as by pair_flags. Returns the rises, the captures, and those left without a
+    partner."""
+    if len(gates) != len(resets):
+        raise MeasureError(f"{len(gates)} gate columns for {len(resets)} reset columns")
     rises, _ = logic_edges(time, flag, vdd)
-    captures = np.sort(np.concatenate([logic_edges(time, gate, vdd)[1] for gate in gates]))
+    captures = np.sort(np.concatenate(
+        [captures_of(time, gate, reset, vdd) for gate, reset in zip(gates, resets)]
+    ))
     late = rises[rises + window > time[-1]]
     if late.size:
         raise MeasureError(

@@ -15,7 +15,7 @@ from test_measure_signals import (
     write_wrdata,
 )
 
-NAMES = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
+NAMES = ["src", "out", "os", "wg0", "wg1", "rs0", "rs1", "pk_fnd"]
 BASELINE = 0.1
 PAIRS = [(1500, 1.3), (2500, 0.3), (8000, 0.3), (9000, 1.3)]
 

@@ -35,8 +35,8 @@ def crrc4(time, start, amplitude, tp=TP):
 
 
 class Record:
-    """A bench record drawn by hand: CR-RC^4 pulses on src, logic on os, pk, wg0, wg1 and
-    pk_fnd, reads on out.
+    """A bench record drawn by hand: CR-RC^4 pulses on src, logic on os, pk, wg0, wg1, rs0,
+    rs1 and pk_fnd, reads on out.
 
     Logic edges are 1 ns ramps centred on the given time, and every corner of the drawn
     signals is a sample, so edges and reads are exact.
@@ -52,6 +52,7 @@ class Record:
         self.comparator = [(0.0, VDD)]
         self.output = [(0.0, rest)]
         self.arms = ([], [])
+        self.resets = ([], [])
         self.flags = []
 
     def pulse(self, peak_time, amplitude):
@@ -87,6 +88,11 @@ class Record:
         if flagged:
             self.flag(fall - 40 * NS)
 
+    def give_up(self, rise, fall, cell=0, reset=200 * NS):
+        """wg of a cell high from rise to fall, opening as its rs closes for reset: no capture."""
+        self.arms[cell].append((rise, fall))
+        self.resets[cell].append((fall, fall + reset))
+
     def flag(self, rise, width=60 * NS):
         self.flags.append((rise, rise + width))
 
@@ -112,7 +118,8 @@ class Record:
 
     def logic(self):
         gates = [self.pulses_of(arms) for arms in self.arms]
-        return [self.select, self.comparator, self.output, *gates, self.pulses_of(self.flags)]
+        resets = [self.pulses_of(resets) for resets in self.resets]
+        return [self.select, self.comparator, self.output, *gates, *resets, self.pulses_of(self.flags)]
 
     def end(self):
         corners = [t for points in self.logic() for t, _ in points]
@@ -140,6 +147,8 @@ class Record:
             "os": drawn(self.select),
             "wg0": drawn(self.pulses_of(self.arms[0])),
             "wg1": drawn(self.pulses_of(self.arms[1])),
+            "rs0": drawn(self.pulses_of(self.resets[0])),
+            "rs1": drawn(self.pulses_of(self.resets[1])),
             "pk_fnd": drawn(self.pulses_of(self.flags)),
         }
 
@@ -422,7 +431,10 @@ def flag_case(flags, captures, end=3000):
     for index, fall in enumerate(captures):
         record.arm((fall - 300) * NS, fall * NS, cell=index % 2, flagged=False)
     columns = record.columns(end=end * NS)
-    return flag_captures(columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]))
+    return flag_captures(
+        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
+        (columns["rs0"], columns["rs1"]),
+    )
 
 
 @pytest.mark.parametrize(
@@ -452,10 +464,44 @@ def test_captures_of_both_cells_count():
     record.arm(700 * NS, 1200 * NS, cell=1)
     columns = record.columns()
     rises, falls, left, orphans = flag_captures(
-        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"])
+        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
+        (columns["rs0"], columns["rs1"]),
     )
     assert falls / NS == pytest.approx([600, 1200], abs=0.01)
     assert rises.size == 2 and not left.size and not orphans.size
+
+
+def test_a_gate_opening_as_its_reset_closes_is_no_capture():
+    # cell 1 gives up its arm at 900 ns, cell 0 is reset 400 ns after its capture at 600 ns
+    record = Record()
+    record.arm(100 * NS, 600 * NS, cell=0)
+    record.resets[0].append((1000 * NS, 1200 * NS))
+    record.give_up(300 * NS, 900 * NS, cell=1)
+    record.arm(1200 * NS, 1500 * NS, cell=1)
+    columns = record.columns()
+    rises, falls, left, orphans = flag_captures(
+        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
+        (columns["rs0"], columns["rs1"]),
+    )
+    assert falls / NS == pytest.approx([600, 1500], abs=0.01)
+    assert rises.size == 2 and not left.size and not orphans.size
+
+    # the same fall with the resets of the other cell counts
+    _, falls, _, orphans = flag_captures(
+        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
+        (columns["rs1"], columns["rs0"]),
+    )
+    assert falls / NS == pytest.approx([600, 900, 1500], abs=0.01)
+    assert orphans / NS == pytest.approx([900], abs=0.01)
+
+
+def test_gates_and_resets_must_pair():
+    record = Record()
+    columns = record.columns(end=1000 * NS)
+    with pytest.raises(MeasureError, match="2 gate columns for 1 reset"):
+        flag_captures(
+            columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]), (columns["rs0"],)
+        )
 
 
 def test_a_record_ending_within_the_window_of_a_rise_is_refused():

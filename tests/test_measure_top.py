@@ -14,7 +14,7 @@ from test_measure_signals import (
     write_wrdata,
 )
 
-NAMES = ["src", "out", "os", "wg0", "wg1", "pk_fnd"]
+NAMES = ["src", "out", "os", "wg0", "wg1", "rs0", "rs1", "pk_fnd"]
 AMPLITUDES = [0.8, 0.3, 1.3, 0.55, 1.05, 0.9]
 LOST = [3]
 
@@ -121,6 +121,90 @@ def test_a_lost_index_beyond_the_record_is_refused():
     record, _ = top_record(in_order([0.5] * 6))
     with pytest.raises(MeasureError, match="--lost"):
         measure_top(record.columns(), lost=[6])
+
+
+# piled pulses
+
+# two cases of a pile of two pulses 600 ns apart and an unpiled pulse 1.5 us after it
+PILES = [(1500, 0.8), (2100, 1.1), (3600, 0.1), (8000, 0.8), (8600, 1.1), (10100, 0.4)]
+PILED = [0, 1, 3, 4]
+
+
+def pile_record(reads, extra=()):
+    """reads lists (pulse, value offset from its truth in mV, edge after its peak in ns),
+    extra lists (edge in ns, value)."""
+    record = Record(baseline=0.1)
+    for peak, amplitude in PILES:
+        record.pulse(peak * NS, amplitude)
+    truths = record.peaks()
+    events = [(edge * NS, value) for edge, value in extra]
+    for pulse, offset, after in reads:
+        time, truth = truths[pulse]
+        events.append((time + after * NS, truth + offset * 1e-3))
+    for edge, value in sorted(events):
+        record.read(edge, value)
+    return record, truths
+
+
+def test_piled_pulses_may_be_read_anywhere_in_their_pile_or_lost():
+    # pulse 0 read 20 mV low, pulse 4 read 200 mV below its own truth, both within their
+    # pile; a read of a pile goes to its first pulse not yet matched
+    reads = [(0, -20.0, 900), (2, 1.5, 900), (4, -200.0, 900), (5, -2.5, 900)]
+    record, _ = pile_record(reads)
+    result, rows = measure_top(record.columns(), piled=PILED)
+    assert result["misses"] == 0
+    assert result["max_error_mv"] == pytest.approx(2.5, abs=1e-3)
+    assert [row["status"] for row in rows] == [
+        "piled, read", "piled, lost", "read", "piled, read", "piled, lost", "read",
+    ]
+    assert [row["error_mv"] for row in rows if "error_mv" in row] == pytest.approx([1.5, -2.5], abs=1e-3)
+
+
+@pytest.mark.parametrize("offset, misses", [(3.9, 0), (4.1, 1)])
+def test_a_read_above_the_top_of_its_pile_is_a_miss(offset, misses):
+    # the first pile read once, offset mV above its top, 400 ns after its second peak
+    _, truths = pile_record([])
+    time, top = truths[1]
+    record, _ = pile_record([(2, 1.0, 900), (5, -1.0, 900)], extra=[(time / NS + 400, top + offset * 1e-3)])
+    result, rows = measure_top(record.columns(), piled=PILED)
+    assert result["misses"] == misses
+    assert [row["status"] for row in rows].count("spurious") == misses
+
+
+def test_an_unpiled_pulse_is_matched_before_an_earlier_piled_one():
+    # the whole first pile lost and the unpiled pulse read after both of its peaks
+    record, _ = pile_record([(2, 1.0, 900), (3, 0.0, 900), (5, 1.0, 900)])
+    result, rows = measure_top(record.columns(), piled=PILED)
+    assert result["misses"] == 0
+    assert [row["status"] for row in rows[:3]] == ["piled, lost", "piled, lost", "read"]
+
+
+def test_an_unpiled_pulse_not_read_is_a_miss_among_piles():
+    record, _ = pile_record([(0, 0.0, 900), (3, 0.0, 900), (5, 1.0, 900)])
+    result, rows = measure_top(record.columns(), piled=PILED)
+    assert result["misses"] == 1
+    assert rows[2]["status"] == "missed"
+    assert result["max_error_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_bad_piled_lists_are_refused():
+    record, _ = pile_record([(2, 1.0, 900)])
+    with pytest.raises(MeasureError, match="--piled names pulse 6"):
+        measure_top(record.columns(), piled=[0, 6])
+    with pytest.raises(MeasureError, match="pulse 1 is named by both"):
+        measure_top(record.columns(), lost=[1], piled=PILED)
+
+
+def test_command_takes_the_piled_pulses(tmp_path):
+    record, _ = pile_record([(0, -20.0, 900), (2, 1.5, 900), (4, -200.0, 900), (5, -2.5, 900)])
+    write_wrdata(tmp_path / "top.dat", record.columns(), {f"v({name})": name for name in NAMES})
+    result = run_command("top", tmp_path, "--piled", ",".join(map(str, PILED)))
+    assert result.returncode == 0, result.stderr
+    assert figures(result)["misses"] == 0
+    assert figures(result)["max_error_mv"] == pytest.approx(2.5, abs=1e-4)
+    # judged as unpiled, pulses 0, 1, 3 and 4 are missed and two reads are spurious
+    assert figures(run_command("top", tmp_path))["misses"] == 6
+    assert run_command("top", tmp_path, "--piled", "0,x").returncode != 0
 
 
 # pk_fnd against captures

@@ -38,15 +38,21 @@ module pair_tb;
   endtask
 
   // pk_fnd and captures
-  // The outputs leave x under the first reset, which is no edge.
+  // The outputs leave x under the first reset, which is no edge. A gate that opens as its
+  // reset closes is an arm given up, no capture; rs is read a nanosecond later, once every
+  // output of that clock edge has settled.
   always @(posedge pk_fnd)
     if (rst_n === 1'b1) $fdisplay(log_file, "flag %.3f", $realtime);
 
-  always @(negedge wg[0])
-    if (rst_n === 1'b1) $fdisplay(log_file, "capture %.3f 0", $realtime);
+  always @(negedge wg[0]) begin
+    #1;
+    if (rst_n === 1'b1 && rs[0] === 1'b0) $fdisplay(log_file, "capture %.3f 0", $realtime - 1.0);
+  end
 
-  always @(negedge wg[1])
-    if (rst_n === 1'b1) $fdisplay(log_file, "capture %.3f 1", $realtime);
+  always @(negedge wg[1]) begin
+    #1;
+    if (rst_n === 1'b1 && rs[1] === 1'b0) $fdisplay(log_file, "capture %.3f 1", $realtime - 1.0);
+  end
 
   daq_grid daq (.clk, .valid, .os, .addr, .pdd_out, .log_file, .read, .reset, .reads);
 

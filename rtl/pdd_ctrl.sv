@@ -2,8 +2,9 @@
 // soon as no cell is writing, handing C_H from the reset switch to the WRITE loop, and takes
 // a rising comparator output after three low samples as the peak, unless the low run was
 // only C_H catching up with the input after that handoff. A cell left above a falling tail
-// walks C_H down in place. Full cells' addresses wait in a two-deep FIFO for the DAQ's read
-// and reset handshakes, and the test pins take over the cell chosen by tsel.
+// walks C_H down in place, and stands down once the other cell is free. Full cells'
+// addresses wait in a two-deep FIFO for the DAQ's read and reset handshakes, and the test
+// pins take over the cell chosen by tsel.
 
 module pdd_ctrl (
     input  logic       clk,
@@ -33,6 +34,7 @@ module pdd_ctrl (
   localparam int WALK_CLOCKS    = 8;
   localparam int TIMED_WALKS    = 2;
   localparam int VTH_CLOCKS     = 5;
+  localparam int RISING_CLOCKS  = 3;
 
   // one count per cell times every phase, so each phase fits in its 4 bits
   localparam logic [3:0]  COUNT_LAST   = 4'd15;
@@ -47,6 +49,7 @@ module pdd_ctrl (
   localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + QUALIFY_CLOCKS);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
+  localparam logic [3:0]  RISING_LAST  = 4'(RISING_CLOCKS);
 
   typedef enum logic [2:0] {
     EMPTY,
@@ -112,7 +115,7 @@ module pdd_ctrl (
   assign normal     = ~test_mode & ~test_mode_last;
 
   // shared cell status
-  logic [1:0] writing, reading, closing, in_event, ready, below, arm, qualified;
+  logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
   logic [1:0] cap_held, reset_rose, track_fell, unarmed, release_start;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
@@ -154,8 +157,9 @@ module pdd_ctrl (
     logic [3:0]  count, count_next, low_count, low_next;
     logic [11:0] refresh_count, refresh_next;
     logic [1:0]  walk_level, level_next;
-    logic        early, in_window, track_done, walk_due, walk, refresh;
+    logic        early, in_window, track_done, walk_due, walk, refresh, stand_down;
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
+    logic        rest_reg, rest_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
     logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
@@ -190,24 +194,31 @@ module pdd_ctrl (
     // takes; if pk rises sooner it was the pump, and the cell is parked above a falling
     // input. The window is longer than the slowest corner's pump, walks included, since a
     // walk's pump is set by the OTA leaving its high rail as much as by the tail.
+    // An arm from rest, whose pk was high on two samples at most RISING_CLOCKS samples
+    // before it left EMPTY, saw the input below vth or just rising through it, so a low run
+    // after it is a pulse and qualifies on three samples; only the parking stays. The window
+    // would otherwise swallow a 0.3 V pulse that starts rising as the cell arms. A tail arm
+    // has seen pk low since the pulse that the other cell took.
     assign early     = state == ARMED && count < EARLY_DONE;
     assign in_window = state == ARMED && !early && count < WINDOW_END;
 
-    // Walk
+    // Walk and stand-down
     // A parked cell that stays quiet after its handoff tracks again, which brings C_H down
     // to the input. The steep part of a tail is walked on time: WALK_CLOCKS after the
     // handoff or once its pump window has closed, whichever is later, then twice
-    // WALK_CLOCKS after the next handoff, TIMED_WALKS in all, which leaves C_H within
-    // a few tens of mV of a 500 ns tail's foot. Later walks would race the next pulse's
-    // rise, so the cell then walks only once an empty, settled cell sees the input below
-    // vth, and its handoff then finds the input there. Every armed cell tracks every
-    // REFRESH_CLOCKS against upward leakage. Neither starts during an event or before the
-    // pump window has closed. TIMED_WALKS is 2, and its two waits are compared on their
-    // own, since one shifted comparison made the flow's block 20 to 50 uW larger.
-    assign walk_due = (walk_level == 2'd0 && count >= WALK_FIRST)
-                      || (walk_level == 2'd1 && count >= WALK_SECOND);
-    assign walk    = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
-                     && quiet && (walk_due || below[1 - c]);
+    // WALK_CLOCKS after the next handoff, TIMED_WALKS in all. Later walks would race the
+    // next pulse's rise, so past them a parked cell stands down instead: it returns to
+    // EMPTY as soon as the other cell is empty and settled, and that cell arms in its place
+    // once vth has recovered from the reset. Every armed cell tracks every REFRESH_CLOCKS
+    // against upward leakage. None of these starts during an event or before the pump
+    // window has closed. TIMED_WALKS is 2, and its two waits are compared on their own,
+    // since one shifted comparison made the flow's block 20 to 50 uW larger.
+    assign walk_due   = (walk_level == 2'd0 && count >= WALK_FIRST)
+                        || (walk_level == 2'd1 && count >= WALK_SECOND);
+    assign walk       = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
+                        && quiet && walk_due;
+    assign stand_down = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
+                        && quiet && walk_level == 2'(TIMED_WALKS) && ready[1 - c];
     assign refresh = state == ARMED && normal && !early && !in_window && !late_reg && quiet
                      && refresh_count == REFRESH_LAST;
 
@@ -220,7 +231,6 @@ module pdd_ctrl (
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
     assign ready[c]    = state == EMPTY && count >= SETTLE_LAST;
-    assign below[c]    = ready[c] && pk_now && pk_last;
 
     assign qualified[c]  = qualified_reg;
     assign cap_held[c]   = !cap_reset;
@@ -274,6 +284,7 @@ module pdd_ctrl (
           EMPTY:     if (arm_this) state_next = TRACK;
           TRACK:     if (track_done) state_next = ARMED;
           ARMED:     if (peak) state_next = CLOSING;
+                     else if (stand_down) state_next = EMPTY;
                      else if (walk || refresh) state_next = TRACK;
           CLOSING:   state_next = HELD;
           HELD:      if (popped) state_next = READOUT;
@@ -300,11 +311,12 @@ module pdd_ctrl (
       if (stay && state == ARMED)
         refresh_next = refresh_count == REFRESH_LAST ? refresh_count : refresh_count + 12'd1;
 
-      if (stay && state == ARMED && !early && !pk_now)
+      // low samples of an event, and in EMPTY the samples since pk was last high on two
+      if ((stay && state == ARMED && !early && !pk_now) || (state == EMPTY && !(pk_now && pk_last)))
         low_next = low_count == PUMPED ? low_count : low_count + 4'd1;
 
       qualified_next = stay && state == ARMED && !early && !pk_now
-                       && low_next >= (late_reg ? PUMPED : QUALIFIED);
+                       && low_next >= (late_reg && !rest_reg ? PUMPED : QUALIFIED);
 
       // late: a low run that may be the pump, until pk rises or the run outlasts the window
       if (state_next != ARMED)                late_next = 1'b0;
@@ -325,6 +337,11 @@ module pdd_ctrl (
                                                                parked_next = 1'b0;
       else                                                     parked_next = parked_reg;
 
+      // arm from rest, taken on the clock that leaves EMPTY and kept to the next track
+      if (state == EMPTY)                 rest_next = low_next <= RISING_LAST;
+      else if (state == TRACK || stay)    rest_next = rest_reg;
+      else                                rest_next = 1'b0;
+
       // timed walks so far; an arm from empty or an unparked cell starts over
       if (!parked_next)                          level_next = '0;
       else if (walk && walk_level != 2'(TIMED_WALKS)) level_next = walk_level + 2'd1;
@@ -342,6 +359,7 @@ module pdd_ctrl (
         pumped_reg    <= 1'b0;
         late_reg      <= 1'b0;
         parked_reg    <= 1'b0;
+        rest_reg      <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
         fell_reg      <= 1'b0;
@@ -359,6 +377,7 @@ module pdd_ctrl (
         pumped_reg    <= pumped_next;
         late_reg      <= late_next;
         parked_reg    <= parked_next;
+        rest_reg      <= rest_next;
         qualified_reg <= qualified_next;
         input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
                          || state_next == CLOSING;

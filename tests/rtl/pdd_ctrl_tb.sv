@@ -119,9 +119,10 @@ module pdd_ctrl_tb;
     pk[c] = 1'b1;
   endtask
 
-  // Arm on a tail: pk falls as cell c's next TRACK starts, or with before_handoff only for
-  // the last sample before rs opens, and stays low for samples clocks after the handoff.
-  // Gives the cycles of the track's start and of the handoff, -1 for what did not come.
+  // Arm on a tail: pk is low from cell c's next TRACK, or with before_handoff only for the
+  // last sample before rs opens, and stays low for samples clocks after the handoff. An arm
+  // from EMPTY is on a tail only if pk has been low there for a while, which the caller
+  // sets. Gives the cycles of the track's start and of the handoff, -1 for what did not come.
   task automatic tail_arm(input int c, input int samples, input bit before_handoff, input int limit,
                           output int track_at, output int handoff);
     int taken;
@@ -131,6 +132,8 @@ module pdd_ctrl_tb;
     if (code(c) != TRACK) return;
     track_at = cycle;
     if (before_handoff) begin
+      #6;
+      pk[c] = 1'b1;
       repeat (dut.TRACK_CLOCKS - 1) @(posedge clk);
       #7;
     end else begin
@@ -207,9 +210,12 @@ module pdd_ctrl_tb;
     check(valid && pk_fnd_rises == rises + 1, $sformatf("%s: one pk_fnd pulse (%0d)", what, pk_fnd_rises - rises));
   endtask
 
+  // Cell 0 takes a pulse that cell 1, empty, sees too, and cell 1's pk stays low on its
+  // tail until tail_arm raises it.
   task automatic hold_cell_0(input string name);
     power_on();
     expect_armed(0, 20, {name, ": cell 0 armed"});
+    pk[1] = 1'b0;
     pk_event(0, 6);
     expect_code(0, HELD, 5, {name, ": cell 0 held"});
   endtask
@@ -695,17 +701,14 @@ module pdd_ctrl_tb;
         check(code(0) == HELD, {name, ": cell 0 still held"});
       end
 
-    // On a clean arm a low run that starts within the window must also outlast it by the
-    // qualifying samples, and a shorter one parks the cell. One that starts after the window
-    // is a peak after the qualifying samples.
+    // On an arm from rest a low run is a pulse rising through vth: three low samples are a
+    // peak wherever they start, even one that a tail arm would take for its pump, and a
+    // shorter run that starts within the window parks the cell, as a pump does.
     for (int start = 0; start <= dut.PUMP_CLOCKS; start++)
-      for (int extra = 0; extra <= 1; extra++) begin
+      for (int length = dut.QUALIFY_CLOCKS - 1; length <= dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS - 1;
+           length += dut.PUMP_CLOCKS) begin
         string name;
-        int    length;
-        bit    event_expected;
-        length = (start < dut.PUMP_CLOCKS ? dut.PUMP_CLOCKS : 0) + dut.QUALIFY_CLOCKS - 1 + extra;
-        event_expected = extra;
-        name = $sformatf("clean arm, %0d low samples from window sample %0d", length, start);
+        name = $sformatf("arm from rest, %0d low samples from window sample %0d", length, start);
         power_on();
         next_track(0, 20, walk_at);
         handoff = walk_at + dut.TRACK_CLOCKS;
@@ -715,15 +718,66 @@ module pdd_ctrl_tb;
         count = closings;
         pk_event(0, length);
         check(cycle > handoff, {name, ": pk falls after the handoff"});
-        if (event_expected) begin
+        if (length >= dut.QUALIFY_CLOCKS) begin
           expect_capture(0, rises, name);
         end else begin
           next_track(0, 4 * dut.WALK_CLOCKS, walk_at);
           check(pk_fnd_rises == rises && closings == count, {name, ": no pk_fnd, no capture"});
           check((walk_at >= 0) == (start < dut.PUMP_CLOCKS),
-                $sformatf("%s: %0s", name, start < dut.PUMP_CLOCKS ? "a pump, the cell walks" : "a glitch, no walk"));
+                $sformatf("%s: %0s", name, start < dut.PUMP_CLOCKS ? "parked, the cell walks" : "a glitch, no walk"));
         end
       end
+
+    // An arm counts as from rest when its pk was high on two samples at most RISING_CLOCKS
+    // samples before it left EMPTY, so the input had only just risen through vth. Cell 1's
+    // pk falls a sweep of clocks around cell 0's capture and stays low through cell 1's
+    // handoff and window, one sample short of what a tail arm needs.
+    first = 0;
+    second = 0;
+    for (int lead = -3; lead <= dut.RISING_CLOCKS + 3; lead++) begin
+      string name;
+      int    fall_at, track_at;
+      bit    from_rest;
+      name = $sformatf("pk falls %0d clocks before the other cell's capture", lead);
+      power_on();
+      expect_armed(0, 20, {name, ": cell 0 armed"});
+      rises = pk_fnd_rises;
+      count = closings;
+      set_pk(0, 1'b0);
+      clocks(6);
+      if (lead >= 0) begin
+        set_pk(1, 1'b0);
+        fall_at = cycle;
+        repeat (lead) @(posedge clk);
+        #7;
+        pk[0] = 1'b1;
+      end else begin
+        set_pk(0, 1'b1);
+        repeat (-lead) @(posedge clk);
+        #7;
+        pk[1] = 1'b0;
+        fall_at = cycle;
+      end
+      wait_code(1, TRACK, 20, taken);
+      track_at = cycle;
+      from_rest = track_at - fall_at <= dut.RISING_CLOCKS + 2;
+      if (from_rest) first++;
+      else second++;
+      wait_code(1, ARMED, 4 * dut.VTH_CLOCKS, taken);
+      repeat (dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS - 1) @(posedge clk);
+      #7;
+      pk[1] = 1'b1;
+      expect_code(0, HELD, 4, {name, ": cell 0 held"});
+      if (from_rest) begin
+        expect_capture(1, rises + 1, $sformatf("%s: arm %0d clocks after pk fell, from rest", name,
+                                                track_at - fall_at));
+      end else begin
+        clocks(2 * dut.QUALIFY_CLOCKS + 4);
+        check(code(1) == ARMED && pk_fnd_rises == rises + 1 && closings == count + 1,
+              $sformatf("%s: arm %0d clocks after pk fell, on a tail, parked", name, track_at - fall_at));
+      end
+    end
+    check(first > 0 && second > 0, $sformatf("arms from rest (%0d) and on a tail (%0d)", first, second));
 
     // A parked cell walks C_H down on time, WALK_CLOCKS after its handoff and then twice that,
     // never before its window ends. A walk's window is PUMP_CLOCKS like any other, and the
@@ -745,17 +799,19 @@ module pdd_ctrl_tb;
     next_track(1, dut.SETTLE_CLOCKS + 4 * dut.WALK_CLOCKS, walk_at);
     check(walk_at < 0 && code(0) == EMPTY, "timed walks: the refresh unparked cell 1, no walk on cell 0's sight");
 
-    // Past its timed walks a parked cell walks once the other cell, empty and settled, sees
-    // the input below vth, and that handoff unparks it. While that cell's pk stays low (the
-    // input above vth) the parked cell waits.
-    for (int sight_late = 0; sight_late <= 1; sight_late++) begin
+    // Past its timed walks a parked cell stands down once the other cell is empty and
+    // settled, whatever that cell's input: it returns to EMPTY with no capture, the other
+    // cell arms at once, and the parked cell arms after it once that one has captured. On a
+    // tail the new arm pumps and parks in turn.
+    for (int tail = 0; tail <= 1; tail++) begin
       string name;
-      name = sight_late ? "walk on sight, input above vth first" : "walk on sight";
+      name = tail ? "stand-down on a tail" : "stand-down";
       hold_cell_0(name);
       rises = pk_fnd_rises;
       count = closings;
       park_past_walks(name, handoff);
-      pk[0] = !sight_late;
+      walked = walks[1];
+      pk[0] = !tail;
       pulse_read();
       @(posedge clk);
       #5;
@@ -764,24 +820,23 @@ module pdd_ctrl_tb;
       reset = 1'b0;
       check(code(0) == EMPTY && code(1) == ARMED, {name, ": cell 0 released"});
       first = cycle;
-      if (sight_late) begin
-        next_track(1, dut.SETTLE_CLOCKS + 4 * dut.WALK_CLOCKS, walk_at);
-        check(walk_at < 0 && code(0) == EMPTY, {name, ": no walk while cell 0's pk is low"});
-        set_pk(0, 1'b1);
-        first = cycle;
-        due = 4;  // two synchroniser flops, then two high samples
-      end else begin
-        due = dut.SETTLE_CLOCKS;
-      end
-      next_track(1, due + 4, walk_at);
-      check(walk_at - first == due, $sformatf("%s: walks %0d clocks after %0s (%0d)", name, due,
-                                             sight_late ? "pk rises" : "cell 0 empties", walk_at - first));
-      expect_code(1, ARMED, 4 * dut.VTH_CLOCKS, {name, ": handoff below vth"});
-      next_track(1, 8 * dut.WALK_CLOCKS, walk_at);
-      check(walk_at < 0 && code(1) == ARMED && code(0) == EMPTY, {name, ": unparked, no further walk"});
-      pk_event(1, dut.QUALIFY_CLOCKS);
-      expect_capture(1, rises, {name, ", next pulse"});
-      expect_code(0, ARMED, dut.TRACK_CLOCKS + 2 * dut.VTH_CLOCKS, {name, ": cell 0 arms"});
+      wait_code(1, EMPTY, dut.SETTLE_CLOCKS + 4, taken);
+      check(code(1) == EMPTY && cycle - first == dut.SETTLE_CLOCKS,
+            $sformatf("%s: cell 1 stands down %0d clocks after cell 0 empties (%0d)", name,
+                      dut.SETTLE_CLOCKS, cycle - first));
+      check(walks[1] == walked, {name, ": no walk"});
+      expect_code(0, TRACK, 2, {name, ": cell 0 arms at once"});
+      if (tail) tail_arm(0, 3, 1'b0, 2, walk_at, second);
+      else wait_code(0, ARMED, 4 * dut.VTH_CLOCKS, second);
+      check(code(0) == ARMED, {name, ": cell 0 hands off"});
+      clocks(dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 2);
+      check(pk_fnd_rises == rises && closings == count && code(1) == EMPTY, {name, ": no pk_fnd, no capture"});
+      // on the tail the next pulse may meet a walk of the newly parked cell 0
+      if (tail) pk_event(0, dut.VTH_CLOCKS + dut.TRACK_CLOCKS + dut.EARLY_CLOCKS + dut.PUMP_CLOCKS
+                             + dut.QUALIFY_CLOCKS + 6);
+      else pk_event(0, dut.QUALIFY_CLOCKS);
+      expect_capture(0, rises, {name, ", next pulse"});
+      expect_code(1, ARMED, dut.TRACK_CLOCKS + 2 * dut.VTH_CLOCKS, {name, ": cell 1 arms"});
     end
 
     // a walk's pump that outlasts its window by the qualifying samples is an event, after a

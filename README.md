@@ -207,14 +207,16 @@ The controller arms the next empty cell as soon as it has settled and no cell is
 whatever the input, so a cell is armed on the tail of the pulse just captured. Arming closes
 the gate switch while rs still holds C_H at vth (TRACK), so the WRITE loop takes C_H over at
 the input or at vth, whichever is higher, and opens rs two clocks later (arm-pump note). A
-peak needs three low samples of pk taken after rs opened. After every handoff, a low run that
-starts within the pump window (8 samples, or the last pump plus two after a walk) counts only
-once it outlasts the window by those three samples, so C_H catching up with a tail is never
-taken for a peak; such a cell is parked above the falling tail. A parked cell walks C_H down
-by tracking again, once its pump window has closed and then 16 clocks after the next
-handoff, and after that once the other cell, empty and settled, sees the input below vth
-(arm-window note). Every armed, quiet cell also tracks every 4096 clocks, which refreshes
-C_H against leakage. A released cell keeps its input switch
+peak needs three low samples of pk taken after rs opened. After a tail arm or a walk, a low
+run that starts within the 8-sample pump window counts only once it outlasts the window by
+those three samples, so C_H catching up with a tail is never taken for a peak; such a cell
+is parked above the falling tail. An arm from rest, whose pk was high at most 3 samples
+before it (the input below vth or just rising through it), has no such window, so a small
+pulse that starts rising as the cell arms is still taken. A parked cell walks C_H down by
+tracking again, once its pump window has closed and then 16 clocks after the next handoff
+(arm-window note). After that it stands down, returning to empty, as soon as the other cell
+is empty and settled, and that cell arms in its place (after-pile note). Every armed, quiet
+cell also tracks every 4096 clocks, which refreshes C_H against leakage. A released cell keeps its input switch
 open while the other cell has an event in progress. The reset of a full cell kicks vth, so a
 read-out cell waits for its reset while the other cell is empty or tracking, and no cell
 lowers rs within 5 clocks after any rs rose or any track ended (vth-kick note).

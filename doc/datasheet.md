@@ -85,6 +85,12 @@ every corner (`make arm-sweep` on commit 4c3f706, extracted pdh; the curve is be
 next cell arms on the first pulse's tail, so the window does not depend on the tail
 falling below vth. Bench pair_margin holds the edge cases in CI.
 
+After a pile-up, the cell that armed on its tail can be left parked above it while the
+other cell holds the first peak for the DAQ. Once that cell is free the parked cell gives
+way to it, so an unpiled pulse that follows the pile is read. Bench after_pile holds seven
+such cases in CI, with 0.3 and 0.6 V pulses 1.5 to 1.65 us after the pile and the read grid
+at four phases or tied to the peaks (rows after_pile_misses and after_pile_error).
+
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
 (ss, 1.62 V, 85 C, high) and ff_cold (ff, 1.98 V, -20 C, low).
@@ -158,13 +164,16 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | reset rises while the other cell is empty or tracking | os falls; rs rises once the other cell is armed | 2 to 3 clocks, then until that cell is armed |
 | the same, once no other cell is writing | wg rises with rs still high (track), whatever the input | about 14 clocks |
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
-| pk low for at most the pump window of 8 samples after rs falls | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
-| a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), 16 clocks after the next handoff, then once the other cell is empty, settled and sees the input below vth |
+| pk low for at most the pump window of 8 samples after rs falls, on a tail arm or a walk | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
+| a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), then 16 clocks after the next handoff |
+| a parked cell past its two walks, quiet, with the other cell empty and settled | returns to empty (wg falls as rs rises, no capture), and the other cell arms in its place | at once |
 | a cell armed and quiet | tracks again (C_H refreshed) | every 4096 clocks (82 us) |
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none
-of the first two clocks after rs falls, whose samples were taken before. A low run that
-begins within the pump window must last three samples beyond it. A read with valid low and
+of the first two clocks after rs falls, whose samples were taken before. After a tail arm or
+a walk, a low run that begins within the pump window must last three samples beyond it.
+An arm from rest, whose pk was high on two samples at most 3 samples before the cell left
+empty, has no pump window, so a 0.3 V pulse that starts rising as the cell arms is taken. A read with valid low and
 a reset while no cell is being read are ignored. No cell lowers rs within 5 clocks after any
 cell's rs rose or a track ended, since vth is then still disturbed by the reset or by M1's
 current. The DAQ must

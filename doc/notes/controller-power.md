@@ -42,3 +42,16 @@ Writing the two timed walks' waits as one comparison against a shifted constant,
 form of the same logic, made the flow's block 672 uW (633 cells) in the CI run of commit
 62d63d6 and 641 uW with the constant cut to 4 bits, against 622 uW. The two waits are
 compared on their own again.
+
+## Stand-down and arm from rest
+
+The stand-down of a parked cell and the arm from rest (after-pile note) add one register a
+cell and the count of low samples in EMPTY. `bash flow/run.sh` on the design kept reported
+652 uW (362 uA) for 607 cells, 105 of them registers, with setup slack 7.68 ns and hold slack
+0.30 ns at the slow corner. Forms of the same logic gave 652 to 689 uW (611 to 646 cells):
+the rest flag set only on the arm clock, the rest test on the registered count, the
+stand-down without its walk condition (which also changes the behaviour) and the walk level
+tested on its high bit. The smallest is kept. With bench top's 366 uA at tt the block now
+comes to about 728 uA at the flow's default activity, 8 uA above 720 uA, so that estimate no
+longer holds the specification's whole-circuit current until the controller's clock gating
+or a measure of its real switching rates comes.

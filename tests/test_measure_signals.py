@@ -422,6 +422,14 @@ def test_a_record_ending_before_the_sample_point_is_refused():
 
 # pk_fnd against captures
 
+def record_flags(columns, resets=("rs0", "rs1")):
+    """flag_captures on a record's pk_fnd and gates, with the reset columns named."""
+    return flag_captures(
+        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
+        tuple(columns[name] for name in resets),
+    )
+
+
 def flag_case(flags, captures, end=3000):
     """pk_fnd rising at each time of flags (10 ns wide), wg0 and wg1 in turn falling at
     each time of captures (ns)."""
@@ -430,11 +438,7 @@ def flag_case(flags, captures, end=3000):
         record.flag(rise * NS, width=10 * NS)
     for index, fall in enumerate(captures):
         record.arm((fall - 300) * NS, fall * NS, cell=index % 2, flagged=False)
-    columns = record.columns(end=end * NS)
-    return flag_captures(
-        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
-        (columns["rs0"], columns["rs1"]),
-    )
+    return record_flags(record.columns(end=end * NS))
 
 
 @pytest.mark.parametrize(
@@ -462,11 +466,7 @@ def test_captures_of_both_cells_count():
     record = Record()
     record.arm(100 * NS, 600 * NS, cell=0)
     record.arm(700 * NS, 1200 * NS, cell=1)
-    columns = record.columns()
-    rises, falls, left, orphans = flag_captures(
-        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
-        (columns["rs0"], columns["rs1"]),
-    )
+    rises, falls, left, orphans = record_flags(record.columns())
     assert falls / NS == pytest.approx([600, 1200], abs=0.01)
     assert rises.size == 2 and not left.size and not orphans.size
 
@@ -479,29 +479,20 @@ def test_a_gate_opening_as_its_reset_closes_is_no_capture():
     record.give_up(300 * NS, 900 * NS, cell=1)
     record.arm(1200 * NS, 1500 * NS, cell=1)
     columns = record.columns()
-    rises, falls, left, orphans = flag_captures(
-        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
-        (columns["rs0"], columns["rs1"]),
-    )
+    rises, falls, left, orphans = record_flags(columns)
     assert falls / NS == pytest.approx([600, 1500], abs=0.01)
     assert rises.size == 2 and not left.size and not orphans.size
 
     # the same fall with the resets of the other cell counts
-    _, falls, _, orphans = flag_captures(
-        columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]),
-        (columns["rs1"], columns["rs0"]),
-    )
+    _, falls, _, orphans = record_flags(columns, resets=("rs1", "rs0"))
     assert falls / NS == pytest.approx([600, 900, 1500], abs=0.01)
     assert orphans / NS == pytest.approx([900], abs=0.01)
 
 
 def test_gates_and_resets_must_pair():
     record = Record()
-    columns = record.columns(end=1000 * NS)
     with pytest.raises(MeasureError, match="2 gate columns for 1 reset"):
-        flag_captures(
-            columns["time"], columns["pk_fnd"], (columns["wg0"], columns["wg1"]), (columns["rs0"],)
-        )
+        record_flags(record.columns(end=1000 * NS), resets=("rs0",))
 
 
 def test_a_record_ending_within_the_window_of_a_rise_is_refused():

@@ -19,6 +19,19 @@ AMPLITUDES = [0.8, 0.3, 1.3, 0.55, 1.05, 0.9]
 LOST = [3]
 
 
+def draw_reads(record, reads, extra):
+    """Draw the reads in time order; reads lists (pulse, offset from its truth in mV, edge
+    after its peak in ns), extra lists (edge in ns, value). Returns the truths."""
+    truths = record.peaks()
+    events = [(edge * NS, value) for edge, value in extra]
+    for pulse, offset, after in reads:
+        time, truth = truths[pulse]
+        events.append((time + after * NS, truth + offset * 1e-3))
+    for edge, value in sorted(events):
+        record.read(edge, value)
+    return truths
+
+
 def top_record(reads, extra=(), captured=None):
     """Six pulses 2 us apart, each captured by the cells in turn except those lost.
 
@@ -31,14 +44,7 @@ def top_record(reads, extra=(), captured=None):
         record.pulse(peak * NS, amplitude)
         if index in captured:
             record.arm((peak - 1000) * NS, (peak + 60) * NS, cell=captured.index(index) % 2)
-    truths = record.peaks()
-    events = [(edge * NS, value) for edge, value in extra]
-    for pulse, error, after in reads:
-        time, truth = truths[pulse]
-        events.append((time + after * NS, truth + error * 1e-3))
-    for edge, value in sorted(events):
-        record.read(edge, value)
-    return record, truths
+    return record, draw_reads(record, reads, extra)
 
 
 def in_order(errors):
@@ -131,19 +137,11 @@ PILED = [0, 1, 3, 4]
 
 
 def pile_record(reads, extra=()):
-    """reads lists (pulse, value offset from its truth in mV, edge after its peak in ns),
-    extra lists (edge in ns, value)."""
+    """The pulses of PILES, with reads and extra drawn as by draw_reads."""
     record = Record(baseline=0.1)
     for peak, amplitude in PILES:
         record.pulse(peak * NS, amplitude)
-    truths = record.peaks()
-    events = [(edge * NS, value) for edge, value in extra]
-    for pulse, offset, after in reads:
-        time, truth = truths[pulse]
-        events.append((time + after * NS, truth + offset * 1e-3))
-    for edge, value in sorted(events):
-        record.read(edge, value)
-    return record, truths
+    return record, draw_reads(record, reads, extra)
 
 
 def test_piled_pulses_may_be_read_anywhere_in_their_pile_or_lost():

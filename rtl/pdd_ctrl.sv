@@ -2,9 +2,9 @@
 // soon as no cell is writing, handing C_H from the reset switch to the WRITE loop, and takes
 // a rising comparator output after three low samples as the peak, unless the low run was
 // only C_H catching up with the input after that handoff. A cell left above a falling tail
-// walks C_H down in place, and stands down once the other cell is free. Full cells'
-// addresses wait in a two-deep FIFO for the DAQ's read and reset handshakes, and the test
-// pins take over the cell chosen by tsel.
+// walks C_H down in place, and stands down once the other cell is free. Full
+// cells' addresses wait in a two-deep FIFO for the DAQ's read and reset handshakes, and the
+// test pins take over the cell chosen by tsel.
 
 module pdd_ctrl (
     input  logic       clk,
@@ -50,6 +50,7 @@ module pdd_ctrl (
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
   localparam logic [3:0]  RISING_LAST  = 4'(RISING_CLOCKS);
+  localparam logic [3:0]  STAND_DOWN_AT = 4'(SETTLE_CLOCKS - VTH_CLOCKS - 1);
 
   typedef enum logic [2:0] {
     EMPTY,
@@ -116,7 +117,7 @@ module pdd_ctrl (
 
   // shared cell status
   logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
-  logic [1:0] cap_held, reset_rose, track_fell, unarmed, release_start;
+  logic [1:0] cap_held, reset_rose, track_fell, unarmed, below, release_start;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
   logic [1:0] fifo_count;
@@ -207,24 +208,29 @@ module pdd_ctrl (
     // to the input. The steep part of a tail is walked on time: WALK_CLOCKS after the
     // handoff or once its pump window has closed, whichever is later, then twice
     // WALK_CLOCKS after the next handoff, TIMED_WALKS in all. Later walks would race the
-    // next pulse's rise, so past them a parked cell stands down instead: it returns to
-    // EMPTY as soon as the other cell is empty and settled, and that cell arms in its place
-    // once vth has recovered from the reset. Every armed cell tracks every REFRESH_CLOCKS
-    // against upward leakage. None of these starts during an event or before the pump
-    // window has closed. TIMED_WALKS is 2, and its two waits are compared on their own,
-    // since one shifted comparison made the flow's block 20 to 50 uW larger.
+    // next pulse's rise, so past them a parked cell stands down instead and returns to
+    // EMPTY. It does so once the other cell, empty, is VTH_CLOCKS from settled and sees the
+    // input below vth, so that vth has recovered from this cell's reset when that one arms,
+    // or else once the other cell has settled. While the input stands above vth the parked
+    // cell stays, since a pulse rising through its C_H shows only once its OTA has left the
+    // high rail, some 50 ns late, and no other cell could take it yet. Every armed cell
+    // tracks every REFRESH_CLOCKS against upward leakage. None of these starts during an
+    // event or before the pump window has closed. TIMED_WALKS is 2, and its two waits are
+    // compared on their own, since one shifted comparison made the flow's block 20 to 50 uW
+    // larger.
     assign walk_due   = (walk_level == 2'd0 && count >= WALK_FIRST)
                         || (walk_level == 2'd1 && count >= WALK_SECOND);
     assign walk       = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
                         && quiet && walk_due;
     assign stand_down = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
-                        && quiet && walk_level == 2'(TIMED_WALKS) && ready[1 - c];
+                        && quiet && walk_level == 2'(TIMED_WALKS) && (ready[1 - c] || below[1 - c]);
     assign refresh = state == ARMED && normal && !early && !in_window && !late_reg && quiet
                      && refresh_count == REFRESH_LAST;
 
     assign writing[c]  = state == TRACK || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
     assign unarmed[c]  = state == EMPTY || state == TRACK;
+    assign below[c]    = state == EMPTY && count >= STAND_DOWN_AT && pk_now && pk_last;
     assign release_now = normal && !release_held
                          && ((state == READOUT && reset_edge) || state == WAITING);
     assign release_start[c] = release_now;
@@ -338,7 +344,7 @@ module pdd_ctrl (
       else                                                     parked_next = parked_reg;
 
       // arm from rest, taken on the clock that leaves EMPTY and kept to the next track
-      if (state == EMPTY)                 rest_next = low_next <= RISING_LAST;
+      if (state == EMPTY)                 rest_next = (pk_now && pk_last) || low_count < RISING_LAST;
       else if (state == TRACK || stay)    rest_next = rest_reg;
       else                                rest_next = 1'b0;
 

@@ -799,12 +799,15 @@ module pdd_ctrl_tb;
     next_track(1, dut.SETTLE_CLOCKS + 4 * dut.WALK_CLOCKS, walk_at);
     check(walk_at < 0 && code(0) == EMPTY, "timed walks: the refresh unparked cell 1, no walk on cell 0's sight");
 
-    // Past its timed walks a parked cell stands down once the other cell is empty and
-    // settled, whatever that cell's input: it returns to EMPTY with no capture, the other
-    // cell arms at once, and the parked cell arms after it once that one has captured. On a
-    // tail the new arm pumps and parks in turn.
+    // Past its timed walks a parked cell stands down once the other cell, empty, is
+    // VTH_CLOCKS from settled and sees the input below vth: it returns to EMPTY with no
+    // capture, and the other cell arms as soon as it has settled and hands off with no
+    // further wait for vth. On a tail the parked cell stands down only once the other cell
+    // has settled, which then arms, waits for vth's recovery, pumps and parks in turn. The
+    // parked cell arms after the next capture.
     for (int tail = 0; tail <= 1; tail++) begin
       string name;
+      int    track_at;
       name = tail ? "stand-down on a tail" : "stand-down";
       hold_cell_0(name);
       rises = pk_fnd_rises;
@@ -818,17 +821,21 @@ module pdd_ctrl_tb;
       reset = 1'b1;
       wait_code(0, EMPTY, 4 * dut.RELEASE_CLOCKS, taken);
       reset = 1'b0;
-      check(code(0) == EMPTY && code(1) == ARMED, {name, ": cell 0 released"});
       first = cycle;
-      wait_code(1, EMPTY, dut.SETTLE_CLOCKS + 4, taken);
-      check(code(1) == EMPTY && cycle - first == dut.SETTLE_CLOCKS,
-            $sformatf("%s: cell 1 stands down %0d clocks after cell 0 empties (%0d)", name,
-                      dut.SETTLE_CLOCKS, cycle - first));
+      check(code(0) == EMPTY && code(1) == ARMED, {name, ": cell 0 released"});
+      wait_code(1, EMPTY, dut.SETTLE_CLOCKS, taken);
+      due = tail ? dut.SETTLE_CLOCKS : dut.SETTLE_CLOCKS - dut.VTH_CLOCKS;
+      check(code(1) == EMPTY && cycle - first == due,
+            $sformatf("%s: cell 1 stands down %0d clocks after cell 0 empties (%0d)", name, due, cycle - first));
       check(walks[1] == walked, {name, ": no walk"});
-      expect_code(0, TRACK, 2, {name, ": cell 0 arms at once"});
-      if (tail) tail_arm(0, 3, 1'b0, 2, walk_at, second);
+      wait_code(0, TRACK, dut.SETTLE_CLOCKS, taken);
+      track_at = cycle;
+      check(code(0) == TRACK && track_at - first == dut.SETTLE_CLOCKS + tail,
+            $sformatf("%s: cell 0 arms once settled (%0d)", name, track_at - first));
+      if (tail) tail_arm(0, 3, 1'b0, 0, walk_at, second);
       else wait_code(0, ARMED, 4 * dut.VTH_CLOCKS, second);
-      check(code(0) == ARMED, {name, ": cell 0 hands off"});
+      check(code(0) == ARMED && (tail || cycle - track_at == dut.TRACK_CLOCKS),
+            $sformatf("%s: cell 0 hands off after %0d clocks (%0d)", name, dut.TRACK_CLOCKS, cycle - track_at));
       clocks(dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 2);
       check(pk_fnd_rises == rises && closings == count && code(1) == EMPTY, {name, ": no pk_fnd, no capture"});
       // on the tail the next pulse may meet a walk of the newly parked cell 0

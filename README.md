@@ -214,10 +214,12 @@ is parked above the falling tail. An arm from rest, whose pk was high at most 3 
 before it (the input below vth or just rising through it), has no such window, so a small
 pulse that starts rising as the cell arms is still taken. A parked cell walks C_H down by
 tracking again, once its pump window has closed and then 16 clocks after the next handoff
-(arm-window note). After that it stands down, returning to empty, as soon as the other cell
-is empty and settled, and that cell arms in its place (after-pile note). Every armed, quiet
-cell also tracks every 4096 clocks, which refreshes C_H against leakage. A released cell keeps its input switch
-open while the other cell has an event in progress. The reset of a full cell kicks vth, so a
+(arm-window note). After that it stands down, returning to empty, once the other cell is
+empty and either sees the input below vth 5 clocks before it has settled, so that vth has
+recovered from the parked cell's reset by then, or has settled; that cell then arms in its
+place (after-pile note). Every armed, quiet cell also tracks every 4096 clocks, which
+refreshes C_H against leakage. A released cell keeps its input switch open while the other
+cell has an event in progress. The reset of a full cell kicks vth, so a
 read-out cell waits for its reset while the other cell is empty or tracking, and no cell
 lowers rs within 5 clocks after any rs rose or any track ended (vth-kick note).
 

@@ -86,8 +86,8 @@ next cell arms on the first pulse's tail, so the window does not depend on the t
 falling below vth. Bench pair_margin holds the edge cases in CI.
 
 After a pile-up, the cell that armed on its tail can be left parked above it while the
-other cell holds the first peak for the DAQ. Once that cell is free the parked cell gives
-way to it, so an unpiled pulse that follows the pile is read. Bench after_pile holds seven
+other cell holds the first peak for the DAQ. Once the DAQ has reset that cell the parked
+cell gives way to it, so an unpiled pulse that follows the pile is read. Bench after_pile holds seven
 such cases in CI, with 0.3 and 0.6 V pulses 1.5 to 1.65 us after the pile and the read grid
 at four phases or tied to the peaks (rows after_pile_misses and after_pile_error).
 
@@ -166,7 +166,7 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
 | pk low for at most the pump window of 8 samples after rs falls, on a tail arm or a walk | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
 | a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), then 16 clocks after the next handoff |
-| a parked cell past its two walks, quiet, with the other cell empty and settled | returns to empty (wg falls as rs rises, no capture), and the other cell arms in its place | at once |
+| a parked cell past its two walks, quiet, with the other cell empty | returns to empty (wg falls as rs rises, no capture), and the other cell arms in its place | 3 clocks after the other cell empties if it sees the input below vth, else once it has settled (8 clocks) |
 | a cell armed and quiet | tracks again (C_H refreshed) | every 4096 clocks (82 us) |
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none

@@ -46,12 +46,11 @@ compared on their own again.
 ## Stand-down and arm from rest
 
 The stand-down of a parked cell and the arm from rest (after-pile note) add one register a
-cell and the count of low samples in EMPTY. `bash flow/run.sh` on the design kept reported
-652 uW (362 uA) for 607 cells, 105 of them registers, with setup slack 7.68 ns and hold slack
-0.30 ns at the slow corner. Forms of the same logic gave 652 to 689 uW (611 to 646 cells):
-the rest flag set only on the arm clock, the rest test on the registered count, the
-stand-down without its walk condition (which also changes the behaviour) and the walk level
-tested on its high bit. The smallest is kept. With bench top's 366 uA at tt the block now
-comes to about 728 uA at the flow's default activity, 8 uA above 720 uA, so that estimate no
-longer holds the specification's whole-circuit current until the controller's clock gating
-or a measure of its real switching rates comes.
+cell, the count of low samples in EMPTY and the tests on them. `bash flow/run.sh` on the
+design kept reported 656 uW (364 uA) for 633 cells, with setup slack 9.25 ns and hold slack
+0.48 ns at the slow corner. Other forms of the same logic, the rest flag taken from the
+count before or after its update or set only on the arm clock, and the walk level tested on
+its high bit, gave 658 to 690 uW, and the smallest is kept. With bench top's 366 uA at tt
+the block now comes to about 730 uA at the flow's default activity, 10 uA above 720 uA, so
+that estimate no longer holds the specification's whole-circuit current until the
+controller's clock gating or a measure of its real switching rates comes.

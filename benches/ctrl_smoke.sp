@@ -5,7 +5,7 @@ pdd_ctrl co-simulation smoke test
 vdd vdd 0 {vdd}
 
 * clock, reset and DAQ
-vclk   clk   0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
+xclk   clk   pdd_clock
 vrst   rst_n 0 pwl(0 0 100n 0 101n {vdd})
 vread  read  0 pulse(0 {vdd} 2u 1n 1n 400n 2u)
 vreset reset 0 pulse(0 {vdd} 2.6u 1n 1n 100n 2u)

@@ -14,9 +14,9 @@
 * rst_n low for at least two clocks. Use one instance per deck, because the
 * d_cosim shim keeps its output history in static storage.
 *
-* clk is taken at the top of its rise, where pdd_clock sets a breakpoint, so the
-* controller's edge comes at the same point of every clock, 0.7 ns later (6.7 ns
-* into the period).
+* clk is a digital node, drawn by pdd_clock: its rising edge is an event at 6.7 ns
+* into every period, so the controller's edge comes at the same point of every
+* clock and costs no analog breakpoint.
 
 .model pdd_ctrl_sim d_cosim simulation="$ROOT/build/cosim/pdd_ctrl_cosim.so"
 
@@ -29,12 +29,8 @@ ain [%vd(pk1 half) %vd(pk0 half) %vd(force_read half) %vd(force_write half) %vd(
 + %vd(reset half) %vd(read half) %vd(rst_n half)]
 + [d_pk1 d_pk0 d_force_read d_force_write d_tsel d_reset d_read d_rst_n] pdd_ctrl_adc
 
-* clock threshold at the top of the rise
-etop top 0 vdd 0 0.999
-aclk [%vd(clk top)] [d_clk] pdd_ctrl_clock_adc
-
 * controller
-actrl [d_pk1 d_pk0 d_force_read d_force_write d_tsel d_reset d_read d_rst_n d_clk]
+actrl [d_pk1 d_pk0 d_force_read d_force_write d_tsel d_reset d_read d_rst_n clk]
 + [d_valid d_addr d_pk_fnd d_os1 d_os0 d_rs1 d_rs0 d_wg1 d_wg0 d_wi1 d_wi0] pdd_ctrl_sim
 
 * output gates
@@ -55,22 +51,23 @@ bwi1    wi1    0 v = v(vdd) * v(u_wi1)
 bwi0    wi0    0 v = v(vdd) * v(u_wi0)
 
 .model pdd_ctrl_adc adc_bridge in_low=0 in_high=0 rise_delay=1n fall_delay=1n
-.model pdd_ctrl_clock_adc adc_bridge in_low=0 in_high=0 rise_delay=0.7n fall_delay=0.7n
 .model pdd_ctrl_dac dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 .ends pdd_ctrl_bridge
 
 * pulse train from 0 to 1 with 1 ns edges, as pulse(0 1 delay 1n 1n width period)
-* Behavioural sources set no breakpoints, so the benches draw their clock and DAQ pins
+* Behavioural sources set no breakpoints, so the benches draw their DAQ pins
 * with it. Each such edge must come at least one maximum time step before the rising
 * clock edge that is to sample it.
 .func pdd_train(delay, width, period) {(time >= delay) * max(0, min(1,
 + min((time - delay - period*floor((time - delay)/period))/1n,
 + (width + 2n - (time - delay - period*floor((time - delay)/period)))/1n)))}
 
-* 50 MHz clock, 0 to vdd, rising from 5 ns
-* vtick puts one breakpoint per period at the top of the rise, where the clock bridge
-* switches. The controller uses the rising edge only, so the fall needs no time point.
+* 50 MHz clock as a digital node, rising 6.7 ns into each period (init_phase 77.4
+* degrees) and falling 9 ns later. An event needs a time point but no breakpoint, so
+* a quiet period costs the points of the maximum step and its two edges.
 .subckt pdd_clock clk
-bclk clk 0 v = {vdd} * pdd_train(5n, 9n, 20n)
-vtick tick 0 pwl(0 0 6n 1 26n 0) r=6n
+vrate rate 0 1
+aosc rate clk pdd_clock_osc
+.model pdd_clock_osc d_osc cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.45
++ init_phase=77.4 rise_delay=1e-12 fall_delay=1e-12
 .ends pdd_clock

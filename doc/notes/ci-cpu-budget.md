@@ -75,6 +75,15 @@ more to a busy machine than the old ones did.
 The design review (row DR36) quotes 269 CPU-minutes for the same commit on another
 machine, so the CPU time of a two-core machine can be about twice what this one prints.
 
+## Over the budget again with bench after_pile
+
+The CI run of commit 96c7d1e, the first with bench after_pile, used 152.1 CPU-minutes and
+failed. The same decks had become slower on the machines that run CI: at tt bench pair took
+184 CPU-s in a batch of six, where the table above has 5.3 minutes for all five corners.
+The whole-circuit decks now take their clock as a digital event with no breakpoint, which
+halves their CPU time (about 81 CPU-minutes at five corners before, 40 after) and moves no
+read off tt by more than 0.01 mV (cosim-deck-time note, "The clock as a digital event").
+
 ## Left open
 
 - At ff_hot a capture depends on how long the cell sat in reset after its last read: with

@@ -20,10 +20,14 @@ a microsecond each, and every run went on for 0.5 to 1.1 us after its last read.
 
 ## What the decks do now
 
+The table says what the decks do now. The figures and CPU times after it, down to "The clock
+as a digital event", are those of the first change, whose clock was a behavioural source
+with one breakpoint a period at 6 ns and its own bridge at 0.999 vdd with 0.7 ns of delay.
+
 | Change | Effect |
 |---|---|
-| `pdd_clock` in `benches/pdd_ctrl.inc`: the clock is a behavioural source with the same 1 ns edges, and `vtick` puts one breakpoint a period at 6 ns, the top of the rise | a quiet period takes 8 time points |
-| clk has its own bridge, with its threshold at 0.999 vdd and 0.7 ns of delay | the controller's edge comes at 6.7 ns into every period |
+| `pdd_clock` in `benches/pdd_ctrl.inc`: the clock is a digital node from an XSPICE `d_osc`, whose edges are events and set no breakpoint (see "The clock as a digital event" below) | a quiet period takes 5 time points |
+| the clock's rising event comes at 6.7 ns into every period, and clk goes to the controller with no bridge | the controller's edge comes at 6.7 ns into every period |
 | read and reset drawn with `pdd_train` (same 1 ns edges, no breakpoints) | the DAQ adds no breakpoints |
 | `set xtrtol=7` before `run`, maximum step 4 ns (was 2 ns) | fewer points on the pulses and the flat stretches |
 | runs end at the last read: tester 33.3 us (was 34.4), pair 19.5 us (20.6), top 16.5 us (17), phase 10.5 us (11.5) | no idle tail |
@@ -140,3 +144,82 @@ therefore at half its CPU time or a little above it when measured side by side, 
 other rows are below half either way. About 5 s of each run is spent reading the netlist
 and the kit's models, which no deck change touches. What is left is mostly the clock: a quiet period now costs 8 time points,
 at about 4.5 Newton iterations each where the old decks took about 3.3.
+
+## The clock as a digital event
+
+The CI run of commit 96c7d1e, which added bench after_pile, used 152.1 CPU-minutes, over
+CI's 150. Nearly half of CI's CPU time goes to the five whole-circuit decks (after_pile,
+pair, pair_margin, top and tester, about 80 CPU-minutes at five corners), and in their quiet
+stretches most time points still came from the clock: after its breakpoint ngspice restarts
+the step at a tenth and doubles it back (0.4, 0.8, 1.6, 3.2 ns and then 4 ns steps), so a
+quiet period took 8 points, and each point after a breakpoint restarts at first order and
+needs more Newton iterations.
+
+`pdd_clock` now draws the clock as a digital node from an XSPICE `d_osc` at a fixed 50 MHz
+(control input held at 1 V, duty cycle 0.45, `init_phase` 77.4 degrees), which goes to the
+controller's clock input with no bridge. Its rising event comes at 6.7 ns into each period,
+where the old clock bridge switched, and the fall at 15.7 ns, where the old one fell. An
+event takes a time point but sets no breakpoint, so a quiet period costs the points of the
+4 ns maximum step and its two edges, 5 in all. The DAQ pins, the maximum step and every
+case, pulse, read and corner are as before. `ctrl_smoke`, which drew its own clock with
+`pulse`, now takes `pdd_clock` as well.
+
+On a 4.8 us copy of the after_pile deck at tt (its first case), the old clock took 3219
+time points and 14730 Newton iterations, the new one 2572 and 9052. Other settings were
+tried on the same copy and gained less: reltol 1e-3 instead of 1e-4 cut the time by a tenth,
+xtrtol 20, `bypass` or a larger first step by less than the spread between two runs of the
+same deck, and KLU or a 6 ns maximum step made it slower. A 5 ns maximum step with the new
+clock cut another sixth, but it leaves a DAQ edge only 0.2 ns ahead of the clock edge that
+samples it, so the step stays at 4 ns.
+
+### Figures before and after
+
+Before is commit 96c7d1e, after the same commit with the new `pdd_clock`, both `signoff sim
+signoff/ullpeak.toml after_pile pair pair_margin top tester` on the extracted pdh with the
+bias tree as a schematic. The figure is the bench's own (max_error_mv, error_mv,
+peak_error_mv); the largest read move is over every read of that bench at that corner,
+whose CSV gives reads to 1 uV.
+
+| Bench | tt | ss_cold | ff_hot | ss_hot | ff_cold | largest read move off tt (mV) |
+|---|---|---|---|---|---|---|
+| after_pile | 0.5391, 0.5404 | 1.2893, 1.2917 | 1.7328, 1.7408 | 1.4649, 1.4666 | 1.385, 1.3859 | 0.009 |
+| pair | 0.8102, 0.8134 | 1.5495, 1.5525 | 1.313, 1.3094 | 1.7494, 1.7527 | 1.5548, 1.5602 | 0.006 |
+| pair_margin | 0.6826, 0.771 | 1.4363, 1.4393 | 1.0232, 1.0187 | 1.6314, 1.6347 | 1.0287, 1.0291 | 0.006 |
+| top | 0.6187, 0.6196 | 1.4936, 1.4948 | 1.2268, 1.2289 | 1.5361, 1.5371 | 1.2831, 1.2814 | 0.006 |
+| tester | 0.387, 0.39 | 1.23, 1.234 | 1.035, 1.031 | 1.322, 1.325 | 1.2277, 1.2302 | |
+
+By the benches' own counts no pulse was missed and no capture lost at any corner before or
+after; off tt every read also kept its status in the CSV, and top's supply current moved by at most 0.05 uA. Bench tester's droops moved by at most one
+0.02 mV/ms step of its `meas` output.
+
+The one figure that moved by more is pair_margin at tt: the read of its 1.32 V pulse at 11.5
+us rose by 0.088 mV, and the next pulse's arm margin fell by one clock, from 913.56 to
+893.66 ns. Three of its captures closed one clock later. In the first of them pk0 crosses half the
+supply 1.7 to 1.8 ns before the clock edge at 2026.7 ns (at 2024.89 ns in the old deck,
+2024.98 ns in the new), and the bridge passes it 1 ns after the first time point past the
+crossing. The new deck's point came at 2026.04 ns, so only the next edge saw pk high, where
+the old deck's edge had seen it. The old deck with one more saved node crossed at 2024.98
+ns as well, took its point at 2026.0 ns and closed that capture at the same clock as the new
+deck, so where a comparator edge comes within about 2 ns of a clock edge, the clock that
+samples it depends on the step, in the old decks as in the new.
+
+The sweeps outside CI (`make arm-sweep` and `make phase-sweep`) use the same `pdd_clock`
+and were not rerun.
+
+### CPU time
+
+User plus system time from `/usr/bin/time` of `signoff sim signoff/ullpeak.toml BENCH
+--corner tt`, six benches side by side on this eight-core machine (ctrl_smoke beside the
+new ones), before and after on the same machine within the hour:
+
+| Bench | Before (s) | After (s) | After / before |
+|---|---|---|---|
+| after_pile | 303.4 | 148.8 | 0.49 |
+| pair | 184.3 | 90.9 | 0.49 |
+| pair_margin | 147.9 | 79.9 | 0.54 |
+| top | 144.8 | 74.4 | 0.51 |
+| tester | 196.2 | 92.2 | 0.47 |
+
+At five corners that is about 81 CPU-minutes before and 40 after. The rest of CI is
+unchanged: at tt the model bench took 283 CPU-s beside the old decks, and in a batch of
+eight side by side the peak runs took 205, the flow 433 and the logic bench 46.

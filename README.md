@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 46c443a (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 7e2f4a8 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 9.5 minutes of wall time on 8 cores and 50.7 CPU-minutes (49.3 user, 1.4 system). `.ci/run` prints both figures last and fails a run over
+took 24.1 minutes of wall time on 8 cores and 131.5 CPU-minutes (129.0 user, 2.5 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,46 +51,48 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 46c443a; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 7e2f4a8; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
 | peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8102 mV | 1.55 mV | 1.313 mV | 1.749 mV | 1.555 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.8134 mV | 1.552 mV | 1.309 mV | 1.753 mV | 1.56 mV | extracted pdh, schematic bias |
 | walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 365.8 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.9 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
 | record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.759 mV | 1.68 mV | 2.153 mV | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.759 mV | 1.68 mV | 2.154 mV | model |
 | record_rms_error | at most 2 mV | 0.5809 mV |  |  |  |  | model |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 8.582 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.2938 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.247 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.4835 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1358 ns |  |  |  |  | routed controller |
-| pair_margin_error | at most 4 mV | 0.6826 mV | 1.436 mV | 1.023 mV | 1.631 mV | 1.029 mV | extracted pdh, schematic bias |
+| flow_fast_hold | at least 0 ns | 0.1629 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.771 mV | 1.439 mV | 1.019 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| after_pile_error | at most 4 mV | 0.5404 mV | 1.292 mV | 1.741 mV | 1.467 mV | 1.386 mV | extracted pdh, schematic bias |
 | arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
-| tester_peak_error | at most 4 mV | 0.387 mV | 1.23 mV | 1.035 mV | 1.322 mV | 1.228 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.4 mV/ms | 4.4 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
+| tester_peak_error | at most 4 mV | 0.39 mV | 1.234 mV | 1.031 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.38 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 622 uW at 50 MHz, or
-  346 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 606 cells).
-  Row supply_current counts the transistors only, 366 uA, since pdd_ctrl runs in d_cosim and
-  draws nothing in ngspice; with the controller the block draws about 712 uA against the
-  specification's 720 uA (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 36 to 47 s a
+- **Controller power.** The stock flow's power report gives pdd_ctrl 656 uW at 50 MHz, or
+  364 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 633 cells).
+  Bench top's 366 uA is the transistors alone, since pdd_ctrl runs in d_cosim and draws
+  nothing in ngspice; with the controller's estimate the block comes to about 730 uA against
+  the specification's 720 uA, which stays open in `signoff/pending` (controller-power note).
+- **Record (model).** The model's 10,000-pulse record was built and ran in 86 to 118 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. Piled pulses (another peak within 1.5 us) are
@@ -99,9 +101,11 @@ Beside the rows, from the same run:
 - **Arm window (extracted pdh).** The next cell arms on the tail of the pulse just captured,
   so bench `pair` prints an arm margin, from the second cell's validated arm to the second
   of two 1.3 V pulses crossing vth, of 935, 923, 935, 915 and 935 ns at tt, ss_cold, ff_hot,
-  ss_hot and ff_cold (-37 to -77 ns before). Every pk_fnd rise of benches pair, pair_margin
-  and top had its capture. Two pulses are read within 4 mV from 1.2 us apart and with the
-  baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
+  ss_hot and ff_cold (-37 to -77 ns before). Every pk_fnd rise of benches pair, pair_margin,
+  top and after_pile had its capture. After a pile-up, a cell parked above it stands down
+  for the other cell once that one is empty, and bench after_pile reads every unpiled pulse
+  that follows a pile within 0.54, 1.29, 1.74, 1.47 and 1.39 mV (after-pile note). Two
+  pulses are read within 4 mV from 1.2 us apart and with the baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
 - **Outside the rows (extracted pdh).** The WRITE loop keeps 33.2, 33.7, 26.9, 35.4 and 29.7 deg at 0.25 uA
   of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at 0.03 uA, where the peak is captured
   (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges these). The READ follower with its
@@ -111,9 +115,9 @@ Beside the rows, from the same run:
   five OTA bias units of cell 0 wired to cell 1 (caught by row follower_phase_margin, 49.3
   deg at ff_hot), the MIM top-plate vias left out of the drawing (caught by LVS), the hold
   dummies' gates on wgb (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping
-  the newest address (caught by row logic_bench, 216 failures), the late flag of the pump
+  the newest address (caught by row logic_bench, 235 failures), the late flag of the pump
   window never set, so that a tail arm's pump counts as a peak (caught by row logic_bench,
-  270 failures), and one hold capacitor unit
+  278 failures), and one hold capacitor unit
   left out, which no row catches since the hold dummies and which stays listed as a miss.
   Each runs on the cheapest row that catches it; the last on the row that it moves most for
   the least CPU, write_loop_phase_margin (53.7 deg at ff_hot, 63.4 without it).
@@ -152,10 +156,12 @@ and its plot).
 
 | item | reason |
 |---|---|
+| controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 364 uA (656 uW, 633 cells); with bench top's 366 uA for the transistors at tt the block comes to about 730 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
-Every row of the specification is met at all five corners in the run above, and every row,
-cell and fault of the specification is built. Not run in CI: the phase sweep (`make
+Every row of the specification's limits is met at all five corners in the run above, and
+every row, cell and fault of the specification is built; the whole circuit's supply current
+with the controller's estimate is the open item above. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
@@ -167,7 +173,8 @@ help`). It runs the benches at the corners of `signoff/ullpeak.limits.toml` and 
 figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`. In the CI run above,
 `signoff/pdh.toml` ended SIGNOFF PASS and `signoff/ullpeak.toml` SIGNOFF OPEN, its one open
-item the listed fault.
+item the listed fault; `controller:supply` is the project's own row, which signoff does not
+judge.
 
 | corner | process | vdd | temperature | resistors and capacitors |
 |---|---|---|---|---|

@@ -2,9 +2,9 @@
 // soon as no cell is writing, handing C_H from the reset switch to the WRITE loop, and takes
 // a rising comparator output after three low samples as the peak, unless the low run was
 // only C_H catching up with the input after that handoff. A cell left above a falling tail
-// walks C_H down in place, and stands down once the other cell is free. Full
-// cells' addresses wait in a two-deep FIFO for the DAQ's read and reset handshakes, and the
-// test pins take over the cell chosen by tsel.
+// walks C_H down in place, and stands down once the other cell is free. Full cells'
+// addresses wait in a two-deep FIFO for the DAQ's read and reset handshakes, and the test
+// pins take over the cell chosen by tsel.
 
 module pdd_ctrl (
     input  logic       clk,

@@ -89,9 +89,11 @@ Beside the rows, from the same run:
 
 - **Controller power.** The stock flow's power report gives pdd_ctrl 656 uW at 50 MHz, or
   364 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 633 cells).
-  Bench top's 366 uA is the transistors alone, since pdd_ctrl runs in d_cosim and draws
-  nothing in ngspice; with the controller's estimate the block comes to about 730 uA against
-  the specification's 720 uA, which stays open in `signoff/pending` (controller-power note).
+  The specification's 720 uA is for the whole circuit, controller included. Row
+  supply_current holds the analog transistors alone (bench top's 366 uA), since pdd_ctrl
+  runs in d_cosim and draws nothing in ngspice, and the controller's 364 uA is the flow's
+  estimate at its default activity. Together they come to about 730 uA, which stays open
+  in `signoff/pending` (controller-power note).
 - **Record (model).** The model's 10,000-pulse record was built and ran in 74 to 82 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
@@ -106,9 +108,11 @@ Beside the rows, from the same run:
   for the other cell once that one is empty, and bench after_pile reads every unpiled pulse
   that follows a pile within 0.54, 1.29, 1.74, 1.47 and 1.39 mV (after-pile note). Two
   pulses are read within 4 mV from 1.2 us apart and with the baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
-- **Outside the rows (extracted pdh).** The WRITE loop keeps 33.2, 33.7, 26.9, 35.4 and 29.7 deg at 0.25 uA
-  of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at 0.03 uA, where the peak is captured
-  (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges these). The READ follower with its
+- **Outside the rows (extracted pdh).** With a 0.8 V input the WRITE loop keeps 33.2, 33.7,
+  26.9, 35.4 and 29.7 deg at 0.25 uA of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at
+  0.03 uA, where the peak is captured (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges
+  these). At 0.03 uA with a 0.3 V input at ff_hot, and at 3 nA with a 0.8 V input at every
+  corner, the margin is negative. The READ follower with its
   output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch
   sample is 20.6, 26.8, 13.0, 29.4 and 14.9 ns against 30 ns.
 - **Planted faults.** Six are in, each a patch that the faults check applies to a copy:
@@ -159,9 +163,11 @@ and its plot).
 | controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 364 uA (656 uW, 633 cells); with bench top's 366 uA for the transistors at tt the block comes to about 730 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
-Every row of the specification's limits is met at all five corners in the run above, and
-every row, cell and fault of the specification is built; the whole circuit's supply current
-with the controller's estimate is the open item above. Not run in CI: the phase sweep (`make
+Every binding row of the specification's limits is met at all five corners in the run
+above. The stretch row is met on bench peak, whose captures arm from a settled reset; at
+ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
+pulse. Every row, cell and fault of the specification is built; the whole circuit's supply
+current with the controller's estimate is the open item above. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
@@ -243,4 +249,5 @@ lowers rs within 5 clocks after any rs rose or any track ended (vth-kick note).
 | wi, wg, rs, os of each cell | in | input switch, gate switch, C_H reset, output select |
 
 The controller adds clk (50 MHz), rst_n, read, reset, tsel, force_write and force_read, and
-drives pk_fnd, addr and valid.
+drives pk_fnd, addr and valid. Release rst_n only once ibias is present, and assert it again
+after any interruption of ibias.

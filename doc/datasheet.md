@@ -47,7 +47,7 @@ refreshed to vth every 4096 clocks.
 | ibias | in | 10 uA reference current |
 | pdd_out | out | held peak of the cell being read, into the ADC's 3 pF |
 | clk | in | 50 MHz controller clock |
-| rst_n | in | asynchronous reset, active low, released through two flops |
+| rst_n | in | asynchronous reset, active low, released through two flops. Release rst_n only once ibias is present, and assert it again after any interruption of ibias. |
 | read | in | DAQ read request; a rising edge takes the oldest full cell |
 | reset | in | DAQ conversion done; a rising edge releases the cell being read |
 | valid | out | at least one held peak waits in the FIFO |
@@ -114,7 +114,9 @@ Icarus, and the flow rows the controller routed by the stock OpenROAD flow on sk
 signoff's own table labels the transistor rows "met on the schematic", although the
 netlist of each of those runs holds Magic's extracted pdh.
 
-Every row is met at every corner it applies to, the stretch row at 250 ns peaking too.
+Every binding row is met at every corner it applies to. The stretch row is met on bench
+peak, whose captures arm from a settled reset. At ss_hot it fails for a 0.3 V pulse captured
+by a cell that armed on the tail of a 0.8 V pulse.
 
 <!-- rows: written by doc/datasheet.py from the values of the CI run of commit a4aecd5; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
@@ -245,9 +247,11 @@ switches.
 | pdd_ctrl at 50 MHz | 364 uA (656 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
 | together | about 730 uA | above the specification's 720 uA; open in `signoff/pending` |
 
-The bench bias current (10 uA) is not counted. pdd_ctrl runs in d_cosim and draws nothing
-in ngspice, so its share comes from the flow alone; most of it is its registers' clock pins
-and the clock tree (controller-power note).
+The specification's 720 uA is for the whole circuit, controller included. Row
+supply_current holds the analog transistors alone, and the controller's 364 uA is the flow's
+estimate at its default activity. The bench bias current (10 uA) is not counted. pdd_ctrl
+runs in d_cosim and draws nothing in ngspice, so its share comes from the flow alone; most
+of it is its registers' clock pins and the clock tree (controller-power note).
 
 ## Open items
 
@@ -259,13 +263,15 @@ and the clock tree (controller-power note).
 - At ff_hot a capture reads up to 0.28 mV high when the cell sat in reset for only 300 ns
   after its last read, against the peak bench's 1.5 us (CI CPU budget note). No row judges
   the shorter reset yet.
-- No row judges the WRITE loop in its capture region: 3.7 deg at 0.03 uA of M1 current at
-  ff_hot (7.6 to 11.2 deg at the other corners). The READ follower with its output switch
-  open keeps 48.5 deg at ss_cold.
+- No row judges the WRITE loop in its capture region: with a 0.8 V input, 3.7 deg at 0.03 uA
+  of M1 current at ff_hot (7.6 to 11.2 deg at the other corners). At 0.03 uA with a 0.3 V
+  input at ff_hot, and at 3 nA with a 0.8 V input at every corner, the margin is negative.
+  The READ follower with its output switch open keeps 48.5 deg at ss_cold.
 - The walk's worst mismatch sample reaches 29.4 ns at ss_hot, against 30 ns.
 - The arm pump's aim of 10 mV is missed at ss_hot (15.8 mV; row arm_pump, at most 30 mV, is
   met; arm-pump note).
-- The controller's estimate (364 uA, the flow's default activity) and the transistors' 366
-  uA at tt come to about 730 uA, above the specification's 720 uA. No row judges the sum, and
-  the controller at its real switching rates is not measured (controller-power note).
+- The whole circuit, controller included, comes to about 730 uA at tt with the controller's
+  estimate from the flow, above the specification's 720 uA (Power, above). No row judges the
+  sum, and the controller at its real switching rates is not measured (controller-power
+  note).
 - The bias tree is not drawn and is simulated as a schematic.

@@ -22,10 +22,11 @@ hold 0.11 ns). The rest is set by the RTL and its clock, not by the flow: fewer 
 on the 50 MHz clock, a gated clock for the counters of a cell that is not armed, or a
 slower clock for the refresh count. None of these is made yet.
 
-Against the specification the sum still holds: the transistors' 371 uA at tt with the
-controller's 253 uA is 624 uA against 720 uA, where the architecture expected about 510 uA.
-The specification's row counts the transistors only (row supply_current); the controller's
-share is listed beside it in the README and the datasheet.
+At that time the sum held: the transistors' 371 uA at tt with the controller's 253 uA was
+624 uA against 720 uA, where the architecture expected about 510 uA.
+The specification's 720 uA is for the whole circuit, controller included. Row
+supply_current holds the analog transistors alone, and the controller's share is listed
+beside it in the README and the datasheet.
 
 ## Arming on the tail
 

@@ -112,8 +112,10 @@ Beside the rows, from the same run:
   26.9, 35.4 and 29.7 deg at 0.25 uA of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at
   0.03 uA, where the peak is captured (tt, ss_cold, ff_hot, ss_hot, ff_cold; no row judges
   these). At 0.03 uA with a 0.3 V input at ff_hot, and at 3 nA with a 0.8 V input at every
-  corner, the margin is negative. The READ follower with its
-  output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch
+  corner, the margin is negative (-12.3 deg, and -3.0 to -12.6 deg, from the writeloop
+  decks of the CI run of e2ae7b2 changed and run once outside CI; write-loop
+  capture-region note). The
+  READ follower with its output switch open keeps 95.1, 48.5, 90.1, 104.1 and 91.6 deg. The walk's worst mismatch
   sample is 20.6, 26.8, 13.0, 29.4 and 14.9 ns against 30 ns.
 - **Planted faults.** Six are in, each a patch that the faults check applies to a copy:
   five OTA bias units of cell 0 wired to cell 1 (caught by row follower_phase_margin, 49.3
@@ -161,13 +163,14 @@ and its plot).
 | item | reason |
 |---|---|
 | controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 364 uA (656 uW, 633 cells); with bench top's 366 uA for the transistors at tt the block comes to about 730 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
+| stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
 Every binding row of the specification's limits is met at all five corners in the run
 above. The stretch row is met on bench peak, whose captures arm from a settled reset; at
 ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
-pulse. Every row, cell and fault of the specification is built; the whole circuit's supply
-current with the controller's estimate is the open item above. Not run in CI: the phase sweep (`make
+pulse (the open item above). Every row, cell and fault of the specification is built; the
+whole circuit's supply current with the controller's estimate is open too. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).

@@ -116,7 +116,7 @@ netlist of each of those runs holds Magic's extracted pdh.
 
 Every binding row is met at every corner it applies to. The stretch row is met on bench
 peak, whose captures arm from a settled reset. At ss_hot it fails for a 0.3 V pulse captured
-by a cell that armed on the tail of a 0.8 V pulse.
+by a cell that armed on the tail of a 0.8 V pulse (Open items).
 
 <!-- rows: written by doc/datasheet.py from the values of the CI run of commit e2ae7b2; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
@@ -265,7 +265,9 @@ of it is its registers' clock pins and the clock tree (controller-power note).
   the shorter reset yet.
 - No row judges the WRITE loop in its capture region: with a 0.8 V input, 3.7 deg at 0.03 uA
   of M1 current at ff_hot (7.6 to 11.2 deg at the other corners). At 0.03 uA with a 0.3 V
-  input at ff_hot, and at 3 nA with a 0.8 V input at every corner, the margin is negative.
+  input at ff_hot, and at 3 nA with a 0.8 V input at every corner, the margin is negative
+  (-12.3 deg, and -3.0 to -12.6 deg, from the writeloop decks of the CI run of commit
+  e2ae7b2 changed and run once outside CI, extracted pdh; write-loop capture-region note).
   The READ follower with its output switch open keeps 48.5 deg at ss_cold.
 - The walk's worst mismatch sample reaches 29.4 ns at ss_hot, against 30 ns.
 - The arm pump's aim of 10 mV is missed at ss_hot (15.8 mV; row arm_pump, at most 30 mV, is
@@ -274,4 +276,9 @@ of it is its registers' clock pins and the clock tree (controller-power note).
   estimate from the flow, above the specification's 720 uA (Power, above). No row judges the
   sum, and the controller at its real switching rates is not measured (controller-power
   note).
+- The stretch row on a capture armed on the tail of the pulse before: at ss_hot a 0.3 V
+  pulse 1.5 or 2.0 us after a 0.8 V pulse reads 4.16 and 4.24 mV high, against 4 mV, and
+  3.46 mV armed from rest (the after_pile deck of the CI run of commit e2ae7b2 at 250 ns
+  peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other
+  corners). No bench judges it (stretch-tail-arm note).
 - The bias tree is not drawn and is simulated as a schematic.

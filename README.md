@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit e2ae7b2 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 463eb86 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 18.5 minutes of wall time on 8 cores and 106.5 CPU-minutes (104.1 user, 2.3 system). `.ci/run` prints both figures last and fails a run over
+took 22.4 minutes of wall time on 8 cores and 139.6 CPU-minutes (137.0 user, 2.6 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,7 +51,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit e2ae7b2; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 463eb86; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
@@ -94,7 +94,7 @@ Beside the rows, from the same run:
   runs in d_cosim and draws nothing in ngspice, and the controller's 364 uA is the flow's
   estimate at its default activity. Together they come to about 730 uA, which stays open
   in `signoff/pending` (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 59 to 93 s a
+- **Record (model).** The model's 10,000-pulse record was built and ran in 56 to 81 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. Piled pulses (another peak within 1.5 us) are

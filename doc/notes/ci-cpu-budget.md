@@ -92,3 +92,6 @@ read off tt by more than 0.01 mV (cosim-deck-time note, "The clock as a digital 
   than that (reset-time note). No row judges it yet.
 - An armed cell at ff_hot still settles for about a microsecond after its arm: cutting 1 us
   from the pair deck's gaps moved its reads by up to 0.23 mV, so the gaps stay.
+- The same decks and design took 118.4, 106.5 and 139.6 CPU-minutes in the CI runs of
+  commits a4aecd5, e2ae7b2 and 463eb86, on 8 cores with 18.5 to 22.4 minutes of wall time.
+  The last leaves about 10 CPU-minutes below the 150 that `.ci/run` allows.

@@ -26,7 +26,7 @@ LAYOUT_DIR := $(BUILD)/layout
 
 SHELL := /bin/bash
 
-.PHONY: all test signoff phase-sweep arm-sweep cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
+.PHONY: all test signoff phase-sweep arm-sweep release-sweep cosim rtl-test logic-test record record-icarus layout layout-png flow datasheet clean
 
 all: cosim
 
@@ -122,6 +122,18 @@ phase-sweep: cosim layout
 	mkdir -p $(BUILD)
 	set -o pipefail; signoff sim signoff/sweep.toml phase --corner $(CORNERS) --at phase=$(PHASES) \
 	  -j $(JOBS) --out $(BUILD)/phase-sweep | tee $(BUILD)/phase-sweep.log
+
+# a pile-up and an unpiled pulse 1.5 us after it, with the DAQ's read grid, and so the held
+# cell's release, moved in 50 ns steps over one read period (bench release_phase of
+# signoff/sweep.toml): third pulses of 0.3, 0.9 and 1.3 V, 60 runs at ff_hot by default
+RELEASE_PHASES  ?= $(shell seq -s, -f '%gn' 0 50 950)
+RELEASE_AMPS    ?= 0.3,0.9,1.3
+RELEASE_CORNERS ?= ff_hot
+release-sweep: cosim layout
+	mkdir -p $(BUILD)
+	set -o pipefail; signoff sim signoff/sweep.toml release_phase --corner $(RELEASE_CORNERS) \
+	  --at amp=$(RELEASE_AMPS) --at phase=$(RELEASE_PHASES) -j $(JOBS) --out $(BUILD)/release-sweep \
+	  | tee $(BUILD)/release-sweep.log
 
 # two 1.3 V pulses through the whole circuit at every corner (bench arm of signoff/sweep.toml,
 # 70 runs of 4.5 us): spacing in 50 ns steps on a 0.2 V baseline, then the baseline in 10 mV

@@ -171,9 +171,9 @@ def score_record(pulses, reads, tolerance=TOLERANCE):
         position = choice + 1
         row = rows[index]
         row.update(read_ns=read["read_ns"], addr=read["addr"], read_v=read["read_v"])
-        cell = {1: 0, 2: 1}.get(row["armed"])
+        # A pulse that met both cells armed (one parked beside the other) may be held by either.
         select = {"01": 0, "10": 1}.get(read["select"])
-        right_cell = cell == read["addr"] == select
+        right_cell = bool(row["armed"] >> read["addr"] & 1) and read["addr"] == select
         if not flags[index]:
             fits = BASELINE <= read["read_v"] <= tops[index] + tolerance
             row["status"] = "piled, read" if fits and right_cell else "piled, misread"

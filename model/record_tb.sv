@@ -104,8 +104,11 @@ module record_tb;
     end
   end
 
-  // cell armed ahead of each peak, then the true peak once every neighbour is in
+  // cells armed ahead of each peak, then the true peak once every neighbour is in
+  // A cell counts if it was armed 100 ns before the peak or arms within those 100 ns, since
+  // a cell that arms on a pulse's rise may still take it.
   logic [1:0] armed[];
+  int         sampled = 0;
 
   initial begin
     wait (ready);
@@ -113,8 +116,16 @@ module record_tb;
     for (int i = 0; i < pulses; i++) begin
       wait_until(peak_ns[i] - 100.0);
       armed[i] = wg;
+      sampled = i + 1;
     end
   end
+
+  task automatic armed_late(input int c);
+    for (int i = sampled - 1; i >= 0 && peak_ns[i] >= $realtime; i--) armed[i][c] = 1'b1;
+  endtask
+
+  always @(posedge wg[0]) if (ready) armed_late(0);
+  always @(posedge wg[1]) if (ready) armed_late(1);
 
   initial begin
     wait (ready);

@@ -2,7 +2,8 @@
 // soon as no cell is writing, handing C_H from the reset switch to the WRITE loop, and takes
 // a rising comparator output after three low samples as the peak, unless the low run was
 // only C_H catching up with the input after that handoff. A cell left above a falling tail
-// walks C_H down in place, and stands down once the other cell is free. Full cells'
+// walks C_H down in place; past its timed walks it stays armed while the other cell arms
+// beside it, and stands down once that arm has settled. Full cells'
 // addresses wait in a two-deep FIFO for the DAQ's read and reset handshakes, and the test
 // pins take over the cell chosen by tsel.
 
@@ -35,6 +36,7 @@ module pdd_ctrl (
   localparam int TIMED_WALKS    = 2;
   localparam int VTH_CLOCKS     = 5;
   localparam int RISING_CLOCKS  = 3;
+  localparam int RECOVER_CLOCKS = 4;
 
   // one count per cell times every phase, so each phase fits in its 4 bits
   localparam logic [3:0]  COUNT_LAST   = 4'd15;
@@ -50,7 +52,8 @@ module pdd_ctrl (
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
   localparam logic [3:0]  RISING_LAST  = 4'(RISING_CLOCKS);
-  localparam logic [3:0]  STAND_DOWN_AT = 4'(SETTLE_CLOCKS - VTH_CLOCKS - 1);
+  localparam logic [3:0]  RECOVER_LAST = 4'(RECOVER_CLOCKS - 1);
+  localparam logic [3:0]  SAMPLED_LAST = 4'(RECOVER_CLOCKS);
 
   typedef enum logic [2:0] {
     EMPTY,
@@ -117,7 +120,8 @@ module pdd_ctrl (
 
   // shared cell status
   logic [1:0] writing, reading, closing, in_event, ready, arm, qualified;
-  logic [1:0] cap_held, reset_rose, track_fell, unarmed, below, release_start;
+  logic [1:0] cap_held, reset_rose, track_fell, unarmed, release_start;
+  logic [1:0] aside, steady, peak_seen, takes;
   logic       turn, arm_turn, arm_other;
   logic       pop, push, push_addr;
   logic [1:0] fifo_count;
@@ -140,9 +144,10 @@ module pdd_ctrl (
   assign vth_quiet    = vth_count == VTH_LAST && reset_rose == '0 && track_fell == '0 && !reset_coming;
 
   // arming order
-  // An empty cell arms whatever the input, as soon as it has settled and no cell writes.
-  assign arm_turn  = normal && writing == '0 && ready[turn];
-  assign arm_other = normal && writing == '0 && !ready[turn] && ready[!turn];
+  // An empty cell arms whatever the input, RECOVER_CLOCKS after it empties, once no cell
+  // writes other than one parked past its timed walks, which stands aside.
+  assign arm_turn  = normal && (writing & ~aside) == '0 && ready[turn];
+  assign arm_other = normal && (writing & ~aside) == '0 && !ready[turn] && ready[!turn];
   assign arm       = turn ? {arm_turn, arm_other} : {arm_other, arm_turn};
 
   always_ff @(posedge clk or negedge arst_n)
@@ -160,8 +165,9 @@ module pdd_ctrl (
     logic [1:0]  walk_level, level_next;
     logic        early, in_window, track_done, walk_due, walk, refresh, stand_down;
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
-    logic        rest_reg, rest_next;
+    logic        rest_reg, rest_next, caught_reg, caught_next, fresh_reg, fresh_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
+    logic        yields, dropped, rested;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
     logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
 
@@ -170,8 +176,17 @@ module pdd_ctrl (
     assign arm_this     = arm[c];
     assign popped       = pop && fifo_head == ID;
     assign release_done = count >= RELEASE_LAST && !in_event[1 - c];
-    assign peak         = state == ARMED && pk_now && qualified[c];
+    assign peak         = peak_seen[c] && !(peak_seen[1 - c] && yields);
+    assign dropped      = in_event[c] && takes[1 - c];
     assign quiet        = pk_now && pk_last && low_count == 0;
+    // Two high samples in EMPTY show the input below vth. The synchroniser holds two
+    // samples from before EMPTY, and the comparator takes about two clocks to follow once
+    // wi has closed, so they count from the fifth clock in EMPTY on, and through the track
+    // of an arm from EMPTY up to the first sample taken after its handoff. A cell arms after
+    // RECOVER_CLOCKS whatever they show.
+    assign rested       = pk_now && pk_last
+                          && (state == EMPTY ? count >= SAMPLED_LAST
+                                             : fresh_reg && (state == TRACK || count <= EARLY_DONE));
     assign stay         = state_next == state;
     assign release_held = unarmed[1 - c];
 
@@ -196,10 +211,14 @@ module pdd_ctrl (
     // input. The window is longer than the slowest corner's pump, walks included, since a
     // walk's pump is set by the OTA leaving its high rail as much as by the tail.
     // An arm from rest, whose pk was high on two samples at most RISING_CLOCKS samples
-    // before it left EMPTY, saw the input below vth or just rising through it, so a low run
-    // after it is a pulse and qualifies on three samples; only the parking stays. The window
-    // would otherwise swallow a 0.3 V pulse that starts rising as the cell arms. A tail arm
-    // has seen pk low since the pulse that the other cell took.
+    // before it left EMPTY or in its track and early clocks, saw the input below vth or just
+    // rising through it, so a low run after it is a pulse and qualifies on three samples;
+    // only the parking stays. The window would otherwise swallow a 0.3 V pulse that starts
+    // rising as the cell arms. A tail arm has seen pk low since the pulse that the other
+    // cell took, or since its own release. Once a pump has ended, C_H
+    // stands above the input, which can come back above it only by rising, so a low run
+    // that starts later in the window is a pulse too. A handoff on a steep rise pumps C_H
+    // above the input for a sample or two before the rise overtakes it again.
     assign early     = state == ARMED && count < EARLY_DONE;
     assign in_window = state == ARMED && !early && count < WINDOW_END;
 
@@ -208,35 +227,44 @@ module pdd_ctrl (
     // to the input. The steep part of a tail is walked on time: WALK_CLOCKS after the
     // handoff or once its pump window has closed, whichever is later, then twice
     // WALK_CLOCKS after the next handoff, TIMED_WALKS in all. Later walks would race the
-    // next pulse's rise, so past them a parked cell stands down instead and returns to
-    // EMPTY. It does so once the other cell, empty, is VTH_CLOCKS from settled and sees the
-    // input below vth, so that vth has recovered from this cell's reset when that one arms,
-    // or else once the other cell has settled. While the input stands above vth the parked
-    // cell stays, since a pulse rising through its C_H shows only once its OTA has left the
-    // high rail, some 50 ns late, and no other cell could take it yet. Every armed cell
-    // tracks every REFRESH_CLOCKS against upward leakage. None of these starts during an
-    // event or before the pump window has closed. TIMED_WALKS is 2, and its two waits are
-    // compared on their own, since one shifted comparison made the flow's block 20 to 50 uW
-    // larger.
+    // next pulse's rise, so past them a parked cell stands aside: it stays armed, since a
+    // pulse may yet rise through its C_H, and the other cell arms beside it with no wait for
+    // a reset of this cell and for vth. The parked cell stands down to EMPTY once that arm is
+    // past its window and quiet, so that the kick of its reset meets an open reset switch,
+    // and not before, since a pulse rising through its C_H shows on pk only once its OTA has
+    // left the high rail, some 50 ns late. Every armed cell tracks every
+    // REFRESH_CLOCKS against upward leakage. None of these starts during an event or
+    // before the pump window has closed. TIMED_WALKS is 2, and its two waits are compared
+    // on their own, since one shifted comparison made the flow's block 20 to 50 uW larger.
     assign walk_due   = (walk_level == 2'd0 && count >= WALK_FIRST)
                         || (walk_level == 2'd1 && count >= WALK_SECOND);
     assign walk       = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
                         && quiet && walk_due;
     assign stand_down = state == ARMED && normal && parked_reg && !early && !in_window && !late_reg
-                        && quiet && walk_level == 2'(TIMED_WALKS) && (ready[1 - c] || below[1 - c]);
+                        && quiet && walk_level == 2'(TIMED_WALKS) && steady[1 - c];
     assign refresh = state == ARMED && normal && !early && !in_window && !late_reg && quiet
                      && refresh_count == REFRESH_LAST;
+
+    // Two cells writing
+    // A pulse that rises through a cell standing aside is seen by both. If both qualify on
+    // one clock, the cell standing aside yields, or cell 1 if both or neither do. Once one
+    // cell closes, the other drops its event and is parked above the falling input, where
+    // its timed walks start over.
+    assign yields = aside[c] ? !aside[1 - c] || ID == 1'b1 : !aside[1 - c] && ID == 1'b1;
 
     assign writing[c]  = state == TRACK || state == ARMED || state == CLOSING;
     assign reading[c]  = state == READOUT;
     assign unarmed[c]  = state == EMPTY || state == TRACK;
-    assign below[c]    = state == EMPTY && count >= STAND_DOWN_AT && pk_now && pk_last;
+    assign aside[c]    = state == ARMED && parked_reg && walk_level == 2'(TIMED_WALKS) && !early && !in_window;
+    assign steady[c]   = state == ARMED && !early && !in_window && quiet && !aside[c];
+    assign peak_seen[c] = state == ARMED && pk_now && qualified[c];
+    assign takes[c]    = peak;
     assign release_now = normal && !release_held
                          && ((state == READOUT && reset_edge) || state == WAITING);
     assign release_start[c] = release_now;
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
-    assign ready[c]    = state == EMPTY && count >= SETTLE_LAST;
+    assign ready[c]    = state == EMPTY && count >= RECOVER_LAST;
 
     assign qualified[c]  = qualified_reg;
     assign cap_held[c]   = !cap_reset;
@@ -318,18 +346,31 @@ module pdd_ctrl (
         refresh_next = refresh_count == REFRESH_LAST ? refresh_count : refresh_count + 12'd1;
 
       // low samples of an event, and in EMPTY the samples since pk was last high on two
-      if ((stay && state == ARMED && !early && !pk_now) || (state == EMPTY && !(pk_now && pk_last)))
+      if ((stay && state == ARMED && !early && !pk_now) || (state == EMPTY && !rested))
         low_next = low_count == PUMPED ? low_count : low_count + 4'd1;
 
-      qualified_next = stay && state == ARMED && !early && !pk_now
+      if (dropped) low_next = '0;
+
+      // pk means nothing before EMPTY, so an arm is from rest only once pk has been high there
+      if (state_next == EMPTY && state != EMPTY) low_next = PUMPED;
+
+      qualified_next = stay && state == ARMED && !early && !pk_now && !dropped
                        && low_next >= (late_reg && !rest_reg ? PUMPED : QUALIFIED);
 
-      // late: a low run that may be the pump, until pk rises or the run outlasts the window
+      // late: a low run that may be the pump, until pk rises or the run outlasts the window;
+      // a dropped event counts as one, so that its last low samples make no peak, and an arm
+      // that shows the input below vth at its handoff has none, since its earlier low
+      // samples were the comparator coming back from READ
       if (state_next != ARMED)                late_next = 1'b0;
+      else if (dropped)                       late_next = 1'b1;
       else if (state != ARMED)                late_next = !pk_now;
-      else if (early)                         late_next = late_reg || !pk_now;
+      else if (early)                         late_next = !rested && (late_reg || !pk_now);
       else if (pk_now || qualified_next)      late_next = 1'b0;
-      else                                    late_next = late_reg || in_window;
+      else                                    late_next = late_reg || (in_window && !caught_reg);
+
+      // caught up: a late run has ended since the handoff, so C_H stands above the input
+      if (state_next != ARMED || state != ARMED) caught_next = 1'b0;
+      else                                       caught_next = caught_reg || (!early && late_reg && pk_now);
 
       // any low sample from the handoff to the end of its window
       if (state_next != ARMED)                pumped_next = 1'b0;
@@ -338,18 +379,27 @@ module pdd_ctrl (
 
       // parked: set when a pump ends, cleared when a window ends with no low sample
       if (state_next != ARMED && state_next != TRACK)          parked_next = 1'b0;
-      else if (state == ARMED && !early && late_reg && pk_now) parked_next = 1'b1;
+      else if (dropped)                                        parked_next = 1'b1;
+      else if (state == ARMED && !early && late_reg && pk_now && !rested)
+                                                               parked_next = 1'b1;
       else if (in_window && count_next == WINDOW_END && !pumped_next)
                                                                parked_next = 1'b0;
       else                                                     parked_next = parked_reg;
 
-      // arm from rest, taken on the clock that leaves EMPTY and kept to the next track
-      if (state == EMPTY)                 rest_next = (pk_now && pk_last) || low_count < RISING_LAST;
-      else if (state == TRACK || stay)    rest_next = rest_reg;
+      // arm from rest, from the samples in EMPTY, its track and the handoff, kept to the next
+      // track
+      if (state == EMPTY)                 rest_next = rested || low_count < RISING_LAST;
+      else if (dropped)                   rest_next = 1'b0;
+      else if (state == TRACK || stay)    rest_next = rest_reg || rested;
       else                                rest_next = 1'b0;
 
-      // timed walks so far; an arm from empty or an unparked cell starts over
-      if (!parked_next)                          level_next = '0;
+      // an arm from EMPTY, up to its first sample taken after the handoff
+      if (state == EMPTY)                 fresh_next = state_next == TRACK;
+      else if (state == TRACK || early)   fresh_next = fresh_reg && (state_next == TRACK || state_next == ARMED);
+      else                                fresh_next = 1'b0;
+
+      // timed walks so far; an arm from empty, an unparked cell or a dropped event starts over
+      if (!parked_next || dropped)               level_next = '0;
       else if (walk && walk_level != 2'(TIMED_WALKS)) level_next = walk_level + 2'd1;
       else                                       level_next = walk_level;
     end
@@ -366,6 +416,8 @@ module pdd_ctrl (
         late_reg      <= 1'b0;
         parked_reg    <= 1'b0;
         rest_reg      <= 1'b0;
+        caught_reg    <= 1'b0;
+        fresh_reg     <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
         fell_reg      <= 1'b0;
@@ -384,6 +436,8 @@ module pdd_ctrl (
         late_reg      <= late_next;
         parked_reg    <= parked_next;
         rest_reg      <= rest_next;
+        caught_reg    <= caught_next;
+        fresh_reg     <= fresh_next;
         qualified_reg <= qualified_next;
         input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
                          || state_next == CLOSING;

@@ -142,6 +142,17 @@ def test_wrong_address_is_a_miss():
     assert figures["record_max_error_mv"] == pytest.approx(20.5, abs=2e-3)
 
 
+def test_pulse_met_by_both_cells_armed_may_be_read_from_either():
+    for addr in (0, 1):
+        pulses = spaced([0.4, 0.6])
+        pulses[1] = (pulses[1][0], pulses[1][1], 3)
+        reads = read_each(pulses, [0.5, 0.5])
+        reads[1] = (reads[1][0], addr, reads[1][2])
+        figures, rows = score(pulses, reads)
+        assert figures["record_misses"] == 0
+        assert rows[1]["status"] == "read"
+
+
 def test_piled_pulse_with_both_cells_full_is_lost_and_must_not_be_read():
     pulses = spaced([0.4, 0.6, 0.9])
     pulses.insert(2, (pulses[1][0] + 1000.0, 0.7, 0))

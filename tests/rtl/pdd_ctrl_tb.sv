@@ -259,7 +259,8 @@ module pdd_ctrl_tb;
     #1;
     if (monitor_on) begin
       if (^{wi, wg, rs, os, pk_fnd, addr, valid} === 1'bx) bad_unknown++;
-      if (wg == 2'b11) bad_double++;
+      // a second cell writes only beside a parked one
+      if (wg == 2'b11 && !dut.cells[0].parked_reg && !dut.cells[1].parked_reg) bad_double++;
       if (os == 2'b11) bad_select++;
       for (int c = 0; c < 2; c++) begin
         logic [3:0] now;
@@ -270,7 +271,7 @@ module pdd_ctrl_tb;
         if (now[2] && !last_code[c][2] && !(last_code[c] == EMPTY && now == TRACK)) bad_order++;
         if (!now[3] && last_code[c][3] && last_code[c][2]) bad_order++;
         if (!test_window && !now[1] && last_code[c][1] && !(last_code[c] == TRACK && now == ARMED)) bad_rs++;
-        if (last_code[c] == EMPTY && now == TRACK && !test_window && empty_run[c] < dut.SETTLE_CLOCKS)
+        if (last_code[c] == EMPTY && now == TRACK && !test_window && empty_run[c] < dut.RECOVER_CLOCKS)
           bad_settle++;
         if (last_code[c] == TRACK && now != TRACK && now != EMPTY && track_run[c] < dut.TRACK_CLOCKS)
           bad_track++;
@@ -501,7 +502,7 @@ module pdd_ctrl_tb;
     pulse_read();
     check(code(0) == READOUT && !addr && valid, "oldest first");
     pulse_reset();
-    expect_code(0, EMPTY, 10, "cell 0 released");
+    check(code(0) == EMPTY || code(0) == TRACK || code(0) == ARMED, "cell 0 released and arming");
     pulse_read();
     check(code(1) == READOUT && addr && !valid, "then cell 1");
     pulse_reset();
@@ -701,6 +702,62 @@ module pdd_ctrl_tb;
         check(code(0) == HELD, {name, ": cell 0 still held"});
       end
 
+    // Once a tail arm's pump has ended, C_H stands above the input, so a low run that starts
+    // later in the window is the input rising again: three low samples are a peak, and two
+    // are a glitch that leaves the cell parked.
+    for (int pump = 1; pump <= 3; pump++)
+      for (int gap = 1; gap <= 2; gap++)
+        for (int length = dut.QUALIFY_CLOCKS - 1; length <= dut.QUALIFY_CLOCKS; length++) begin
+          string name;
+          name = $sformatf("rise after a pump of %0d, %0d high, %0d low", pump, gap, length);
+          hold_cell_0(name);
+          rises = pk_fnd_rises;
+          count = closings;
+          tail_arm(1, pump, 1'b0, 5, walk_at, handoff);
+          repeat (gap) @(posedge clk);
+          pk_event(1, length);
+          check(cycle - handoff < dut.EARLY_CLOCKS + dut.PUMP_CLOCKS, {name, ": within the window"});
+          if (length >= dut.QUALIFY_CLOCKS) begin
+            expect_capture(1, rises, name);
+          end else begin
+            clocks(dut.QUALIFY_CLOCKS + 4);
+            check(pk_fnd_rises == rises && closings == count && code(1) != HELD, {name, ": no capture"});
+          end
+        end
+
+    // A cell standing aside and the cell armed beside it both see a pulse that rises through
+    // both hold capacitors. Exactly one captures it: on a tie the cell standing aside
+    // yields, and otherwise the first to qualify closes and the other drops its event and
+    // stays parked. lead is how many clocks cell 1's pk rises before cell 0's.
+    for (int lead = -2; lead <= 2; lead++) begin
+      string name;
+      name = $sformatf("two cells writing, cell 1's pk rising %0d clocks ahead", lead);
+      hold_cell_0(name);
+      park_past_walks(name, handoff);
+      pk[0] = 1'b1;
+      pulse_read();
+      pulse_reset();
+      wait_code(0, ARMED, 4 * dut.VTH_CLOCKS, taken);
+      check(code(0) == ARMED && code(1) == ARMED, {name, ": both armed"});
+      rises = pk_fnd_rises;
+      count = closings;
+      @(posedge clk);
+      #7;
+      pk = 2'b00;
+      repeat (2 * dut.QUALIFY_CLOCKS - (lead < 0 ? lead : 0)) @(posedge clk);
+      #7;
+      if (lead >= 0) pk[1] = 1'b1;
+      else pk[0] = 1'b1;
+      repeat (lead < 0 ? -lead : lead) @(posedge clk);
+      #7;
+      pk = 2'b11;
+      clocks(dut.QUALIFY_CLOCKS + 4);
+      check(closings == count + 1 && pk_fnd_rises == rises + 1,
+            $sformatf("%s: one capture (%0d), one pk_fnd pulse (%0d)", name, closings - count, pk_fnd_rises - rises));
+      if (lead > 0) check(code(1) == HELD && code(0) != HELD, {name, ": cell 1 takes it"});
+      else check(code(0) == HELD && code(1) != HELD, {name, ": cell 0 takes it"});
+    end
+
     // On an arm from rest a low run is a pulse rising through vth: three low samples are a
     // peak wherever they start, even one that a tail arm would take for its pump, and a
     // shorter run that starts within the window parks the cell, as a pump does.
@@ -799,12 +856,12 @@ module pdd_ctrl_tb;
     next_track(1, dut.SETTLE_CLOCKS + 4 * dut.WALK_CLOCKS, walk_at);
     check(walk_at < 0 && code(0) == EMPTY, "timed walks: the refresh unparked cell 1, no walk on cell 0's sight");
 
-    // Past its timed walks a parked cell stands down once the other cell, empty, is
-    // VTH_CLOCKS from settled and sees the input below vth: it returns to EMPTY with no
-    // capture, and the other cell arms as soon as it has settled and hands off with no
-    // further wait for vth. On a tail the parked cell stands down only once the other cell
-    // has settled, which then arms, waits for vth's recovery, pumps and parks in turn. The
-    // parked cell arms after the next capture.
+    // Past its timed walks a parked cell stands aside: when the other cell is read out and
+    // released, that cell arms beside it RECOVER_CLOCKS after emptying, whatever its input,
+    // and hands off after its track with no wait for vth. The parked cell stays armed until
+    // the new arm is past its window and quiet, then stands down to EMPTY with no capture.
+    // On a tail the new arm pumps and parks in turn before the old one stands down. The
+    // cell that stood down arms after the next capture.
     for (int tail = 0; tail <= 1; tail++) begin
       string name;
       int    track_at;
@@ -823,21 +880,27 @@ module pdd_ctrl_tb;
       reset = 1'b0;
       first = cycle;
       check(code(0) == EMPTY && code(1) == ARMED, {name, ": cell 0 released"});
-      wait_code(1, EMPTY, dut.SETTLE_CLOCKS, taken);
-      due = tail ? dut.SETTLE_CLOCKS : dut.SETTLE_CLOCKS - dut.VTH_CLOCKS;
-      check(code(1) == EMPTY && cycle - first == due,
-            $sformatf("%s: cell 1 stands down %0d clocks after cell 0 empties (%0d)", name, due, cycle - first));
-      check(walks[1] == walked, {name, ": no walk"});
       wait_code(0, TRACK, dut.SETTLE_CLOCKS, taken);
       track_at = cycle;
-      check(code(0) == TRACK && track_at - first == dut.SETTLE_CLOCKS + tail,
-            $sformatf("%s: cell 0 arms once settled (%0d)", name, track_at - first));
-      if (tail) tail_arm(0, 3, 1'b0, 0, walk_at, second);
-      else wait_code(0, ARMED, 4 * dut.VTH_CLOCKS, second);
-      check(code(0) == ARMED && (tail || cycle - track_at == dut.TRACK_CLOCKS),
-            $sformatf("%s: cell 0 hands off after %0d clocks (%0d)", name, dut.TRACK_CLOCKS, cycle - track_at));
-      clocks(dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 2);
-      check(pk_fnd_rises == rises && closings == count && code(1) == EMPTY, {name, ": no pk_fnd, no capture"});
+      check(code(0) == TRACK && code(1) == ARMED && track_at - first == dut.RECOVER_CLOCKS,
+            $sformatf("%s: cell 0 arms beside cell 1 %0d clocks after emptying (%0d)", name,
+                      dut.RECOVER_CLOCKS, track_at - first));
+      if (tail) begin
+        tail_arm(0, 3, 1'b0, 0, walk_at, second);
+      end else begin
+        wait_code(0, ARMED, 4 * dut.VTH_CLOCKS, taken);
+        second = cycle;
+      end
+      check(code(0) == ARMED && (tail || second - track_at == dut.TRACK_CLOCKS),
+            $sformatf("%s: cell 0 hands off after %0d clocks (%0d)", name, dut.TRACK_CLOCKS, second - track_at));
+      wait_code(1, EMPTY, dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 4, taken);
+      check(code(1) == EMPTY && cycle - second == dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 1,
+            $sformatf("%s: cell 1 stands down once cell 0's window has closed (%0d)", name, cycle - second));
+      check(walks[1] == walked, {name, ": no walk"});
+      clocks(2);
+      check(pk_fnd_rises == rises && closings == count && code(1) == EMPTY
+            && (code(0) == ARMED || code(0) == TRACK),
+            {name, ": no pk_fnd, no capture"});
       // on the tail the next pulse may meet a walk of the newly parked cell 0
       if (tail) pk_event(0, dut.VTH_CLOCKS + dut.TRACK_CLOCKS + dut.EARLY_CLOCKS + dut.PUMP_CLOCKS
                              + dut.QUALIFY_CLOCKS + 6);
@@ -1041,12 +1104,12 @@ module pdd_ctrl_tb;
 
     // invariants
     check(bad_unknown == 0, $sformatf("no unknown output (%0d)", bad_unknown));
-    check(bad_double == 0, $sformatf("never two cells armed (%0d)", bad_double));
+    check(bad_double == 0, $sformatf("two cells armed only beside a parked one (%0d)", bad_double));
     check(bad_gate == 0, $sformatf("wg only with wi (%0d)", bad_gate));
     check(bad_select == 0, $sformatf("os only in READ, one cell at a time (%0d)", bad_select));
     check(bad_order == 0, $sformatf("wg closes under rs, opens before wi (%0d)", bad_order));
     check(bad_rs == 0, $sformatf("rs opens only into ARMED outside test mode (%0d)", bad_rs));
-    check(bad_settle == 0, $sformatf("eight empty clocks before an arm (%0d)", bad_settle));
+    check(bad_settle == 0, $sformatf("RECOVER_CLOCKS empty clocks before an arm (%0d)", bad_settle));
     check(bad_track == 0, $sformatf("every track lasts its clocks (%0d)", bad_track));
     check(bad_reset == 0, $sformatf("no reset while the other cell is still to arm (%0d)", bad_reset));
     check(bad_fnd == 0 && normal_rises == closings,

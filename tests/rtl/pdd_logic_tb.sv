@@ -45,16 +45,20 @@ module pdd_logic_tb;
     if (at_ns > $realtime) #(at_ns - $realtime);
   endtask
 
+  // the cell armed to take the next pulse; beside a cell standing aside, the other one
   function automatic int armed_cell();
+    if (wg == 2'b11) return cells.ctrl.aside == 2'b01 ? 1 : (cells.ctrl.aside == 2'b10 ? 0 : -1);
     return wg == 2'b01 ? 0 : (wg == 2'b10 ? 1 : -1);
   endfunction
 
   // arming reference
   // The reference keeps its own view of the cells: free after the DAQ resets a read-out
-  // cell, taken at an arm, full at a capture. A free cell arms, whatever the input, once
-  // it has rested empty for the settling time and no cell is armed. Arms alternate, and a
-  // cell that is not ready leaves its turn to the other. rst_n and the test pins clear it
-  // like the controller.
+  // cell or after a stand-down, taken at an arm, full at a capture. A free cell arms,
+  // whatever the input, once it has rested empty for the recovery time and no cell is
+  // armed, or the armed cell stands aside (parked past its timed walks, which the
+  // controller decides from the cells' pk and the reference reads from it). Arms
+  // alternate, and a cell that is not ready leaves its turn to the other. rst_n and the
+  // test pins clear it like the controller.
   bit ref_free [2] = '{1'b1, 1'b1};
   bit ref_turn = 1'b0;
   int ref_armed = -1;
@@ -63,11 +67,11 @@ module pdd_logic_tb;
   int empty_clocks [2] = '{0, 0};
 
   function automatic bit ref_ready(input int c);
-    return ref_free[c] && empty_clocks[c] >= cells.ctrl.SETTLE_CLOCKS;
+    return ref_free[c] && empty_clocks[c] >= cells.ctrl.RECOVER_CLOCKS;
   endfunction
 
   function automatic int next_arm();
-    if (ref_armed >= 0) return -1;
+    if (ref_armed >= 0 && !cells.ctrl.aside[ref_armed]) return -1;
     if (ref_ready(ref_turn)) return ref_turn;
     if (ref_ready(!ref_turn)) return !ref_turn;
     return -1;
@@ -253,6 +257,11 @@ module pdd_logic_tb;
       if (last_switches[c] == 3'b110 && {wi[c], wg[c], rs[c]} == 3'b100 && test_quiet >= 8) begin
         captures++;
         if (clock_count - fnd_clock > 4) unannounced++;
+      end
+      // a stand-down frees the cell for the reference
+      if (last_switches[c] == 3'b110 && {wi[c], wg[c], rs[c]} == 3'b101 && test_quiet >= 8) begin
+        ref_free[c] = 1'b1;
+        if (ref_armed == c) ref_armed = -1;
       end
       last_switches[c] = {wi[c], wg[c], rs[c]};
     end

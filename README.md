@@ -8,9 +8,9 @@ Each cell is a two-phase peak detect and hold. In WRITE the OTA compares the inp
 hold capacitor and drives the gate of the PMOS rectifier M1, which charges the 2 pF hold
 capacitor. In READ the same OTA is switched into a unity-gain follower of the held voltage, so
 its offset and common-mode error cancel and only (Vg,peak - Vin,peak)/A0 remains. A
-SystemVerilog controller arms one empty cell at a time, takes the comparator's rising edge as
-the peak, keeps the full cells' addresses in a two-deep FIFO and runs the DAQ's read and
-reset handshake.
+SystemVerilog controller arms an empty cell as soon as no other cell is writing, takes the
+comparator's rising edge as the peak, keeps the full cells' addresses in a two-deep FIFO and
+runs the DAQ's read and reset handshake.
 
 ```
                 vin (2 kOhm source) ---------+--------------------+
@@ -94,19 +94,23 @@ Beside the rows, from the same run:
   runs in d_cosim and draws nothing in ngspice, and the controller's 364 uA is the flow's
   estimate at its default activity. Together they come to about 730 uA, which stays open
   in `signoff/pending` (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 56 to 81 s a
+- **Record (model).** The model's 10,000-pulse record was built and ran in RECORD_SECONDS a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
-  pulses of each record is read within 4 mV. Piled pulses (another peak within 1.5 us) are
-  not judged, and 93 to 96 of them find no armed cell and are lost (1541 to 1594 before the
-  arm on the tail); an unpiled pulse that found none would be a miss.
+  pulses of each record is read within 4 mV. A cell counts as armed for a pulse if it was
+  armed 100 ns before the peak or arms within those 100 ns, and a pulse met by both cells
+  armed may be read from either. Piled pulses (another peak within 1.5 us) are not judged,
+  and RECORD_LOST of them find no armed cell and are lost (1541 to 1594 before the arm on the
+  tail); an unpiled pulse that found none would be a miss.
 - **Arm window (extracted pdh).** The next cell arms on the tail of the pulse just captured,
   so bench `pair` prints an arm margin, from the second cell's validated arm to the second
   of two 1.3 V pulses crossing vth, of 935, 923, 935, 915 and 935 ns at tt, ss_cold, ff_hot,
   ss_hot and ff_cold (-37 to -77 ns before). Every pk_fnd rise of benches pair, pair_margin,
-  top and after_pile had its capture. After a pile-up, a cell parked above it stands down
-  for the other cell once that one is empty, and bench after_pile reads every unpiled pulse
-  that follows a pile within 0.54, 1.29, 1.74, 1.47 and 1.39 mV (after-pile note). Two
+  top, after_pile and after_release had its capture. After a pile-up, a cell parked above
+  it stays armed while the other cell arms beside it, and benches after_pile and
+  after_release read every unpiled pulse that follows a pile within AFTER_PILE_ERRORS mV,
+  with the held cell released as late as 0.4 us before that pulse's peak in
+  after_release (after-pile note). Two
   pulses are read within 4 mV from 1.2 us apart and with the baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
 - **Outside the rows (extracted pdh).** With a 0.8 V input the WRITE loop keeps 33.2, 33.7,
   26.9, 35.4 and 29.7 deg at 0.25 uA of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at
@@ -121,9 +125,9 @@ Beside the rows, from the same run:
   five OTA bias units of cell 0 wired to cell 1 (caught by row follower_phase_margin, 49.3
   deg at ff_hot), the MIM top-plate vias left out of the drawing (caught by LVS), the hold
   dummies' gates on wgb (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping
-  the newest address (caught by row logic_bench, 235 failures), the late flag of the pump
+  the newest address (caught by row logic_bench, 234 failures), the late flag of the pump
   window never set, so that a tail arm's pump counts as a peak (caught by row logic_bench,
-  278 failures), and one hold capacitor unit
+  310 failures), and one hold capacitor unit
   left out, which no row catches since the hold dummies and which stays listed as a miss.
   Each runs on the cheapest row that catches it; the last on the row that it moves most for
   the least CPU, write_loop_phase_margin (53.7 deg at ff_hot, 63.4 without it).
@@ -154,7 +158,9 @@ The sweep of the DAQ's read grid across an arm, which CI does not run, is
 `make phase-sweep` (bench phase of `signoff/sweep.toml`, 16 phases at five corners). The
 sweep of two pulses' spacing and baseline, also outside CI, is `make arm-sweep` (bench arm
 of `signoff/sweep.toml` at five corners and the model at tt; it writes `doc/arm_sweep.md`
-and its plot).
+and its plot). `make release-sweep` moves the read grid in 50 ns steps over a whole period
+after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
+`signoff/sweep.toml`, 60 runs at ff_hot by default).
 
 ## What stays open
 
@@ -164,15 +170,20 @@ and its plot).
 |---|---|
 | controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 364 uA (656 uW, 633 cells); with bench top's 366 uA for the transistors at tt the block comes to about 730 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
+| release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller before lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
 Every binding row of the specification's limits is met at all five corners in the run
 above. The stretch row is met on bench peak, whose captures arm from a settled reset; at
 ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
-pulse (the open item above). Every row, cell and fault of the specification is built; the
+pulse (the open item above). Outside the rows, one case of the release sweep at ss_hot
+still loses an unpiled pulse after a pile-up (release:walk_race above). Every row, cell and
+fault of the specification is built; the
 whole circuit's supply current with the controller's estimate is open too. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
-run once on commit 4c3f706, arm-window note). The arm pump's aim of 10 mV is missed at
+run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase at
+ff_hot and ss_hot, run once on the design of the after-pile note with the same benches and
+grid as `make release-sweep`, after-pile note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 
 ## Sign-off
@@ -219,21 +230,26 @@ judge.
 | bias | repeated nfet_01v8 mirror units from the 10 uA bench current: 10 uA to each OTA, 3 uA to each comparator tail, 0.31 uA to each replica |
 | pdd_ctrl | two-flop synchronisers, per-cell state machines, two-deep FIFO, read and reset handshake, test pins |
 
-The controller arms the next empty cell as soon as it has settled and no cell is writing,
-whatever the input, so a cell is armed on the tail of the pulse just captured. Arming closes
+The controller arms the next empty cell 4 clocks after it empties, once its comparator
+follows the input again, if no other cell is writing, whatever the input, so a cell is
+armed on the tail of the pulse just captured. Arming closes
 the gate switch while rs still holds C_H at vth (TRACK), so the WRITE loop takes C_H over at
 the input or at vth, whichever is higher, and opens rs two clocks later (arm-pump note). A
 peak needs three low samples of pk taken after rs opened. After a tail arm or a walk, a low
 run that starts within the 8-sample pump window counts only once it outlasts the window by
 those three samples, so C_H catching up with a tail is never taken for a peak; such a cell
-is parked above the falling tail. An arm from rest, whose pk was high at most 3 samples
-before it (the input below vth or just rising through it), has no such window, so a small
-pulse that starts rising as the cell arms is still taken. A parked cell walks C_H down by
-tracking again, once its pump window has closed and then 16 clocks after the next handoff
-(arm-window note). After that it stands down, returning to empty, once the other cell is
-empty and either sees the input below vth 5 clocks before it has settled, so that vth has
-recovered from the parked cell's reset by then, or has settled; that cell then arms in its
-place (after-pile note). Every armed, quiet cell also tracks every 4096 clocks, which
+is parked above the falling tail. Once such a pump has ended, a new low run within the
+window can only be the input rising again and counts after three samples. An arm from rest,
+whose pk was high on two samples in empty, in the track or at the handoff, at most 3
+samples before the arm (the input below vth or just rising through it), has no such
+window, so a small pulse that starts rising as the cell arms is still taken. A parked cell
+walks C_H down by tracking again, once its pump window has closed and then 16 clocks after
+the next handoff (arm-window note). After that it stands aside: it stays armed, since a
+pulse may still rise through its C_H, and the other cell arms beside it as soon as that
+one is empty. The parked cell stands down, returning to empty, once the new arm is past its
+window and quiet. If both cells see a peak on one clock the parked one yields, and the cell
+that does not close drops its event and walks again (after-pile note). Every armed, quiet
+cell also tracks every 4096 clocks, which
 refreshes C_H against leakage. A released cell keeps its input switch open while the other
 cell has an event in progress. The reset of a full cell kicks vth, so a
 read-out cell waits for its reset while the other cell is empty or tracking, and no cell

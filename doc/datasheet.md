@@ -16,9 +16,10 @@ turns the cell to READ, where the same OTA becomes a unity-gain follower of C_H.
 and common-mode error were inside the WRITE loop too, so they cancel, and only the residue
 (Vg,peak - Vin,peak)/A0 of the finite gain is left.
 
-The controller (pdd_ctrl) arms one empty cell at a time, as soon as no cell is writing, so
-the next cell is armed on the tail of the pulse just captured and takes a second pulse
-that rises out of that tail. A captured cell's address goes into a two-deep FIFO and valid
+The controller (pdd_ctrl) arms an empty cell as soon as no other cell is writing, so the next
+cell is armed on the tail of the pulse just captured and takes a second pulse that rises
+out of that tail. A cell left parked above a tail stays armed while the other cell arms
+beside it, so a pulse that rises through either hold capacitor is taken. A captured cell's address goes into a two-deep FIFO and valid
 rises. The DAQ answers with read, which puts the oldest cell on pdd_out and its address on
 addr, and with reset once it has converted, which releases the cell. A pulse that arrives
 while both cells are full is not captured. While a cell is armed and quiet, its C_H is
@@ -86,10 +87,14 @@ next cell arms on the first pulse's tail, so the window does not depend on the t
 falling below vth. Bench pair_margin holds the edge cases in CI.
 
 After a pile-up, the cell that armed on its tail can be left parked above it while the
-other cell holds the first peak for the DAQ. Once the DAQ has reset that cell the parked
-cell gives way to it, so an unpiled pulse that follows the pile is read. Bench after_pile holds seven
-such cases in CI, with 0.3 and 0.6 V pulses 1.5 to 1.65 us after the pile and the read grid
-at four phases or tied to the peaks (rows after_pile_misses and after_pile_error).
+other cell holds the first peak for the DAQ. Once the DAQ has reset that cell, it arms
+beside the parked one 4 clocks after emptying, and the parked cell stands down once the new
+arm has settled, so an unpiled pulse that follows the pile is read even when the release
+comes 0.4 us before its peak. Bench after_pile holds seven such cases in CI, with 0.3 and
+0.6 V pulses 1.5 to 1.65 us after the pile and the read grid at four phases or tied to the
+peaks, and bench after_release six more, with 0.3, 0.9 and 1.3 V pulses and the held cell
+released 0.4 to 0.6 us before the third peak (rows after_pile_misses, after_pile_error,
+after_release_misses and after_release_error).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
@@ -166,18 +171,24 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | pdd_out settles to 1 mV | | within 250 ns of os |
 | reset rises | os falls, rs rises (C_H back to vth) | 2 to 3 clocks |
 | reset rises while the other cell is empty or tracking | os falls; rs rises once the other cell is armed | 2 to 3 clocks, then until that cell is armed |
-| the same, once no other cell is writing | wg rises with rs still high (track), whatever the input | about 14 clocks |
+| the same, once no other cell is writing, or the one writing is parked past its two walks | wg rises with rs still high (track), whatever the input | 10 to 11 clocks |
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
 | pk low for at most the pump window of 8 samples after rs falls, on a tail arm or a walk | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
+| pk low again within the window after such a run has ended | a peak after three low samples, as on any arm | |
 | a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), then 16 clocks after the next handoff |
-| a parked cell past its two walks, quiet, with the other cell empty | returns to empty (wg falls as rs rises, no capture), and the other cell arms in its place | 3 clocks after the other cell empties if it sees the input below vth, else once it has settled (8 clocks) |
+| a parked cell past its two walks | stays armed, and the other cell arms beside it once empty | |
+| the cell armed beside it, past its pump window and quiet | the parked cell returns to empty (wg falls as rs rises, no capture) | 11 clocks after that cell's handoff |
+| pk of both armed cells rises on one clock after a qualifying run | only the cell that is not parked closes; the other drops the event and walks again | |
 | a cell armed and quiet | tracks again (C_H refreshed) | every 4096 clocks (82 us) |
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none
 of the first two clocks after rs falls, whose samples were taken before. After a tail arm or
 a walk, a low run that begins within the pump window must last three samples beyond it.
-An arm from rest, whose pk was high on two samples at most 3 samples before the cell left
-empty, has no pump window, so a 0.3 V pulse that starts rising as the cell arms is taken. A read with valid low and
+An arm from rest has no pump window, so a 0.3 V pulse that starts rising as the cell arms is
+taken. It is from rest when pk was high on two samples at most 3 samples before the cell left
+empty, or in its track or first two clocks after the handoff; samples count from the fifth
+empty clock, since the synchroniser still holds two from before and the comparator needs
+about 40 ns to follow the input once wi closes. A read with valid low and
 a reset while no cell is being read are ignored. No cell lowers rs within 5 clocks after any
 cell's rs rose or a track ended, since vth is then still disturbed by the reset or by M1's
 current. The DAQ must
@@ -261,8 +272,9 @@ of it is its registers' clock pins and the clock tree (controller-power note).
   without it). It stays in `signoff/pending` as a listed miss. The other five planted faults
   are caught.
 - At ff_hot a capture reads up to 0.28 mV high when the cell sat in reset for only 300 ns
-  after its last read, against the peak bench's 1.5 us (CI CPU budget note). No row judges
-  the shorter reset yet.
+  after its last read, against the peak bench's 1.5 us (CI CPU budget note). The controller
+  now holds a released cell in reset for 10 clocks (200 ns) up to its handoff. The whole-circuit
+  benches read within their rows with it, but no row judges the shorter reset on its own.
 - No row judges the WRITE loop in its capture region: with a 0.8 V input, 3.7 deg at 0.03 uA
   of M1 current at ff_hot (7.6 to 11.2 deg at the other corners). At 0.03 uA with a 0.3 V
   input at ff_hot, and at 3 nA with a 0.8 V input at every corner, the margin is negative
@@ -281,4 +293,10 @@ of it is its registers' clock pins and the clock tree (controller-power note).
   3.46 mV armed from rest (the after_pile deck of the CI run of commit e2ae7b2 at 250 ns
   peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other
   corners). No bench judges it (stretch-tail-arm note).
+- An unpiled pulse after a pile-up can still be lost when a timed walk meets its rise: at
+  ss_hot a 0.3 V pulse 1.5 us after the pile, with the read grid 0.70 us ahead of the first
+  peak, is not read. The cell parked on the pile's tail starts its second timed walk as the
+  pulse rises, while the other cell is held until 0.15 us before the peak. The sweep of
+  the grid over one read period (`make release-sweep`) lost 1 of 60 runs at ss_hot and none
+  of 60 at ff_hot; no bench in CI judges it (after-pile note).
 - The bias tree is not drawn and is simulated as a schematic.

@@ -97,3 +97,129 @@ checks (arms from rest at every window sample, the rest limit swept across a cap
 stand-down on a quiet input and on a tail), and the model-cell testbench passes its 553.
 The planted faults late_flag_never_set and fifo_pops_newest give 278 and 235 failures. The
 flow's block grew from 622 to 656 uW (controller-power note).
+
+# Unpiled pulse lost when the held cell is released just before it
+
+With the stand-down above, the same sequence still lost its unpiled pulse at ff_hot when
+the DAQ released the held cell 0.4 to 0.6 us before that pulse's peak, that is with the
+grid ticking between 0.10 us before and 0.05 us after the first peak. Bench after_pile has
+no such case: its grids sit at other phases, its third pulses are small, and each case
+starts from the state that the one before left.
+
+## Cause
+
+Traced at ff_hot with a 1.3 V third pulse and the grid 0.10 us ahead of the first peak
+(`signoff sim signoff/sweep.toml release_phase` with amp=1.3 and phase=100n, with the
+controller of commit f36e0b2, extracted pdh).
+Cell 0 held the 1.0 V pulse until the reset at 2.75 us, and cell 1, parked past its walks,
+sat at 0.96 V. Cell 0's pk stayed low while the cell came back from READ, so it never
+showed the input below vth before the third pulse crossed vth at 2.89 us. Cell 1 stood
+down only once cell 0 had settled, at 2.99 us with the input at 0.48 V and rising. Its
+reset kicked vth, so cell 0 handed off only at 3.11 us, with the input at 0.94 V on the
+steep part of the rise. That arm was not from rest and kept its pump window, and the low
+run up to the peak at 3.30 us did not outlast the window by three samples. The peak was
+taken for a pump and the cell parked. Cell 1, left armed at 0.96 V, would have taken the
+pulse. With a 0.3 V third pulse the same chain handed off at the top of the pulse.
+
+The same release also loses the pulse when both cells are full at the pile, with no cell
+parked: the released cell settles for 8 clocks, arms with the input already well above
+vth and is not from rest, so a 0.9 to 1.3 V pulse that peaks within 13 clocks of the
+handoff is taken for a pump.
+
+Bench after_release holds the six cases in which the issue found the loss or its
+neighbours: third pulses of 1.3, 0.3 and 0.9 V, 1.5 us after the pile, with the grid at
+-0.10, +0.02 and +0.05 us against the first peak, and a 1.3 V pulse 1.6 us after it. Each
+case starts once the last one's third pulse has been read and its cell released. With the
+controller of commit f36e0b2 it missed 1, 2, 2, 2 and 1 pulses at tt, ss_cold, ff_hot,
+ss_hot and ff_cold (`signoff sim` on the extracted pdh, scratch copy of that commit with
+the new deck and rows): the 0.3 V pulse with the grid at +0.02 us at tt and ff_cold, and
+the 1.3 V and 0.3 V pulses with the grid at +0.05 us at the other three corners.
+
+## Fix
+
+The cell did not change. pdd_ctrl now works as follows.
+
+- A parked cell past its two timed walks stands aside: it stays armed, and the other cell
+  arms beside it as soon as it is empty. The parked cell stands down once that arm is past
+  its window and quiet, so its reset kicks vth while the new cell's rs is already open.
+  A pulse that rises through the parked C_H is still taken by one of the two.
+- Any empty cell arms RECOVER_CLOCKS (4) after it empties instead of 8, once its comparator
+  follows the input again, so a cell released 0.4 us before a peak hands off about 200 ns
+  after the reset.
+- An arm is from rest when pk is high on two samples taken at least 40 ns after wi closed,
+  in EMPTY, in the track or in the first two clocks after the handoff. Samples from before
+  EMPTY, which the synchroniser still holds, no longer count.
+- Once a late run has ended in the window, C_H stands above the input, so a new low run
+  within the window is a rise and qualifies on three samples.
+- If both armed cells see a peak on one clock, the cell standing aside yields. The cell
+  that does not close drops its event, is parked and starts its timed walks over.
+
+The model's record now counts a cell as armed for a pulse if it was armed 100 ns before the
+peak or arms in those 100 ns, and a pulse met by both cells armed may be read from either.
+
+## Designs tried
+
+Each ran on `signoff sim` with the extracted pdh, on the model's record at five corners
+(`benches/record.py` with the fits of `signoff sim` of bench model), or on both.
+
+1. Stand aside, with the other cell arming on its first empty clock beside a parked one and
+   rest taken from EMPTY samples only. Eleven single-case runs of the issue's table and its
+   neighbours were read at ff_hot, but with both cells full at the pile, 0.85 to 1.1 V
+   pulses with the grid at 0.05 us were lost at tt and ff_cold: the released cell armed
+   after settling, on the rise, and its low run did not outlast the window.
+2. The rise after a pump added. Those pulses were read, but the recovering pk of an arm on
+   the first empty clock looked like a pump: at ff_hot, with a 0.3 V pulse and the grid at
+   0.10 us, the new arm parked, walked as the pulse rose and lost it.
+3. Every arm after 5 empty clocks, with the aside flag raised as soon as the second walk
+   handed off. pair_margin lost the second 1.3 V pulse on the 0.22 V baseline at ff_hot and
+   ff_cold. In the model-cell testbench such a walk below vth unparked the cell inside its
+   window, which left two unparked cells writing. The aside flag now waits for the window
+   to close, and pair_margin passed at both corners.
+4. The record then missed 76, 74, 79, 64 and 86 pulses. Most were its own bookkeeping: the
+   score wanted one armed cell. The rest were a cell that yielded at a peak and sat there
+   with its walks spent (tt), stale samples from READ counted as rest so that a tail arm's
+   pump was taken as a peak (ss_cold, five piled reads), and a cell that armed 40 ns before
+   the top of a pile and read it while the record counted that pile as lost (ff_hot,
+   ff_cold). The walks now start over, rest needs samples from EMPTY, and the record counts
+   late arms.
+5. Bench after_release with that design lost the 0.3 V pulse with the grid at +0.02 us at
+   ff_hot and the 1.3 V pulse with the grid at +0.05 us at ss_hot. In both the released cell
+   armed with both cells full. The first had its pk high only on samples too early to count
+   before it left EMPTY; the second handed off one clock too late for its low run to
+   outlast the window. Arms after 4 clocks, with rest read through the track and the early
+   samples, are the design kept.
+
+## Results
+
+With the design kept, all from `signoff sim` on the extracted pdh:
+
+- Bench after_release: no miss at any corner; the largest errors of its third pulses are
+  0.69, 1.41, 0.69, 1.63 and 1.17 mV at tt, ss_cold, ff_hot, ss_hot and ff_cold.
+- Bench after_pile: no miss, largest errors 0.54, 1.29, 1.17, 1.47 and 1.34 mV (1.74 and
+  1.39 mV at ff_hot and ff_cold before). Benches pair, pair_margin and top: no miss, errors
+  within 0.01 mV of before. Benches tester and ctrl_smoke gave the same figures. Every
+  pk_fnd rise had its capture.
+- The sweep of the grid over one read period (bench release_phase, 50 ns steps, third
+  pulses of 0.3, 0.9 and 1.3 V, 60 runs a corner): at ff_hot every pulse was read, within
+  1.48, 1.39 and 0.70 mV for the three heights. The controller of f36e0b2 lost six of these
+  60 at ff_hot (the 0.3 V pulse with the grid 0 us ahead, the 0.9 V pulse at 0 and 0.05 us,
+  the 1.3 V pulse at 0, 0.05 and 0.10 us). At ss_hot the design kept read 59 of 60, within
+  2.06, 1.42 and 1.73 mV, where the controller of f36e0b2 lost seven (0.3 V at 0.30, 0.35
+  and 0.95 us, 0.9 V and 1.3 V at 0 and 0.95 us).
+- The one loss at ss_hot is a 0.3 V pulse with the grid 0.70 us ahead, which stays open in
+  `signoff/pending` (release:walk_race). The cell parked on the pile's tail started its
+  second timed walk at 3.01 us, as the pulse began to rise, and handed off at 3.13 us with
+  the input at 0.278 V, so the low run up to the peak at 3.29 us did not outlast the walk's
+  window. The other cell held the pile's second pulse until 3.15 us. With the controller of
+  f36e0b2 the first walk handed off below vth and unparked the cell, which then took the
+  pulse; with the earlier arm it handed off at 0.255 V, parked again after a 26 ns pump,
+  and so walked a second time.
+- The model's record at five corners misses nothing, with the same largest and rms errors
+  as before except the largest at ff_hot (1.94 against 1.76 mV). It loses 54, 52, 55, 51
+  and 53 piled pulses, where the count before was 96, 95, 93, 94 and 94 with the old
+  bookkeeping.
+- The directed testbench holds 1406 checks (the arm beside a parked cell and its
+  stand-down on a quiet input and on a tail, a rise after a pump of one to three samples,
+  and the two cells' peaks stepped by two clocks either way), and the model-cell testbench
+  passes its 553. The planted faults late_flag_never_set and fifo_pops_newest give 310 and
+  234 failures on patched copies (`python3 benches/logic.py`).

@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 463eb86 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 3977078 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 22.4 minutes of wall time on 8 cores and 139.6 CPU-minutes (137.0 user, 2.6 system). `.ci/run` prints both figures last and fails a run over
+took 10.5 minutes of wall time on 8 cores and 61.6 CPU-minutes (60.0 user, 1.6 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,35 +51,37 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 463eb86; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 3977078; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
 | peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8134 mV | 1.552 mV | 1.309 mV | 1.753 mV | 1.56 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.813 mV | 1.554 mV | 1.304 mV | 1.752 mV | 1.56 mV | extracted pdh, schematic bias |
 | walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 365.9 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.7 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
 | record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.759 mV | 1.68 mV | 2.154 mV | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.939 mV | 1.68 mV | 2.153 mV | model |
 | record_rms_error | at most 2 mV | 0.5809 mV |  |  |  |  | model |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.247 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.4835 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.07 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.167 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1629 ns |  |  |  |  | routed controller |
-| pair_margin_error | at most 4 mV | 0.771 mV | 1.439 mV | 1.019 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
+| flow_fast_hold | at least 0 ns | 0.0927 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| after_pile_error | at most 4 mV | 0.5404 mV | 1.292 mV | 1.741 mV | 1.467 mV | 1.386 mV | extracted pdh, schematic bias |
+| after_pile_error | at most 4 mV | 0.5407 mV | 1.291 mV | 1.174 mV | 1.467 mV | 1.344 mV | extracted pdh, schematic bias |
+| after_release_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| after_release_error | at most 4 mV | 0.6891 mV | 1.409 mV | 0.6919 mV | 1.628 mV | 1.171 mV | extracted pdh, schematic bias |
 | arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
 | tester_peak_error | at most 4 mV | 0.39 mV | 1.234 mV | 1.031 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
 | tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.38 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
@@ -87,30 +89,30 @@ peak_error, ended SIGNOFF PASS in the same run.
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 656 uW at 50 MHz, or
-  364 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 633 cells).
+- **Controller power.** The stock flow's power report gives pdd_ctrl 752 uW at 50 MHz, or
+  418 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 679 cells).
   The specification's 720 uA is for the whole circuit, controller included. Row
   supply_current holds the analog transistors alone (bench top's 366 uA), since pdd_ctrl
-  runs in d_cosim and draws nothing in ngspice, and the controller's 364 uA is the flow's
-  estimate at its default activity. Together they come to about 730 uA, which stays open
+  runs in d_cosim and draws nothing in ngspice, and the controller's 418 uA is the flow's
+  estimate at its default activity. Together they come to about 784 uA, which stays open
   in `signoff/pending` (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in RECORD_SECONDS a
+- **Record (model).** The model's 10,000-pulse record was built and ran in 41 to 48 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. A cell counts as armed for a pulse if it was
   armed 100 ns before the peak or arms within those 100 ns, and a pulse met by both cells
   armed may be read from either. Piled pulses (another peak within 1.5 us) are not judged,
-  and RECORD_LOST of them find no armed cell and are lost (1541 to 1594 before the arm on the
+  and 51 to 55 of them find no armed cell and are lost (1541 to 1594 before the arm on the
   tail); an unpiled pulse that found none would be a miss.
 - **Arm window (extracted pdh).** The next cell arms on the tail of the pulse just captured,
   so bench `pair` prints an arm margin, from the second cell's validated arm to the second
-  of two 1.3 V pulses crossing vth, of 935, 923, 935, 915 and 935 ns at tt, ss_cold, ff_hot,
+  of two 1.3 V pulses crossing vth, of 915, 923, 915, 915 and 943 ns at tt, ss_cold, ff_hot,
   ss_hot and ff_cold (-37 to -77 ns before). Every pk_fnd rise of benches pair, pair_margin,
   top, after_pile and after_release had its capture. After a pile-up, a cell parked above
   it stays armed while the other cell arms beside it, and benches after_pile and
-  after_release read every unpiled pulse that follows a pile within AFTER_PILE_ERRORS mV,
-  with the held cell released as late as 0.4 us before that pulse's peak in
-  after_release (after-pile note). Two
+  after_release read every unpiled pulse that follows a pile, within 0.54, 1.29, 1.17, 1.47
+  and 1.34 mV and within 0.69, 1.41, 0.69, 1.63 and 1.17 mV, the second with the held cell
+  released as late as 0.4 us before that pulse's peak (after-pile note). Two
   pulses are read within 4 mV from 1.2 us apart and with the baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
 - **Outside the rows (extracted pdh).** With a 0.8 V input the WRITE loop keeps 33.2, 33.7,
   26.9, 35.4 and 29.7 deg at 0.25 uA of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at
@@ -168,7 +170,7 @@ after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
 
 | item | reason |
 |---|---|
-| controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 364 uA (656 uW, 633 cells); with bench top's 366 uA for the transistors at tt the block comes to about 730 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
+| controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 418 uA (752 uW, 679 cells); with bench top's 366 uA for the transistors at tt the block comes to about 784 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
 | release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller before lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |

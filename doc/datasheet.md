@@ -102,9 +102,9 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit 463eb86 (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 3977078 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
-signoff/ullpeak.toml` in 22.4 minutes on 8 cores and 139.6 CPU-minutes), except where a sweep
+signoff/ullpeak.toml` in 10.5 minutes on 8 cores and 61.6 CPU-minutes), except where a sweep
 outside CI is named, and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
 error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
@@ -123,35 +123,37 @@ Every binding row is met at every corner it applies to. The stretch row is met o
 peak, whose captures arm from a settled reset. At ss_hot it fails for a 0.3 V pulse captured
 by a cell that armed on the tail of a 0.8 V pulse (Open items).
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 463eb86; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 3977078; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
 | peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.8134 mV | 1.552 mV | 1.309 mV | 1.753 mV | 1.56 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.813 mV | 1.554 mV | 1.304 mV | 1.752 mV | 1.56 mV | extracted pdh, schematic bias |
 | walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 365.9 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.7 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
 | record_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | model |
-| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.759 mV | 1.68 mV | 2.154 mV | model |
+| record_max_error | at most 4 mV | 0.76 mV | 1.519 mV | 1.939 mV | 1.68 mV | 2.153 mV | model |
 | record_rms_error | at most 2 mV | 0.5809 mV |  |  |  |  | model |
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.247 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.4835 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 9.07 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.167 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1629 ns |  |  |  |  | routed controller |
-| pair_margin_error | at most 4 mV | 0.771 mV | 1.439 mV | 1.019 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
+| flow_fast_hold | at least 0 ns | 0.0927 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| after_pile_error | at most 4 mV | 0.5404 mV | 1.292 mV | 1.741 mV | 1.467 mV | 1.386 mV | extracted pdh, schematic bias |
+| after_pile_error | at most 4 mV | 0.5407 mV | 1.291 mV | 1.174 mV | 1.467 mV | 1.344 mV | extracted pdh, schematic bias |
+| after_release_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| after_release_error | at most 4 mV | 0.6891 mV | 1.409 mV | 0.6919 mV | 1.628 mV | 1.171 mV | extracted pdh, schematic bias |
 | arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
 | tester_peak_error | at most 4 mV | 0.39 mV | 1.234 mV | 1.031 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
 | tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.38 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
@@ -255,11 +257,11 @@ switches.
 | part | current at tt, 1.8 V | from |
 |---|---|---|
 | transistors of both cells and the bias tree (row supply_current) | 366 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 364 uA (656 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
-| together | about 730 uA | above the specification's 720 uA; open in `signoff/pending` |
+| pdd_ctrl at 50 MHz | 418 uA (752 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
+| together | about 784 uA | above the specification's 720 uA; open in `signoff/pending` |
 
 The specification's 720 uA is for the whole circuit, controller included. Row
-supply_current holds the analog transistors alone, and the controller's 364 uA is the flow's
+supply_current holds the analog transistors alone, and the controller's 418 uA is the flow's
 estimate at its default activity. The bench bias current (10 uA) is not counted. pdd_ctrl
 runs in d_cosim and draws nothing in ngspice, so its share comes from the flow alone; most
 of it is its registers' clock pins and the clock tree (controller-power note).
@@ -284,7 +286,7 @@ of it is its registers' clock pins and the clock tree (controller-power note).
 - The walk's worst mismatch sample reaches 29.4 ns at ss_hot, against 30 ns.
 - The arm pump's aim of 10 mV is missed at ss_hot (15.8 mV; row arm_pump, at most 30 mV, is
   met; arm-pump note).
-- The whole circuit, controller included, comes to about 730 uA at tt with the controller's
+- The whole circuit, controller included, comes to about 784 uA at tt with the controller's
   estimate from the flow, above the specification's 720 uA (Power, above). No row judges the
   sum, and the controller at its real switching rates is not measured (controller-power
   note).

@@ -147,8 +147,9 @@ The cell did not change. pdd_ctrl now works as follows.
   follows the input again, so a cell released 0.4 us before a peak hands off about 200 ns
   after the reset.
 - An arm is from rest when pk is high on two samples taken at least 40 ns after wi closed,
-  in EMPTY, in the track or in the first two clocks after the handoff. Samples from before
-  EMPTY, which the synchroniser still holds, no longer count.
+  in EMPTY, in the track or up to the first sample taken after the handoff, and such an arm
+  is not parked for the low samples before them. Samples from before EMPTY, which the
+  synchroniser still holds, no longer count.
 - Once a late run has ended in the window, C_H stands above the input, so a new low run
   within the window is a rise and qualifies on three samples.
 - If both armed cells see a peak on one clock, the cell standing aside yields. The cell
@@ -186,8 +187,13 @@ Each ran on `signoff sim` with the extracted pdh, on the model's record at five 
    ff_hot and the 1.3 V pulse with the grid at +0.05 us at ss_hot. In both the released cell
    armed with both cells full. The first had its pk high only on samples too early to count
    before it left EMPTY; the second handed off one clock too late for its low run to
-   outlast the window. Arms after 4 clocks, with rest read through the track and the early
-   samples, are the design kept.
+   outlast the window. Arms now come after 4 clocks, with rest read through the track and
+   the early samples.
+6. The sweep at ff_hot then lost the 0.3 V pulse with the grid at 0.20 and 0.25 us. The
+   released cell armed while the pile's tail crossed below vth, its pk went high only at the
+   handoff, and the low samples of its track parked it, so its first walk met the pulse.
+   Rest is now also read on the first sample after the handoff, and an arm that shows it
+   there is not parked. This is the design kept.
 
 ## Results
 

@@ -95,3 +95,8 @@ read off tt by more than 0.01 mV (cosim-deck-time note, "The clock as a digital 
 - The same decks and design took 118.4, 106.5 and 139.6 CPU-minutes in the CI runs of
   commits a4aecd5, e2ae7b2 and 463eb86, on 8 cores with 18.5 to 22.4 minutes of wall time.
   The last leaves about 10 CPU-minutes below the 150 that `.ci/run` allows.
+- Bench after_release (six cases, 26.9 us) took 54 to 76 s a corner, about 5.5 minutes in
+  all, in the CI run of commit 3977078 (its run folders' wall times, each run on one core).
+  No other deck was made cheaper for it. That run took 61.6 CPU-minutes in 10.5 minutes of
+  wall time, and the run of commit 57322f9 before it 59.4; added to the worst run above,
+  the bench would leave about 4 CPU-minutes below 150.

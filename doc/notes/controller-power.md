@@ -55,3 +55,13 @@ its high bit, gave 658 to 690 uW, and the smallest is kept. With bench top's 366
 the block now comes to about 730 uA at the flow's default activity, 10 uA above 720 uA, so
 that estimate no longer holds the specification's whole-circuit current until the
 controller's clock gating or a measure of its real switching rates comes.
+
+## Standing aside and the arm after a release
+
+Standing aside, the rest samples read through the track, the rise after a pump and the
+rule that only one of two armed cells closes (after-pile note) add two registers a cell and
+their logic. The flow bench in the CI run of commit 3977078 reported 752 uW (418 uA) for
+679 cells, with setup slack 9.07 ns and hold slack 0.17 ns at the slow corner, against
+656 uW and 633 cells before. With bench top's 366 uA at tt the estimate at the flow's
+default activity comes to about 784 uA, so it stays open in `signoff/pending` until the
+controller's power is read at its real switching rates.

@@ -167,7 +167,7 @@ module pdd_ctrl (
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
     logic        rest_reg, rest_next, caught_reg, caught_next, fresh_reg, fresh_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
-    logic        yields, dropped, rested;
+    logic        yields, dropped, rested, pump_ended;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
     logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
 
@@ -188,6 +188,7 @@ module pdd_ctrl (
                           && (state == EMPTY ? count >= SAMPLED_LAST
                                              : fresh_reg && (state == TRACK || count <= EARLY_DONE));
     assign stay         = state_next == state;
+    assign pump_ended   = state == ARMED && !early && late_reg && pk_now;
     assign release_held = unarmed[1 - c];
 
     // Handoff
@@ -358,30 +359,29 @@ module pdd_ctrl (
                        && low_next >= (late_reg && !rest_reg ? PUMPED : QUALIFIED);
 
       // late: a low run that may be the pump, until pk rises or the run outlasts the window;
-      // a dropped event counts as one, so that its last low samples make no peak, and an arm
-      // that shows the input below vth at its handoff has none, since its earlier low
-      // samples were the comparator coming back from READ
+      // a dropped event counts as one, so that its last low samples make no peak
       if (state_next != ARMED)                late_next = 1'b0;
       else if (dropped)                       late_next = 1'b1;
       else if (state != ARMED)                late_next = !pk_now;
-      else if (early)                         late_next = !rested && (late_reg || !pk_now);
+      else if (early)                         late_next = late_reg || !pk_now;
       else if (pk_now || qualified_next)      late_next = 1'b0;
       else                                    late_next = late_reg || (in_window && !caught_reg);
 
       // caught up: a late run has ended since the handoff, so C_H stands above the input
       if (state_next != ARMED || state != ARMED) caught_next = 1'b0;
-      else                                       caught_next = caught_reg || (!early && late_reg && pk_now);
+      else                                       caught_next = caught_reg || pump_ended;
 
       // any low sample from the handoff to the end of its window
       if (state_next != ARMED)                pumped_next = 1'b0;
       else if (state != ARMED)                pumped_next = !pk_now;
       else                                    pumped_next = pumped_reg || (!pk_now && (early || in_window));
 
-      // parked: set when a pump ends, cleared when a window ends with no low sample
+      // parked: set when a pump ends, cleared when a window ends with no low sample; an arm
+      // that shows the input below vth by its first sample after the handoff had no pump,
+      // since its earlier low samples were the comparator coming back from READ
       if (state_next != ARMED && state_next != TRACK)          parked_next = 1'b0;
       else if (dropped)                                        parked_next = 1'b1;
-      else if (state == ARMED && !early && late_reg && pk_now && !rested)
-                                                               parked_next = 1'b1;
+      else if (pump_ended && !rested)                          parked_next = 1'b1;
       else if (in_window && count_next == WINDOW_END && !pumped_next)
                                                                parked_next = 1'b0;
       else                                                     parked_next = parked_reg;

@@ -38,6 +38,7 @@ module pdd_ctrl_tb;
   int         bad_unknown = 0, bad_double = 0, bad_gate = 0, bad_select = 0, bad_order = 0;
   int         bad_settle = 0, bad_reset = 0, bad_track = 0, bad_rs = 0, bad_fnd = 0;
   logic [3:0] last_code [2] = '{EMPTY, EMPTY};
+  logic [1:0] last_aside = '0;
   int         empty_run [2] = '{0, 0};
   int         track_run [2] = '{0, 0};
   int         walks [2] = '{0, 0};
@@ -267,6 +268,9 @@ module pdd_ctrl_tb;
         now = code(c);
         if (wg[c] && !wi[c]) bad_gate++;
         if (os[c] && (wi[c] || wg[c] || rs[c])) bad_select++;
+        // an arm beside a writing cell only when that cell stood aside on the arm's clock
+        if (last_code[c] == EMPTY && now == TRACK && !test_window && last_code[1 - c][2]
+            && !last_aside[1 - c]) bad_double++;
         // wg closes only under rs, and opens before wi
         if (now[2] && !last_code[c][2] && !(last_code[c] == EMPTY && now == TRACK)) bad_order++;
         if (!now[3] && last_code[c][3] && last_code[c][2]) bad_order++;
@@ -290,6 +294,7 @@ module pdd_ctrl_tb;
       empty_run[c] = rst_n && code(c) == EMPTY ? empty_run[c] + 1 : 0;
       track_run[c] = rst_n && code(c) == TRACK ? track_run[c] + 1 : 0;
       last_code[c] = rst_n ? code(c) : EMPTY;
+      last_aside[c] = rst_n && dut.aside[c];
     end
   end
 
@@ -1104,7 +1109,7 @@ module pdd_ctrl_tb;
 
     // invariants
     check(bad_unknown == 0, $sformatf("no unknown output (%0d)", bad_unknown));
-    check(bad_double == 0, $sformatf("two cells armed only beside a parked one (%0d)", bad_double));
+    check(bad_double == 0, $sformatf("a second cell arms only beside one standing aside, and writes only beside a parked one (%0d)", bad_double));
     check(bad_gate == 0, $sformatf("wg only with wi (%0d)", bad_gate));
     check(bad_select == 0, $sformatf("os only in READ, one cell at a time (%0d)", bad_select));
     check(bad_order == 0, $sformatf("wg closes under rs, opens before wi (%0d)", bad_order));

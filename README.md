@@ -172,7 +172,7 @@ after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
 |---|---|
 | controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 418 uA (752 uW, 679 cells); with bench top's 366 uA for the transistors at tt the block comes to about 784 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
-| release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller before lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
+| release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, run once outside CI with the controller of commit 57322f9, extracted pdh: 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller of f36e0b2 lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
 Every binding row of the specification's limits is met at all five corners in the run
@@ -184,8 +184,8 @@ fault of the specification is built; the
 whole circuit's supply current with the controller's estimate is open too. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase at
-ff_hot and ss_hot, run once on the design of the after-pile note with the same benches and
-grid as `make release-sweep`, after-pile note). The arm pump's aim of 10 mV is missed at
+ff_hot and ss_hot, run once with the controller of commit 57322f9 on the same grid as `make
+release-sweep`, extracted pdh, after-pile note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 
 ## Sign-off

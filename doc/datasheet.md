@@ -299,6 +299,7 @@ of it is its registers' clock pins and the clock tree (controller-power note).
   ss_hot a 0.3 V pulse 1.5 us after the pile, with the read grid 0.70 us ahead of the first
   peak, is not read. The cell parked on the pile's tail starts its second timed walk as the
   pulse rises, while the other cell is held until 0.15 us before the peak. The sweep of
-  the grid over one read period (`make release-sweep`) lost 1 of 60 runs at ss_hot and none
-  of 60 at ff_hot; no bench in CI judges it (after-pile note).
+  the grid over one read period (bench release_phase of `signoff/sweep.toml`, run once
+  outside CI with the controller of commit 57322f9, extracted pdh) lost 1 of 60 runs at
+  ss_hot and none of 60 at ff_hot; no bench in CI judges it (after-pile note).
 - The bias tree is not drawn and is simulated as a schematic.

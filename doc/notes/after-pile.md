@@ -197,7 +197,10 @@ Each ran on `signoff sim` with the extracted pdh, on the model's record at five 
 
 ## Results
 
-With the design kept, all from `signoff sim` on the extracted pdh:
+With the design kept (the controller of commit 57322f9), all from `signoff sim` on the
+extracted pdh, the record from the model. A later commit folded the rest check on the
+early samples into the parking rule, which gives the same decisions; the CI runs since
+repeat every bench below except the sweep.
 
 - Bench after_release: no miss at any corner; the largest errors of its third pulses are
   0.69, 1.41, 0.69, 1.63 and 1.17 mV at tt, ss_cold, ff_hot, ss_hot and ff_cold.

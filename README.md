@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 3977078 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 6b06196 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 10.5 minutes of wall time on 8 cores and 61.6 CPU-minutes (60.0 user, 1.6 system). `.ci/run` prints both figures last and fails a run over
+took 10.8 minutes of wall time on 8 cores and 61.1 CPU-minutes (59.5 user, 1.6 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,7 +51,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 3977078; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 6b06196; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
@@ -72,10 +72,10 @@ peak_error, ended SIGNOFF PASS in the same run.
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.07 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.167 ns |  |  |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.0927 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 8.716 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.3076 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.19 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.111 ns |  |  |  |  | routed controller |
 | pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
@@ -89,14 +89,14 @@ peak_error, ended SIGNOFF PASS in the same run.
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 752 uW at 50 MHz, or
-  418 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 679 cells).
+- **Controller power.** The stock flow's power report gives pdd_ctrl 708 uW at 50 MHz, or
+  394 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 673 cells).
   The specification's 720 uA is for the whole circuit, controller included. Row
   supply_current holds the analog transistors alone (bench top's 366 uA), since pdd_ctrl
-  runs in d_cosim and draws nothing in ngspice, and the controller's 418 uA is the flow's
-  estimate at its default activity. Together they come to about 784 uA, which stays open
+  runs in d_cosim and draws nothing in ngspice, and the controller's 394 uA is the flow's
+  estimate at its default activity. Together they come to about 760 uA, which stays open
   in `signoff/pending` (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 41 to 48 s a
+- **Record (model).** The model's 10,000-pulse record was built and ran in 37 to 48 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. A cell counts as armed for a pulse if it was
@@ -170,7 +170,7 @@ after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
 
 | item | reason |
 |---|---|
-| controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 418 uA (752 uW, 679 cells); with bench top's 366 uA for the transistors at tt the block comes to about 784 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
+| controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 394 uA (708 uW, 673 cells); with bench top's 366 uA for the transistors at tt the block comes to about 760 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
 | release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, run once outside CI with the controller of commit 57322f9, extracted pdh: 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller of f36e0b2 lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |

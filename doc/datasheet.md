@@ -102,9 +102,9 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit 3977078 (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 6b06196 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
-signoff/ullpeak.toml` in 10.5 minutes on 8 cores and 61.6 CPU-minutes), except where a sweep
+signoff/ullpeak.toml` in 10.8 minutes on 8 cores and 61.1 CPU-minutes), except where a sweep
 outside CI is named, and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
 error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
@@ -123,7 +123,7 @@ Every binding row is met at every corner it applies to. The stretch row is met o
 peak, whose captures arm from a settled reset. At ss_hot it fails for a 0.3 V pulse captured
 by a cell that armed on the tail of a 0.8 V pulse (Open items).
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 3977078; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 6b06196; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
@@ -144,10 +144,10 @@ by a cell that armed on the tail of a 0.8 V pulse (Open items).
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 9.07 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.167 ns |  |  |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.18 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.0927 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 8.716 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.3076 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.19 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.111 ns |  |  |  |  | routed controller |
 | pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
@@ -257,11 +257,11 @@ switches.
 | part | current at tt, 1.8 V | from |
 |---|---|---|
 | transistors of both cells and the bias tree (row supply_current) | 366 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 418 uA (752 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
-| together | about 784 uA | above the specification's 720 uA; open in `signoff/pending` |
+| pdd_ctrl at 50 MHz | 394 uA (708 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
+| together | about 760 uA | above the specification's 720 uA; open in `signoff/pending` |
 
 The specification's 720 uA is for the whole circuit, controller included. Row
-supply_current holds the analog transistors alone, and the controller's 418 uA is the flow's
+supply_current holds the analog transistors alone, and the controller's 394 uA is the flow's
 estimate at its default activity. The bench bias current (10 uA) is not counted. pdd_ctrl
 runs in d_cosim and draws nothing in ngspice, so its share comes from the flow alone; most
 of it is its registers' clock pins and the clock tree (controller-power note).
@@ -286,7 +286,7 @@ of it is its registers' clock pins and the clock tree (controller-power note).
 - The walk's worst mismatch sample reaches 29.4 ns at ss_hot, against 30 ns.
 - The arm pump's aim of 10 mV is missed at ss_hot (15.8 mV; row arm_pump, at most 30 mV, is
   met; arm-pump note).
-- The whole circuit, controller included, comes to about 784 uA at tt with the controller's
+- The whole circuit, controller included, comes to about 760 uA at tt with the controller's
   estimate from the flow, above the specification's 720 uA (Power, above). No row judges the
   sum, and the controller at its real switching rates is not measured (controller-power
   note).

@@ -98,5 +98,5 @@ read off tt by more than 0.01 mV (cosim-deck-time note, "The clock as a digital 
 - Bench after_release (six cases, 26.9 us) took 54 to 76 s a corner, about 5.5 minutes in
   all, in the CI run of commit 3977078 (its run folders' wall times, each run on one core).
   No other deck was made cheaper for it. That run took 61.6 CPU-minutes in 10.5 minutes of
-  wall time, and the run of commit 57322f9 before it 59.4; added to the worst run above,
-  the bench would leave about 4 CPU-minutes below 150.
+  wall time, the run of commit 57322f9 before it 59.4 and the run of commit 6b06196 61.1;
+  added to the worst run above, the bench would leave about 4 CPU-minutes below 150.

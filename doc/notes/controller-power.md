@@ -63,5 +63,8 @@ rule that only one of two armed cells closes (after-pile note) add two registers
 their logic. The flow bench in the CI run of commit 3977078 reported 752 uW (418 uA) for
 679 cells, with setup slack 9.07 ns and hold slack 0.17 ns at the slow corner, against
 656 uW and 633 cells before. With bench top's 366 uA at tt the estimate at the flow's
-default activity comes to about 784 uA, so it stays open in `signoff/pending` until the
-controller's power is read at its real switching rates.
+default activity comes to about 784 uA. Writing the end of a pump once and dropping a
+redundant term of the late flag (commit 6b06196) brought the block to 708 uW (394 uA, 673
+cells) in its CI run, with setup slack 8.72 ns and hold slack 0.31 ns at the slow corner,
+or about 760 uA in all, which stays open in `signoff/pending` until the controller's
+power is read at its real switching rates.

@@ -19,16 +19,20 @@ class IcarusError(Exception):
     """A testbench that cannot be built or run."""
 
 
-def run_icarus(name, top, sources, folder, plusargs=(), timeout=1800):
+def run_icarus(name, top, sources, folder, plusargs=(), timeout=1800, defines=()):
     """Compile sources (relative to the project's root) and run top in folder.
 
+    top is one module or a list of them; defines are passed on as -D.
     Returns the simulation's exit status and its output, which is also kept in NAME.out.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{name}.vvp"
+    tops = [top] if isinstance(top, str) else list(top)
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", top, "-o", str(image)]
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image)]
+        + [flag for module in tops for flag in ("-s", module)]
+        + [f"-D{define}" for define in defines]
         + [str(ROOT / source) for source in sources],
         capture_output=True, text=True,
     )

@@ -1,6 +1,8 @@
 """Poisson record of pdd_ctrl with two model cells, scored in arrival order.
 
 The record runs in Verilator by default; --simulator icarus runs the same sources in Icarus.
+--netlist runs the flow's final netlist of pdd_ctrl in its place, in Icarus, and --vcd keeps
+the controller's switching for the flow's power report.
 """
 
 import argparse
@@ -23,12 +25,31 @@ SOURCES = [
 ]
 SIMULATORS = {"verilator": run_verilator, "icarus": run_icarus}
 
+# The kit's functional cell models, with one unit of delay on every register so that a
+# register behind a later clock buffer cannot take the new value of one clocked earlier.
+CELL_MODELS = ["primitives.v", "sky130_fd_sc_hd.v"]
+NETLIST_DEFINES = ["FUNCTIONAL", "UNIT_DELAY=#1"]
+
 
 class RecordError(Exception):
     """A record that cannot be built, run or scored."""
 
 
-def run_record(folder, fit=None, pulses=10000, spell_ms=100.0, simulator="verilator"):
+def netlist_sources(netlist):
+    """The record's sources with a gate-level pdd_ctrl and the kit's cell models."""
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise RecordError(f"{netlist}: no such file")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    cells = [models / name for name in CELL_MODELS]
+    for cell in cells:
+        if not cell.is_file():
+            raise RecordError(f"{cell}: no such file")
+    return [source for source in SOURCES if source != "rtl/pdd_ctrl.sv"] + [netlist, *cells]
+
+
+def run_record(folder, fit=None, pulses=10000, spell_ms=100.0, simulator="verilator",
+               netlist=None, vcd=None):
     """Run the record in folder and score it.
 
     Writes record.log and record_errors.csv there and returns the figures.
@@ -43,17 +64,32 @@ def run_record(folder, fit=None, pulses=10000, spell_ms=100.0, simulator="verila
         plusargs.append(f"+pdh_fit={fit}")
     if simulator not in SIMULATORS:
         raise RecordError(f"unknown simulator {simulator}")
+    if (netlist or vcd) and simulator != "icarus":
+        raise RecordError("a netlist or a VCD needs --simulator icarus")
+
+    sources, top, options = SOURCES, "record_tb", {}
+    if netlist:
+        sources = netlist_sources(netlist)
+        options["defines"] = NETLIST_DEFINES
+    if vcd:
+        vcd = Path(vcd).resolve()
+        vcd.unlink(missing_ok=True)
+        sources = sources + ["model/record_vcd.sv"]
+        top = ["record_tb", "record_vcd"]
+        plusargs.append(f"+vcd={vcd}")
 
     log = folder / "record.log"
     errors = folder / "record_errors.csv"
     log.unlink(missing_ok=True)
     errors.unlink(missing_ok=True)
     try:
-        status, output = SIMULATORS[simulator]("record", "record_tb", SOURCES, folder, plusargs)
+        status, output = SIMULATORS[simulator]("record", top, sources, folder, plusargs, **options)
         if status != 0:
             raise RecordError(f"the record stopped with status {status}\n{output[-2000:]}")
         if not log.is_file():
             raise RecordError(f"the record wrote no {log}\n{output[-2000:]}")
+        if vcd and not vcd.is_file():
+            raise RecordError(f"the record wrote no {vcd}")
         pulse_rows, reads = parse_record(log.read_text(), str(log))
         figures, rows = score_record(pulse_rows, reads)
     except (IcarusError, VerilatorError, MeasureError) as error:
@@ -81,11 +117,14 @@ def main(argv=None):
     )
     parser.add_argument("--simulator", choices=sorted(SIMULATORS), default="verilator",
                         help="simulator (default: %(default)s)")
+    parser.add_argument("--netlist", help="gate-level pdd_ctrl in place of the RTL (Icarus)")
+    parser.add_argument("--vcd", help="VCD of the controller's nets to write (Icarus)")
     args = parser.parse_args(argv)
 
     folder = args.dir or os.environ.get("SIGNOFF_DIR") or "build/record"
     try:
-        figures = run_record(folder, args.fit, args.pulses, args.spell_ms, args.simulator)
+        figures = run_record(folder, args.fit, args.pulses, args.spell_ms, args.simulator,
+                             args.netlist, args.vcd)
     except RecordError as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,8 @@
 # Runs the stock OpenROAD flow (sky130hd) on pdd_ctrl in build/flow, then reads the
 # final block one corner at a time and prints its figures as "name = number":
 # slack at the slow and fast corners with the 5% derate, routing DRC and antenna
-# violations, and the controller's power at the typical corner.
+# violations, and the controller's power at the typical corner, at OpenSTA's default
+# activity and at the activity of the model record run on the final netlist.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
@@ -19,7 +20,7 @@ log=$work/flow.log
 
 # The flow's make rules skip a stage whose output is newer than its inputs, so
 # every run starts from an empty work folder.
-rm -rf "$work"/{logs,objects,reports,results}
+rm -rf "$work"/{logs,objects,reports,results,record}
 
 start=$(date +%s)
 if ! make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
@@ -53,6 +54,26 @@ if {$corner eq "typical"} {
   lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
   puts [format "power_uw = %.2f" [expr {$total * 1e6}]]
   puts [format "supply_ua = %.2f" [expr {$total * 1e6 / 1.8}]]
+
+  # the same report with the record's switching
+  read_vcd -scope record_tb/pair/ctrl $env(FLOW_VCD)
+  with_output_to_variable annotation { report_activity_annotation -report_unannotated }
+  puts $annotation
+  if {![regexp -line {^vcd\s+(\d+)$} $annotation -> annotated] || $annotated == 0
+      || ![regexp -line {^unannotated\s+(\d+)$} $annotation -> left]} {
+    error "no activity from the record was read"
+  }
+  # an antenna diode's pin has no switching of its own; any other pin left out fails
+  set pins [regexp -all -inline -line {^ \S+$} $annotation]
+  if {[llength $pins] != $left} { error "$left pins without activity, [llength $pins] listed" }
+  foreach pin $pins {
+    if {![string match */DIODE [string trim $pin]]} { error "no activity from the record on $pin" }
+  }
+  report_power -digits 6
+  lassign [sta::design_power [sta::cmd_scene]] internal switching leakage total
+  puts [format "record_power_uw = %.2f" [expr {$total * 1e6}]]
+  puts [format "record_supply_ua = %.2f" [expr {$total * 1e6 / 1.8}]]
+
   # cell count and area, fill and tap cells aside
   set block [ord::get_db_block]
   set count 0
@@ -95,7 +116,15 @@ if {$corner eq "typical"} {
 }
 TCL
 
-export FLOW_RESULTS=$results FLOW_REPORTS=$reports
+# The model record's first 100 pulses (200 kHz Poisson, 1 MHz reads, no quiet spell) run
+# on the final netlist in Icarus and give the typical power report its switching.
+record=$work/record
+python3 benches/record.py --simulator icarus --netlist "$results/6_final.v" \
+    --vcd "$record/pdd_ctrl.vcd" --pulses 100 --spell-ms 0 --dir "$record" \
+    >"$work/record.txt" 2>&1 \
+  || { tail -n 20 "$work/record.txt"; echo "the record on the final netlist failed" >&2; exit 1; }
+
+export FLOW_RESULTS=$results FLOW_REPORTS=$reports FLOW_VCD=$record/pdd_ctrl.vcd
 export FLOW_SDC=$root/flow/constraint.sdc
 read_corner() {
   FLOW_CORNER=$1 FLOW_LIB=$lib/$2 openroad -no_init -no_splash -exit "$work/read_final.tcl" \
@@ -108,12 +137,16 @@ read_corner typical sky130_fd_sc_hd__tt_025C_1v80.lib
 # the flow's own power report, at its two corners, for comparison
 awk '/^Corner:/ {c = $2} /^Total/ && c {print "flow power report, " c ": " $5 " W"; c = ""}' \
   "$reports/6_finish.rpt"
-cat "$work"/read_{slow,fast,typical}.log | grep -E '^([a-z_]+ = |block: |routing DRC)' >"$work/figures.txt" || true
+{
+  cat "$work"/read_{slow,fast,typical}.log | grep -E '^([a-z_]+ = |block: |routing DRC)'
+  grep -E '^record_(misses|lost|pulses) = ' "$work/record.txt" | sed 's/^/netlist_/'
+} >"$work/figures.txt" || true
 
 # every figure must be there, once, as a number
 status=0
 for name in slow_setup_slack_ns slow_hold_slack_ns fast_setup_slack_ns fast_hold_slack_ns \
-    violations power_uw supply_ua; do
+    violations power_uw supply_ua record_power_uw record_supply_ua netlist_record_misses \
+    netlist_record_lost netlist_record_pulses; do
   n=$(grep -cE "^$name = -?[0-9.]+(e[-+]?[0-9]+)?$" "$work/figures.txt" || true)
   if [ "$n" != 1 ]; then echo "figure $name not read" >&2; status=1; fi
 done

@@ -120,8 +120,10 @@ module record_tb;
     end
   end
 
+  // Icarus cannot select a bit of a dynamic array's element, so the mask is or-ed in
   task automatic armed_late(input int c);
-    for (int i = sampled - 1; i >= 0 && peak_ns[i] >= $realtime; i--) armed[i][c] = 1'b1;
+    for (int i = sampled - 1; i >= 0 && peak_ns[i] >= $realtime; i--)
+      armed[i] = armed[i] | (2'b01 << c);
   endtask
 
   always @(posedge wg[0]) if (ready) armed_late(0);

@@ -50,6 +50,23 @@ def test_record_refuses_a_missing_fit(tmp_path):
     assert "no such file" in result.stderr
 
 
+@pytest.mark.parametrize("options, message", [
+    (["--netlist", "flow_final.v"], "needs --simulator icarus"),
+    (["--vcd", "pdd_ctrl.vcd"], "needs --simulator icarus"),
+    (["--simulator", "icarus", "--netlist", "none.v"], "no such file"),
+])
+def test_record_refuses_a_netlist_it_cannot_run(tmp_path, options, message):
+    options = [str(tmp_path / option) if option.endswith((".v", ".vcd")) else option
+               for option in options]
+    result = subprocess.run(
+        [sys.executable, "benches/record.py", *options, "--dir", str(tmp_path / "run")],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
+
+
 def test_verilator_refuses_a_source_that_does_not_build(tmp_path):
     source = tmp_path / "broken.sv"
     source.write_text("module broken;\n  initial begin\n    x = ;\n  end\nendmodule\n")

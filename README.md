@@ -89,13 +89,15 @@ peak_error, ended SIGNOFF PASS in the same run.
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 708 uW at 50 MHz, or
-  394 uA at 1.8 V (typical Liberty, OpenSTA's default activity; bench `flow`, 673 cells).
-  The specification's 720 uA is for the whole circuit, controller included. Row
-  supply_current holds the analog transistors alone (bench top's 366 uA), since pdd_ctrl
-  runs in d_cosim and draws nothing in ngspice, and the controller's 394 uA is the flow's
-  estimate at its default activity. Together they come to about 760 uA, which stays open
-  in `signoff/pending` (controller-power note).
+- **Controller power.** The stock flow's power report gives pdd_ctrl 347 uW at 50 MHz, or
+  193 uA at 1.8 V, with the switching of the model record's first 100 pulses run on the
+  routed netlist in Icarus (typical Liberty and the flow's SPEF; bench `flow`, 673 cells).
+  At OpenSTA's default activity, where every input toggles on a tenth of the clocks, the
+  same report gives 708 uW (394 uA); that is not an operating figure. The specification's
+  720 uA is for the whole circuit, controller included. Row supply_current holds the analog
+  transistors alone (bench top's 366 uA), since pdd_ctrl runs in d_cosim and draws nothing
+  in ngspice. With the controller's 193 uA the whole circuit comes to about 558 uA at tt
+  (controller-power note).
 - **Record (model).** The model's 10,000-pulse record was built and ran in 37 to 48 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
@@ -170,7 +172,6 @@ after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
 
 | item | reason |
 |---|---|
-| controller:supply | the controller's supply current is the flow's estimate at OpenSTA's default activity, 394 uA (708 uW, 673 cells); with bench top's 366 uA for the transistors at tt the block comes to about 760 uA against the specification's 720 uA. No row judges the sum, and the controller at its real switching rates is not measured (controller-power note). |
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
 | release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, run once outside CI with the controller of commit 57322f9, extracted pdh: 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller of f36e0b2 lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
@@ -180,8 +181,7 @@ above. The stretch row is met on bench peak, whose captures arm from a settled r
 ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
 pulse (the open item above). Outside the rows, one case of the release sweep at ss_hot
 still loses an unpiled pulse after a pile-up (release:walk_race above). Every row, cell and
-fault of the specification is built; the
-whole circuit's supply current with the controller's estimate is open too. Not run in CI: the phase sweep (`make
+fault of the specification is built. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase at
 ff_hot and ss_hot, run once with the controller of commit 57322f9 on the same grid as `make
@@ -195,8 +195,8 @@ help`). It runs the benches at the corners of `signoff/ullpeak.limits.toml` and 
 figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`. In the CI run above,
 `signoff/pdh.toml` ended SIGNOFF PASS and `signoff/ullpeak.toml` SIGNOFF OPEN, its one open
-item the listed fault; `controller:supply` is the project's own row, which signoff does not
-judge.
+item the listed fault; the other rows of `signoff/pending` are the project's own, which
+signoff does not judge.
 
 | corner | process | vdd | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -212,10 +212,10 @@ judge.
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block: `ota`, `rectifier`, `comparator`, `outsel`, `bias`, and the levels above, `pdh` and `ullpeak` |
 | `rtl/` | `pdd_ctrl.sv` and its d_cosim wrapper |
-| `model/` | `pdh_model.sv`, the real-number model of one cell, `shaper.sv`, the record's pulse source, `pdd_model_pair.sv` (two model cells with pdd_ctrl) and `daq_grid.sv` (the 1 MHz DAQ), `record_tb.sv`, the 10,000-pulse record, `pair_tb.sv`, one pulse pair for `make arm-sweep`, and `builtin_fit.py`, which writes the model's built-in typical fit from a fit file |
+| `model/` | `pdh_model.sv`, the real-number model of one cell, `shaper.sv`, the record's pulse source, `pdd_model_pair.sv` (two model cells with pdd_ctrl) and `daq_grid.sv` (the 1 MHz DAQ), `record_tb.sv`, the 10,000-pulse record, `record_vcd.sv`, which dumps the controller's pins when the record runs on the routed netlist, `pair_tb.sv`, one pulse pair for `make arm-sweep`, and `builtin_fit.py`, which writes the model's built-in typical fit from a fit file |
 | `benches/` | ngspice decks, one a row, plus block characterisation decks, `pdd_ctrl.inc`, and the command benches: `loopgain.py` (both loops broken at the OTA input gates), `model.py` (block runs, fit, agreement and record), `logic.py` (the controller's testbenches and reset test in Icarus), `arm_sweep.py` (the spacing and baseline sweep of `make arm-sweep`); `tester.sp` uses the test pins through the real pdd_ctrl |
 | `measure/` | peak error, walk, misses, settling time and the record's score, read from the benches' output files |
-| `flow/` | pdd_ctrl's stock OpenROAD-flow-scripts run on sky130hd (`make flow`, bench `flow`) |
+| `flow/` | pdd_ctrl's stock OpenROAD-flow-scripts run on sky130hd, with the power report at the switching of the model record run on the routed netlist (`make flow`, bench `flow`) |
 | `tests/` | pytest tests of `measure`, of the loop break, the model fit and the bench runners, the controller's Icarus testbenches in `tests/rtl/`, their inputs in `tests/cases/`, and the planted faults' patches in `tests/faults/` |
 | `layout/` | `pdh.tcl`, the drawing of one pdh cell (`make layout` builds it into `build/layout/`), and `png.py`, which makes `doc/pdh_layout.png` (`make layout-png`) |
 | `signoff/` | the locked limits, the configurations (`ullpeak.toml` for the whole circuit, `pdh.toml` for the drawn cell alone) and the pending list |

@@ -257,14 +257,20 @@ switches.
 | part | current at tt, 1.8 V | from |
 |---|---|---|
 | transistors of both cells and the bias tree (row supply_current) | 366 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 394 uA (708 uW) | bench `flow`, the stock flow's power report with the typical Liberty and OpenSTA's default activity |
-| together | about 760 uA | above the specification's 720 uA; open in `signoff/pending` |
+| pdd_ctrl at 50 MHz | 193 uA (347 uW) | bench `flow`, the stock flow's power report on the routed block (typical Liberty, its SPEF) with the switching of the model record's first 100 pulses, run on the routed netlist in Icarus |
+| together | about 558 uA | within the specification's 720 uA |
 
 The specification's 720 uA is for the whole circuit, controller included. Row
-supply_current holds the analog transistors alone, and the controller's 394 uA is the flow's
-estimate at its default activity. The bench bias current (10 uA) is not counted. pdd_ctrl
-runs in d_cosim and draws nothing in ngspice, so its share comes from the flow alone; most
-of it is its registers' clock pins and the clock tree (controller-power note).
+supply_current holds the analog transistors alone. pdd_ctrl runs in d_cosim and draws
+nothing in ngspice, so its share comes from the flow's power report. The record gives it
+the activity of operation: Poisson pulses at 200 kHz read at 1 MHz. The bench bias current
+(10 uA) is not counted.
+
+Of the controller's 347 uW, the registers take 227 uW and the clock tree 111 uW. Only 3 uW
+of the registers' share is the switching of their outputs, and the gates take 9 uW, so the
+figure is set by the 50 MHz clock and would move little with the pulse rate. At OpenSTA's default activity, where every input toggles on a tenth of the
+clocks and the logic switches with them, the same report gives 708 uW (394 uA). That
+figure is not an operating one (controller-power note).
 
 ## Open items
 
@@ -286,10 +292,6 @@ of it is its registers' clock pins and the clock tree (controller-power note).
 - The walk's worst mismatch sample reaches 29.4 ns at ss_hot, against 30 ns.
 - The arm pump's aim of 10 mV is missed at ss_hot (15.8 mV; row arm_pump, at most 30 mV, is
   met; arm-pump note).
-- The whole circuit, controller included, comes to about 760 uA at tt with the controller's
-  estimate from the flow, above the specification's 720 uA (Power, above). No row judges the
-  sum, and the controller at its real switching rates is not measured (controller-power
-  note).
 - The stretch row on a capture armed on the tail of the pulse before: at ss_hot a 0.3 V
   pulse 1.5 or 2.0 us after a 0.8 V pulse reads 4.16 and 4.24 mV high, against 4 mV, and
   3.46 mV armed from rest (the after_pile deck of the CI run of commit e2ae7b2 at 250 ns

@@ -100,3 +100,6 @@ read off tt by more than 0.01 mV (cosim-deck-time note, "The clock as a digital 
   No other deck was made cheaper for it. That run took 61.6 CPU-minutes in 10.5 minutes of
   wall time, the run of commit 57322f9 before it 59.4 and the run of commit 6b06196 61.1;
   added to the worst run above, the bench would leave about 4 CPU-minutes below 150.
+- Bench flow now also runs the model record's first 100 pulses on the routed netlist in
+  Icarus for its power report's activity, about 20 s of CPU on a quiet machine
+  (controller-power note, "At the record's switching").

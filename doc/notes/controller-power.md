@@ -66,5 +66,35 @@ their logic. The flow bench in the CI run of commit 3977078 reported 752 uW (418
 default activity comes to about 784 uA. Writing the end of a pump once and dropping a
 redundant term of the late flag (commit 6b06196) brought the block to 708 uW (394 uA, 673
 cells) in its CI run, with setup slack 8.72 ns and hold slack 0.31 ns at the slow corner,
-or about 760 uA in all, which stays open in `signoff/pending` until the controller's
-power is read at its real switching rates.
+or about 760 uA in all, which was held open in `signoff/pending` until the controller's
+power was read at its real switching rates.
+
+## At the record's switching
+
+Every figure above uses OpenSTA's default activity, where each input toggles on a tenth of
+the clocks and the logic's activity is propagated from there. The controller's inputs move
+a few times a pulse and a read, so that estimate counts switching the block does not have:
+in the report of 708 uW, the gates took 316 uW.
+
+`flow/run.sh` now runs the model record's first 100 pulses (200 kHz Poisson, 1 MHz reads,
+no quiet spell, 557 us) on the flow's final netlist in Icarus, with the kit's functional
+cell models and one unit of delay on each register (`benches/record.py --netlist`). The
+run dumps every pin of the controller (`model/record_vcd.sv`), and the typical session
+reads that VCD with `read_vcd` before a second `report_power` on the same SPEF. Every pin
+of the block but the antenna diode's takes its activity from the run, and the script fails
+if any other pin is left without one. The gate-level record reads every pulse: 0 misses,
+0 lost, 87 reads. Against the RTL in Icarus each read comes one clock later and differs by
+at most 7 uV, because the model DAQ looks at os 1 ns after a clock edge, just as a
+register's output now moves.
+
+For the controller of commit 6b06196 the report gives 347 uW (193 uA): 227 uW in the
+registers, 111 uW in the clock tree and 9 uW in the gates. The default-activity report of
+the same block is still 708 uW and is printed beside it. A 200-pulse run gave the same
+347 uW. With bench top's 366 uA the whole circuit comes to about 558 uA at tt, against the
+specification's 720 uA, so the open item is withdrawn. The run adds about 20 s of CPU to
+bench flow.
+
+The model-cell record did not build in Icarus after the record's bookkeeping learnt to
+count a cell that arms shortly before a peak (after-pile note): Icarus stops on a bit
+select of a dynamic array's element. The mask is now or-ed in whole, and the 100-pulse
+record in Icarus and in Verilator writes the same log.

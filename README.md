@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 6b06196 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 661f8bb (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 10.8 minutes of wall time on 8 cores and 61.1 CPU-minutes (59.5 user, 1.6 system). `.ci/run` prints both figures last and fails a run over
+took 12.1 minutes of wall time on 8 cores and 66.4 CPU-minutes (64.7 user, 1.7 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,7 +51,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 6b06196; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 661f8bb; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
@@ -98,7 +98,7 @@ Beside the rows, from the same run:
   transistors alone (bench top's 366 uA), since pdd_ctrl runs in d_cosim and draws nothing
   in ngspice. With the controller's 193 uA the whole circuit comes to about 558 uA at tt
   (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 37 to 48 s a
+- **Record (model).** The model's 10,000-pulse record was built and ran in 44 to 51 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. A cell counts as armed for a pulse if it was

@@ -102,9 +102,9 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit 6b06196 (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 661f8bb (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
-signoff/ullpeak.toml` in 10.8 minutes on 8 cores and 61.1 CPU-minutes), except where a sweep
+signoff/ullpeak.toml` in 12.1 minutes on 8 cores and 66.4 CPU-minutes), except where a sweep
 outside CI is named, and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
 error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
@@ -123,7 +123,7 @@ Every binding row is met at every corner it applies to. The stretch row is met o
 peak, whose captures arm from a settled reset. At ss_hot it fails for a 0.3 V pulse captured
 by a cell that armed on the tail of a 0.8 V pulse (Open items).
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 6b06196; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 661f8bb; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |

@@ -101,5 +101,6 @@ read off tt by more than 0.01 mV (cosim-deck-time note, "The clock as a digital 
   wall time, the run of commit 57322f9 before it 59.4 and the run of commit 6b06196 61.1;
   added to the worst run above, the bench would leave about 4 CPU-minutes below 150.
 - Bench flow now also runs the model record's first 100 pulses on the routed netlist in
-  Icarus for its power report's activity, about 20 s of CPU on a quiet machine
-  (controller-power note, "At the record's switching").
+  Icarus for its power report's activity, 17.9 s in the CI run of commit 661f8bb, which
+  took 66.4 CPU-minutes in 12.1 minutes of wall time (controller-power note, "At the
+  record's switching").

@@ -87,12 +87,12 @@ if any other pin is left without one. The gate-level record reads every pulse: 0
 at most 7 uV, because the model DAQ looks at os 1 ns after a clock edge, just as a
 register's output now moves.
 
-For the controller of commit 6b06196 the report gives 347 uW (193 uA): 227 uW in the
-registers, 111 uW in the clock tree and 9 uW in the gates. The default-activity report of
-the same block is still 708 uW and is printed beside it. A 200-pulse run gave the same
-347 uW. With bench top's 366 uA the whole circuit comes to about 558 uA at tt, against the
-specification's 720 uA, so the open item is withdrawn. The run adds about 20 s of CPU to
-bench flow.
+For the controller of commit 6b06196, in bench flow of the CI run of commit 661f8bb, the
+report gives 347 uW (193 uA): 227 uW in the registers, 111 uW in the clock tree and 9 uW
+in the gates. The default-activity report of the same block is still 708 uW and is printed
+beside it. A 200-pulse run, once outside CI, gave the same 347 uW. With bench top's 366 uA
+the whole circuit comes to about 558 uA at tt, against the specification's 720 uA, so the
+open item is withdrawn. The gate-level record took 17.9 s of bench flow in that CI run.
 
 The model-cell record did not build in Icarus after the record's bookkeeping learnt to
 count a cell that arms shortly before a peak (after-pile note): Icarus stops on a bit

@@ -95,9 +95,9 @@ Beside the rows, from the same run:
   At OpenSTA's default activity, where every input toggles on a tenth of the clocks, the
   same report gives 708 uW (394 uA); that is not an operating figure. The specification's
   720 uA is for the whole circuit, controller included. Row supply_current holds the analog
-  transistors alone (bench top's 366 uA), since pdd_ctrl runs in d_cosim and draws nothing
-  in ngspice. With the controller's 193 uA the whole circuit comes to about 558 uA at tt
-  (controller-power note).
+  transistors alone (bench top's 366 uA, extracted pdh), since pdd_ctrl runs in d_cosim
+  and draws nothing in ngspice. With the controller's 193 uA the whole circuit comes to
+  about 558 uA at tt (controller-power note).
 - **Record (model).** The model's 10,000-pulse record was built and ran in 44 to 51 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled

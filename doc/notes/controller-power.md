@@ -94,7 +94,5 @@ beside it. A 200-pulse run, once outside CI, gave the same 347 uW. With bench to
 the whole circuit comes to about 558 uA at tt, against the specification's 720 uA, so the
 open item is withdrawn. The gate-level record took 17.9 s of bench flow in that CI run.
 
-The model-cell record did not build in Icarus after the record's bookkeeping learnt to
-count a cell that arms shortly before a peak (after-pile note): Icarus stops on a bit
-select of a dynamic array's element. The mask is now or-ed in whole, and the 100-pulse
-record in Icarus and in Verilator writes the same log.
+The record's build in Icarus, which this run needs, had been broken by the last controller
+change (Icarus record-mask note).

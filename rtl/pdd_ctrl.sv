@@ -37,6 +37,7 @@ module pdd_ctrl (
   localparam int VTH_CLOCKS     = 5;
   localparam int RISING_CLOCKS  = 3;
   localparam int RECOVER_CLOCKS = 4;
+  localparam int WALK_PUMP_CLOCKS = 3;
 
   // one count per cell times every phase, so each phase fits in its 4 bits
   localparam logic [3:0]  COUNT_LAST   = 4'd15;
@@ -49,6 +50,7 @@ module pdd_ctrl (
   localparam logic [3:0]  WALK_SECOND  = 4'(2 * WALK_CLOCKS - 1);
   localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
   localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + QUALIFY_CLOCKS);
+  localparam logic [3:0]  WALK_PUMPED  = 4'(WALK_PUMP_CLOCKS + QUALIFY_CLOCKS);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
   localparam logic [3:0]  RISING_LAST  = 4'(RISING_CLOCKS);
@@ -166,6 +168,7 @@ module pdd_ctrl (
     logic        early, in_window, track_done, walk_due, walk, refresh, stand_down;
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
     logic        rest_reg, rest_next, caught_reg, caught_next, fresh_reg, fresh_next;
+    logic        walked_reg, walked_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
     logic        yields, dropped, rested, pump_ended;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
@@ -209,8 +212,13 @@ module pdd_ctrl (
     // PUMP_CLOCKS samples, counts as an event only once it outlasts the window by the
     // qualifying three samples, so that the loop has left its rail before the peak that it
     // takes; if pk rises sooner it was the pump, and the cell is parked above a falling
-    // input. The window is longer than the slowest corner's pump, walks included, since a
-    // walk's pump is set by the OTA leaving its high rail as much as by the tail.
+    // input. The window is longer than the slowest corner's pump after an arm from EMPTY.
+    // A walk's or refresh's track lasts at least six clocks, vth's recovery from its own
+    // reset, and its OTA leaves the high rail within some 80 ns of rs closing when the input
+    // stands above vth, so C_H follows the input into the handoff and the pump after it is
+    // short: at most WALK_PUMP_CLOCKS samples at every corner of the release sweep. After
+    // such a handoff a low run qualifies once it outlasts them by the qualifying three;
+    // otherwise a walk that hands off on a 0.3 V pulse's rise takes its peak for a pump.
     // An arm from rest, whose pk was high on two samples at most RISING_CLOCKS samples
     // before it left EMPTY or in its track and early clocks, saw the input below vth or just
     // rising through it, so a low run after it is a pulse and qualifies on three samples;
@@ -219,7 +227,8 @@ module pdd_ctrl (
     // cell took, or since its own release. Once a pump has ended, C_H
     // stands above the input, which can come back above it only by rising, so a low run
     // that starts later in the window is a pulse too. A handoff on a steep rise pumps C_H
-    // above the input for a sample or two before the rise overtakes it again.
+    // above the input for a sample or two before the rise overtakes it again; within the
+    // last 20 mV of a 0.3 V pulse's rise it pumps C_H past the top, and that pulse is lost.
     assign early     = state == ARMED && count < EARLY_DONE;
     assign in_window = state == ARMED && !early && count < WINDOW_END;
 
@@ -356,7 +365,8 @@ module pdd_ctrl (
       if (state_next == EMPTY && state != EMPTY) low_next = PUMPED;
 
       qualified_next = stay && state == ARMED && !early && !pk_now && !dropped
-                       && low_next >= (late_reg && !rest_reg ? PUMPED : QUALIFIED);
+                       && low_next >= (!late_reg || rest_reg ? QUALIFIED
+                                       : walked_reg ? WALK_PUMPED : PUMPED);
 
       // late: a low run that may be the pump, until pk rises or the run outlasts the window;
       // a dropped event counts as one, so that its last low samples make no peak
@@ -393,6 +403,12 @@ module pdd_ctrl (
       else if (state == TRACK || stay)    rest_next = rest_reg || rested;
       else                                rest_next = 1'b0;
 
+      // armed by a walk's or refresh's track, to the end of the arm or a dropped event
+      if (state_next != ARMED && state_next != TRACK) walked_next = 1'b0;
+      else if (state == ARMED && state_next == TRACK) walked_next = 1'b1;
+      else if (dropped)                               walked_next = 1'b0;
+      else                                            walked_next = walked_reg;
+
       // an arm from EMPTY, up to its first sample taken after the handoff
       if (state == EMPTY)                 fresh_next = state_next == TRACK;
       else if (state == TRACK || early)   fresh_next = fresh_reg && (state_next == TRACK || state_next == ARMED);
@@ -418,6 +434,7 @@ module pdd_ctrl (
         rest_reg      <= 1'b0;
         caught_reg    <= 1'b0;
         fresh_reg     <= 1'b0;
+        walked_reg    <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
         fell_reg      <= 1'b0;
@@ -438,6 +455,7 @@ module pdd_ctrl (
         rest_reg      <= rest_next;
         caught_reg    <= caught_next;
         fresh_reg     <= fresh_next;
+        walked_reg    <= walked_next;
         qualified_reg <= qualified_next;
         input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
                          || state_next == CLOSING;

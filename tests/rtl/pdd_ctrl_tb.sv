@@ -222,7 +222,7 @@ module pdd_ctrl_tb;
   endtask
 
   // Cell 1 arms on a tail and makes its timed walks, each with the longest pump that is no
-  // event. Gives the cycle of the last handoff.
+  // event after a walk's handoff. Gives the cycle of the last handoff.
   task automatic park_past_walks(input string name, output int handoff);
     int walk_at, second, pump, limit, due;
     pump = 2;
@@ -231,7 +231,7 @@ module pdd_ctrl_tb;
     for (int walk = 0; walk < dut.TIMED_WALKS; walk++) begin
       due = walk_due(dut.WALK_CLOCKS << walk, limit, pump);
       limit = walk_limit(pump);
-      pump = limit + dut.QUALIFY_CLOCKS - 1;
+      pump = dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS - 1;
       tail_arm(1, pump, 1'b0, due + 4, walk_at, second);
       check(walk_at >= 0 && walk_at - handoff == due,
             $sformatf("%s: walk %0d, %0d clocks after the handoff (%0d)", name, walk + 1, due, walk_at - handoff));
@@ -914,8 +914,8 @@ module pdd_ctrl_tb;
       expect_code(1, ARMED, dut.TRACK_CLOCKS + 2 * dut.VTH_CLOCKS, {name, ": cell 1 arms"});
     end
 
-    // a walk's pump that outlasts its window by the qualifying samples is an event, after a
-    // short and a long pump
+    // a low run after a walk's handoff that outlasts WALK_PUMP_CLOCKS by the qualifying
+    // samples is an event, after a short and a long pump before the walk
     for (int last = 2; last <= dut.PUMP_CLOCKS; last += dut.PUMP_CLOCKS - 2) begin
       string name;
       int    limit;
@@ -923,8 +923,7 @@ module pdd_ctrl_tb;
       hold_cell_0(name);
       rises = pk_fnd_rises;
       tail_arm(1, last, 1'b0, 5, walk_at, handoff);
-      limit = walk_limit(last);
-      pump = limit + dut.QUALIFY_CLOCKS;
+      pump = dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS;
       tail_arm(1, pump, 1'b0, walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, last) + 4, walk_at, second);
       check(walk_at >= 0, {name, ": walk"});
       expect_capture(1, rises, $sformatf("%s: low run of %0d samples", name, pump));
@@ -957,6 +956,67 @@ module pdd_ctrl_tb;
         clocks(20);
         check(pk_fnd_rises == rises + 1 && code(0) == HELD && code(1) == HELD, {name, ": captured once"});
       end
+
+    // A 0.3 V pulse rising under a timed walk: pk stays high through the walk's track and
+    // falls one clock before the handoff, on it or three clocks after it, or it falls on the
+    // track's first clock, as on a tail. A low run qualifies on WALK_PUMP_CLOCKS plus the
+    // qualifying samples after the early ones; a shorter run is a pump that parks the cell,
+    // which walks again after its first timed walk and stands aside after its second.
+    for (int walk = 0; walk < dut.TIMED_WALKS; walk++)
+      for (int fall = 0; fall < 4; fall++)
+        for (int length = dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS - 1;
+             length <= dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS; length++) begin
+          string name;
+          int    track_at, lead;
+          // clocks by which pk falls before the handoff; -1 for the track's first clock
+          lead = fall == 0 ? 1 : fall == 1 ? 0 : fall == 2 ? -3 : -1;
+          if (lead == -1)
+            name = $sformatf("walk %0d, pk low from its first track clock, %0d samples after the handoff", walk + 1, length);
+          else if (lead < 0)
+            name = $sformatf("walk %0d, %0d samples low from %0d clocks after the handoff", walk + 1, length, -lead);
+          else
+            name = $sformatf("walk %0d, %0d samples low from %0d clocks before the handoff", walk + 1, length, lead);
+          hold_cell_0(name);
+          rises = pk_fnd_rises;
+          count = closings;
+          tail_arm(1, 2, 1'b0, 5, walk_at, handoff);
+          due = walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, 2);
+          if (walk == 1) begin
+            tail_arm(1, 2, 1'b0, due + 4, walk_at, handoff);
+            due = walk_due(2 * dut.WALK_CLOCKS, walk_limit(2), 2);
+          end
+          next_track(1, due + 4, track_at);
+          check(track_at - handoff == due, $sformatf("%s: walk %0d clocks after the handoff (%0d)", name,
+                                                     due, track_at - handoff));
+          if (lead == -1) begin
+            #6;
+            pk[1] = 1'b0;
+          end
+          // the clock before the handoff, or as many clocks after it as pk falls
+          while (!dut.cells[1].track_done && code(1) == TRACK) clocks(1);
+          walked = walks[1];
+          if (lead == -1) begin
+            repeat (length + 1) @(posedge clk);
+          end else begin
+            if (lead <= 0) repeat (1 - lead) @(posedge clk);
+            #6;
+            pk[1] = 1'b0;
+            repeat (length + (lead > 0 ? lead : 0)) @(posedge clk);
+          end
+          #7;
+          pk[1] = 1'b1;
+          if (length >= dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS) begin
+            expect_capture(1, rises, name);
+          end else begin
+            next_track(1, dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 2 * dut.WALK_CLOCKS + 4, walk_at);
+            check(pk_fnd_rises == rises && closings == count, {name, ": no pk_fnd, no capture"});
+            if (walk == 0)
+              check(walk_at >= 0, {name, ": parked, walks again"});
+            else
+              check(walk_at < 0 && code(1) == ARMED && dut.aside[1] && walks[1] == walked,
+                    $sformatf("%s: parked, stands aside (%0d walks)", name, walks[1] - walked));
+          end
+        end
 
     // Reset of a read-out cell while the other cell is empty or tracking: the reset waits for
     // the other cell's handoff. The read of cell 1 follows cell 0's release by a sweep of

@@ -37,7 +37,7 @@ module pdd_ctrl (
   localparam int VTH_CLOCKS     = 5;
   localparam int RISING_CLOCKS  = 3;
   localparam int RECOVER_CLOCKS = 4;
-  localparam int WALK_PUMP_CLOCKS = 3;
+  localparam int NEAR_PUMP_CLOCKS = 3;
 
   // one count per cell times every phase, so each phase fits in its 4 bits
   localparam logic [3:0]  COUNT_LAST   = 4'd15;
@@ -50,7 +50,7 @@ module pdd_ctrl (
   localparam logic [3:0]  WALK_SECOND  = 4'(2 * WALK_CLOCKS - 1);
   localparam logic [3:0]  QUALIFIED    = 4'(QUALIFY_CLOCKS);
   localparam logic [3:0]  PUMPED       = 4'(PUMP_CLOCKS + QUALIFY_CLOCKS);
-  localparam logic [3:0]  WALK_PUMPED  = 4'(WALK_PUMP_CLOCKS + QUALIFY_CLOCKS);
+  localparam logic [3:0]  NEAR_PUMPED  = 4'(NEAR_PUMP_CLOCKS + QUALIFY_CLOCKS);
   localparam logic [11:0] REFRESH_LAST = 12'(REFRESH_CLOCKS - 1);
   localparam logic [3:0]  VTH_LAST     = 4'(VTH_CLOCKS - 1);
   localparam logic [3:0]  RISING_LAST  = 4'(RISING_CLOCKS);
@@ -168,9 +168,8 @@ module pdd_ctrl (
     logic        early, in_window, track_done, walk_due, walk, refresh, stand_down;
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
     logic        rest_reg, rest_next, caught_reg, caught_next, fresh_reg, fresh_next;
-    logic        walked_reg, walked_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
-    logic        yields, dropped, rested, pump_ended;
+    logic        yields, dropped, rested, near, near_reg, near_next, pump_ended;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
     logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
 
@@ -190,6 +189,10 @@ module pdd_ctrl (
     assign rested       = pk_now && pk_last
                           && (state == EMPTY ? count >= SAMPLED_LAST
                                              : fresh_reg && (state == TRACK || count <= EARLY_DONE));
+    // Two high samples in a walk's or refresh's track taken at least 40 ns after rs closed,
+    // or up to the first sample taken after its handoff, show its OTA still on the high rail.
+    assign near         = pk_now && pk_last && !fresh_reg
+                          && (state == TRACK ? count >= SAMPLED_LAST : count <= EARLY_DONE);
     assign stay         = state_next == state;
     assign pump_ended   = state == ARMED && !early && late_reg && pk_now;
     assign release_held = unarmed[1 - c];
@@ -212,13 +215,8 @@ module pdd_ctrl (
     // PUMP_CLOCKS samples, counts as an event only once it outlasts the window by the
     // qualifying three samples, so that the loop has left its rail before the peak that it
     // takes; if pk rises sooner it was the pump, and the cell is parked above a falling
-    // input. The window is longer than the slowest corner's pump after an arm from EMPTY.
-    // A walk's or refresh's track lasts at least six clocks, vth's recovery from its own
-    // reset, and its OTA leaves the high rail within some 80 ns of rs closing when the input
-    // stands above vth, so C_H follows the input into the handoff and the pump after it is
-    // short: at most WALK_PUMP_CLOCKS samples at every corner of the release sweep. After
-    // such a handoff a low run qualifies once it outlasts them by the qualifying three;
-    // otherwise a walk that hands off on a 0.3 V pulse's rise takes its peak for a pump.
+    // input. The window is longer than the slowest corner's pump, walks included, since a
+    // walk's pump is set by the OTA leaving its high rail as much as by the tail.
     // An arm from rest, whose pk was high on two samples at most RISING_CLOCKS samples
     // before it left EMPTY or in its track and early clocks, saw the input below vth or just
     // rising through it, so a low run after it is a pulse and qualifies on three samples;
@@ -229,6 +227,14 @@ module pdd_ctrl (
     // that starts later in the window is a pulse too. A handoff on a steep rise pumps C_H
     // above the input for a sample or two before the rise overtakes it again; within the
     // last 20 mV of a 0.3 V pulse's rise it pumps C_H past the top, and that pulse is lost.
+    // A walk or refresh whose OTA stayed on its high rail 40 ns into the track, near vth,
+    // found the input below vth or too little above it for the OTA to answer that soon, and
+    // the pump after its handoff is short: at most NEAR_PUMP_CLOCKS samples at every corner
+    // of the release sweep. There a low run qualifies once it outlasts them by the
+    // qualifying three; otherwise a walk that hands off on a 0.3 V pulse's rise takes its
+    // peak for a pump. A walk whose pk fell sooner follows a steep input with its loop
+    // perhaps at the rail, and keeps the window: on six samples the model's record read two
+    // piled pulses at ss_cold 5 mV high. Such a short pump still parks the cell.
     assign early     = state == ARMED && count < EARLY_DONE;
     assign in_window = state == ARMED && !early && count < WINDOW_END;
 
@@ -366,7 +372,7 @@ module pdd_ctrl (
 
       qualified_next = stay && state == ARMED && !early && !pk_now && !dropped
                        && low_next >= (!late_reg || rest_reg ? QUALIFIED
-                                       : walked_reg ? WALK_PUMPED : PUMPED);
+                                       : near_reg ? NEAR_PUMPED : PUMPED);
 
       // late: a low run that may be the pump, until pk rises or the run outlasts the window;
       // a dropped event counts as one, so that its last low samples make no peak
@@ -403,11 +409,11 @@ module pdd_ctrl (
       else if (state == TRACK || stay)    rest_next = rest_reg || rested;
       else                                rest_next = 1'b0;
 
-      // armed by a walk's or refresh's track, to the end of the arm or a dropped event
-      if (state_next != ARMED && state_next != TRACK) walked_next = 1'b0;
-      else if (state == ARMED && state_next == TRACK) walked_next = 1'b1;
-      else if (dropped)                               walked_next = 1'b0;
-      else                                            walked_next = walked_reg;
+      // a walk or refresh that saw its OTA on the high rail, near vth, to the next track or
+      // a dropped event
+      if (dropped)                                         near_next = 1'b0;
+      else if (state == TRACK || (stay && state == ARMED)) near_next = near_reg || near;
+      else                                                 near_next = 1'b0;
 
       // an arm from EMPTY, up to its first sample taken after the handoff
       if (state == EMPTY)                 fresh_next = state_next == TRACK;
@@ -434,7 +440,7 @@ module pdd_ctrl (
         rest_reg      <= 1'b0;
         caught_reg    <= 1'b0;
         fresh_reg     <= 1'b0;
-        walked_reg    <= 1'b0;
+        near_reg      <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
         fell_reg      <= 1'b0;
@@ -455,7 +461,7 @@ module pdd_ctrl (
         rest_reg      <= rest_next;
         caught_reg    <= caught_next;
         fresh_reg     <= fresh_next;
-        walked_reg    <= walked_next;
+        near_reg      <= near_next;
         qualified_reg <= qualified_next;
         input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
                          || state_next == CLOSING;

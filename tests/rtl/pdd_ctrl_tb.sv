@@ -222,7 +222,7 @@ module pdd_ctrl_tb;
   endtask
 
   // Cell 1 arms on a tail and makes its timed walks, each with the longest pump that is no
-  // event after a walk's handoff. Gives the cycle of the last handoff.
+  // event. Gives the cycle of the last handoff.
   task automatic park_past_walks(input string name, output int handoff);
     int walk_at, second, pump, limit, due;
     pump = 2;
@@ -231,7 +231,7 @@ module pdd_ctrl_tb;
     for (int walk = 0; walk < dut.TIMED_WALKS; walk++) begin
       due = walk_due(dut.WALK_CLOCKS << walk, limit, pump);
       limit = walk_limit(pump);
-      pump = dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS - 1;
+      pump = limit + dut.QUALIFY_CLOCKS - 1;
       tail_arm(1, pump, 1'b0, due + 4, walk_at, second);
       check(walk_at >= 0 && walk_at - handoff == due,
             $sformatf("%s: walk %0d, %0d clocks after the handoff (%0d)", name, walk + 1, due, walk_at - handoff));
@@ -914,8 +914,8 @@ module pdd_ctrl_tb;
       expect_code(1, ARMED, dut.TRACK_CLOCKS + 2 * dut.VTH_CLOCKS, {name, ": cell 1 arms"});
     end
 
-    // a low run after a walk's handoff that outlasts WALK_PUMP_CLOCKS by the qualifying
-    // samples is an event, after a short and a long pump before the walk
+    // a walk's pump that outlasts its window by the qualifying samples is an event, after a
+    // short and a long pump
     for (int last = 2; last <= dut.PUMP_CLOCKS; last += dut.PUMP_CLOCKS - 2) begin
       string name;
       int    limit;
@@ -923,7 +923,8 @@ module pdd_ctrl_tb;
       hold_cell_0(name);
       rises = pk_fnd_rises;
       tail_arm(1, last, 1'b0, 5, walk_at, handoff);
-      pump = dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS;
+      limit = walk_limit(last);
+      pump = limit + dut.QUALIFY_CLOCKS;
       tail_arm(1, pump, 1'b0, walk_due(dut.WALK_CLOCKS, dut.PUMP_CLOCKS, last) + 4, walk_at, second);
       check(walk_at >= 0, {name, ": walk"});
       expect_capture(1, rises, $sformatf("%s: low run of %0d samples", name, pump));
@@ -957,19 +958,22 @@ module pdd_ctrl_tb;
         check(pk_fnd_rises == rises + 1 && code(0) == HELD && code(1) == HELD, {name, ": captured once"});
       end
 
-    // A 0.3 V pulse rising under a timed walk: pk stays high through the walk's track and
-    // falls one clock before the handoff, on it or three clocks after it, or it falls on the
-    // track's first clock, as on a tail. A low run qualifies on WALK_PUMP_CLOCKS plus the
-    // qualifying samples after the early ones; a shorter run is a pump that parks the cell,
-    // which walks again after its first timed walk and stands aside after its second.
+    // A 0.3 V pulse rising under a timed walk: pk stays high through the walk's track, as
+    // the OTA stays on its high rail near vth, and falls one clock before the handoff, on it
+    // or three clocks after it. A low run then qualifies on NEAR_PUMP_CLOCKS plus the
+    // qualifying samples after the early ones. With pk low from the track's first clock, as
+    // on a tail, it needs the whole window and the qualifying samples. A shorter run is a
+    // pump that parks the cell, which walks again after its first timed walk and stands
+    // aside after its second.
     for (int walk = 0; walk < dut.TIMED_WALKS; walk++)
       for (int fall = 0; fall < 4; fall++)
-        for (int length = dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS - 1;
-             length <= dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS; length++) begin
+        for (int longer = 0; longer <= 1; longer++) begin
           string name;
-          int    track_at, lead;
+          int    track_at, lead, length, needed;
           // clocks by which pk falls before the handoff; -1 for the track's first clock
           lead = fall == 0 ? 1 : fall == 1 ? 0 : fall == 2 ? -3 : -1;
+          needed = lead == -1 ? dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS : dut.NEAR_PUMP_CLOCKS + dut.QUALIFY_CLOCKS;
+          length = needed - 1 + longer;
           if (lead == -1)
             name = $sformatf("walk %0d, pk low from its first track clock, %0d samples after the handoff", walk + 1, length);
           else if (lead < 0)
@@ -1005,7 +1009,7 @@ module pdd_ctrl_tb;
           end
           #7;
           pk[1] = 1'b1;
-          if (length >= dut.WALK_PUMP_CLOCKS + dut.QUALIFY_CLOCKS) begin
+          if (length >= needed) begin
             expect_capture(1, rises, name);
           end else begin
             next_track(1, dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + 2 * dut.WALK_CLOCKS + 4, walk_at);

@@ -162,9 +162,9 @@ The sweep of the DAQ's read grid across an arm, which CI does not run, is
 `make phase-sweep` (bench phase of `signoff/sweep.toml`, 16 phases at five corners). The
 sweep of two pulses' spacing and baseline, also outside CI, is `make arm-sweep` (bench arm
 of `signoff/sweep.toml` at five corners and the model at tt; it writes `doc/arm_sweep.md`
-and its plot). `make release-sweep` moves the read grid in 50 ns steps over a whole period
-after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
-`signoff/sweep.toml`, 60 runs at ff_hot by default).
+and its plot). `make release-sweep` moves the read grid over a whole period after a pile-up, in
+50 ns steps and in 10 ns steps from 0.60 to 0.80 us, with 0.3, 0.9 and 1.3 V third pulses
+at five corners (bench release_phase, 540 runs; CI runs ten of its cases at each corner).
 
 ## What stays open
 
@@ -173,19 +173,21 @@ after a pile-up with 0.3, 0.9 and 1.3 V third pulses (bench release_phase of
 | item | reason |
 |---|---|
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
-| release:walk_race | an unpiled pulse lost outside CI: at ss_hot a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.70 us ahead of the first peak, is not read, because the cell parked on the pile's tail starts its second timed walk as the pulse rises while the other cell is still held (bench release_phase of `signoff/sweep.toml`, run once outside CI with the controller of commit 57322f9, extracted pdh: 1 of 60 runs at ss_hot, none of 60 at ff_hot; the controller of f36e0b2 lost 7 of the same 60 and read this one). No bench in CI judges it (after-pile note). |
+| row walk_race_top_misses | an unpiled pulse lost in CI at ff_cold alone: a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.68 or 0.69 us ahead of the first peak, 1 miss in each run. The cell parked on the pile's tail makes its second timed walk as the pulse rises and hands off 18 mV below its top, and that handoff pumps C_H past the top. Three recorded attempts left it open (after-pile note). |
+| row release_race_misses | an unpiled pulse lost in CI at tt alone: the same 0.3 V pulse with the grid 0.95 us ahead, so that the held cell is released 0.39 us before its peak; the released cell's comparator is not back high before the pulse crosses vth, and its arm is taken for a tail arm. No repair tried yet (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
 Every binding row of the specification's limits is met at all five corners in the run
 above. The stretch row is met on bench peak, whose captures arm from a settled reset; at
 ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
-pulse (the open item above). Outside the rows, one case of the release sweep at ss_hot
-still loses an unpiled pulse after a pile-up (release:walk_race above). Every row, cell and
-fault of the specification is built. Not run in CI: the phase sweep (`make
+pulse (the open item above). Two rows of bench release_phase, the project's own, are unmet
+and open: an unpiled pulse after a pile-up is lost at ff_cold with the grid 0.68 or 0.69
+us ahead and at tt with it 0.95 us ahead (above). Every row, cell and fault of the
+specification is built. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
-run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase at
-ff_hot and ss_hot, run once with the controller of commit 57322f9 on the same grid as `make
-release-sweep`, extracted pdh, after-pile note). The arm pump's aim of 10 mV is missed at
+run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase on the grid of `make release-sweep`, run once at
+five corners with `signoff sim` and the controller of commit 120cc06, extracted pdh: 537
+of 540 runs read, the three losses those of the two rows above; after-pile note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 
 ## Sign-off

@@ -94,7 +94,14 @@ comes 0.4 us before its peak. Bench after_pile holds seven such cases in CI, wit
 0.6 V pulses 1.5 to 1.65 us after the pile and the read grid at four phases or tied to the
 peaks, and bench after_release six more, with 0.3, 0.9 and 1.3 V pulses and the held cell
 released 0.4 to 0.6 us before the third peak (rows after_pile_misses, after_pile_error,
-after_release_misses and after_release_error).
+after_release_misses and after_release_error). The parked cell's timed walks may meet the
+rise of a small pulse. After the handoff of a walk whose comparator was still high 40 ns
+into its track, a low run of six samples is taken as a pulse, so the walk does not swallow
+it. Bench release_phase runs one such sequence from power-on
+for each of ten phases of the read grid, with a 0.3 V pulse 1.5 or 1.55 us after the pile
+(rows walk_race_misses, walk_race_error, walk_race_spaced_misses and
+walk_race_spaced_error; the rows walk_race_top and release_race hold the two cases still
+lost, under Open items).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
@@ -297,11 +304,21 @@ figure is not an operating one (controller-power note).
   3.46 mV armed from rest (the after_pile deck of the CI run of commit e2ae7b2 at 250 ns
   peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other
   corners). No bench judges it (stretch-tail-arm note).
-- An unpiled pulse after a pile-up can still be lost when a timed walk meets its rise: at
-  ss_hot a 0.3 V pulse 1.5 us after the pile, with the read grid 0.70 us ahead of the first
-  peak, is not read. The cell parked on the pile's tail starts its second timed walk as the
-  pulse rises, while the other cell is held until 0.15 us before the peak. The sweep of
-  the grid over one read period (bench release_phase of `signoff/sweep.toml`, run once
-  outside CI with the controller of commit 57322f9, extracted pdh) lost 1 of 60 runs at
-  ss_hot and none of 60 at ff_hot; no bench in CI judges it (after-pile note).
+- An unpiled pulse after a pile-up is still lost in two cases of bench release_phase, each
+  at one corner (a 0.3 V pulse 1.5 us after a 1.0 and a 1.3 V pulse; after-pile note):
+  - At ff_cold with the read grid 0.68 or 0.69 us ahead of the first peak (row
+    walk_race_top_misses). The cell parked on the pile's tail makes its second timed walk
+    as the pulse rises and hands off 18 mV below its top; that handoff pumps C_H past the
+    top, so no pk_fnd comes. The same cases are read at tt, ss_cold, ff_hot and ss_hot, and
+    at ff_cold with the grid at 0.70 us and the other phases of the sweep. Three recorded
+    attempts left it open.
+  - At tt with the grid 0.95 us ahead (row release_race_misses): the DAQ releases the cell
+    holding the first peak 0.39 us before the pulse's peak, and that cell's comparator is
+    not back high before the pulse crosses vth, so its arm is taken for a tail arm and the
+    peak for its pump. It is read at the other four corners.
+  With those two exceptions the release sweep (`make release-sweep`: the grid over one read
+  period in 50 ns steps and from 0.60 to 0.80 us in 10 ns steps, 0.3, 0.9 and 1.3 V third
+  pulses, five corners, 540 runs, run once outside CI with `signoff sim` and the controller
+  of commit 120cc06, extracted pdh) read every unpiled pulse within 2.06 mV, ss_cold
+  included.
 - The bias tree is not drawn and is simulated as a schematic.

@@ -256,44 +256,51 @@ which is ten samples after the early ones: one short of the eleven by which a ru
 outlast the window. The peak is taken for a pump, and cell 1, released 0.14 us before it,
 arms after it.
 
-A walk's track lasts at least six clocks, vth's recovery from its own reset, and its OTA,
-resting on its high rail, leaves it within some 80 ns of rs closing when the input stands
-above vth. So C_H follows the input into the handoff, and the pump after a walk's handoff
-is short. Over the 540 runs, every pump after a walk's handoff, a low run that ends with
+A walk's track lasts at least six clocks, vth's recovery from its own reset, and starts
+with the OTA on its high rail, since the cell was quiet. If pk is still high on two samples
+taken 40 ns or more after rs closed, the OTA has not yet answered the input: it stood below
+vth, or too little above it to move the OTA that soon, and the pump after the handoff is
+short. Over the 540 runs, every pump after such a walk's handoff, a low run that ends with
 no pulse rising, lasted at most three samples past the early ones (the longest at ss_hot,
 0.9 V pulse, grid 0.30 us ahead: 59 ns). The eleven that the window asks are set by the
-pump of an arm from EMPTY, whose OTA comes back from READ.
+pump of an arm from EMPTY, whose OTA comes back from READ, and by a walk whose loop may sit
+at its rail on a steep input.
 
 ## Fix
 
-pdd_ctrl only. After the handoff of a walk or refresh, a low run qualifies once it has
-outlasted WALK_PUMP_CLOCKS (3) by the three qualifying samples, six in all, against the
-window's eleven after an arm from EMPTY. A shorter run is a pump and parks the cell as
-before; the window itself, and the walks' timing, are unchanged.
+pdd_ctrl only. After the handoff of a walk or refresh whose pk was high on two samples
+taken at least 40 ns after rs closed, in the track or up to the first sample after the
+handoff, a low run qualifies once it has outlasted NEAR_PUMP_CLOCKS (3) by the three
+qualifying samples, six in all, against the window's eleven. A shorter run is a pump and
+parks the cell as before. Other walks, the window itself and the walks' timing are
+unchanged.
 
 ## Designs tried
 
 Each ran with `signoff sim` on the extracted pdh, on bench release_phase at the five
-corners, and the model's record with its built-in typical values (`make record`).
+corners, and on the model's record.
 
-1. A walk that saw the input near vth qualifies on six samples: pk high on two samples
-   taken at least 40 ns after rs closed, in the track or up to the first sample after the
-   handoff. With the 0.3 V pulse at 0.68 to 0.73 and 0.95 us (35 runs), it read every
+1. The fix above. With the 0.3 V pulse at 0.68 to 0.73 and 0.95 us (35 runs) it read every
    pulse but three: at ff_cold 0.68 and 0.69 us, and tt 0.95 us.
-2. As 1, and a walk that saw the input near vth is the last timed walk, so the cell
-   stands aside with C_H there. It read those ff_cold cases, but the sweep of 540 runs lost
-   tt at 0.95 us and three cases at ss_hot, with the grid 0.76, 0.77 and 0.80 us ahead: the first walk had
-   shown pk high for 78 ns while the input fell from 0.33 V, so it counted as near vth and
-   left C_H 25 mV above vth. The 0.3 V pulse rose through C_H with the OTA on its high
-   rail, the loop overshot, and the pulse read 4.19 mV high.
-3. Every walk's and refresh's handoff qualifies on six samples, with no test of vth. The
-   sweep of 540 runs read every pulse but those of design 1 (tt at 0.95 us, ff_cold at 0.68
-   and 0.69 us). This is the design kept.
+2. As 1, and a walk that saw pk high 40 ns into its track is the last timed walk, so the
+   cell stands aside with C_H there. It read those ff_cold cases, but the sweep of 540 runs
+   lost tt at 0.95 us and three cases at ss_hot, with the grid 0.76, 0.77 and 0.80 us ahead:
+   the first walk had shown pk high for 78 ns while the input fell from 0.33 V, and left
+   C_H 25 mV above vth. The 0.3 V pulse rose through C_H with the OTA on its high rail, the
+   loop overshot, and the pulse read 4.19 mV high.
+3. Every walk's and refresh's handoff qualifies on six samples, with no test of pk in the
+   track. The sweep of 540 runs read every pulse but the three of design 1, but the model's
+   record with the fits of the CI run of commit 120cc06 read two piled pulses at ss_cold
+   4.5 and 5.1 mV above the tops of their piles, which the record counts as misses: a walk
+   handed off on the steep rise of a pile's second pulse, with the loop at its rail, and
+   six samples took that peak before the loop had left it.
 4. As 3, with the second timed walk as soon as the first one's window has closed (200 ns
    after its handoff instead of 320 ns). It read the ff_cold cases too, and at tt and
-   ss_cold the sweep lost only tt at 0.95 us (216 runs), but the model's record missed a
-   0.50 V pulse 1.8 us after a 1.44 V pile, which design 3 reads: walking sooner moves the
-   race to other pulses. The sweep at the other corners was stopped.
+   ss_cold the sweep lost only tt at 0.95 us (216 runs), but the model's record with its
+   built-in typical values missed a 0.50 V pulse 1.8 us after a 1.44 V pile: walking sooner
+   moves the race to other pulses. The sweep at the other corners was stopped.
+
+Design 1 is kept.
 
 ## What stays open
 
@@ -303,30 +310,35 @@ corners, and the model's record with its built-in typical values (`make record`)
   The handoff pumps C_H from 0.282 to 0.298 V, past the rest of the rise, as the arm pump
   does; the input then stands 2.3 mV above C_H at the top, which the OTA on its high rail
   never answers, so pk does not fall and the pulse is lost. Nothing that pk shows before
-  that walk tells it from the case of design 2, where the second walk is needed.
+  that walk tells it from the case of design 2, where the second walk is needed, and
+  designs 2, 3 and 4 were the attempts at it.
 - tt with the grid 0.95 us ahead (rows release_race_misses and release_race_error). No walk
   is involved. Cell 0 is released at 2.91 us with the input at 0.222 V; its OTA's output
   falls to 0.28 V as C_H is reset and climbs only to 0.91 V before the 0.3 V pulse crosses
   vth at 3.04 us, so pk never rises while the cell is empty, and the arm that hands off at
   3.11 us (input 0.273 V) counts as a tail arm. Its low run ends at 3.32 us, ten samples
-  past the early ones, one short of the window. The controller of c1b7c6e lost it too.
+  past the early ones, one short of the window. The controller of c1b7c6e lost it too, and
+  no repair has been tried.
 
-Both stay in `signoff/pending` with their best figures, one miss each at one corner.
+Both stay in `signoff/pending` with their best figures, one miss in each run at one corner.
 
 ## Results
 
 With the design kept:
 
-- The sweep of 540 runs: 537 read. Largest errors of the 0.3, 0.9 and 1.3 V pulses: 1.25,
-  0.70 and 0.85 mV at tt; 1.21, 1.66 and 1.66 mV at ss_cold; 1.48, 1.39 and 0.70 mV at
-  ff_hot; 2.06, 1.42 and 1.73 mV at ss_hot; 1.43, 0.36 and 0.35 mV at ff_cold.
+- The sweep of 540 runs (`signoff sim` on the grid of `make release-sweep`): 537 read.
+  Largest errors of the 0.3, 0.9 and 1.3 V pulses: 1.25, 0.70 and 0.85 mV at tt; 1.21,
+  1.66 and 1.66 mV at ss_cold; 1.48, 1.39 and 0.70 mV at ff_hot; 2.06, 1.42 and 1.73 mV at
+  ss_hot; 1.43, 0.36 and 0.35 mV at ff_cold.
 - The arm sweep's transistor runs (`signoff sim` of bench arm, 7 spacings and 7 baselines
-  at five corners): every pulse read, the largest error 1.45 mV.
-- The model's record with its built-in typical values: no miss, 56 piled pulses lost, the
-  largest and rms errors 0.760 and 0.581 mV.
+  at five corners, with the controller of design 3, whose walks differ only after a handoff
+  with pk low in the track): every pulse read, the largest error 1.45 mV.
+- The model's record with the fits of the CI run of commit 120cc06: no miss at any corner,
+  and 54, 52, 55, 51 and 53 piled pulses lost at tt, ss_cold, ff_hot, ss_hot and ff_cold,
+  as with the controller of c1b7c6e.
 - The directed testbench holds 1542 checks (a walk that hands off on a rise, with pk
-  falling one clock before the handoff, on it, three clocks after it, or from the track's
-  first clock as on a tail, low for five and six samples after the early ones, at each
-  timed walk), and the model-cell testbench passes its 553. Planted fault
+  falling one clock before the handoff, on it or three clocks after it, or from the
+  track's first clock as on a tail, one sample short of qualifying and just qualifying,
+  at each timed walk), and the model-cell testbench passes its 553. Planted fault
   late_flag_never_set now gives 342 failures on a patched copy (`python3
   benches/logic.py`), fifo_pops_newest 234.

@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit 661f8bb (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit e5a7ebf (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 12.1 minutes of wall time on 8 cores and 66.4 CPU-minutes (64.7 user, 1.7 system). `.ci/run` prints both figures last and fails a run over
+took 10.8 minutes of wall time on 8 cores and 69.1 CPU-minutes (67.4 user, 1.7 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,7 +51,7 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 661f8bb; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit e5a7ebf; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
@@ -72,16 +72,24 @@ peak_error, ended SIGNOFF PASS in the same run.
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 8.716 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.3076 ns |  |  |  |  | routed controller |
-| flow_fast_setup | at least 0 ns | 11.19 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.111 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 8.77 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.1966 ns |  |  |  |  | routed controller |
+| flow_fast_setup | at least 0 ns | 11.15 ns |  |  |  |  | routed controller |
+| flow_fast_hold | at least 0 ns | 0.1071 ns |  |  |  |  | routed controller |
 | pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_error | at most 4 mV | 0.5407 mV | 1.291 mV | 1.174 mV | 1.467 mV | 1.344 mV | extracted pdh, schematic bias |
 | after_release_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_release_error | at most 4 mV | 0.6891 mV | 1.409 mV | 0.6919 mV | 1.628 mV | 1.171 mV | extracted pdh, schematic bias |
+| walk_race_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| walk_race_error | at most 4 mV | 1.25 mV | 1.205 mV | 0.7102 mV | 1.746 mV | 1.431 mV | extracted pdh, schematic bias |
+| walk_race_spaced_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| walk_race_spaced_error | at most 4 mV | 0.1616 mV | 0.8118 mV | 0.6904 mV | 1.336 mV | 1.279 mV | extracted pdh, schematic bias |
+| walk_race_top_misses | at most 0 | 0 | 0 | 0 | 0 | 1 | extracted pdh, schematic bias |
+| walk_race_top_error | at most 4 mV | 0.1023 mV | 0.7717 mV | 0.7013 mV | 1.328 mV | 0 mV | extracted pdh, schematic bias |
+| release_race_misses | at most 0 | 1 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_race_error | at most 4 mV | 0 mV | 0.5077 mV | 0.6917 mV | 1.582 mV | 1.171 mV | extracted pdh, schematic bias |
 | arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
 | tester_peak_error | at most 4 mV | 0.39 mV | 1.234 mV | 1.031 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
 | tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.38 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
@@ -89,16 +97,16 @@ peak_error, ended SIGNOFF PASS in the same run.
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 347 uW at 50 MHz, or
-  193 uA at 1.8 V, with the switching of the model record's first 100 pulses run on the
-  routed netlist in Icarus (typical Liberty and the flow's SPEF; bench `flow`, 673 cells).
+- **Controller power.** The stock flow's power report gives pdd_ctrl 360 uW at 50 MHz, or
+  200 uA at 1.8 V, with the switching of the model record's first 100 pulses run on the
+  routed netlist in Icarus (typical Liberty and the flow's SPEF; bench `flow`, 702 cells).
   At OpenSTA's default activity, where every input toggles on a tenth of the clocks, the
-  same report gives 708 uW (394 uA); that is not an operating figure. The specification's
+  same report gives 750 uW (417 uA); that is not an operating figure. The specification's
   720 uA is for the whole circuit, controller included. Row supply_current holds the analog
   transistors alone (bench top's 366 uA, extracted pdh), since pdd_ctrl runs in d_cosim
-  and draws nothing in ngspice. With the controller's 193 uA the whole circuit comes to
-  about 558 uA at tt (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 44 to 51 s a
+  and draws nothing in ngspice. With the controller's 200 uA the whole circuit comes to
+  about 566 uA at tt (controller-power note).
+- **Record (model).** The model's 10,000-pulse record was built and ran in 35 to 39 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. A cell counts as armed for a pulse if it was
@@ -114,7 +122,11 @@ Beside the rows, from the same run:
   it stays armed while the other cell arms beside it, and benches after_pile and
   after_release read every unpiled pulse that follows a pile, within 0.54, 1.29, 1.17, 1.47
   and 1.34 mV and within 0.69, 1.41, 0.69, 1.63 and 1.17 mV, the second with the held cell
-  released as late as 0.4 us before that pulse's peak (after-pile note). Two
+  released as late as 0.4 us before that pulse's peak (after-pile note). Bench
+  release_phase, one run for each of ten phases of the read grid, reads the 0.3 V pulse that
+  follows a pile with the grid 0.65 to 0.75 us ahead within 1.25, 1.21, 0.71, 1.75 and
+  1.43 mV, walks meeting its rise included, and loses it at ff_cold with the grid 0.68 or
+  0.69 us ahead and at tt with it 0.95 us ahead (open items below). Two
   pulses are read within 4 mV from 1.2 us apart and with the baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
 - **Outside the rows (extracted pdh).** With a 0.8 V input the WRITE loop keeps 33.2, 33.7,
   26.9, 35.4 and 29.7 deg at 0.25 uA of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at
@@ -131,7 +143,7 @@ Beside the rows, from the same run:
   dummies' gates on wgb (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping
   the newest address (caught by row logic_bench, 234 failures), the late flag of the pump
   window never set, so that a tail arm's pump counts as a peak (caught by row logic_bench,
-  310 failures), and one hold capacitor unit
+  342 failures), and one hold capacitor unit
   left out, which no row catches since the hold dummies and which stays listed as a miss.
   Each runs on the cheapest row that catches it; the last on the row that it moves most for
   the least CPU, write_loop_phase_margin (53.7 deg at ff_hot, 63.4 without it).
@@ -180,13 +192,13 @@ at five corners (bench release_phase, 540 runs; CI runs ten of its cases at each
 Every binding row of the specification's limits is met at all five corners in the run
 above. The stretch row is met on bench peak, whose captures arm from a settled reset; at
 ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
-pulse (the open item above). Two rows of bench release_phase, the project's own, are unmet
-and open: an unpiled pulse after a pile-up is lost at ff_cold with the grid 0.68 or 0.69
+pulse (the open item above). Two rows of bench release_phase, added beyond the specification's
+limits, are unmet and open: an unpiled pulse after a pile-up is lost at ff_cold with the grid 0.68 or 0.69
 us ahead and at tt with it 0.95 us ahead (above). Every row, cell and fault of the
 specification is built. Not run in CI: the phase sweep (`make
 phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
 run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase on the grid of `make release-sweep`, run once at
-five corners with `signoff sim` and the controller of commit 120cc06, extracted pdh: 537
+five corners with `signoff sim` and the controller of commit e5a7ebf, extracted pdh: 537
 of 540 runs read, the three losses those of the two rows above; after-pile note). The arm pump's aim of 10 mV is missed at
 ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 
@@ -196,9 +208,9 @@ The project needs `signoff`, the sign-off command installed on these machines (`
 help`). It runs the benches at the corners of `signoff/ullpeak.limits.toml` and holds each
 figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`. In the CI run above,
-`signoff/pdh.toml` ended SIGNOFF PASS and `signoff/ullpeak.toml` SIGNOFF OPEN, its one open
-item the listed fault; the other rows of `signoff/pending` are the project's own, which
-signoff does not judge.
+`signoff/pdh.toml` ended SIGNOFF PASS and `signoff/ullpeak.toml` SIGNOFF OPEN, its open
+items the listed fault and the rows walk_race_top_misses and release_race_misses; the other
+rows of `signoff/pending` are the project's own, which signoff does not judge.
 
 | corner | process | vdd | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -246,7 +258,10 @@ is parked above the falling tail. Once such a pump has ended, a new low run with
 window can only be the input rising again and counts after three samples. An arm from rest,
 whose pk was high on two samples in empty, in the track or at the handoff, at most 3
 samples before the arm (the input below vth or just rising through it), has no such
-window, so a small pulse that starts rising as the cell arms is still taken. A parked cell
+window, so a small pulse that starts rising as the cell arms is still taken. After a walk
+or refresh whose pk was still high on two samples 40 ns or more into its track, the OTA
+still on its high rail, a low run counts after six samples, since that handoff's pump lasts
+at most three, so a walk that hands off on a small pulse's rise still takes it. A parked cell
 walks C_H down by tracking again, once its pump window has closed and then 16 clocks after
 the next handoff (arm-window note). After that it stands aside: it stays armed, since a
 pulse may still rise through its C_H, and the other cell arms beside it as soon as that

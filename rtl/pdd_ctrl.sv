@@ -233,8 +233,8 @@ module pdd_ctrl (
     // of the release sweep. There a low run qualifies once it outlasts them by the
     // qualifying three; otherwise a walk that hands off on a 0.3 V pulse's rise takes its
     // peak for a pump. A walk whose pk fell sooner follows a steep input with its loop
-    // perhaps at the rail, and keeps the window: on six samples the model's record read two
-    // piled pulses at ss_cold 5 mV high. Such a short pump still parks the cell.
+    // perhaps at the rail, and keeps the window, so that the loop has left the rail before
+    // the peak that it takes. Such a short pump still parks the cell.
     assign early     = state == ARMED && count < EARLY_DONE;
     assign in_window = state == ARMED && !early && count < WINDOW_END;
 

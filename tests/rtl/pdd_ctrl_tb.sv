@@ -970,11 +970,14 @@ module pdd_ctrl_tb;
         for (int longer = 0; longer <= 1; longer++) begin
           string name;
           int    track_at, lead, length, needed;
-          // clocks by which pk falls before the handoff; -1 for the track's first clock
-          lead = fall == 0 ? 1 : fall == 1 ? 0 : fall == 2 ? -3 : -1;
-          needed = lead == -1 ? dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS : dut.NEAR_PUMP_CLOCKS + dut.QUALIFY_CLOCKS;
+          bit    from_track;
+          // pk low from the track's first clock, or falling lead clocks before the handoff
+          // (a negative lead: after it)
+          from_track = fall == 3;
+          lead = fall == 0 ? 1 : fall == 1 ? 0 : -3;
+          needed = from_track ? dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS : dut.NEAR_PUMP_CLOCKS + dut.QUALIFY_CLOCKS;
           length = needed - 1 + longer;
-          if (lead == -1)
+          if (from_track)
             name = $sformatf("walk %0d, pk low from its first track clock, %0d samples after the handoff", walk + 1, length);
           else if (lead < 0)
             name = $sformatf("walk %0d, %0d samples low from %0d clocks after the handoff", walk + 1, length, -lead);
@@ -992,14 +995,14 @@ module pdd_ctrl_tb;
           next_track(1, due + 4, track_at);
           check(track_at - handoff == due, $sformatf("%s: walk %0d clocks after the handoff (%0d)", name,
                                                      due, track_at - handoff));
-          if (lead == -1) begin
+          if (from_track) begin
             #6;
             pk[1] = 1'b0;
           end
           // the clock before the handoff, or as many clocks after it as pk falls
           while (!dut.cells[1].track_done && code(1) == TRACK) clocks(1);
           walked = walks[1];
-          if (lead == -1) begin
+          if (from_track) begin
             repeat (length + 1) @(posedge clk);
           end else begin
             if (lead <= 0) repeat (1 - lead) @(posedge clk);

@@ -251,7 +251,8 @@ follows the input again, if no other cell is writing, whatever the input, so a c
 armed on the tail of the pulse just captured. Arming closes
 the gate switch while rs still holds C_H at vth (TRACK), so the WRITE loop takes C_H over at
 the input or at vth, whichever is higher, and opens rs two clocks later (arm-pump note). A
-peak needs three low samples of pk taken after rs opened. After a tail arm or a walk, a low
+peak needs three low samples of pk taken after rs opened. After a tail arm or a walk whose
+pk fell early in its track, a low
 run that starts within the 8-sample pump window counts only once it outlasts the window by
 those three samples, so C_H catching up with a tail is never taken for a peak; such a cell
 is parked above the falling tail. Once such a pump has ended, a new low run within the

@@ -190,7 +190,7 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | reset rises while the other cell is empty or tracking | os falls; rs rises once the other cell is armed | 2 to 3 clocks, then until that cell is armed |
 | the same, once no other cell is writing, or the one writing is parked past its two walks | wg rises with rs still high (track), whatever the input | 10 to 11 clocks |
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
-| pk low for at most the pump window of 8 samples after rs falls, on a tail arm or a walk | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
+| pk low for at most the pump window of 8 samples after rs falls, on a tail arm or a walk whose pk fell early in its track | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
 | pk low again within the window after such a run has ended | a peak after three low samples, as on any arm | |
 | pk low for six samples after the handoff of a walk or refresh whose pk was still high 40 ns or more into its track | a peak: the input was below vth or just above it, and such a pump lasts at most 3 samples | |
 | a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), then 16 clocks after the next handoff |
@@ -201,7 +201,8 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 
 A peak is taken only after pk has been low for three synchronised clocks, counting none
 of the first two clocks after rs falls, whose samples were taken before. After a tail arm or
-a walk, a low run that begins within the pump window must last three samples beyond it.
+a walk whose pk fell early in its track, a low run that begins within the pump window must
+last three samples beyond it.
 An arm from rest has no pump window, so a 0.3 V pulse that starts rising as the cell arms is
 taken. It is from rest when pk was high on two samples at most 3 samples before the cell left
 empty, or in its track or first two clocks after the handoff; samples count from the fifth

@@ -72,7 +72,7 @@ and os (output select) of each cell, and reads each cell's pk.
 | ibias | 10 uA |
 | pdd_out load | 3 pF |
 | clock | 50 MHz |
-| readout | one read and reset cycle a microsecond (1 MHz) |
+| readout | one read a microsecond (1 MHz), reset rising 600 ns after read (see Readout handshake) |
 
 Every bench drives vth through 1 kOhm. The reset of a cell holding 1.3 V puts about 2.8 pC
 into vth, which lifts it by 65 to 161 mV for about 100 ns through that source (bench phase
@@ -215,6 +215,18 @@ current. The DAQ must
 leave at least 250 ns between os rising and its sample; the benches sample 440 ns after
 os. A reset before the conversion ends loses that peak, and a read while a cell is still
 being read is ignored.
+
+The rows above are met with reset rising 600 ns after read, as in the model's record, every
+bench on the 1 MHz grid and the release sweep; one case of bench after_pile, whose DAQ reads
+0.5 us after each peak rather than on a grid, resets 1 us after each read. A reset later in
+the microsecond can lose an unpiled pulse that follows a pile-up. With reset 0.9 us after
+each read and the grid 0.2 us ahead of the first of a 1.0 V and a 1.3 V pulse 0.6 us apart,
+the cell holding the first peak is released only about 0.35 us before the peak of a pulse
+1.5 us after the pile. It arms on that pulse's rise, not from rest, and takes the peak for
+its arm's pump: a 0.3 V pulse is lost at tt, ss_cold, ss_hot and ff_hot, and a 0.9 V pulse
+at ff_hot (transistor runs outside CI, traced at ff_hot; no bench runs a reset later than
+600 ns on the grid). With reset at 600 ns the same case is read at every corner (the release
+sweep, under Open items).
 
 ## Production test
 

@@ -100,8 +100,8 @@ into its track, a low run of six samples is taken as a pulse, so the walk does n
 it. Bench release_phase runs one such sequence from power-on
 for each of ten phases of the read grid, with a 0.3 V pulse 1.5 or 1.55 us after the pile
 (rows walk_race_misses, walk_race_error, walk_race_spaced_misses and
-walk_race_spaced_error; the rows walk_race_top and release_race hold the two cases still
-lost, under Open items).
+walk_race_spaced_error; rows walk_race_top_misses and release_race_misses hold the two
+cases still lost, under Open items).
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
@@ -216,17 +216,18 @@ leave at least 250 ns between os rising and its sample; the benches sample 440 n
 os. A reset before the conversion ends loses that peak, and a read while a cell is still
 being read is ignored.
 
-The rows above are met with reset rising 600 ns after read, as in the model's record, every
+The results above come from reset rising 600 ns after read, as in the model's record, every
 bench on the 1 MHz grid and the release sweep; one case of bench after_pile, whose DAQ reads
 0.5 us after each peak rather than on a grid, resets 1 us after each read. A reset later in
 the microsecond can lose an unpiled pulse that follows a pile-up. With reset 0.9 us after
 each read and the grid 0.2 us ahead of the first of a 1.0 V and a 1.3 V pulse 0.6 us apart,
-the cell holding the first peak is released only about 0.35 us before the peak of a pulse
-1.5 us after the pile. It arms on that pulse's rise, not from rest, and takes the peak for
-its arm's pump: a 0.3 V pulse is lost at tt, ss_cold, ss_hot and ff_hot, and a 0.9 V pulse
-at ff_hot (transistor runs outside CI, traced at ff_hot; no bench runs a reset later than
-600 ns on the grid). With reset at 600 ns the same case is read at every corner (the release
-sweep, under Open items).
+the cell holding the first peak is released only 0.35 us before the peak of a pulse 1.5 us
+after the pile. It arms on that pulse's rise, not from rest, and takes the peak for its
+arm's pump. A 0.3 V pulse is lost at tt, ss_cold, ff_hot and ss_hot, and a 0.9 V pulse at
+ff_hot, ss_hot and ff_cold (bench release_phase with its reset moved, run once outside CI
+with `signoff sim` on commit cc81afb, extracted pdh; traced at ff_hot; after-pile note). No
+bench in CI resets later than 600 ns on the grid. With reset at 600 ns the same cases are
+read at every corner (the release sweep, under Open items).
 
 ## Production test
 

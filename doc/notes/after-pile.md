@@ -342,3 +342,32 @@ With the design kept (the controller of commit e5a7ebf):
   at each timed walk), and the model-cell testbench passes its 553. Planted fault
   late_flag_never_set now gives 342 failures on a patched copy (`python3
   benches/logic.py`), fifo_pops_newest 234.
+
+# Unpiled pulse lost when the DAQ resets late in its microsecond
+
+A DAQ that reads on its 1 MHz grid but resets 0.9 us after each read, instead of the
+benches' 600 ns, loses the unpiled pulse of the release_phase case with the grid 0.2 us
+ahead of the first peak.
+
+## Cause
+
+The cell holding the first peak is read at the second tick and released 0.35 us before
+the third peak. Traced at ff_hot with a 0.3 V pulse: cell 0 is released at 2.95 us, arms
+at 3.11 us on the rise (input 0.272 V), and its pk, low since its last capture, never rose
+while it was empty, so the arm is not from rest. pk rises at the peak, 3.35 us, inside the
+pump window, and the peak is taken for the arm's pump: no pk_fnd.
+
+## Fix
+
+None in the circuit or the controller. The datasheet's readout row names the reset rising
+600 ns after read that the record, the grid benches and the release sweep use, and its
+handshake text says that a later reset can lose such a pulse.
+
+## Results
+
+Bench release_phase with its reset moved to 0.9 us after each read, the grid 0.2 us ahead
+and the third pulse 1.5 us after the pile, run once outside CI with `signoff sim` on
+commit cc81afb (extracted pdh, schematic bias): the 0.3 V pulse is lost at tt, ss_cold,
+ff_hot and ss_hot and read at ff_cold; the 0.9 V pulse is lost at ff_hot, ss_hot and
+ff_cold and read at tt and ss_cold. With the reset at 600 ns the same cases are read at
+every corner (the release sweep above).

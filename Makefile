@@ -125,18 +125,20 @@ phase-sweep: cosim layout
 
 # a pile-up and an unpiled pulse 1.5 us after it, with the DAQ's read grid, and so the held
 # cell's release, moved in 50 ns steps over one read period and in 10 ns steps from 0.60 to
-# 0.80 us (bench release_phase, whose rows in signoff/ullpeak.toml CI runs): third pulses of
-# 0.3, 0.9 and 1.3 V at five corners, 540 runs. The spacing is given, or signoff would add
-# the 1.55 us of a row to every run.
-RELEASE_PHASES  ?= $(shell seq -s, -f '%gn' 0 50 950),$(shell seq -s, -f '%gn' 600 10 800)
+# 0.80 us and from 0.96 to 0.99 us (bench release_phase, whose rows in signoff/ullpeak.toml
+# CI runs): piles 0.50, 0.55 and 0.60 us apart, third pulses of 0.3, 0.9 and 1.3 V at five
+# corners, 1800 runs. The pile and the spacing are given, or signoff would add those of the
+# rows to every run.
+RELEASE_PHASES  ?= $(shell seq -s, -f '%gn' 0 50 950),$(shell seq -s, -f '%gn' 600 10 800),$(shell seq -s, -f '%gn' 960 10 990)
 RELEASE_AMPS    ?= 0.3,0.9,1.3
+RELEASE_PILES   ?= 500n,550n,600n
 RELEASE_SPACING ?= 1.5u
 RELEASE_CORNERS ?= $(CORNERS)
 release-sweep: cosim layout
 	mkdir -p $(BUILD)
 	set -o pipefail; signoff sim signoff/sweep.toml release_phase --corner $(RELEASE_CORNERS) \
-	  --at amp=$(RELEASE_AMPS) --at phase=$(RELEASE_PHASES) --at spacing=$(RELEASE_SPACING) \
-	  -j $(JOBS) --out $(BUILD)/release-sweep | tee $(BUILD)/release-sweep.log
+	  --at amp=$(RELEASE_AMPS) --at phase=$(RELEASE_PHASES) --at pile=$(RELEASE_PILES) \
+	  --at spacing=$(RELEASE_SPACING) -j $(JOBS) --out $(BUILD)/release-sweep | tee $(BUILD)/release-sweep.log
 
 # two 1.3 V pulses through the whole circuit at every corner (bench arm of signoff/sweep.toml,
 # 70 runs of 4.5 us): spacing in 50 ns steps on a 0.2 V baseline, then the baseline in 10 mV

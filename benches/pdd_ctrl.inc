@@ -18,7 +18,11 @@
 * into every period, so the controller's edge comes at the same point of every
 * clock and costs no analog breakpoint.
 
-.model pdd_ctrl_sim d_cosim simulation="$ROOT/build/cosim/pdd_ctrl_cosim.so"
+* d_cosim sends an output change with no new time step when its input event lies within
+* the output delay of the step's end, and a second such event in the same step cancels
+* the first one's changes. With the default 1 ns a pk rise just before a clock edge that
+* moves a switch lost its pk_fnd pulse, so the delay is the smallest that it takes.
+.model pdd_ctrl_sim d_cosim simulation="$ROOT/build/cosim/pdd_ctrl_cosim.so" delay=1p
 
 .subckt pdd_ctrl_bridge vdd clk rst_n read reset tsel force_write force_read pk0 pk1
 + wi0 wi1 wg0 wg1 rs0 rs1 os0 os1 pk_fnd addr valid

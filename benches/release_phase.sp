@@ -2,20 +2,20 @@ whole circuit: a pile-up, then an unpiled pulse as the DAQ releases the held cel
 .include cells/pdh.spice
 .include cells/ullpeak.spice
 .include benches/pdd_ctrl.inc
-* A 1.0 V pulse peaking at 1.2 us, a 1.3 V pulse 0.6 us later (piled with it), and a
+* A 1.0 V pulse peaking at 1.2 us, a 1.3 V pulse pile after it (piled with it), and a
 * third pulse of height amp, spacing after the second. The DAQ reads on a 1 MHz grid
 * ticking phase before the first peak and resets 600 ns after each tick, so the grid
 * sets when the cell that holds the first peak is released ahead of the third pulse.
 
 .param tpeak=500n
-.param amp=1.3 phase=100n spacing=1.5u
+.param amp=1.3 phase=100n pile=0.6u spacing=1.5u
 .func shaper(t0, a) {a*(time > t0 ? pow((time-t0)/tpeak, 4)*exp(4*(1-(time-t0)/tpeak)) : 0)}
 
 vdd vdd 0 {vdd}
 vsup bsup 0 {vdd}
 ibias bsup ibias 10u
 
-bsrc src 0 v = 0.2 + shaper(0.7u, 0.8) + shaper(1.3u, 1.1) + shaper({1.3u+spacing}, {amp-0.2})
+bsrc src 0 v = 0.2 + shaper(0.7u, 0.8) + shaper({0.7u+pile}, 1.1) + shaper({0.7u+pile+spacing}, {amp-0.2})
 rsrc src vin 2k
 vth thsrc 0 0.25
 rth thsrc vth 1k
@@ -34,7 +34,8 @@ xctrl vdd clk rst_n read reset tsel force_write force_read pk0 pk1 wi0 wi1 wg0 w
 cadc out 0 3p
 
 .save v(src) v(out) v(os0) v(os1) v(wg0) v(wg1) v(rs0) v(rs1) v(pk_fnd) v(vth) v(pk0) v(pk1)
-.tran 0.5n 5.5u 0 4n
+* ends 0.15 us after the sample of the latest read in make release-sweep (4.41 us)
+.tran 0.5n 5u 0 4n
 .control
 set xtrtol=7
 run

@@ -168,10 +168,11 @@ module pdd_ctrl (
     logic        early, in_window, track_done, walk_due, walk, refresh, stand_down;
     logic        late_reg, late_next, parked_reg, parked_next, pumped_reg, pumped_next;
     logic        rest_reg, rest_next, caught_reg, caught_next, fresh_reg, fresh_next;
+    logic        following_reg, following_next, quick_reg, quick_next;
     logic        pk_now, pk_last, selected, arm_this, popped, release_done, peak, quiet, stay;
     logic        yields, dropped, rested, near, near_reg, near_next, pump_ended;
     logic        qualified_reg, qualified_next, input_switch, gate_switch, cap_reset, output_select;
-    logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now;
+    logic        rose_reg, fell_reg, cap_reset_next, release_held, release_now, release_input;
 
     assign pk_now       = pk_sync[c];
     assign selected     = tsel_sync == ID;
@@ -185,17 +186,34 @@ module pdd_ctrl (
     // samples from before EMPTY, and the comparator takes about two clocks to follow once
     // wi has closed, so they count from the fifth clock in EMPTY on, and through the track
     // of an arm from EMPTY up to the first sample taken after its handoff. A cell arms after
-    // RECOVER_CLOCKS whatever they show.
+    // RECOVER_CLOCKS whatever they show, or at once after a release that closed wi with rs
+    // if its last two samples were high (a quick arm, below).
     assign rested       = pk_now && pk_last
                           && (state == EMPTY ? count >= SAMPLED_LAST
-                                             : fresh_reg && (state == TRACK || count <= EARLY_DONE));
+                                             : fresh_reg && !quick_reg
+                                               && (state == TRACK || count <= EARLY_DONE));
     // Two high samples in a walk's or refresh's track taken at least 40 ns after rs closed,
-    // or up to the first sample taken after its handoff, show its OTA still on the high rail.
-    assign near         = pk_now && pk_last && !fresh_reg
-                          && (state == TRACK ? count >= SAMPLED_LAST : count <= EARLY_DONE);
+    // or up to the first sample taken after its handoff, show its OTA still on the high rail,
+    // as do those of a quick arm's track.
+    assign near         = pk_now && pk_last
+                          && (fresh_reg ? quick_reg && (state == TRACK || count <= EARLY_DONE)
+                                        : state == TRACK ? count >= SAMPLED_LAST : count <= EARLY_DONE);
     assign stay         = state_next == state;
     assign pump_ended   = state == ARMED && !early && late_reg && pk_now;
     assign release_held = unarmed[1 - c];
+
+    // Quick arm
+    // Closing wi connects the OTA input, still at the held level, to the shared vin, which
+    // would disturb a cell near its peak. So a released cell keeps wi open while its OTA
+    // follows C_H down, RELEASE_CLOCKS, and while the other cell has an event, but closes it
+    // as soon as no other cell writes. If that is at once, with rs, the OTA compares vin with
+    // C_H as C_H falls to vth, and two high samples by the end of the release show the input
+    // below the falling C_H. The cell then arms on its first EMPTY clock, three clocks
+    // sooner, so a pulse that starts rising as the DAQ releases the cell is still met before
+    // its last 20 mV. Those samples come from an OTA on its high rail and also fit a tail a
+    // little above vth, so such an arm counts as near, as a walk does: a low run after its
+    // handoff qualifies on six samples, and a shorter one parks the cell.
+    assign release_input = normal && !writing[1 - c] && !arm[1 - c];
 
     // Handoff
     // In TRACK rs and wg are both closed: with vin below vth the OTA rests high and C_H
@@ -231,10 +249,10 @@ module pdd_ctrl (
     // found the input below vth or too little above it for the OTA to answer that soon, and
     // the pump after its handoff is short: at most NEAR_PUMP_CLOCKS samples at every corner
     // of the release sweep. There a low run qualifies once it outlasts them by the
-    // qualifying three; otherwise a walk that hands off on a 0.3 V pulse's rise takes its
-    // peak for a pump. A walk whose pk fell sooner follows a steep input with its loop
-    // perhaps at the rail, and keeps the window, so that the loop has left the rail before
-    // the peak that it takes. Such a short pump still parks the cell.
+    // qualifying three, as after a quick arm; otherwise a walk that hands off on a 0.3 V
+    // pulse's rise takes its peak for a pump. A walk whose pk fell sooner follows a steep
+    // input with its loop perhaps at the rail, and keeps the window, so that the loop has
+    // left the rail before the peak that it takes. Such a short pump still parks the cell.
     assign early     = state == ARMED && count < EARLY_DONE;
     assign in_window = state == ARMED && !early && count < WINDOW_END;
 
@@ -280,7 +298,8 @@ module pdd_ctrl (
     assign release_start[c] = release_now;
     assign closing[c]  = state == CLOSING;
     assign in_event[c] = state == ARMED && (!pk_now || low_count != 0);
-    assign ready[c]    = state == EMPTY && count >= RECOVER_LAST;
+    assign ready[c]    = state == EMPTY && (count >= RECOVER_LAST
+                                            || following_reg && pk_now && pk_last);
 
     assign qualified[c]  = qualified_reg;
     assign cap_held[c]   = !cap_reset;
@@ -420,6 +439,18 @@ module pdd_ctrl (
       else if (state == TRACK || early)   fresh_next = fresh_reg && (state_next == TRACK || state_next == ARMED);
       else                                fresh_next = 1'b0;
 
+      // a release that closed wi with rs, so that pk follows vin through it
+      if (state != RELEASING && state_next == RELEASING) following_next = release_input;
+      else if (state == RELEASING || state == EMPTY)
+                                          following_next = following_reg && (state_next == RELEASING
+                                                                             || state_next == EMPTY);
+      else                                following_next = 1'b0;
+
+      // quick arm, up to the first sample taken after its handoff
+      if (state == EMPTY)                 quick_next = state_next == TRACK && count < RECOVER_LAST;
+      else if (state == TRACK || early)   quick_next = quick_reg && (state_next == TRACK || state_next == ARMED);
+      else                                quick_next = 1'b0;
+
       // timed walks so far; an arm from empty, an unparked cell or a dropped event starts over
       if (!parked_next || dropped)               level_next = '0;
       else if (walk && walk_level != 2'(TIMED_WALKS)) level_next = walk_level + 2'd1;
@@ -440,6 +471,8 @@ module pdd_ctrl (
         rest_reg      <= 1'b0;
         caught_reg    <= 1'b0;
         fresh_reg     <= 1'b0;
+        following_reg <= 1'b0;
+        quick_reg     <= 1'b0;
         near_reg      <= 1'b0;
         qualified_reg <= 1'b0;
         rose_reg      <= 1'b0;
@@ -461,10 +494,13 @@ module pdd_ctrl (
         rest_reg      <= rest_next;
         caught_reg    <= caught_next;
         fresh_reg     <= fresh_next;
+        following_reg <= following_next;
+        quick_reg     <= quick_next;
         near_reg      <= near_next;
         qualified_reg <= qualified_next;
         input_switch  <= state_next == EMPTY || state_next == TRACK || state_next == ARMED
-                         || state_next == CLOSING;
+                         || state_next == CLOSING
+                         || (state_next == RELEASING && (release_input || (state == RELEASING && input_switch)));
         gate_switch   <= state_next == TRACK || state_next == ARMED;
         cap_reset     <= cap_reset_next;
         rose_reg      <= cap_reset_next && !cap_reset;

@@ -75,6 +75,15 @@ module pdd_ctrl_tb;
     end
   endtask
 
+  // a release: rs closes on a cell that was read out or held
+  task automatic wait_reset_switch(input int c, input int limit, output int taken);
+    taken = 0;
+    while (!rs[c] && taken < limit) begin
+      clocks(1);
+      taken++;
+    end
+  endtask
+
   task automatic expect_code(input int c, input logic [3:0] want, input int limit, input string what);
     int taken;
     wait_code(c, want, limit, taken);
@@ -149,6 +158,21 @@ module pdd_ctrl_tb;
     pk[c] = 1'b1;
   endtask
 
+  // From the clock before a handoff, pk of cell c low for length samples after it: already
+  // low since the track, or falling lead clocks before the handoff (a negative lead: after it).
+  task automatic low_after_handoff(input int c, input bit from_track, input int lead, input int length);
+    if (from_track) begin
+      repeat (length + 1) @(posedge clk);
+    end else begin
+      if (lead <= 0) repeat (1 - lead) @(posedge clk);
+      #6;
+      pk[c] = 1'b0;
+      repeat (length + (lead > 0 ? lead : 0)) @(posedge clk);
+    end
+    #7;
+    pk[c] = 1'b1;
+  endtask
+
   // cycle of cell c's next TRACK, -1 if none within limit clocks
   task automatic next_track(input int c, input int limit, output int at);
     int taken;
@@ -167,9 +191,8 @@ module pdd_ctrl_tb;
     return due;
   endfunction
 
-  // both cells full, cell 0 read out and released, cell 1 read out and waiting for its reset
-  task automatic release_0_read_1(input string name);
-    int taken;
+  // both cells full, cell 0 read out
+  task automatic fill_both_read_0(input string name);
     power_on();
     expect_armed(0, 20, {name, ": cell 0 armed"});
     pk_event(0, 6);
@@ -177,10 +200,16 @@ module pdd_ctrl_tb;
     pk_event(1, 6);
     expect_code(1, HELD, 5, {name, ": cell 1 held"});
     pulse_read();
+  endtask
+
+  // both cells full, cell 0 read out and released, cell 1 read out and waiting for its reset
+  task automatic release_0_read_1(input string name);
+    int taken;
+    fill_both_read_0(name);
     @(posedge clk);
     #5;
     reset = 1'b1;
-    wait_code(0, RELEASING, 6, taken);
+    wait_reset_switch(0, 6, taken);
     reset = 1'b0;
     read = 1'b1;
     wait_code(1, READOUT, 6, taken);
@@ -280,7 +309,7 @@ module pdd_ctrl_tb;
         if (last_code[c] == TRACK && now != TRACK && now != EMPTY && track_run[c] < dut.TRACK_CLOCKS)
           bad_track++;
         // a reset waits while the other cell is empty or tracking
-        if (now == RELEASING && !last_code[c][1] && !last_code[c][3] && !test_window
+        if (now[1] && !last_code[c][1] && !last_code[c][2] && !test_window
             && (last_code[1 - c] == EMPTY || last_code[1 - c] == TRACK)) bad_reset++;
         // one pk_fnd pulse for each capture, shortly before it
         if (now == CLOSING && last_code[c][2] && !test_window) begin
@@ -426,18 +455,18 @@ module pdd_ctrl_tb;
     pulse_read();
     check(code(0) == READOUT && code(1) == HELD && !addr, "read while a cell is read out does nothing");
 
-    // release
+    // release beside a held cell: wi closes with rs, and with pk high the cell arms on its
+    // first empty clock
     @(posedge clk);
     #3;
     reset = 1'b1;
-    wait_code(0, RELEASING, 6, taken);
-    count = 0;
-    while (code(0) == RELEASING && count < 20) begin
-      clocks(1);
-      count++;
-    end
-    check(count >= 4 && count <= 5, $sformatf("cell 0 releases for four clocks (%0d)", count));
-    check(code(0) == EMPTY, "cell 0 empty after release");
+    wait_reset_switch(0, 6, taken);
+    first = cycle;
+    check(code(0) == EMPTY && dut.cells[0].state.name() == "RELEASING",
+          "a release beside a held cell closes wi with rs");
+    next_track(0, 20, walk_at);
+    check(walk_at - first == dut.RELEASE_CLOCKS + 1,
+          $sformatf("cell 0 arms %0d clocks after its release (%0d)", dut.RELEASE_CLOCKS + 1, walk_at - first));
     reset = 1'b0;
     expect_code(0, ARMED, 20, "cell 0 armed again");
 
@@ -1002,16 +1031,7 @@ module pdd_ctrl_tb;
           // the clock before the handoff, or as many clocks after it as pk falls
           while (!dut.cells[1].track_done && code(1) == TRACK) clocks(1);
           walked = walks[1];
-          if (from_track) begin
-            repeat (length + 1) @(posedge clk);
-          end else begin
-            if (lead <= 0) repeat (1 - lead) @(posedge clk);
-            #6;
-            pk[1] = 1'b0;
-            repeat (length + (lead > 0 ? lead : 0)) @(posedge clk);
-          end
-          #7;
-          pk[1] = 1'b1;
+          low_after_handoff(1, from_track, lead, length);
           if (length >= needed) begin
             expect_capture(1, rises, name);
           end else begin
@@ -1148,6 +1168,46 @@ module pdd_ctrl_tb;
       check(code(0) == EMPTY, {name, ": cell 0 released"});
       check(count == 1 && code(1) == ARMED, $sformatf("%s: one refresh of cell 1 (%0d)", name, count));
     end
+
+    // A release beside a held cell closes wi with rs. With pk high on the samples that reach
+    // EMPTY the cell arms on its first empty clock, and a low run from its handoff qualifies
+    // on NEAR_PUMP_CLOCKS plus the qualifying samples. With pk low since the release, as on a
+    // tail, it arms RECOVER_CLOCKS after emptying and the run needs the whole window. A run
+    // one sample shorter is a pump that parks the cell.
+    for (int level = 0; level <= 1; level++)
+      for (int longer = 0; longer <= 1; longer++) begin
+        string name;
+        int    track_at, length, needed, delay;
+        needed = level ? dut.NEAR_PUMP_CLOCKS + dut.QUALIFY_CLOCKS : dut.PUMP_CLOCKS + dut.QUALIFY_CLOCKS;
+        delay = level ? dut.RELEASE_CLOCKS + 1 : dut.RELEASE_CLOCKS + dut.RECOVER_CLOCKS;
+        length = needed - 1 + longer;
+        name = $sformatf("release beside a held cell, pk %s, %0d samples low after the handoff",
+                         level ? "high" : "low", length);
+        fill_both_read_0(name);
+        check(code(0) == READOUT, {name, ": cell 0 read out"});
+        rises = pk_fnd_rises;
+        count = closings;
+        pk[0] = level;
+        @(posedge clk);
+        #5;
+        reset = 1'b1;
+        wait_reset_switch(0, 6, taken);
+        first = cycle;
+        reset = 1'b0;
+        check(code(0) == EMPTY, {name, ": wi closes with rs"});
+        next_track(0, 20, track_at);
+        check(track_at - first == delay,
+              $sformatf("%s: arms %0d clocks after the release (%0d)", name, delay, track_at - first));
+        while (!dut.cells[0].track_done && code(0) == TRACK) clocks(1);
+        low_after_handoff(0, !level, 0, length);
+        if (length >= needed) begin
+          expect_capture(0, rises, name);
+        end else begin
+          next_track(0, dut.EARLY_CLOCKS + dut.PUMP_CLOCKS + dut.WALK_CLOCKS + 4, walk_at);
+          check(pk_fnd_rises == rises && closings == count && walk_at >= 0,
+                {name, ": no pk_fnd, no capture, parked and walks"});
+        end
+      end
 
     // force_write holds a capture past the refresh interval, since the refresh counts only
     // outside test mode

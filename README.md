@@ -38,9 +38,9 @@ rows from the RTL in Icarus; the flow rows from the routed controller.
 ![pdh as drawn](doc/pdh_layout.png)
 
 The table below is written by `doc/datasheet.py` (`make datasheet`) from the values of the
-CI run of commit e5a7ebf (`.ci/run` on a fresh clone with an empty HOME, which ran `make
+CI run of commit 2d136c8 (`.ci/run` on a fresh clone with an empty HOME, which ran `make
 signoff` on both configurations; the commits after it change only the documents). That run
-took 10.8 minutes of wall time on 8 cores and 69.1 CPU-minutes (67.4 user, 1.7 system). `.ci/run` prints both figures last and fails a run over
+took 19.6 minutes of wall time on 8 cores and 132.3 CPU-minutes (129.2 user, 3.1 system). `.ci/run` prints both figures last and fails a run over
 150 CPU-minutes, so that CI fits a two-core machine's 120 minutes (CI CPU budget note). Each column is the worst figure at that corner: peak error and walk are the
 worst of ten fixed-seed mismatch samples, the other transistor rows are the run without
 mismatch. The rows of the logic and the flow have
@@ -51,18 +51,18 @@ the netlist of each of those runs holds Magic's extracted pdh; only the bias tre
 schematic. `signoff run signoff/pdh.toml`, which holds the drawn cell alone to row
 peak_error, ended SIGNOFF PASS in the same run.
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit e5a7ebf; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 2d136c8; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
 | peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.813 mV | 1.554 mV | 1.304 mV | 1.752 mV | 1.56 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.7956 mV | 1.536 mV | 1.34 mV | 1.738 mV | 1.561 mV | extracted pdh, schematic bias |
 | walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 365.7 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.2 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
@@ -72,41 +72,55 @@ peak_error, ended SIGNOFF PASS in the same run.
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 8.77 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.1966 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 8.92 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.2705 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.15 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1071 ns |  |  |  |  | routed controller |
-| pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
+| flow_fast_hold | at least 0 ns | 0.1005 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.6864 mV | 1.398 mV | 1.026 mV | 1.63 mV | 1.028 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| after_pile_error | at most 4 mV | 0.5407 mV | 1.291 mV | 1.174 mV | 1.467 mV | 1.344 mV | extracted pdh, schematic bias |
+| after_pile_error | at most 4 mV | 0.2891 mV | 1.079 mV | 1.173 mV | 1.265 mV | 1.642 mV | extracted pdh, schematic bias |
 | after_release_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| after_release_error | at most 4 mV | 0.6891 mV | 1.409 mV | 0.6919 mV | 1.628 mV | 1.171 mV | extracted pdh, schematic bias |
+| after_release_error | at most 4 mV | 0.4412 mV | 1.199 mV | 0.7065 mV | 1.429 mV | 1.453 mV | extracted pdh, schematic bias |
 | walk_race_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| walk_race_error | at most 4 mV | 1.25 mV | 1.205 mV | 0.7102 mV | 1.746 mV | 1.431 mV | extracted pdh, schematic bias |
+| walk_race_error | at most 4 mV | 0.9363 mV | 0.9383 mV | 0.7102 mV | 1.562 mV | 1.708 mV | extracted pdh, schematic bias |
 | walk_race_spaced_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| walk_race_spaced_error | at most 4 mV | 0.1616 mV | 0.8118 mV | 0.6904 mV | 1.336 mV | 1.279 mV | extracted pdh, schematic bias |
+| walk_race_spaced_error | at most 4 mV | 0.0899 mV | 0.5996 mV | 0.6885 mV | 1.137 mV | 1.562 mV | extracted pdh, schematic bias |
+| release_race_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_race_error | at most 4 mV | 0.1907 mV | 0.6033 mV | 0.6904 mV | 1.084 mV | 1.453 mV | extracted pdh, schematic bias |
+| release_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_pile_error | at most 4 mV | 0.5515 mV | 0.782 mV | 1.655 mV | 0.9495 mV | 1.63 mV | extracted pdh, schematic bias |
+| release_pile_spaced_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_pile_spaced_error | at most 4 mV | 0.115 mV | 0.6195 mV | 0.634 mV | 1.072 mV | 1.494 mV | extracted pdh, schematic bias |
 | walk_race_top_misses | at most 0 | 0 | 0 | 0 | 0 | 1 | extracted pdh, schematic bias |
-| walk_race_top_error | at most 4 mV | 0.1023 mV | 0.7717 mV | 0.7013 mV | 1.328 mV | 0 mV | extracted pdh, schematic bias |
-| release_race_misses | at most 0 | 1 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| release_race_error | at most 4 mV | 0 mV | 0.5077 mV | 0.6917 mV | 1.582 mV | 1.171 mV | extracted pdh, schematic bias |
+| walk_race_top_error | at most 4 mV | 0.1385 mV | 0.5638 mV | 0.6985 mV | 1.134 mV | 0 mV | extracted pdh, schematic bias |
+| walk_race_pile_misses | at most 0 | 0 | 0 | 1 | 0 | 1 | extracted pdh, schematic bias |
+| walk_race_pile_error | at most 4 mV | 2.318 mV | 0.5393 mV | 0 mV | 1.109 mV | 0 mV | extracted pdh, schematic bias |
+| walk_race_pile_spaced_misses | at most 0 | 0 | 0 | 1 | 0 | 1 | extracted pdh, schematic bias |
+| walk_race_pile_spaced_error | at most 4 mV | 0.1909 mV | 0.5232 mV | 0 mV | 1.093 mV | 0 mV | extracted pdh, schematic bias |
+| walk_race_pile_steep_misses | at most 0 | 0 | 1 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| walk_race_pile_steep_error | at most 4 mV | 0.2423 mV | 0 mV | 0.2993 mV | 1.053 mV | 0.5046 mV | extracted pdh, schematic bias |
+| release_steep_misses | at most 0 | 1 | 1 | 1 | 1 | 1 | extracted pdh, schematic bias |
+| release_steep_error | at most 4 mV | 1.107 mV | 1.355 mV | 0.8775 mV | 1.389 mV | 0.632 mV | extracted pdh, schematic bias |
+| release_steep_spaced_misses | at most 0 | 0 | 1 | 1 | 1 | 0 | extracted pdh, schematic bias |
+| release_steep_spaced_error | at most 4 mV | 0.4574 mV | 1.362 mV | 0.3748 mV | 1.44 mV | 0.6954 mV | extracted pdh, schematic bias |
 | arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
-| tester_peak_error | at most 4 mV | 0.39 mV | 1.234 mV | 1.031 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.38 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
+| tester_peak_error | at most 4 mV | 0.39 mV | 1.233 mV | 1.034 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.4 mV/ms | 4.4 mV/ms | 3.46 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 Beside the rows, from the same run:
 
-- **Controller power.** The stock flow's power report gives pdd_ctrl 360 uW at 50 MHz, or
-  200 uA at 1.8 V, with the switching of the model record's first 100 pulses run on the
-  routed netlist in Icarus (typical Liberty and the flow's SPEF; bench `flow`, 702 cells).
+- **Controller power.** The stock flow's power report gives pdd_ctrl 425 uW at 50 MHz, or
+  236 uA at 1.8 V, with the switching of the model record's first 100 pulses run on the
+  routed netlist in Icarus (typical Liberty and the flow's SPEF; bench `flow`, 765 cells).
   At OpenSTA's default activity, where every input toggles on a tenth of the clocks, the
-  same report gives 750 uW (417 uA); that is not an operating figure. The specification's
+  same report gives 865 uW (481 uA); that is not an operating figure. The specification's
   720 uA is for the whole circuit, controller included. Row supply_current holds the analog
-  transistors alone (bench top's 366 uA, extracted pdh), since pdd_ctrl runs in d_cosim
-  and draws nothing in ngspice. With the controller's 200 uA the whole circuit comes to
-  about 566 uA at tt (controller-power note).
-- **Record (model).** The model's 10,000-pulse record was built and ran in 35 to 39 s a
+  transistors alone (bench top's 365 uA, extracted pdh), since pdd_ctrl runs in d_cosim
+  and draws nothing in ngspice. With the controller's 236 uA the whole circuit comes to
+  about 601 uA at tt (controller-power note).
+- **Record (model).** The model's 10,000-pulse record was built and ran in 45 to 52 s a
   corner in Verilator, with the other benches running beside it (record build note). Reads
   are matched to pulses by arrival order and cell address, and every one of the 5558 unpiled
   pulses of each record is read within 4 mV. A cell counts as armed for a pulse if it was
@@ -116,17 +130,21 @@ Beside the rows, from the same run:
   tail); an unpiled pulse that found none would be a miss.
 - **Arm window (extracted pdh).** The next cell arms on the tail of the pulse just captured,
   so bench `pair` prints an arm margin, from the second cell's validated arm to the second
-  of two 1.3 V pulses crossing vth, of 915, 923, 915, 915 and 943 ns at tt, ss_cold, ff_hot,
+  of two 1.3 V pulses crossing vth, of 924, 924, 936, 916 and 936 ns at tt, ss_cold, ff_hot,
   ss_hot and ff_cold (-37 to -77 ns before). Every pk_fnd rise of benches pair, pair_margin,
   top, after_pile and after_release had its capture. After a pile-up, a cell parked above
   it stays armed while the other cell arms beside it, and benches after_pile and
-  after_release read every unpiled pulse that follows a pile, within 0.54, 1.29, 1.17, 1.47
-  and 1.34 mV and within 0.69, 1.41, 0.69, 1.63 and 1.17 mV, the second with the held cell
+  after_release read every unpiled pulse that follows a pile, within 0.29, 1.08, 1.17, 1.27
+  and 1.64 mV and within 0.44, 1.20, 0.71, 1.43 and 1.45 mV, the second with the held cell
   released as late as 0.4 us before that pulse's peak (after-pile note). Bench
-  release_phase, one run for each of ten phases of the read grid, reads the 0.3 V pulse that
-  follows a pile with the grid 0.65 to 0.75 us ahead within 1.25, 1.21, 0.71, 1.75 and
-  1.43 mV, walks meeting its rise included, and loses it at ff_cold with the grid 0.68 or
-  0.69 us ahead and at tt with it 0.95 us ahead (open items below). Two
+  release_phase, one run from power-on for each case, reads the 0.3 V pulse that follows a
+  pile with the grid 0.65 to 0.75 us ahead within 0.94, 0.94, 0.71, 1.56 and 1.71 mV, walks
+  meeting its rise included, and loses it at ff_cold with the grid 0.68 or 0.69 us ahead.
+  With the held cell released 0.31 to 0.39 us before that pulse's peak (the pile's pulses
+  0.50, 0.55 or 0.60 us apart, the grid 0.95 to 1.00 us ahead) it reads it within 0.55,
+  0.78, 1.66, 1.08 and 1.63 mV. The cases that the release sweep still loses, 0.9 and
+  1.3 V pulses released as late and walks that meet a pulse's rise with the pile's pulses
+  0.50 or 0.55 us apart, are rows of their own, open below. Two
   pulses are read within 4 mV from 1.2 us apart and with the baseline from 0.17 to 0.23 V (`make arm-sweep`, arm-window note).
 - **Outside the rows (extracted pdh).** With a 0.8 V input the WRITE loop keeps 33.2, 33.7,
   26.9, 35.4 and 29.7 deg at 0.25 uA of M1 current and 9.7, 10.4, 3.7, 11.2 and 7.6 deg at
@@ -141,9 +159,9 @@ Beside the rows, from the same run:
   five OTA bias units of cell 0 wired to cell 1 (caught by row follower_phase_margin, 49.3
   deg at ff_hot), the MIM top-plate vias left out of the drawing (caught by LVS), the hold
   dummies' gates on wgb (caught by row record_rms_error, 4.73 mV at tt), the FIFO popping
-  the newest address (caught by row logic_bench, 234 failures), the late flag of the pump
+  the newest address (caught by row logic_bench, 250 failures), the late flag of the pump
   window never set, so that a tail arm's pump counts as a peak (caught by row logic_bench,
-  342 failures), and one hold capacitor unit
+  344 failures), and one hold capacitor unit
   left out, which no row catches since the hold dummies and which stays listed as a miss.
   Each runs on the cheapest row that catches it; the last on the row that it moves most for
   the least CPU, write_loop_phase_margin (53.7 deg at ff_hot, 63.4 without it).
@@ -175,8 +193,9 @@ The sweep of the DAQ's read grid across an arm, which CI does not run, is
 sweep of two pulses' spacing and baseline, also outside CI, is `make arm-sweep` (bench arm
 of `signoff/sweep.toml` at five corners and the model at tt; it writes `doc/arm_sweep.md`
 and its plot). `make release-sweep` moves the read grid over a whole period after a pile-up, in
-50 ns steps and in 10 ns steps from 0.60 to 0.80 us, with 0.3, 0.9 and 1.3 V third pulses
-at five corners (bench release_phase, 540 runs; CI runs ten of its cases at each corner).
+50 ns steps and in 10 ns steps from 0.60 to 0.80 us and from 0.96 to 0.99 us, with the
+pile's pulses 0.50, 0.55 and 0.60 us apart and 0.3, 0.9 and 1.3 V third pulses at five
+corners (bench release_phase, 1800 runs; CI runs 45 such cases at each corner).
 
 ## What stays open
 
@@ -186,21 +205,22 @@ at five corners (bench release_phase, 540 runs; CI runs ten of its cases at each
 |---|---|
 | stretch:tail_arm | row peak_error_250ns, the stretch row, which gates nothing: at ss_hot a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V pulse 1.5 or 2.0 us before reads 4.16 and 4.24 mV high, against 3.46 mV armed from rest (the after_pile deck of the CI run of e2ae7b2 at 250 ns peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other corners). No bench judges it (stretch-tail-arm note). |
 | row walk_race_top_misses | an unpiled pulse lost in CI at ff_cold alone: a 0.3 V pulse 1.5 us after a pile-up, with the read grid 0.68 or 0.69 us ahead of the first peak, 1 miss in each run. The cell parked on the pile's tail makes its second timed walk as the pulse rises and hands off 18 mV below its top, and that handoff pumps C_H past the top. Three recorded attempts left it open (after-pile note). |
-| row release_race_misses | an unpiled pulse lost in CI at tt alone: the same 0.3 V pulse with the grid 0.95 us ahead, so that the held cell is released 0.39 us before its peak; the released cell's comparator is not back high before the pulse crosses vth, and its arm is taken for a tail arm. No repair tried yet (after-pile note). |
+| rows release_steep_misses and release_steep_spaced_misses | unpiled 0.9 and 1.3 V pulses lost when the DAQ releases the held cell about 0.3 us before their peak, with the pile's pulses 0.50 us apart and the grid 0.95 to 1.00 us ahead (8, 10, 9, 8 and 9 of the row's 12 cases at tt, ss_cold, ff_hot, ss_hot and ff_cold) or 0.55 us apart (1.3 V at ss_cold and ss_hot, 0.9 V at ff_hot). The input already stands well above vth at the release, so the arm counts as a tail arm and the peak, 90 to 150 ns after the handoff, is taken for its pump. Three designs were tried on them (after-pile note). |
+| rows walk_race_pile_misses, walk_race_pile_spaced_misses and walk_race_pile_steep_misses | an unpiled pulse lost when a timed walk meets its rise, as in row walk_race_top_misses, with the pile's pulses 0.50 or 0.55 us apart: a 0.3 V pulse at ff_hot and ff_cold (grid 0.76 to 0.79 us ahead, or 0.72 and 0.73 us), a 0.9 V pulse at ss_cold (pile 0.55 us, grid 0.76 and 0.77 us). No repair tried (after-pile note). |
 | planted fault hold_capacitor_unit_left_out | one of the two hold capacitor units left out of the schematic and the drawing; since the hold dummies no row catches it. It runs on row write_loop_phase_margin, where it moves a figure most for the least CPU: 58.7, 56.6, 53.7, 60.8 and 54.6 deg at tt, ss_cold, ff_hot, ss_hot and ff_cold against at least 45 deg (63.4 deg at ff_hot without it). It stays in as a listed miss; the caught fault that moves a figure of the model is hold_dummies_on_wgb. |
 
 Every binding row of the specification's limits is met at all five corners in the run
 above. The stretch row is met on bench peak, whose captures arm from a settled reset; at
 ss_hot it fails for a 0.3 V pulse captured by a cell that armed on the tail of a 0.8 V
-pulse (the open item above). Two rows of bench release_phase, added beyond the specification's
-limits, are unmet and open: an unpiled pulse after a pile-up is lost at ff_cold with the grid 0.68 or 0.69
-us ahead and at tt with it 0.95 us ahead (above). Every row, cell and fault of the
-specification is built. Not run in CI: the phase sweep (`make
-phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and the arm sweep (`make arm-sweep`,
-run once on commit 4c3f706, arm-window note), and the release sweep (bench release_phase on the grid of `make release-sweep`, run once at
-five corners with `signoff sim` and the controller of commit e5a7ebf, extracted pdh: 537
-of 540 runs read, the three losses those of the two rows above; after-pile note). The arm pump's aim of 10 mV is missed at
-ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
+pulse (the open item above). Six rows of bench release_phase, added beyond the
+specification's limits, are unmet and open: unpiled pulses after a pile-up lost in the cases
+above. Every row, cell and fault of the specification is built. Not run in CI: the phase
+sweep (`make phase-sweep`, run once at five corners on commit e705a54, vth-kick note) and
+the arm sweep (`make arm-sweep`, run once on commit 4c3f706, arm-window note), and the
+release sweep (bench release_phase on the grid of `make release-sweep`, run once at five
+corners with `signoff sim` and the controller of commit 2d136c8, extracted pdh: 1730 of
+1800 runs read, the 70 losses those of the six rows above; after-pile note). The arm pump's
+aim of 10 mV is missed at ss_hot (row arm_pump, at most 30 mV, is met; arm-pump note).
 
 ## Sign-off
 
@@ -209,8 +229,10 @@ help`). It runs the benches at the corners of `signoff/ullpeak.limits.toml` and 
 figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed stands in `signoff/pending`. In the CI run above,
 `signoff/pdh.toml` ended SIGNOFF PASS and `signoff/ullpeak.toml` SIGNOFF OPEN, its open
-items the listed fault and the rows walk_race_top_misses and release_race_misses; the other
-rows of `signoff/pending` are the project's own, which signoff does not judge.
+items the listed fault and the rows walk_race_top_misses, walk_race_pile_misses,
+walk_race_pile_spaced_misses, walk_race_pile_steep_misses, release_steep_misses and
+release_steep_spaced_misses (46 of 52 spec items passed); the other row of
+`signoff/pending` is the project's own, which signoff does not judge.
 
 | corner | process | vdd | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -270,8 +292,15 @@ one is empty. The parked cell stands down, returning to empty, once the new arm 
 window and quiet. If both cells see a peak on one clock the parked one yields, and the cell
 that does not close drops its event and walks again (after-pile note). Every armed, quiet
 cell also tracks every 4096 clocks, which
-refreshes C_H against leakage. A released cell keeps its input switch open while the other
-cell has an event in progress. The reset of a full cell kicks vth, so a
+refreshes C_H against leakage. A released cell keeps its input switch open for 4 clocks
+while its OTA follows C_H down, and while the other cell has an event in progress, since
+closing it connects the OTA input, still at the held level, to the shared input. When no
+other cell is writing, it closes the switch with the reset instead, so its comparator
+follows the input while C_H falls to vth, and if pk is high on the last two samples of the
+release it arms on its first empty clock (a quick arm, 7 clocks from the release to the
+handoff instead of 10). A pulse that starts rising as the DAQ releases the cell is then met
+before its top. Those samples may also come from a tail a little above vth, so after a
+quick arm a low run counts after six samples, as after a walk whose OTA stayed high. The reset of a full cell kicks vth, so a
 read-out cell waits for its reset while the other cell is empty or tracking, and no cell
 lowers rs within 5 clocks after any rs rose or any track ended (vth-kick note).
 

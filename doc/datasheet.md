@@ -97,11 +97,21 @@ released 0.4 to 0.6 us before the third peak (rows after_pile_misses, after_pile
 after_release_misses and after_release_error). The parked cell's timed walks may meet the
 rise of a small pulse. After the handoff of a walk whose comparator was still high 40 ns
 into its track, a low run of six samples is taken as a pulse, so the walk does not swallow
-it. Bench release_phase runs one such sequence from power-on
-for each of ten phases of the read grid, with a 0.3 V pulse 1.5 or 1.55 us after the pile
-(rows walk_race_misses, walk_race_error, walk_race_spaced_misses and
-walk_race_spaced_error; rows walk_race_top_misses and release_race_misses hold the two
-cases still lost, under Open items).
+it. A cell that the DAQ releases while the other cell holds its peak closes its input
+switch with the reset, so its comparator follows the input while C_H falls to vth. If the
+input stays below C_H, the cell arms on its first empty clock, three clocks sooner, and a
+pulse that starts rising as the cell is released is met before its top. Bench
+release_phase runs one such sequence from power-on for each of eight phases of the read
+grid, 0.65 to 0.75 us ahead of the first peak, with a 0.3 V pulse 1.5 or 1.55 us after the
+pile (rows walk_race_misses, walk_race_error, walk_race_spaced_misses and
+walk_race_spaced_error). It also runs the cases in which the held cell is released 0.31
+to 0.39 us before that pulse's peak: the grid 0.95 us ahead, and the pile's two pulses 0.50
+or 0.55 us apart with the grid 0.97 to 1.00 us ahead (rows release_race_misses,
+release_race_error, release_pile_misses, release_pile_error, release_pile_spaced_misses and
+release_pile_spaced_error). The cases of that bench still lost are held in rows
+walk_race_top_misses, walk_race_pile_misses, walk_race_pile_spaced_misses,
+walk_race_pile_steep_misses, release_steep_misses and release_steep_spaced_misses, under
+Open items.
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and capacitors
 high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossings ss_hot
@@ -109,9 +119,9 @@ high), ff_hot (ff, 1.98 V, 85 C, resistors and capacitors low), and the crossing
 
 ## Results
 
-All figures below are from the CI run of commit e5a7ebf (`.ci/run` on a fresh clone with an
+All figures below are from the CI run of commit 2d136c8 (`.ci/run` on a fresh clone with an
 empty HOME, which ran `signoff run signoff/pdh.toml` and `signoff run
-signoff/ullpeak.toml` in 10.8 minutes on 8 cores and 69.1 CPU-minutes), except where a sweep
+signoff/ullpeak.toml` in 19.6 minutes on 8 cores and 132.3 CPU-minutes), except where a sweep
 outside CI is named, and the table and curves are written from that run's values by
 `doc/datasheet.py` (`make datasheet`). Each column is the worst figure at that corner: peak
 error and walk are the worst of ten fixed-seed mismatch samples, the other transistor rows
@@ -130,18 +140,18 @@ Every binding row is met at every corner it applies to. The stretch row is met o
 peak, whose captures arm from a settled reset. At ss_hot it fails for a 0.3 V pulse captured
 by a cell that armed on the tail of a 0.8 V pulse (Open items).
 
-<!-- rows: written by doc/datasheet.py from the values of the CI run of commit e5a7ebf; edit the script, not the table -->
+<!-- rows: written by doc/datasheet.py from the values of the CI run of commit 2d136c8; edit the script, not the table -->
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|---|---|
 | peak_error | at most 4 mV | 0.7699 mV | 1.603 mV | 1.687 mV | 1.751 mV | 1.898 mV | extracted pdh, schematic bias |
 | peak_error_250ns | at most 4 mV (stretch) | 1.924 mV | 2.773 mV | 1.398 mV | 3.387 mV | 1.734 mV | extracted pdh, schematic bias |
-| pair_error | at most 4 mV | 0.813 mV | 1.554 mV | 1.304 mV | 1.752 mV | 1.56 mV | extracted pdh, schematic bias |
+| pair_error | at most 4 mV | 0.7956 mV | 1.536 mV | 1.34 mV | 1.738 mV | 1.561 mV | extracted pdh, schematic bias |
 | walk | at most 30 ns | 20.61 ns | 26.75 ns | 12.95 ns | 29.43 ns | 14.86 ns | extracted pdh, schematic bias |
 | settle | at most 250 ns | 131.7 ns | 156.8 ns | 116 ns | 143.9 ns | 121.7 ns | extracted pdh, schematic bias |
 | follower_phase_margin | at least 55 deg | 75.23 deg | 100.2 deg | 62.38 deg | 87.59 deg | 64.17 deg | extracted pdh, schematic bias |
 | write_loop_phase_margin | at least 45 deg | 66.89 deg | 68.14 deg | 63.4 deg | 69.43 deg | 64.14 deg | extracted pdh, schematic bias |
 | droop | at most 100 mV/ms |  |  | 8.235 mV/ms |  |  | extracted pdh, schematic bias |
-| supply_current | at most 720 uA | 365.7 uA |  |  |  |  | extracted pdh, schematic bias |
+| supply_current | at most 720 uA | 365.2 uA |  |  |  |  | extracted pdh, schematic bias |
 | function_typical | at most 0 | 0 |  |  |  |  | extracted pdh, schematic bias |
 | function | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | model_agreement | at most 1 mV | 0.1789 mV | 0.2438 mV | 0.1947 mV | 0.0529 mV | 0.1226 mV | model |
@@ -151,27 +161,41 @@ by a cell that armed on the tail of a 0.8 V pulse (Open items).
 | logic_bench | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | logic_reset | at most 0 | 0 |  |  |  |  | RTL in Icarus |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed controller |
-| flow_slow_setup | at least 0 ns | 8.77 ns |  |  |  |  | routed controller |
-| flow_slow_hold | at least 0 ns | 0.1966 ns |  |  |  |  | routed controller |
+| flow_slow_setup | at least 0 ns | 8.92 ns |  |  |  |  | routed controller |
+| flow_slow_hold | at least 0 ns | 0.2705 ns |  |  |  |  | routed controller |
 | flow_fast_setup | at least 0 ns | 11.15 ns |  |  |  |  | routed controller |
-| flow_fast_hold | at least 0 ns | 0.1071 ns |  |  |  |  | routed controller |
-| pair_margin_error | at most 4 mV | 0.7708 mV | 1.438 mV | 1.017 mV | 1.635 mV | 1.029 mV | extracted pdh, schematic bias |
+| flow_fast_hold | at least 0 ns | 0.1005 ns |  |  |  |  | routed controller |
+| pair_margin_error | at most 4 mV | 0.6864 mV | 1.398 mV | 1.026 mV | 1.63 mV | 1.028 mV | extracted pdh, schematic bias |
 | pair_margin_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
 | after_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| after_pile_error | at most 4 mV | 0.5407 mV | 1.291 mV | 1.174 mV | 1.467 mV | 1.344 mV | extracted pdh, schematic bias |
+| after_pile_error | at most 4 mV | 0.2891 mV | 1.079 mV | 1.173 mV | 1.265 mV | 1.642 mV | extracted pdh, schematic bias |
 | after_release_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| after_release_error | at most 4 mV | 0.6891 mV | 1.409 mV | 0.6919 mV | 1.628 mV | 1.171 mV | extracted pdh, schematic bias |
+| after_release_error | at most 4 mV | 0.4412 mV | 1.199 mV | 0.7065 mV | 1.429 mV | 1.453 mV | extracted pdh, schematic bias |
 | walk_race_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| walk_race_error | at most 4 mV | 1.25 mV | 1.205 mV | 0.7102 mV | 1.746 mV | 1.431 mV | extracted pdh, schematic bias |
+| walk_race_error | at most 4 mV | 0.9363 mV | 0.9383 mV | 0.7102 mV | 1.562 mV | 1.708 mV | extracted pdh, schematic bias |
 | walk_race_spaced_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| walk_race_spaced_error | at most 4 mV | 0.1616 mV | 0.8118 mV | 0.6904 mV | 1.336 mV | 1.279 mV | extracted pdh, schematic bias |
+| walk_race_spaced_error | at most 4 mV | 0.0899 mV | 0.5996 mV | 0.6885 mV | 1.137 mV | 1.562 mV | extracted pdh, schematic bias |
+| release_race_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_race_error | at most 4 mV | 0.1907 mV | 0.6033 mV | 0.6904 mV | 1.084 mV | 1.453 mV | extracted pdh, schematic bias |
+| release_pile_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_pile_error | at most 4 mV | 0.5515 mV | 0.782 mV | 1.655 mV | 0.9495 mV | 1.63 mV | extracted pdh, schematic bias |
+| release_pile_spaced_misses | at most 0 | 0 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| release_pile_spaced_error | at most 4 mV | 0.115 mV | 0.6195 mV | 0.634 mV | 1.072 mV | 1.494 mV | extracted pdh, schematic bias |
 | walk_race_top_misses | at most 0 | 0 | 0 | 0 | 0 | 1 | extracted pdh, schematic bias |
-| walk_race_top_error | at most 4 mV | 0.1023 mV | 0.7717 mV | 0.7013 mV | 1.328 mV | 0 mV | extracted pdh, schematic bias |
-| release_race_misses | at most 0 | 1 | 0 | 0 | 0 | 0 | extracted pdh, schematic bias |
-| release_race_error | at most 4 mV | 0 mV | 0.5077 mV | 0.6917 mV | 1.582 mV | 1.171 mV | extracted pdh, schematic bias |
+| walk_race_top_error | at most 4 mV | 0.1385 mV | 0.5638 mV | 0.6985 mV | 1.134 mV | 0 mV | extracted pdh, schematic bias |
+| walk_race_pile_misses | at most 0 | 0 | 0 | 1 | 0 | 1 | extracted pdh, schematic bias |
+| walk_race_pile_error | at most 4 mV | 2.318 mV | 0.5393 mV | 0 mV | 1.109 mV | 0 mV | extracted pdh, schematic bias |
+| walk_race_pile_spaced_misses | at most 0 | 0 | 0 | 1 | 0 | 1 | extracted pdh, schematic bias |
+| walk_race_pile_spaced_error | at most 4 mV | 0.1909 mV | 0.5232 mV | 0 mV | 1.093 mV | 0 mV | extracted pdh, schematic bias |
+| walk_race_pile_steep_misses | at most 0 | 0 | 1 | 0 | 0 | 0 | extracted pdh, schematic bias |
+| walk_race_pile_steep_error | at most 4 mV | 0.2423 mV | 0 mV | 0.2993 mV | 1.053 mV | 0.5046 mV | extracted pdh, schematic bias |
+| release_steep_misses | at most 0 | 1 | 1 | 1 | 1 | 1 | extracted pdh, schematic bias |
+| release_steep_error | at most 4 mV | 1.107 mV | 1.355 mV | 0.8775 mV | 1.389 mV | 0.632 mV | extracted pdh, schematic bias |
+| release_steep_spaced_misses | at most 0 | 0 | 1 | 1 | 1 | 0 | extracted pdh, schematic bias |
+| release_steep_spaced_error | at most 4 mV | 0.4574 mV | 1.362 mV | 0.3748 mV | 1.44 mV | 0.6954 mV | extracted pdh, schematic bias |
 | arm_pump | at most 30 mV | 6.806 mV | 7.723 mV | 6.433 mV | 15.78 mV | 6.58 mV | extracted pdh, schematic bias |
-| tester_peak_error | at most 4 mV | 0.39 mV | 1.234 mV | 1.031 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
-| tester_droop | at most 100 mV/ms | 2.7 mV/ms | 2.1 mV/ms | 8.38 mV/ms | 4.38 mV/ms | 3.44 mV/ms | extracted pdh, schematic bias |
+| tester_peak_error | at most 4 mV | 0.39 mV | 1.233 mV | 1.034 mV | 1.325 mV | 1.23 mV | extracted pdh, schematic bias |
+| tester_droop | at most 100 mV/ms | 2.72 mV/ms | 2.1 mV/ms | 8.4 mV/ms | 4.4 mV/ms | 3.46 mV/ms | extracted pdh, schematic bias |
 <!-- end of rows -->
 
 ## Readout handshake
@@ -186,13 +210,15 @@ or third clock after it. Times below are in 20 ns clocks from the input's rising
 | the same | wi falls (turn to READ), the address enters the FIFO and valid rises | 3 to 4 clocks |
 | read rises with valid high | os of the oldest full cell rises, addr shows its address, valid falls if the FIFO is then empty | 2 to 3 clocks |
 | pdd_out settles to 1 mV | | within 250 ns of os |
-| reset rises | os falls, rs rises (C_H back to vth) | 2 to 3 clocks |
+| reset rises | os falls, rs rises (C_H back to vth), and wi rises with rs if no other cell is writing | 2 to 3 clocks |
+| the same, with the other cell writing | wi rises once the other cell has no event in progress | 4 clocks or more after rs |
 | reset rises while the other cell is empty or tracking | os falls; rs rises once the other cell is armed | 2 to 3 clocks, then until that cell is armed |
 | the same, once no other cell is writing, or the one writing is parked past its two walks | wg rises with rs still high (track), whatever the input | 10 to 11 clocks |
+| the same, wi having risen with rs and pk high on the last two samples of the release (quick arm) | wg rises with rs still high (track) | 7 to 8 clocks |
 | the same | rs falls (armed), not within 5 clocks of any rs rise or end of a track | 2 clocks or more |
 | pk low for at most the pump window of 8 samples after rs falls, on a tail arm or a walk whose pk fell early in its track | no peak and no pk_fnd; the cell stays armed above the falling input (parked) | |
 | pk low again within the window after such a run has ended | a peak after three low samples, as on any arm | |
-| pk low for six samples after the handoff of a walk or refresh whose pk was still high 40 ns or more into its track | a peak: the input was below vth or just above it, and such a pump lasts at most 3 samples | |
+| pk low for six samples after the handoff of a quick arm, or of a walk or refresh whose pk was still high 40 ns or more into its track | a peak: the input was below vth or just above it, and such a pump lasts at most 3 samples | |
 | a parked cell, quiet | tracks again (walk) | once the pump window has closed (about 11 clocks after the handoff), then 16 clocks after the next handoff |
 | a parked cell past its two walks | stays armed, and the other cell arms beside it once empty | |
 | the cell armed beside it, past its pump window and quiet | the parked cell returns to empty (wg falls as rs rises, no capture) | 11 clocks after that cell's handoff |
@@ -208,7 +234,9 @@ taken. It is from rest when pk was high on two samples at most 3 samples before 
 empty, or in its track or first two clocks after the handoff; samples count from the fifth
 empty clock, since the synchroniser still holds two from before and the comparator needs
 about 40 ns to follow the input once wi closes. After a walk or refresh whose pk was still
-high on two samples 40 ns or more into its track, a low run counts after six samples. A read with valid low and
+high on two samples 40 ns or more into its track, a low run counts after six samples, and
+so it does after a quick arm, whose two high samples show the input below C_H as C_H fell
+to vth but may also come from a tail a little above vth. A read with valid low and
 a reset while no cell is being read are ignored. No cell lowers rs within 5 clocks after any
 cell's rs rose or a track ended, since vth is then still disturbed by the reset or by M1's
 current. The DAQ must
@@ -222,12 +250,13 @@ bench on the 1 MHz grid and the release sweep; one case of bench after_pile, who
 the microsecond can lose an unpiled pulse that follows a pile-up. With reset 0.9 us after
 each read and the grid 0.2 us ahead of the first of a 1.0 V and a 1.3 V pulse 0.6 us apart,
 the cell holding the first peak is released only 0.35 us before the peak of a pulse 1.5 us
-after the pile. It arms on that pulse's rise, not from rest, and takes the peak for its
-arm's pump. A 0.3 V pulse is lost at tt, ss_cold, ff_hot and ss_hot, and a 0.9 V pulse at
-ff_hot, ss_hot and ff_cold (bench release_phase with its reset moved, run once outside CI
-with `signoff sim` on commit cc81afb, extracted pdh; traced at ff_hot; after-pile note). No
-bench in CI resets later than 600 ns on the grid. With reset at 600 ns the same cases are
-read at every corner (the release sweep, under Open items).
+after the pile. The other cell stays armed, parked above the pile's tail, so the released
+cell keeps wi open through its release, arms on that pulse's rise, not from rest, and takes
+the peak for its arm's pump. A 0.3 V pulse is lost at ff_hot, and a 0.9 V pulse at
+ss_cold, ff_hot and ff_cold (bench release_phase with its reset moved, run once outside CI
+with `signoff sim` and the controller of commit 2d136c8, extracted pdh; traced at ff_hot;
+after-pile note). No bench in CI resets later than 600 ns on the grid. With reset at 600 ns
+the same cases are read at every corner (the release sweep, under Open items).
 
 ## Production test
 
@@ -287,9 +316,9 @@ switches.
 
 | part | current at tt, 1.8 V | from |
 |---|---|---|
-| transistors of both cells and the bias tree (row supply_current) | 366 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
-| pdd_ctrl at 50 MHz | 200 uA (360 uW) | bench `flow`, the stock flow's power report on the routed block (typical Liberty, its SPEF) with the switching of the model record's first 100 pulses, run on the routed netlist in Icarus |
-| together | about 566 uA | within the specification's 720 uA |
+| transistors of both cells and the bias tree (row supply_current) | 365 uA | bench `top`, extracted pdh, I(vdd) averaged over the whole-circuit run |
+| pdd_ctrl at 50 MHz | 236 uA (425 uW) | bench `flow`, the stock flow's power report on the routed block (typical Liberty, its SPEF) with the switching of the model record's first 100 pulses, run on the routed netlist in Icarus |
+| together | about 601 uA | within the specification's 720 uA |
 
 The specification's 720 uA is for the whole circuit, controller included. Row
 supply_current holds the analog transistors alone. pdd_ctrl runs in d_cosim and draws
@@ -297,11 +326,12 @@ nothing in ngspice, so its share comes from the flow's power report. The record 
 the activity of operation: Poisson pulses at 200 kHz read at 1 MHz. The bench bias current
 (10 uA) is not counted.
 
-Of the controller's 360 uW, the registers take 231 uW and the clock tree 119 uW. Only 3 uW
-of the registers' share is the switching of their outputs, and the gates take 9 uW, so the
-figure is set by the 50 MHz clock and would move little with the pulse rate. At OpenSTA's default activity, where every input toggles on a tenth of the
-clocks and the logic switches with them, the same report gives 750 uW (417 uA). That
-figure is not an operating one (controller-power note).
+Of the controller's 425 uW, the registers take 239 uW and the clock tree 176 uW. Only 3 uW
+of the registers' share is the switching of their outputs, and the gates take 10 uW, so the
+figure is set by the 50 MHz clock and would move little with the pulse rate. At OpenSTA's
+default activity, where every input toggles on a tenth of the clocks and the logic switches
+with them, the same report gives 865 uW (481 uA). That figure is not an operating one
+(controller-power note).
 
 ## Open items
 
@@ -312,8 +342,9 @@ figure is not an operating one (controller-power note).
   are caught.
 - At ff_hot a capture reads up to 0.28 mV high when the cell sat in reset for only 300 ns
   after its last read, against the peak bench's 1.5 us (CI CPU budget note). The controller
-  now holds a released cell in reset for 10 clocks (200 ns) up to its handoff. The whole-circuit
-  benches read within their rows with it, but no row judges the shorter reset on its own.
+  holds a released cell in reset for 10 clocks (200 ns) up to its handoff, and for 7 clocks
+  (140 ns) before a quick arm. The whole-circuit benches read within their rows with it, but
+  no row judges the shorter reset on its own.
 - No row judges the WRITE loop in its capture region: with a 0.8 V input, 3.7 deg at 0.03 uA
   of M1 current at ff_hot (7.6 to 11.2 deg at the other corners). At 0.03 uA with a 0.3 V
   input at ff_hot, and at 3 nA with a 0.8 V input at every corner, the margin is negative
@@ -328,21 +359,28 @@ figure is not an operating one (controller-power note).
   3.46 mV armed from rest (the after_pile deck of the CI run of commit e2ae7b2 at 250 ns
   peaking, run once outside CI, extracted pdh, no mismatch; at most 2.53 mV at the other
   corners). No bench judges it (stretch-tail-arm note).
-- An unpiled pulse after a pile-up is still lost in two cases of bench release_phase, each
-  at one corner (a 0.3 V pulse 1.5 us after a 1.0 and a 1.3 V pulse; after-pile note):
+- An unpiled pulse after a pile-up is still lost in some cases of bench release_phase (a
+  pulse 1.5 us after a 1.0 and a 1.3 V pulse; after-pile note):
   - At ff_cold with the read grid 0.68 or 0.69 us ahead of the first peak (row
-    walk_race_top_misses). The cell parked on the pile's tail makes its second timed walk
-    as the pulse rises and hands off 18 mV below its top; that handoff pumps C_H past the
-    top, so no pk_fnd comes. The same cases are read at tt, ss_cold, ff_hot and ss_hot, and
-    at ff_cold with the grid at 0.70 us and the other phases of the sweep. Three recorded
-    attempts left it open.
-  - At tt with the grid 0.95 us ahead (row release_race_misses): the DAQ releases the cell
-    holding the first peak 0.39 us before the pulse's peak, and that cell's comparator is
-    not back high before the pulse crosses vth, so its arm is taken for a tail arm and the
-    peak for its pump. It is read at the other four corners.
-  With those two exceptions the release sweep (`make release-sweep`: the grid over one read
-  period in 50 ns steps and from 0.60 to 0.80 us in 10 ns steps, 0.3, 0.9 and 1.3 V third
-  pulses, five corners, 540 runs, run once outside CI with `signoff sim` and the controller
-  of commit e5a7ebf, extracted pdh) read every unpiled pulse within 2.06 mV, ss_cold
-  included.
+    walk_race_top_misses), a 0.3 V pulse. The cell parked on the pile's tail makes its
+    second timed walk as the pulse rises and hands off 18 mV below its top; that handoff
+    pumps C_H past the top, so no pk_fnd comes. Three recorded attempts left it open. The
+    same walk loses a 0.3 V pulse at ff_hot and ff_cold with the pile's pulses 0.50 us apart
+    and the grid 0.76 to 0.79 us ahead, or 0.55 us apart and 0.72 and 0.73 us ahead, and a
+    0.9 V pulse at ss_cold with them 0.55 us apart and the grid 0.76 and 0.77 us ahead
+    (rows walk_race_pile_misses, walk_race_pile_spaced_misses and
+    walk_race_pile_steep_misses). No repair has been tried on these.
+  - 0.9 and 1.3 V pulses when the DAQ releases the held cell about 0.3 us before their peak
+    (rows release_steep_misses and release_steep_spaced_misses). With the pile's pulses
+    0.50 us apart and the grid 0.95 to 1.00 us ahead, 8, 10, 9, 8 and 9 of the row's 12
+    cases miss at tt, ss_cold, ff_hot, ss_hot and ff_cold. With them 0.55 us apart, the
+    1.3 V pulse is lost at ss_cold (grid 0.95 to 0.99 us ahead) and ss_hot (0.95 to
+    0.97 us), and the 0.9 V pulse at ff_hot (0.96 and 0.97 us). The input already stands
+    well above vth as the cell is released, so the arm counts as a tail arm and the peak,
+    90 to 150 ns after the handoff, is taken for its pump.
+  With those exceptions the release sweep (`make release-sweep`: the grid over one read
+  period in 50 ns steps and from 0.60 to 0.80 us and 0.96 to 0.99 us in 10 ns steps, the
+  pile's pulses 0.50, 0.55 and 0.60 us apart, 0.3, 0.9 and 1.3 V third pulses, five
+  corners, 1800 runs, run once outside CI with `signoff sim` and the controller of commit
+  2d136c8, extracted pdh) read every unpiled pulse within 2.32 mV.
 - The bias tree is not drawn and is simulated as a schematic.

@@ -318,10 +318,11 @@ Design 1 is kept.
   falls to 0.28 V as C_H is reset and climbs only to 0.91 V before the 0.3 V pulse crosses
   vth at 3.04 us, so pk never rises while the cell is empty, and the arm that hands off at
   3.11 us (input 0.273 V) counts as a tail arm. Its low run ends at 3.32 us, ten samples
-  past the early ones, one short of the window. The controller of c1b7c6e lost it too, and
-  no repair has been tried.
+  past the early ones, one short of the window. The controller of c1b7c6e lost it too. It
+  was mended later (the section on a release as the pulse rises, below).
 
-Both stay in `signoff/pending` with their best figures, one miss in each run at one corner.
+Both stayed in `signoff/pending` with their best figures, one miss in each run at one
+corner; the first one stays there.
 
 ## Results
 
@@ -371,3 +372,141 @@ commit cc81afb (extracted pdh, schematic bias): the 0.3 V pulse is lost at tt, s
 ff_hot and ss_hot and read at ff_cold; the 0.9 V pulse is lost at ff_hot, ss_hot and
 ff_cold and read at tt and ss_cold. With the reset at 600 ns the same cases are read at
 every corner (the release sweep above).
+
+# Unpiled pulse lost when the DAQ releases the held cell as the pulse rises
+
+With the pile's two pulses 0.50 or 0.55 us apart instead of 0.6 us, the 0.3 V pulse 1.5 us
+after the pile was lost at every corner. With the grid 0.97 to 1.00 us ahead of the first
+peak, the tick just after that peak comes before valid, so the first peak is read a
+microsecond later and its cell is released 0.31 to 0.37 us before the third peak. Bench
+release_phase takes the gap between the pile's peaks as its parameter pile, and rows
+release_pile_misses and release_pile_error (pile 0.50 us, grid 0.97, 0.98, 0.99 and
+1.00 us ahead) and release_pile_spaced_misses and release_pile_spaced_error (pile 0.55 us,
+grid 0.98 us ahead) hold the cases at every corner. With the controller of commit 79919f2
+they lost the pulse at tt and ss_cold with the pile 0.50 us apart and the grid 0.97 or
+1.00 us ahead and with the pile 0.55 us apart, at ff_hot and ss_hot in all five cases, and
+at ff_cold with the pile 0.50 us apart and the grid 0.97 to 0.99 us ahead (`signoff sim` on
+a scratch copy of 79919f2 with the new deck, rows and cosim delay, extracted pdh).
+
+## Cause
+
+Traced at tt with the pile 0.55 us apart and the grid 0.98 us ahead (controller of commit
+79919f2, extracted pdh). The DAQ's reset rises at 2.82 us and rs closes at 2.87 us. C_H
+falls from 1.0 V to vth by 2.95 us with wi still open, so the OTA follows it down as a
+follower and ends at 0.27 V. wi closes at 2.96 us with vin at 0.240 V, 10 mV below vth. The
+OTA's output climbs only to 0.75 V, against the comparator's trip near 1.2 V, before vin
+crosses vth at 2.99 us and turns it down, so pk never rises while the cell is empty. The
+arm hands off at 3.07 us with vin at 0.277 V and counts as a tail arm, and pk rises at
+3.27 us inside the pump window, so the peak is taken for the pump. With the pile 0.50 us
+apart the pulse comes 50 ns sooner against the release and has crossed vth before wi
+closes.
+
+## Fix
+
+pdd_ctrl only (the quick arm). A released cell kept wi open for its four release clocks
+because closing it connects the OTA input, still at the held level, to the shared vin
+(design review, R2-2). That only matters to a cell near its peak, so when no other cell
+writes, wi now closes with rs and the OTA compares vin with C_H as C_H falls to vth. If the
+two samples that reach EMPTY are high, the input stood below the falling C_H, and the cell
+arms on its first empty clock: 7 clocks from the release to the handoff instead of 10. The
+two samples come from an OTA on its high rail and fit a tail a little above vth as well,
+so such an arm counts as near, as a walk whose OTA stayed high does: a low run after its
+handoff qualifies on six samples, and a shorter one is a pump that parks the cell. With pk
+low the cell arms 4 clocks after emptying as before, and a release while the other cell
+writes keeps wi open as before.
+
+## Designs tried
+
+Each ran with `signoff sim` on the extracted pdh, on the 40 runs of the two piles at the
+four grid phases and five corners, on the whole sign-off of the tree, or on the logic
+bench, as each item says.
+
+1. wi closed with rs when no other cell writes, the arm timing unchanged (cosim delay
+   1 ns). The pile 0.55 us apart was read in all 20 runs, the pile 0.50 us apart in 3 of
+   20. At tt with the pile 0.50 us apart and the grid 0.98 us ahead the handoff came at
+   3.077 us with vin at 0.290 V, and its pump took C_H to 0.304 V, past the pulse's
+   0.302 V top, so pk never fell again.
+2. As 1, and such a release arms on its first empty clock whatever pk shows, its high
+   samples counting as an arm from rest. Every one of the 40 runs read the pulse (one
+   capture at ss_hot lost its pk_fnd to d_cosim, cosim output delay note). The whole
+   sign-off failed pair at ss_cold, the model's record at ss_hot (2 misses) and the model-cell
+   testbench (8 checks). In pair, cell 0 was released on the tail of a 0.3 V pulse 20 mV
+   above vth. Its OTA stayed on its high rail as C_H fell below vin, the arm counted as
+   from rest, and the short pump that followed was read as a 0.252 V peak. In the
+   testbench, a cell released on a 1.29 V pile armed three clocks sooner, and its second
+   timed walk met the rise of the 1.0 V pulse piled on it and took that peak for its pump.
+3. As 2 with the samples counting as near: the testbench failed the same 8 checks. Arming
+   early only with two high samples and one clock later, so that they come from later in
+   the release, passed the testbench, but lost the pulse at ff_hot and ff_cold with the
+   pile 0.50 us apart and the grid 0.97 us ahead, where the handoff 20 ns later pumped C_H
+   past the top.
+4. As 3 with the arm on the first empty clock, and only after a release that closed wi on
+   its first clock, so that both samples come from after wi closed. This is the design kept.
+
+## Results
+
+With the design kept (the controller of commit 2d136c8); the transistor figures come from
+`signoff sim` or the CI run on the extracted pdh:
+
+- Rows release_pile_misses and release_pile_spaced_misses (25 runs in the CI run of commit
+  2d136c8) read the 0.3 V pulse at every corner, within 0.55, 0.78, 1.66, 1.07 and 1.63 mV
+  at tt, ss_cold, ff_hot, ss_hot and ff_cold. That run met every row but those of the cases
+  still lost (below, and row walk_race_top_misses), and the model's record missed nothing, with
+  54, 52, 55, 51 and 53 piled pulses lost as before.
+- The release sweep, now over piles 0.50, 0.55 and 0.60 us apart and with the grid also at
+  0.96 to 0.99 us (`make release-sweep`, 1800 runs), read 1730. With the pile 0.60 us apart
+  it lost only the two cases of row walk_race_top_misses. The 68 other losses are of two
+  kinds, and rows release_steep_*, release_steep_spaced_*, walk_race_pile_*,
+  walk_race_pile_spaced_* and walk_race_pile_steep_* now hold each of their cases at every
+  corner.
+  - 0.9 and 1.3 V pulses when the held cell is released about 0.3 us before their peak,
+    with the pile 0.50 us apart and the grid 0.95 to 1.00 us ahead (8, 10, 9, 8 and 9 of
+    12 cases at tt, ss_cold, ff_hot, ss_hot and ff_cold), or 0.55 us apart (1.3 V at
+    ss_cold and ss_hot, 0.9 V at ff_hot). The input already stands 0.2 to 0.4 V above vth
+    as the cell is released, so pk shows it above C_H and no quick arm comes. The handoff
+    comes 90 to 150 ns before the peak, and the low run up to it is taken for the tail
+    arm's pump.
+  - Timed walks that meet a pulse's rise, as in row walk_race_top_misses: a 0.3 V pulse at
+    ff_hot and ff_cold with the pile 0.50 us apart and the grid 0.76 to 0.79 us ahead, or
+    0.55 us apart and 0.72 and 0.73 us ahead, and a 0.9 V pulse at ss_cold with the pile
+    0.55 us apart and the grid 0.76 and 0.77 us ahead. Traced at ff_hot with the grid
+    0.76 us ahead: the parked cell's walk starts at 2.96 us as the pulse rises and hands
+    off at 3.07 us with the input at 0.289 V, and the handoff pumps C_H to 0.306 V, past
+    the 0.303 V top.
+  The controller of 79919f2 lost the cases that were checked on a scratch copy with the new
+  deck: at tt the 0.9 V pulse with the grid 0.95 to 0.97 us ahead, at ss_cold the 0.9 V
+  pulse with the grid 1.00 us ahead (pile 0.50 us) and 0.76 and 0.77 us ahead (pile
+  0.55 us), and at ff_hot the six 0.3 V walk cases. Largest errors of the pulses read, for
+  0.3, 0.9 and 1.3 V: 2.32, 1.11 and 0.67 mV at tt; 0.98, 1.45 and 1.46 mV at ss_cold;
+  1.66, 1.39 and 0.87 mV at ff_hot; 2.02, 1.39 and 1.61 mV at ss_hot; 1.71, 0.80 and
+  0.78 mV at ff_cold.
+- With the DAQ resetting 0.9 us after each read (the section above, same deck edit), the
+  0.3 V pulse is now lost at ff_hot alone and the 0.9 V pulse at ss_cold, ff_hot and
+  ff_cold. There the other cell is parked above the pile's tail, so the release keeps wi
+  open and no quick arm comes.
+- The flow's block grew from 702 to 765 cells, and its power at the record's activity from
+  360 to 425 uW, 119 to 176 uW of it in the clock tree (bench `flow` of that CI run). The
+  whole circuit comes to about 601 uA at tt, against the specification's 720 uA.
+- The directed testbench holds 1584 checks (a release beside a held cell closing wi with
+  rs, the quick arm on high samples and the arm after RECOVER_CLOCKS on low ones, each with
+  a low run one sample short of qualifying and one that qualifies), and the model-cell
+  testbench passes its 553. Planted faults late_flag_never_set and fifo_pops_newest give
+  344 and 250 failures.
+
+## What stays open
+
+- The steep pulses above (rows release_steep_misses and release_steep_spaced_misses). Two
+  designs read more of them. Design 2 above read the ten cases at tt with the pile 0.50 us
+  apart and the grid 0.95 to 0.99 us ahead, but misread a tail elsewhere. A fifth design
+  armed every release beside a held cell at once, counting its high samples as near and
+  holding its first timed walk back by the three clocks gained, so that a tail arm's walks
+  keep their old times. The model-cell testbench passed (the directed one would have needed
+  its walk times moved), and 45 runs of the 0.3, 0.9 and
+  1.3 V pulses with the pile 0.50 us apart and the grid 0.95, 0.97 and 0.99 us ahead read
+  every pulse at tt, ff_hot and ff_cold, but lost six at ss_cold and ss_hot (0.9 V at
+  0.95 and 0.97 us at both, 1.3 V at 0.95 us at ss_cold and 0.97 us at ss_hot). It was not
+  taken further. An arm that sees the input above C_H cannot tell a rise from a tail, and
+  a tail arm's pump can last as long as the rest of such a rise.
+- The walks above (rows walk_race_pile_misses, walk_race_pile_spaced_misses and
+  walk_race_pile_steep_misses), with the cause of row walk_race_top_misses. No repair has
+  been tried on them.

@@ -495,18 +495,28 @@ With the design kept (the controller of commit 2d136c8); the transistor figures 
 
 ## What stays open
 
-- The steep pulses above (rows release_steep_misses and release_steep_spaced_misses). Two
-  designs read more of them. Design 2 above read the ten cases at tt with the pile 0.50 us
-  apart and the grid 0.95 to 0.99 us ahead, but misread a tail elsewhere. A fifth design
-  armed every release beside a held cell at once, counting its high samples as near and
-  holding its first timed walk back by the three clocks gained, so that a tail arm's walks
-  keep their old times. The model-cell testbench passed (the directed one would have needed
-  its walk times moved), and 45 runs of the 0.3, 0.9 and
-  1.3 V pulses with the pile 0.50 us apart and the grid 0.95, 0.97 and 0.99 us ahead read
-  every pulse at tt, ff_hot and ff_cold, but lost six at ss_cold and ss_hot (0.9 V at
-  0.95 and 0.97 us at both, 1.3 V at 0.95 us at ss_cold and 0.97 us at ss_hot). It was not
-  taken further. An arm that sees the input above C_H cannot tell a rise from a tail, and
-  a tail arm's pump can last as long as the rest of such a rise.
+- The steep pulses above (rows release_steep_misses and release_steep_spaced_misses), lost
+  with the grid this far ahead of the first peak, in us:
+
+  | corner | 0.9 V, pile 0.50 us | 1.3 V, pile 0.50 us | pile 0.55 us |
+  |---|---|---|---|
+  | tt | 0.95 to 0.97 | 0.95 to 0.99 | none |
+  | ss_cold | 0.95 to 0.97, 1.00 | 0.95 to 1.00 | 1.3 V at 0.95 to 0.99 |
+  | ff_hot | 0.96 to 1.00 | 0.96 to 0.99 | 0.9 V at 0.96 and 0.97 |
+  | ss_hot | 0.95 to 0.97 | 0.95 to 0.99 | 1.3 V at 0.95 to 0.97 |
+  | ff_cold | 0.96 to 1.00 | 0.96 to 0.99 | none |
+
+  Two designs read more of them. Design 2 above read the ten cases at tt with the pile
+  0.50 us apart and the grid 0.95 to 0.99 us ahead, but misread a tail elsewhere. A fifth
+  design armed every release beside a held cell at once, counting its high samples as near
+  and holding its first timed walk back by the three clocks gained, so that a tail arm's
+  walks keep their old times. The model-cell testbench passed (the directed one would have
+  needed its walk times moved), and 45 runs of the 0.3, 0.9 and 1.3 V pulses with the pile
+  0.50 us apart and the grid 0.95, 0.97 and 0.99 us ahead read every pulse at tt, ff_hot
+  and ff_cold, but lost six at ss_cold and ss_hot (0.9 V at 0.95 and 0.97 us at both,
+  1.3 V at 0.95 us at ss_cold and 0.97 us at ss_hot). It was not taken further. An arm
+  that sees the input above C_H cannot tell a rise from a tail, and a tail arm's pump can
+  last as long as the rest of such a rise.
 - The walks above (rows walk_race_pile_misses, walk_race_pile_spaced_misses and
   walk_race_pile_steep_misses), with the cause of row walk_race_top_misses. No repair has
   been tried on them.

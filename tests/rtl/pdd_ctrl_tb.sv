@@ -36,11 +36,12 @@ module pdd_ctrl_tb;
   bit         monitor_on = 1'b0;
   bit         test_window = 1'b0;
   int         bad_unknown = 0, bad_double = 0, bad_gate = 0, bad_select = 0, bad_order = 0;
-  int         bad_settle = 0, bad_reset = 0, bad_track = 0, bad_rs = 0, bad_fnd = 0;
+  int         bad_settle = 0, bad_reset = 0, bad_track = 0, bad_rs = 0, bad_fnd = 0, bad_input = 0;
   logic [3:0] last_code [2] = '{EMPTY, EMPTY};
   logic [1:0] last_aside = '0;
   int         empty_run [2] = '{0, 0};
   int         track_run [2] = '{0, 0};
+  int         release_run [2] = '{0, 0};
   int         walks [2] = '{0, 0};
   int         pk_fnd_rises = 0;
   int         closings = 0;
@@ -308,6 +309,14 @@ module pdd_ctrl_tb;
           bad_settle++;
         if (last_code[c] == TRACK && now != TRACK && now != EMPTY && track_run[c] < dut.TRACK_CLOCKS)
           bad_track++;
+        // A release closes wi with rs only while the other cell neither writes nor arms, and
+        // otherwise keeps it open for RELEASE_CLOCKS at least.
+        if (!test_window && now[3] && now[1] && !now[2]
+            && ((!last_code[c][1] && !last_code[c][2])
+                || (last_code[c] == RELEASING && release_run[c] < dut.RELEASE_CLOCKS))
+            && (last_code[1 - c] == TRACK || last_code[1 - c] == ARMED || last_code[1 - c] == CLOSING
+                || code(1 - c) == TRACK))
+          bad_input++;
         // a reset waits while the other cell is empty or tracking
         if (now[1] && !last_code[c][1] && !last_code[c][2] && !test_window
             && (last_code[1 - c] == EMPTY || last_code[1 - c] == TRACK)) bad_reset++;
@@ -322,6 +331,7 @@ module pdd_ctrl_tb;
       if (code(c) == TRACK && last_code[c] == ARMED) walks[c]++;
       empty_run[c] = rst_n && code(c) == EMPTY ? empty_run[c] + 1 : 0;
       track_run[c] = rst_n && code(c) == TRACK ? track_run[c] + 1 : 0;
+      release_run[c] = rst_n && code(c) == RELEASING ? release_run[c] + 1 : 0;
       last_code[c] = rst_n ? code(c) : EMPTY;
       last_aside[c] = rst_n && dut.aside[c];
     end
@@ -1244,6 +1254,8 @@ module pdd_ctrl_tb;
     check(bad_settle == 0, $sformatf("RECOVER_CLOCKS empty clocks before an arm (%0d)", bad_settle));
     check(bad_track == 0, $sformatf("every track lasts its clocks (%0d)", bad_track));
     check(bad_reset == 0, $sformatf("no reset while the other cell is still to arm (%0d)", bad_reset));
+    check(bad_input == 0, $sformatf("wi closes at a release beside a writing cell only after %0d clocks (%0d)",
+                                    dut.RELEASE_CLOCKS, bad_input));
     check(bad_fnd == 0 && normal_rises == closings,
           $sformatf("one pk_fnd pulse before each capture (%0d pulses, %0d captures, %0d late)",
                     normal_rises, closings, bad_fnd));

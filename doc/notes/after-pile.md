@@ -487,10 +487,11 @@ With the design kept (the controller of commit 2d136c8); the transistor figures 
 - The flow's block grew from 702 to 765 cells, and its power at the record's activity from
   360 to 425 uW, 119 to 176 uW of it in the clock tree (bench `flow` of that CI run). The
   whole circuit comes to about 601 uA at tt, against the specification's 720 uA.
-- The directed testbench holds 1584 checks (a release beside a held cell closing wi with
-  rs, the quick arm on high samples and the arm after RECOVER_CLOCKS on low ones, each with
-  a low run one sample short of qualifying and one that qualifies), and the model-cell
-  testbench passes its 553. Planted faults late_flag_never_set and fifo_pops_newest give
+- The directed testbench holds 1585 checks (a release beside a held cell closing wi with
+  rs, a monitor that wi never closes at a release beside a writing cell sooner than
+  RELEASE_CLOCKS, the quick arm on high samples and the arm after RECOVER_CLOCKS on low
+  ones, each with a low run one sample short of qualifying and one that qualifies), and the
+  model-cell testbench passes its 553. Planted faults late_flag_never_set and fifo_pops_newest give
   344 and 250 failures.
 
 ## What stays open
